@@ -1,0 +1,57 @@
+# ==============================================================================
+# Makefile : build, benches and sign-off of corvid-ramp
+# ==============================================================================
+PYTHON  ?= python3
+CONFIG  := signoff/corvid_ramp.toml
+VIN     ?= 0.75
+LOGIC   := build/rtl/corvid_cosim.so
+# the wake-up bench holds the ramp in reset for 1.5 us to see it settle
+LONG    := build/rtl/corvid_cosim_long.so
+RTL     := rtl/corvid_cosim.v rtl/corvid_logic.sv
+
+export PYTHONPATH := $(CURDIR)/python
+
+.PHONY: all rtl typical check test signoff sizing corners mismatch layout model datasheet clean
+
+all: rtl
+
+# ------------------------------------------------------------------ logic for d_cosim
+rtl: $(LOGIC) $(LONG)
+
+$(LOGIC): $(RTL)
+	rm -rf build/rtl/short && mkdir -p build/rtl/short
+	cd build/rtl/short && ngspice vlnggen $(addprefix ../../../,$(RTL)) > vlnggen.log 2>&1 \
+	    || { tail -20 vlnggen.log; exit 1; }
+	test -f build/rtl/short/corvid_cosim.so || { tail -20 build/rtl/short/vlnggen.log; exit 1; }
+	cp build/rtl/short/corvid_cosim.so $@
+
+$(LONG): $(RTL)
+	rm -rf build/rtl/long && mkdir -p build/rtl/long
+	cd build/rtl/long && ngspice vlnggen -GSETTLE_CYCLES=1200 $(addprefix ../../../,$(RTL)) \
+	    > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test -f build/rtl/long/corvid_cosim.so || { tail -20 build/rtl/long/vlnggen.log; exit 1; }
+	cp build/rtl/long/corvid_cosim.so $@
+
+# ------------------------------------------------------------------ benches
+typical: rtl
+	VIN=$(VIN) signoff sim $(CONFIG) typical --corner tt
+
+sizing:
+	$(PYTHON) -m corvid_ramp.sizing sweep
+
+# ------------------------------------------------------------------ tests and sign-off
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# ------------------------------------------------------------------ not built yet
+corners mismatch layout model datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,141 @@
+======================================
+corvid-ramp design review of the plan
+======================================
+
+1 Scope
+=======
+
+The plan was reviewed twice before the circuits were drawn up, by reading and
+hand calculation against the specification, the locked limits and the PDK
+files. Every finding below held for the plan. The table gives the failing
+case, its severity, the fix now in the design and the test or run that covers
+it, with whether that test exists yet. A test marked *pending* is listed in
+``signoff/pending``.
+
+2 Findings of the first review
+==============================
+
+The first review produced the nine findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With ``inp`` on the cell and ``inn`` on the ramp every comparator is
+       high from settle on, so every cell reads code 0.
+     - blocks code error
+     - ``inp`` is the ramp and ``inn`` the cell, so ``out`` rises as the
+       ramp passes the cell.
+     - ``comparator_delay`` (delay of a rising ``out`` after the crossing)
+       and ``typical`` (within 4 LSB of code 64). Both exist.
+   * - R2
+     - A linear trim ladder cannot reach the fast_hot ramp (1.312 times
+       nominal) and steps too coarsely at its low end.
+     - blocks trim full scale
+     - Geometric 4-bit ladder, two cascaded 2-bit mirror stages with steps
+       of at most 1.04 and a span of 1.69. The trim search compares both
+       neighbouring codes.
+     - ``trim`` prints the full scale at every code. The ladder pytest checks
+       the spacing and the span. Both exist.
+   * - R3
+     - Code 0 was placed without comparator delay, integrator lag and
+       switch drop, so the 1.48 V cell can drop out of the window. A register
+       preset to 8'hFF decodes to 170.
+     - blocks cells converted and code error
+     - ``vramp0`` is centred per corner so that a 1.0 V cell reads 127.5.
+       Registers preset to 8'h80 (Gray 255) and ``fired`` is an output.
+     - ``conversion`` prints both clearances. Gray and ``fired`` pytests
+       exist. The rerun with the trim one code low and the logic-bench cases
+       are pending.
+   * - R4
+     - The 1.0 V offset run is quantised too, and its rounding is common to
+       all cells, so the plan's code-error sum reached 1.75 LSB. Kicks of 16
+       comparators firing at once land in every offset.
+     - blocks code error
+     - Two offset runs half an LSB apart, offsets taken against the channel
+       mean, one line fit (gain and common intercept). Low-swing first stage
+       in the comparator.
+     - The pytest of the synthetic channel (0.95 LSB with one run, at most
+       0.75 with two) exists. The cell-0-alone kick comparison and the
+       mismatch conversion are pending.
+   * - R5
+     - Comparator tails inject their drain swing into a shared bias line and
+       pull ``iramp`` by up to 8%.
+     - blocks model agreement, code error
+     - ``bias_ref`` drives ``vbp_cmp``, ``vbp_ota`` and ``iramp`` from
+       separate branches.
+     - ``ramp_linearity`` fires all 16 comparators during the ramp (exists).
+       The ``iramp`` probe in the sixteen-level run is pending.
+   * - R6
+     - A follower with a 10 ns time constant leaves the ramp 4.3 mV off its
+       line at 0.5 V when released 19 ns before it.
+     - blocks ramp deviation
+     - ``RUNUP_CYCLES`` = 32 (40 ns), ``vramp0`` near 0.41 V, integrating
+       loop faster than 10 ns.
+     - ``ramp_linearity`` prints the deviation at 0.5 V and the fitted start
+       time constant, ``stability`` the integrating loop's bandwidth. Both
+       exist.
+   * - R7
+     - The DAC current through the reset switch lifts the resting ramp 6 to
+       12 mV above ``vramp0``.
+     - blocks wake-up as defined
+     - The DAC current is steered to a dummy node in reset, and wake-up is
+       judged against the settled reset level.
+     - ``wakeup`` at trim code 15 prints ``ramp_offset_mv`` and
+       ``wake_ns``. Exists.
+   * - R8
+     - The powered-down budget used the PMOS off-current, which is three
+       times lower than the NMOS one.
+     - blocks powered-down current
+     - Unstacked NMOS off width under 85 um, cut switches and clamped
+       gates.
+     - ``powerdown`` prints each leaf's avdd current and the sum. Exists.
+   * - R9
+     - With dvdd absent the cross-coupled shifters settle by mismatch and
+       can enable the analog.
+     - degrades margin
+     - ``level_up`` sized at ss, -40 C, dvdd 1.08 V, avdd 3.63 V with twice
+       the pull-down, and given a defined state without dvdd.
+     - ``level_up`` bench at the corners exists. The crossed-corner and
+       missing-supply runs are pending recorded make targets.
+
+3 Findings of the second review
+===============================
+
+The second review added the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The plan allowed one clock period of Gray bus skew at the capture
+       registers, which the code-error budget never counted. A bit that
+       arrives 1 ns late moves its transitions by 0.8 LSB, which no offset
+       calibration or gain fit removes.
+     - blocks code error
+     - The bit-to-bit spread at each capture register, capture-clock skew
+       included, must stay under 0.15 ns (0.12 LSB), and is entered in the
+       code-error budget.
+     - ``logic_flow`` must measure that spread on the routed netlist at the
+       slow and fast corners. Pending, because the flow is not built yet.
+   * - S2
+     - With a short ``en`` pulse the old sequencer held ``eoc`` for one clock
+       only, so a slower receiver could miss it.
+     - degrades use
+     - ``eoc`` rises at the end of the count and stays high through idle
+       until the next accepted rising edge of ``en``.
+     - Every full-channel run uses a 20 ns ``en`` pulse, and ``typical``
+       prints ``eoc_high_ns`` (a goal of the configuration). The case in the
+       logic bench is pending with that bench.

@@ -1,0 +1,161 @@
+# ==============================================================================
+# channel.py : full-channel transients under a sign-off corner
+# ==============================================================================
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from . import codes
+from .waves import Vcd, WaveError, read_wrdata
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+TEMPLATE = os.path.join(ROOT, "benches", "channel.sp")
+LOGIC = os.path.join(ROOT, "build", "rtl", "corvid_cosim.so")
+LONG_SETTLE = os.path.join(ROOT, "build", "rtl", "corvid_cosim_long.so")
+TOP = os.path.join(ROOT, "spice", "corvid_ramp.spice")
+
+CLOCK_PERIOD = 1.25e-9
+COUNTS = 256
+LSB_VOLTS = 1.0 / COUNTS
+
+
+class SimulationError(RuntimeError):
+    """ngspice stopped, or left no usable output."""
+
+
+class Corner:
+    """The header and leaf netlist that signoff hands a command bench."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.folder = environ["SIGNOFF_DIR"]
+        except KeyError as missing:
+            raise SimulationError(f"not run by signoff: {missing} is not set") from None
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise SimulationError(f"{path}: missing")
+
+
+def _set_params(text, params):
+    for name, value in params.items():
+        pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE)
+        text, count = pattern.subn(f".param {name} = {value}", text)
+        if count != 1:
+            raise ValueError(f"{TEMPLATE}: .param {name} found {count} times")
+    return text
+
+
+def compose(corner, params, template=TEMPLATE, logic=LOGIC):
+    """Deck text: the template behind the corner, the leaves and, with logic, the top."""
+    with open(template) as handle:
+        title, _, body = handle.read().partition("\n")
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    if logic:
+        if not os.path.isfile(logic):
+            raise SimulationError(f"{logic}: missing, run make first")
+        lines += [f'.model corvid_logic_cosim d_cosim simulation="{logic}" delay=10p',
+                  f".include {TOP}"]
+    return "\n".join(lines + [_set_params(body, params)])
+
+
+def figures(folder):
+    """The "name = value" lines that a deck printed, as a dict."""
+    found = {}
+    with open(os.path.join(folder, "run.log")) as handle:
+        for line in handle:
+            match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def simulate(corner, name, params, template=TEMPLATE, logic=LOGIC):
+    """Run one deck in its own folder below the bench folder; return the folder."""
+    folder = os.path.join(corner.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as handle:
+        handle.write(compose(corner, params, template, logic))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(_spiceinit(corner))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    problems = [line for line in (result.stdout + result.stderr).splitlines()
+                if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
+    if result.returncode != 0 or problems:
+        detail = "\n".join(problems[:5]) or f"exit code {result.returncode}"
+        raise SimulationError(f"{deck}: {detail}")
+    return folder
+
+
+def _spiceinit(corner):
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                        "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{name}" for name in
+              ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+class AnalogRun:
+    """Ramp, comparator bias line and supply current of one full-channel run."""
+
+    def __init__(self, folder, stop):
+        analog = read_wrdata(os.path.join(folder, "analog.txt"),
+                             ["time", "v(xdut.ramp)", "v(xdut.vbp_cmp)", "v(xdut.rst)",
+                              "i(vavdd)"], until=stop)
+        self.folder = folder
+        self.time = analog["time"]
+        self.ramp = analog["v(xdut.ramp)"]
+        self.vbp_cmp = analog["v(xdut.vbp_cmp)"]
+        self.reset = analog["v(xdut.rst)"]
+        self.supply = -analog["i(vavdd)"]
+
+    def mean_supply(self, start, stop):
+        """Mean avdd current between two times, by trapezoids on the run's own steps."""
+        inside = (self.time >= start) & (self.time <= stop)
+        if inside.sum() < 10:
+            raise WaveError(f"only {inside.sum()} samples between {start:.4g} and {stop:.4g} s")
+        return float(np.trapezoid(self.supply[inside], self.time[inside])
+                     / (self.time[inside][-1] - self.time[inside][0]))
+
+
+class ChannelRun(AnalogRun):
+    """A full-channel run that reached eoc, with its codes and fired bits."""
+
+    def __init__(self, folder, stop):
+        super().__init__(folder, stop)
+        end = self.time[-1]
+        digital = Vcd(os.path.join(folder, "digital.vcd"), end)
+        words = [Vcd(os.path.join(folder, f"cell{cell}.vcd"), end)
+                 for cell in range(codes.CELLS)]
+        self.codes, self.fired, self.eoc_time = codes.read_channel(digital, words)
+        self.count_open = self.eoc_time - COUNTS * CLOCK_PERIOD
+        self.eoc_falls = [time for time in digital.edges("eoc", rising=False)
+                          if time > self.eoc_time]
+
+    def eoc_held(self):
+        """eoc stayed high from its rise to the end of the run."""
+        return not self.eoc_falls
+
+
+def params(levels, vramp0=0.41, trim=8, stop=600e-9):
+    if len(levels) != codes.CELLS:
+        raise ValueError(f"{len(levels)} levels for {codes.CELLS} cells")
+    values = {"vramp0_level": f"{vramp0:.6f}", "trim_code": str(int(trim)),
+              "t_stop": f"{stop * 1e9:.1f}n"}
+    for cell, level in enumerate(levels):
+        values[f"vin{cell}_level"] = f"{level:.6f}"
+    return values
+
+
+def convert(corner, name, levels, vramp0=0.41, trim=8, stop=600e-9):
+    folder = simulate(corner, name, params(levels, vramp0, trim, stop))
+    return ChannelRun(folder, stop)

@@ -1,0 +1,78 @@
+# ==============================================================================
+# conversion.py : trim search, offset calibration and the sixteen-level run
+# ==============================================================================
+"""Command bench `conversion` at one corner.
+
+The trim code comes from the ramp alone, vramp0 is centred so that a 1.0 V
+cell reads 127.5, two offset runs at 1.0 V half an LSB apart give each cell's
+offset, and the sixteen-level run is judged against one channel line.
+"""
+import os
+import sys
+
+import numpy as np
+
+from . import calibration, channel, codes
+
+TRIM_DECK = os.path.join(channel.ROOT, "benches", "trim.sp")
+LEVELS = 0.52 + 0.064 * np.arange(codes.CELLS)
+CENTRE_CODE = 127.5
+START_VRAMP0 = 0.41
+
+
+def trim_search(corner):
+    """Trim code and full scale (V) from the ramp bench, nearest 1 V."""
+    folder = channel.simulate(corner, "trim", {}, TRIM_DECK, logic=None)
+    found = channel.figures(folder)
+    if "trim_code" not in found:
+        raise channel.SimulationError(f"{folder}: the ramp bench printed no trim_code")
+    code = int(found["trim_code"])
+    key = f"fs_code{code}"
+    if key not in found:
+        raise channel.SimulationError(f"{folder}: no {key}")
+    return code, found[key]
+
+
+def main():
+    corner = channel.Corner()
+    trim, full_scale = trim_search(corner)
+    lsb = full_scale / channel.COUNTS
+    print(f"trim_code = {trim}")
+    print(f"full_scale_v = {full_scale:.4f}")
+
+    # centring
+    first = channel.convert(corner, "centre", [1.0] * codes.CELLS, START_VRAMP0, trim)
+    if not first.fired.all():
+        raise channel.SimulationError(f"centring run: cells {np.nonzero(~first.fired)[0]} never fired")
+    vramp0 = START_VRAMP0 + (first.codes.mean() - CENTRE_CODE) * lsb
+    print(f"centre_mean_code = {first.codes.mean():.3f}")
+    print(f"vramp0_v = {vramp0:.5f}")
+
+    # two offset runs half an LSB apart
+    low = channel.convert(corner, "offset_a", [1.0] * codes.CELLS, vramp0 - lsb / 4, trim)
+    high = channel.convert(corner, "offset_b", [1.0] * codes.CELLS, vramp0 + lsb / 4, trim)
+    offsets = calibration.offsets(low.codes, high.codes)
+    print(f"offset_mean_code = {(low.codes.mean() + high.codes.mean()) / 2:.3f}")
+    print(f"offset_spread_lsb = {offsets.max() - offsets.min():.3f}")
+
+    # sixteen levels
+    run = channel.convert(corner, "levels", LEVELS, vramp0, trim)
+    residuals, gain, intercept = calibration.code_error(LEVELS, run.codes, offsets)
+    worst_cell, worst_error = codes.worst(residuals)
+    done = codes.converted(run.codes, run.fired)
+    for cell in range(codes.CELLS):
+        print(f"level_cell{cell} = {LEVELS[cell]:.3f}")
+        print(f"code_cell{cell} = {run.codes[cell]}")
+        print(f"offset_cell{cell} = {offsets[cell]:.3f}")
+    print(f"gain_codes_per_v = {gain:.3f}")
+    print(f"intercept_codes = {intercept:.3f}")
+    print(f"worst_cell = {worst_cell}")
+    print(f"code_error_lsb = {abs(worst_error):.3f}")
+    print(f"cells_converted = {int(done.sum())}")
+    print(f"clearance_low_lsb = {int(run.codes.min())}")
+    print(f"clearance_high_lsb = {codes.FULL_SCALE - int(run.codes.max())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

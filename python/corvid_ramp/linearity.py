@@ -1,0 +1,35 @@
+# ==============================================================================
+# linearity.py : ramp deviation with sixteen comparators firing
+# ==============================================================================
+"""Command bench `ramp_linearity` at one corner.
+
+The trim code comes from the ramp bench, and the channel then converts the
+sixteen levels, so every comparator fires during the ramp it loads.
+"""
+import sys
+
+from . import channel, conversion, rampfit, settling
+
+RUNUP = 32 * channel.CLOCK_PERIOD
+
+
+def main():
+    corner = channel.Corner()
+    trim, _ = conversion.trim_search(corner)
+    run = channel.convert(corner, "levels", conversion.LEVELS, conversion.START_VRAMP0, trim)
+    slope, intercept, deviation = rampfit.fit(run.time, run.ramp)
+    at_start = rampfit.deviation_at(run.time, run.ramp, 0.5, slope, intercept)
+    release = run.count_open - RUNUP
+    tau, _, _, _ = settling.start_lag(run.time, run.ramp, release)
+
+    print(f"trim_code = {trim}")
+    print(f"slope_mv_per_ns = {slope * 1e-6:.4f}")
+    print(f"full_scale_v = {rampfit.full_scale(slope):.4f}")
+    print(f"deviation_at_0p5_mv = {at_start * 1e3:.3f}")
+    print(f"start_tau_ns = {tau * 1e9:.2f}")
+    print(f"deviation_mv = {deviation * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

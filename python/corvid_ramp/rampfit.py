@@ -1,0 +1,58 @@
+# ==============================================================================
+# rampfit.py : ramp line fit, deviation and start lag
+# ==============================================================================
+import numpy as np
+
+from .waves import WaveError
+
+
+def window(time, ramp, low=0.5, high=1.5):
+    """Samples of the first rise of the ramp from low to high."""
+    time = np.asarray(time, dtype=float)
+    ramp = np.asarray(ramp, dtype=float)
+    above = np.nonzero(ramp >= low)[0]
+    if above.size == 0:
+        raise WaveError(f"ramp never reaches {low} V")
+    start = above[0]
+    past = np.nonzero(ramp[start:] >= high)[0]
+    if past.size == 0:
+        raise WaveError(f"ramp never reaches {high} V (peak {ramp.max():.3f} V)")
+    stop = start + past[0]
+    if stop - start < 20:
+        raise WaveError(f"only {stop - start} samples between {low} and {high} V")
+    return time[start:stop + 1], ramp[start:stop + 1]
+
+
+def fit(time, ramp, low=0.5, high=1.5):
+    """Least-squares line through the ramp between low and high.
+
+    Returns (slope in V/s, intercept in V, deviation in V), the deviation
+    being the largest distance of the ramp from that line. The samples are
+    resampled on an even time grid first, so the step control of the
+    simulator does not weight the fit.
+    """
+    time, ramp = window(time, ramp, low, high)
+    grid = np.linspace(time[0], time[-1], 2001)
+    values = np.interp(grid, time, ramp)
+    slope, intercept = np.polyfit(grid, values, 1)
+    residual = values - (slope * grid + intercept)
+    if slope <= 0:
+        raise WaveError(f"ramp slope {slope:.3g} V/s is not positive")
+    return slope, intercept, float(np.max(np.abs(residual)))
+
+
+def deviation_at(time, ramp, level, slope, intercept):
+    """Distance of the ramp from the fitted line where it crosses level."""
+    time = np.asarray(time, dtype=float)
+    ramp = np.asarray(ramp, dtype=float)
+    above = np.nonzero(ramp >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise WaveError(f"ramp does not cross {level} V")
+    index = above[0]
+    crossing = np.interp(level, ramp[index - 1:index + 1], time[index - 1:index + 1])
+    return float(level - (slope * crossing + intercept))
+
+
+def full_scale(slope, counts=256, period=1.25e-9):
+    """Ramp travel over the count window, in volts."""
+    return slope * counts * period
