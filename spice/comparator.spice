@@ -27,9 +27,9 @@ XMQ    q      q       vss    vss    sg13_hv_nmos w=1.5u  l=2u    ng=1  $ gm/ID 4
 XMQ2   out1   q       vss    vss    sg13_hv_nmos w=1.5u  l=2u    ng=1  $ matches XMQ
 
 * ---------------------------------------------------------------- gain stage
-* The trip point of XMR lies near the balance level of out1. XMF closes a
-* positive loop once o2 falls, which sharpens only the rising edge because
-* it stays off until the stage has tripped.
+* XMR trips near 0.75 V, which out1 reaches only after the currents of the
+* two paths have crossed. XMF closes a positive loop once o2 falls, so it
+* sharpens the rising edge and leaves the trip point alone.
 XMR    o2     out1    vss    vss    sg13_hv_nmos w=1u    l=0.6u  ng=1  $ small gate, out1 is the slow node
 XML    o2     vbp_cmp avdd   avdd   sg13_hv_pmos w=1u    l=2u    ng=1  $ quarter bias unit, 1.25 uA
 XMF    out1   o2      avdd   avdd   sg13_hv_pmos w=0.3u  l=0.5u  ng=1  $ weak, speeds the edge only

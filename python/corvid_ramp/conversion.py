@@ -33,6 +33,16 @@ def trim_search(corner):
     return code, found[key]
 
 
+def centre(corner, trim, lsb):
+    """vramp0 that puts a 1.0 V cell at code 127.5, from one run at 1.0 V."""
+    first = channel.convert(corner, "centre", [1.0] * codes.CELLS, START_VRAMP0, trim)
+    if not first.fired.all():
+        raise channel.SimulationError(
+            f"centring run: cells {list(np.nonzero(~first.fired)[0])} never fired")
+    print(f"centre_mean_code = {first.codes.mean():.3f}")
+    return START_VRAMP0 + (first.codes.mean() - CENTRE_CODE) * lsb
+
+
 def main():
     corner = channel.Corner()
     trim, full_scale = trim_search(corner)
@@ -40,12 +50,7 @@ def main():
     print(f"trim_code = {trim}")
     print(f"full_scale_v = {full_scale:.4f}")
 
-    # centring
-    first = channel.convert(corner, "centre", [1.0] * codes.CELLS, START_VRAMP0, trim)
-    if not first.fired.all():
-        raise channel.SimulationError(f"centring run: cells {np.nonzero(~first.fired)[0]} never fired")
-    vramp0 = START_VRAMP0 + (first.codes.mean() - CENTRE_CODE) * lsb
-    print(f"centre_mean_code = {first.codes.mean():.3f}")
+    vramp0 = centre(corner, trim, lsb)
     print(f"vramp0_v = {vramp0:.5f}")
 
     # two offset runs half an LSB apart

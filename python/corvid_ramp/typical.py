@@ -1,27 +1,32 @@
 # ==============================================================================
 # typical.py : one conversion of all cells at VIN, before calibration
 # ==============================================================================
-"""Command bench `typical`: every cell at VIN (environment, default 0.75 V)."""
+"""Command bench `typical`: every cell at VIN (environment, default 0.75 V).
+
+The channel is set up as in use at the corner: the trim code from the ramp
+bench and vramp0 centred so that a 1.0 V cell reads 127.5. No per-cell offset
+or gain calibration is applied.
+"""
 import os
 import sys
 
 import numpy as np
 
-from . import channel, codes
+from . import channel, codes, conversion
 
-SUPPLY_LOW, SUPPLY_HIGH = 0.5, 1.5
+SUPPLY_LOW, SUPPLY_HIGH = 0.5, 1.5  # input range
 
 
 def main():
     vin = float(os.environ.get("VIN", "0.75"))
-    trim = int(os.environ.get("TRIM", "8"))
-    vramp0 = float(os.environ.get("VRAMP0", "0.41"))
     if not SUPPLY_LOW <= vin <= SUPPLY_HIGH:
         print(f"VIN = {vin} V is outside the input range 0.5 to 1.5 V", file=sys.stderr)
         return 2
     corner = channel.Corner()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    trim, full_scale = conversion.trim_search(corner)
+    vramp0 = conversion.centre(corner, trim, full_scale / channel.COUNTS)
     run = channel.convert(corner, "typical", [vin] * codes.CELLS, vramp0, trim)
 
     ideal = int(np.floor((vin - SUPPLY_LOW) / channel.LSB_VOLTS))
@@ -31,7 +36,7 @@ def main():
 
     print(f"vin_v = {vin:.4f}")
     print(f"trim_code = {trim}")
-    print(f"vramp0_v = {vramp0:.4f}")
+    print(f"vramp0_v = {vramp0:.5f}")
     print(f"ideal_code = {ideal}")
     for cell, value in enumerate(run.codes):
         print(f"code_cell{cell} = {value}")

@@ -26,7 +26,7 @@ def read_wrdata(path, names=None, until=None):
     lines = text.split("\n")[:-1]
     if not lines:
         raise WaveError(f"{path}: empty")
-    header = lines[0].split()
+    header = [name.lower() for name in lines[0].split()]
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
