@@ -27,7 +27,7 @@ $(LOGIC): $(RTL)
 
 $(LONG): $(RTL)
 	rm -rf build/rtl/long && mkdir -p build/rtl/long
-	cd build/rtl/long && ngspice vlnggen -GSETTLE_CYCLES=1200 $(addprefix ../../../,$(RTL)) \
+	cd build/rtl/long && ngspice vlnggen +define+CORVID_SETTLE_CYCLES=1200 $(addprefix ../../../,$(RTL)) \
 	    > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	test -f build/rtl/long/corvid_cosim.so || { tail -20 build/rtl/long/vlnggen.log; exit 1; }
 	cp build/rtl/long/corvid_cosim.so $@

@@ -2,6 +2,7 @@ powerdown : avdd current of the channel and of each leaf with en low
 * ==============================================================================
 * Leakage is taken from a transient, because a failed operating point falls
 * back to a transient of its own and leaves the shifters' latches undecided.
+* The cells track, so that no held node floats at the operating point.
 * ==============================================================================
 .model corvid_logic_cosim d_cosim simulation="$ROOT/build/rtl/corvid_cosim.so" delay=10p
 .include $ROOT/spice/corvid_ramp.spice
@@ -17,7 +18,8 @@ ACLK clk_control clk clock_source
 VRST   rst_n_src 0 pwl(0 0 5n 0 5.2n {dvdd})
 RRST   rst_n_src rst_n 200
 REN    en     0 200
-RSMP   sample 0 200
+VSMP   sample_src 0 {dvdd}
+RSMP   sample_src sample 200
 VTRIM3 trim3_src 0 {dvdd}
 RTRIM3 trim3_src trim3 1k
 RTRIM0 trim0 0 1k
@@ -78,7 +80,7 @@ VCMP   avdd_cmp 0 {vdd}
 XCMP   avdd_cmp dvdd 0 0 avdd_cmp avdd_cmp ramp_out cell_alone cmp_out comparator
 
 VCELL  avdd_cell 0 {vdd}
-XCELL  avdd_cell 0 vin_src 0 avdd_cell cell_alone storage_cell
+XCELL  avdd_cell 0 vin_src avdd_cell 0 cell_alone storage_cell
 
 VSHL   avdd_shift_low 0 {vdd}
 XSHL   avdd_shift_low dvdd 0 0 shift_low shift_low_b level_up
@@ -98,15 +100,24 @@ meas tran shlow_a   avg i(VSHL)   from=400n to=600n
 meas tran shhigh_a  avg i(VSHH)   from=400n to=600n
 * the channel has 16 comparators and cells, and 7 shifters of which one
 * (trim3) is high here
-let leaves = bias_a + ramp_a + 16 * (cmp_a + cell_a) + 6 * shlow_a + shhigh_a
-echo "idle_ua = $&{-idle_a * 1e6}"
-echo "bias_ref_ua = $&{-bias_a * 1e6}"
-echo "ramp_gen_ua = $&{-ramp_a * 1e6}"
-echo "comparator_ua = $&{-cmp_a * 1e6}"
-echo "comparators_ua = $&{-16 * cmp_a * 1e6}"
-echo "storage_cells_ua = $&{-16 * cell_a * 1e6}"
-echo "level_up_low_ua = $&{-shlow_a * 1e6}"
-echo "level_up_high_ua = $&{-shhigh_a * 1e6}"
-echo "sum_of_leaves_ua = $&{-leaves * 1e6}"
+let leaves_a = bias_a + ramp_a + 16 * (cmp_a + cell_a) + 6 * shlow_a + shhigh_a
+let idle_ua = -idle_a * 1e6
+let bias_ua = -bias_a * 1e6
+let ramp_ua = -ramp_a * 1e6
+let cmp_ua = -cmp_a * 1e6
+let cmps_ua = -16 * cmp_a * 1e6
+let cells_ua = -16 * cell_a * 1e6
+let shlow_ua = -shlow_a * 1e6
+let shhigh_ua = -shhigh_a * 1e6
+let leaves_ua = -leaves_a * 1e6
+echo "idle_ua = $&idle_ua"
+echo "bias_ref_ua = $&bias_ua"
+echo "ramp_gen_ua = $&ramp_ua"
+echo "comparator_ua = $&cmp_ua"
+echo "comparators_ua = $&cmps_ua"
+echo "storage_cells_ua = $&cells_ua"
+echo "level_up_low_ua = $&shlow_ua"
+echo "level_up_high_ua = $&shhigh_ua"
+echo "sum_of_leaves_ua = $&leaves_ua"
 .endc
 .end

@@ -5,8 +5,14 @@
 // each one MSB first, so the pins are packed into 30-bit words here and the
 // instance in spice/corvid_ramp.spice lists them in the order of `pins_in`
 // and `pins_out` below (index 0 first).
+// The wake-up bench builds it with +define+CORVID_SETTLE_CYCLES=1200, because
+// ngspice's vlnggen takes no -G option.
+`ifndef CORVID_SETTLE_CYCLES
+`define CORVID_SETTLE_CYCLES 160
+`endif
+
 module corvid_cosim #(
-    parameter SETTLE_CYCLES = 160
+    parameter SETTLE_CYCLES = `CORVID_SETTLE_CYCLES
 ) (
     input  wire [18:0] din,
     output wire [29:0] dout_a,

@@ -110,12 +110,13 @@ class AnalogRun:
     def __init__(self, folder, stop):
         analog = read_wrdata(os.path.join(folder, "analog.txt"),
                              ["time", "v(xdut.ramp)", "v(xdut.vbp_cmp)", "v(xdut.rst)",
-                              "i(vavdd)"], until=stop)
+                              "v(xdut.pwr)", "i(vavdd)"], until=stop)
         self.folder = folder
         self.time = analog["time"]
         self.ramp = analog["v(xdut.ramp)"]
         self.vbp_cmp = analog["v(xdut.vbp_cmp)"]
         self.reset = analog["v(xdut.rst)"]
+        self.powered = analog["v(xdut.pwr)"]
         self.supply = -analog["i(vavdd)"]
 
     def mean_supply(self, start, stop):

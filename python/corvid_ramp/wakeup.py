@@ -29,8 +29,10 @@ def main():
                               logic=channel.LONG_SETTLE)
     run = channel.AnalogRun(folder, STOP)
     tail = run.time >= STOP - 100e-9
-    if np.any(run.reset[tail] < 0.5 * run.reset.max()):
-        raise channel.SimulationError("the ramp left reset before the end of the wake-up run")
+    held = (run.reset[tail] > 0.5 * run.reset.max()) & (run.powered[tail] > 0.5 * run.powered.max())
+    if not held.all():
+        raise channel.SimulationError("the channel was not powered and in reset at the end "
+                                      "of the wake-up run")
     ramp_final = float(run.ramp[tail].mean())
     bias_final = float(run.vbp_cmp[tail].mean())
 
