@@ -4,6 +4,8 @@ comparator_delay : comparator delay over input common mode
 * source is 1 kohm into 1.5 pF (the integrator output as seen through its
 * virtual ground, plus the eleven other comparator inputs and the wire), and
 * an identical network without comparators gives the undisturbed ramp.
+* Sample falls before en, as in the channel, and the cell shift runs from the
+* held level 5 ns after sample falls to the cell voltage at the decision.
 * ******************************************************************************
 
 * ------------------------------------------------------------------ supplies
@@ -143,6 +145,22 @@ let delays[3] = delay4
 let delays[4] = delay5
 let spread = vecmax(delays)-vecmin(delays)
 
+* ------------------------------------------------------------------ cell shift
+meas tran held1 find v(cell1) at=65n
+meas tran held3 find v(cell3) at=65n
+meas tran held5 find v(cell5) at=65n
+meas tran final1 find v(cell1) at=$&to1
+meas tran final3 find v(cell3) at=$&to3
+meas tran final5 find v(cell5) at=$&to5
+let shift1 = (final1-held1)*1e3
+let shift3 = (final3-held3)*1e3
+let shift5 = (final5-held5)*1e3
+let shifts = vector(3)
+let shifts[0] = shift1
+let shifts[1] = shift3
+let shifts[2] = shift5
+let shift_spread = vecmax(shifts)-vecmin(shifts)
+
 * ------------------------------------------------------------------ figures
 let d1 = delay1*1e9
 let d2 = delay2*1e9
@@ -158,5 +176,9 @@ echo "delay_ns_1p25 = $&d4"
 echo "delay_ns_1p50 = $&d5"
 echo "spread_ns = $&spread_ns"
 echo "kick_mv = $&kick_mv"
+echo "cell_shift_mv_0p50 = $&shift1"
+echo "cell_shift_mv_1p00 = $&shift3"
+echo "cell_shift_mv_1p50 = $&shift5"
+echo "cell_shift_spread_mv = $&shift_spread"
 .endc
 .end

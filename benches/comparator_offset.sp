@@ -25,7 +25,7 @@ CVBPO  vbp_ota 0 0.2p
 CVBPC  vbp_cmp 0 0.75p
 
 * ------------------------------------------------------------------ ramp and cell
-* The cell rises by about 30 mV as the comparator wakes and its input pair
+* The cell rises by about 21 mV as the comparator wakes and its input pair
 * turns over, so the ramp spans 1.0 to 1.07 V and the offset is taken against
 * the cell voltage at the trip.
 VRAMP  ramp_src 0 pwl(0 0.99 200n 0.99 1000n 1.07)

@@ -8,31 +8,35 @@
 * held cell to a node that follows the ramp, and the cell would move by tens
 * of mV before the crossing.
 XMT    tail   vbp_cmp avdd   avdd   sg13_hv_pmos w=8u    l=2u    ng=2  $ two bias units, 10 uA
-XM1    n1     inp     tail   avdd   sg13_hv_pmos w=20u   l=0.5u  ng=4  $ 10 um2 for offset, gm/ID 16
-XM2    n2     inn     tail   avdd   sg13_hv_pmos w=20u   l=0.5u  ng=4  $ 10 um2 for offset, gm/ID 16
+XM1    n1     inp     tail   avdd   sg13_hv_pmos w=24u   l=0.75u ng=4  $ 18 um2 for offset, gm/ID 16
+XM2    n2     inn     tail   avdd   sg13_hv_pmos w=24u   l=0.75u ng=4  $ 18 um2 for offset, gm/ID 16
 
-* Diode loads keep n1 and n2 within a few tens of mV of each other, so the
-* input drains barely move and little charge is kicked back onto the ramp.
-XMD1   n1     n1      vss    vss    sg13_hv_nmos w=3u    l=2u    ng=1  $ gm/ID 7, VGS below 0.9 V for headroom
-XMD2   n2     n2      vss    vss    sg13_hv_nmos w=3u    l=2u    ng=1  $ gm/ID 7, VGS below 0.9 V for headroom
+* Long diode loads at gm/ID 4.5 make their mismatch count a quarter as much
+* as the pair's. The pair keeps 0.7 V across it at 0.5 V common mode.
+XMD1   n1     n1      vss    vss    sg13_hv_nmos w=1.5u  l=3u    ng=1  $ VGS 1.05 V at 5 uA
+XMD2   n2     n2      vss    vss    sg13_hv_nmos w=1.5u  l=3u    ng=1  $ VGS 1.05 V at 5 uA
 
-* ---------------------------------------------------------------- second stage
-XMA    pa     n2      vss    vss    sg13_hv_nmos w=3u    l=2u    ng=1  $ copy of the load, 5 uA
-XMB    pb     n1      vss    vss    sg13_hv_nmos w=3u    l=2u    ng=1  $ copy of the load, 5 uA
-XMPA   pa     pa      avdd   avdd   sg13_hv_pmos w=2u    l=2u    ng=1  $ gm/ID 3.5 so its mismatch stays small
-XMPB   pb     pb      avdd   avdd   sg13_hv_pmos w=2u    l=2u    ng=1  $ gm/ID 3.5 so its mismatch stays small
-XMPC   out1   pa      avdd   avdd   sg13_hv_pmos w=2u    l=2u    ng=1  $ matches XMPA
-XMPD   q      pb      avdd   avdd   sg13_hv_pmos w=2u    l=2u    ng=1  $ matches XMPB
-XMQ    q      q       vss    vss    sg13_hv_nmos w=1.5u  l=2u    ng=1  $ gm/ID 4.5 so its mismatch stays small
-XMQ2   out1   q       vss    vss    sg13_hv_nmos w=1.5u  l=2u    ng=1  $ matches XMQ
+* ---------------------------------------------------------------- cell charge compensation
+* The source of XM2 sits at 0 V while the cell is held and follows the cell
+* level at the decision, so its overlap draws a charge that grows with the
+* level. XMC is inverted only once en is high and gives back the same slope.
+XMC    en     inn     en     avdd   sg13_hv_pmos w=1.2u  l=0.7u  ng=1  $ trimmed for a flat cell shift
+
+* ---------------------------------------------------------------- current comparison
+* The ramp side pulls out1 down directly and the cell side pushes it up
+* through the PMOS mirror. Out1 rests low before the crossing, the state
+* that the direct path sets first at power-up, so the output cannot glitch.
+XMA    pa     n2      vss    vss    sg13_hv_nmos w=1.5u  l=3u    ng=1  $ copy of the load
+XMB    out1   n1      vss    vss    sg13_hv_nmos w=1.5u  l=3u    ng=1  $ copy of the load
+XMPA   pa     pa      avdd   avdd   sg13_hv_pmos w=3u    l=1.5u  ng=1  $ gm/ID 3.5, short for a fast pa
+XMPC   out1   pa      avdd   avdd   sg13_hv_pmos w=3u    l=1.5u  ng=1  $ matches XMPA
 
 * ---------------------------------------------------------------- gain stage
-* XMR trips near 0.75 V, which out1 reaches only after the currents of the
-* two paths have crossed. XMF closes a positive loop once o2 falls, so it
-* sharpens the rising edge and leaves the trip point alone.
+* XMF closes a positive loop once o2 falls. It is kept weaker than XMB, so
+* a glitch at power-up cannot latch the output.
 XMR    o2     out1    vss    vss    sg13_hv_nmos w=1u    l=0.6u  ng=1  $ small gate, out1 is the slow node
 XML    o2     vbp_cmp avdd   avdd   sg13_hv_pmos w=1u    l=2u    ng=1  $ quarter bias unit, 1.25 uA
-XMF    out1   o2      avdd   avdd   sg13_hv_pmos w=0.3u  l=0.5u  ng=1  $ weak, speeds the edge only
+XMF    out1   o2      avdd   avdd   sg13_hv_pmos w=0.3u  l=8u    ng=1  $ a few uA, below the 10 uA of XMB
 XI2N   o3     o2      vss    vss    sg13_hv_nmos w=0.5u  l=0.6u  ng=1
 XI2P   o3     o2      avdd   avdd   sg13_hv_pmos w=1u    l=0.5u  ng=1
 
@@ -49,9 +53,7 @@ XBUF   out    xb      dvdd   vss    sg13g2_buf_1
 XCT    tail   en_b    vss    vss    sg13_hv_nmos w=0.3u  l=0.6u  ng=1
 XCN1   n1     en_b    vss    vss    sg13_hv_nmos w=0.3u  l=0.6u  ng=1
 XCN2   n2     en_b    vss    vss    sg13_hv_nmos w=0.3u  l=0.6u  ng=1
-XCQ    q      en_b    vss    vss    sg13_hv_nmos w=0.3u  l=0.6u  ng=1
 XCO    out1   en_b    vss    vss    sg13_hv_nmos w=0.3u  l=0.6u  ng=1
 XCPA   pa     en      avdd   avdd   sg13_hv_pmos w=0.3u  l=0.5u  ng=1
-XCPB   pb     en      avdd   avdd   sg13_hv_pmos w=0.3u  l=0.5u  ng=1
 XCO2   o2     en      avdd   avdd   sg13_hv_pmos w=0.3u  l=0.5u  ng=1
 .ends comparator
