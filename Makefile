@@ -38,6 +38,7 @@ typical: rtl
 
 sizing:
 	$(PYTHON) -m corvid_ramp.sizing sweep
+	$(PYTHON) -m corvid_ramp.sizing show > sizing/operating_points.txt
 
 # ------------------------------------------------------------------ tests and sign-off
 test:

@@ -109,14 +109,14 @@ XDUT avdd dvdd 0 clk rst_n en sample trim0 trim1 trim2 trim3 vramp0
 + corvid_ramp
 
 .tran 0.5n {t_stop}
-.save v(xdut.ramp) v(xdut.vbp_cmp) v(xdut.rst) v(xdut.pwr) i(VAVDD)
+.save v(xdut.ramp) v(xdut.vbp_cmp) v(xdut.rst) v(xdut.pwr) v(xdut.cmp0) v(xdut.cell0) i(VAVDD)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata analog.txt v(xdut.ramp) v(xdut.vbp_cmp) v(xdut.rst) v(xdut.pwr) i(VAVDD)
+wrdata analog.txt v(xdut.ramp) v(xdut.vbp_cmp) v(xdut.rst) v(xdut.pwr) v(xdut.cmp0) v(xdut.cell0) i(VAVDD)
 eprvcd eoc f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 > digital.vcd
 eprvcd c0b0 c0b1 c0b2 c0b3 c0b4 c0b5 c0b6 c0b7 > cell0.vcd
 eprvcd c1b0 c1b1 c1b2 c1b3 c1b4 c1b5 c1b6 c1b7 > cell1.vcd

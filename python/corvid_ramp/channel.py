@@ -7,7 +7,7 @@ import subprocess
 
 import numpy as np
 
-from . import codes
+from . import codes, crossing
 from .waves import Vcd, WaveError, read_wrdata
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -110,13 +110,16 @@ class AnalogRun:
     def __init__(self, folder, stop):
         analog = read_wrdata(os.path.join(folder, "analog.txt"),
                              ["time", "v(xdut.ramp)", "v(xdut.vbp_cmp)", "v(xdut.rst)",
-                              "v(xdut.pwr)", "i(vavdd)"], until=stop)
+                              "v(xdut.pwr)", "v(xdut.cmp0)", "v(xdut.cell0)", "i(vavdd)"],
+                             until=stop)
         self.folder = folder
         self.time = analog["time"]
         self.ramp = analog["v(xdut.ramp)"]
         self.vbp_cmp = analog["v(xdut.vbp_cmp)"]
         self.reset = analog["v(xdut.rst)"]
         self.powered = analog["v(xdut.pwr)"]
+        self.first_comparator = analog["v(xdut.cmp0)"]
+        self.first_cell = analog["v(xdut.cell0)"]
         self.supply = -analog["i(vavdd)"]
 
     def mean_supply(self, start, stop):
@@ -126,6 +129,21 @@ class AnalogRun:
             raise WaveError(f"only {inside.sum()} samples between {start:.4g} and {stop:.4g} s")
         return float(np.trapezoid(self.supply[inside], self.time[inside])
                      / (self.time[inside][-1] - self.time[inside][0]))
+
+
+    def first_delay(self, threshold):
+        """Decision delay of comparator 0 after the ramp passes its cell."""
+        return crossing.decision_delay(self.time, self.ramp, self.first_cell,
+                                       self.first_comparator, threshold)
+
+    def first_fire(self, threshold):
+        """Time at which comparator 0's output first rises through threshold."""
+        above = np.nonzero(self.first_comparator >= threshold)[0]
+        if above.size == 0 or above[0] == 0:
+            raise WaveError(f"{self.folder}: comparator 0 never rose through {threshold} V")
+        index = above[0]
+        return float(np.interp(threshold, self.first_comparator[index - 1:index + 1],
+                               self.time[index - 1:index + 1]))
 
 
 class ChannelRun(AnalogRun):

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from . import calibration, channel, codes
+from . import calibration, channel, codes, rampfit
 
 TRIM_DECK = os.path.join(channel.ROOT, "benches", "trim.sp")
 LEVELS = 0.52 + 0.064 * np.arange(codes.CELLS)
@@ -76,7 +76,39 @@ def main():
     print(f"cells_converted = {int(done.sum())}")
     print(f"clearance_low_lsb = {int(run.codes.min())}")
     print(f"clearance_high_lsb = {codes.FULL_SCALE - int(run.codes.max())}")
+
+    # the sixteen levels again with the trim one code low
+    if trim > 0:
+        slow = channel.convert(corner, "levels_trim_low", LEVELS, vramp0, trim - 1)
+        print(f"cells_converted_trim_low = {int(codes.converted(slow.codes, slow.fired).sum())}")
+
+    # at tt, cell 0 alone at 1.0 V against all 16 at 1.0 V
+    if corner.name == "tt":
+        kick_check(corner, low, vramp0 - lsb / 4, trim, lsb)
     return 0
+
+
+def kick_check(corner, together, vramp0, trim, lsb):
+    """Shift of cell 0's decision when the other 15 fire with it, and the ramp dip."""
+    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.2")) / 2
+    levels = [1.0] + [LEVELS[0]] * (codes.CELLS - 1)
+    alone = channel.convert(corner, "offset_alone", levels, vramp0, trim)
+    slope, _, _ = rampfit.fit(together.time, together.ramp)
+    shift = (together.first_fire(threshold) - alone.first_fire(threshold)) * slope / lsb
+    print(f"kick_shift_lsb = {shift:.3f}")
+    dip = ramp_dip(together, alone, together.first_fire(threshold))
+    print(f"ramp_dip_mv = {dip * 1e3:.3f}")
+
+
+def ramp_dip(together, alone, fire, span=40e-9):
+    """Largest difference of the two ramps near the firing, less their earlier offset."""
+    other = np.interp(together.time, alone.time, alone.ramp)
+    difference = together.ramp - other
+    before = (together.time >= fire - 3 * span) & (together.time < fire - span)
+    near = (together.time >= fire - span) & (together.time <= fire + span)
+    if before.sum() < 10 or near.sum() < 10:
+        raise channel.SimulationError("too few ramp samples around the firing")
+    return float(np.max(np.abs(difference[near] - np.median(difference[before]))))
 
 
 if __name__ == "__main__":

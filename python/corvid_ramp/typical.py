@@ -33,6 +33,7 @@ def main():
     errors = run.codes - ideal
     worst_cell, worst_error = codes.worst(errors)
     power = run.mean_supply(run.count_open, run.eoc_time) * vdd
+    delay = run.first_delay(float(os.environ["SIGNOFF_DVDD"]) / 2)
 
     print(f"vin_v = {vin:.4f}")
     print(f"trim_code = {trim}")
@@ -41,6 +42,7 @@ def main():
     for cell, value in enumerate(run.codes):
         print(f"code_cell{cell} = {value}")
     print(f"cells_fired = {int(run.fired.sum())}")
+    print(f"comparator0_delay_ns = {delay * 1e9:.3f}")
     print(f"worst_cell = {worst_cell}")
     print(f"code_error_lsb = {abs(worst_error):.3f}")
     print(f"active_power_mw = {power * 1e3:.4f}")

@@ -1,0 +1,254 @@
+noise : code noise of one conversion, estimate from .noise
+* ******************************************************************************
+* ngspice has no periodic noise analysis and its devices are silent in
+* transient, so the code noise is an estimate built from .noise analyses of
+* three separate networks, taken at their own operating points and added as a
+* root sum of squares.
+* ******************************************************************************
+
+* KLU breaks .noise
+.option sparse
+
+* ------------------------------------------------------------------ supplies
+VAVDD  avdd     0  {vdd}
+VDVDD  dvdd     0  {dvdd}
+VEN    en_s     0  {vdd}
+VENB   en_b_s   0  0
+REN    en_s     en    500
+RENB   en_b_s   en_b  500
+VHIGH  high_s   0  {vdd}
+VLOW   low_s    0  0
+RHIGH  high_s   high  1k
+RLOW   low_s    low   1k
+
+* ------------------------------------------------------------------ hold capacitor
+* The cell tracks 1.0 V through 1 kohm into a powered-down comparator. Its
+* total output noise is what the switch freezes when sample falls.
+VCIN   cin_s    0  1.0  ac 1
+RCIN   cin_s    cin    1k
+XSC    avdd 0 cin high low cell_t storage_cell
+XCC    avdd dvdd 0 low high high ramp_off cell_t out_off comparator
+VROFF  ramp_off 0  0.41
+
+* ------------------------------------------------------------------ comparator at its trip point
+* Both inputs sit near 1.0 V. The cell is held and its level is set through a
+* noiseless 1 Gohm, and the ramp source is a noiseless 1 kohm, because the
+* noise of both sources is counted in the other parts.
+.param offset = 0
+VCMP   cmp_s    0  1.0
+VOFS   cmp_o    cmp_s  {offset}  ac 1
+RCMP   cmp_o    cmp_ramp  1k  noisy=0
+VHELD  held_s   0  1.0
+RHELD  held_s   cmp_cell  1g  noisy=0
+XSH    avdd 0 held_s low high cmp_cell storage_cell
+XBC    avdd 0 en en_b iramp_c vbp_ota_c vbp_cmp_c bias_ref
+XIRC   iramp_c  iramp_c  0  0  sg13_hv_nmos  w=26u  l=2u  ng=26
+CVBOC  vbp_ota_c  0  0.2p
+* other 15 tails and wire
+CVBCC  vbp_cmp_c  0  0.55p
+XCMP   avdd dvdd 0 en en_b vbp_cmp_c cmp_ramp cmp_cell cmp_out comparator
+XCL    cmp_load cmp_out dvdd 0 sg13g2_buf_1
+
+* The comparator latches through its own output stage, and both states exist
+* for ramp levels from about 50 mV below the trip point up to it. The nodeset
+* keeps the operating point on the rising branch, where the decision is made.
+.nodeset v(xcmp.out1)=0.5 v(xcmp.o2)=2.9
+
+* ------------------------------------------------------------------ ramp in reset
+* Two references, so that the noise reaching the ramp through iramp (the
+* DAC) can be told from the noise of the OTA bias.
+VRST   rst_s    0  {vdd}
+RRST   rst_s    rst    500
+RRSTB  low      rst_b  500
+VSTART start_s  0  0.41
+RSTART start_s  vramp0  1k
+XREF   avdd 0 en en_b iramp_ota vbp_ota vbp_cmp bias_ref
+XIRO   iramp_ota  iramp_ota  0  0  sg13_hv_nmos  w=26u  l=2u  ng=26
+XREFD  avdd 0 en en_b iramp vbp_ota_d vbp_cmp_d bias_ref
+CVBOD  vbp_ota_d  0  20f
+CVBCD  vbp_cmp_d  0  0.8p
+XRAMP  avdd 0 en en_b rst rst_b vramp0 iramp vbp_ota low low low high ramp ramp_gen
+CWR    ramp     0  0.2p
+CWV    vbp_cmp  0  0.1p
+CWO    vbp_ota  0  20f
+
+* unit current into ramp, for the follower's output impedance
+IINJ   0        ramp  dc 0  ac 1
+
+* 16 comparators against held cells from 0.52 to 1.48 V
+VL0    lvl0  0  0.52
+VL1    lvl1  0  0.584
+VL2    lvl2  0  0.648
+VL3    lvl3  0  0.712
+VL4    lvl4  0  0.776
+VL5    lvl5  0  0.84
+VL6    lvl6  0  0.904
+VL7    lvl7  0  0.968
+VL8    lvl8  0  1.032
+VL9    lvl9  0  1.096
+VL10   lvl10 0  1.16
+VL11   lvl11 0  1.224
+VL12   lvl12 0  1.288
+VL13   lvl13 0  1.352
+VL14   lvl14 0  1.416
+VL15   lvl15 0  1.48
+RL0    lvl0  cell0   1g  noisy=0
+RL1    lvl1  cell1   1g  noisy=0
+RL2    lvl2  cell2   1g  noisy=0
+RL3    lvl3  cell3   1g  noisy=0
+RL4    lvl4  cell4   1g  noisy=0
+RL5    lvl5  cell5   1g  noisy=0
+RL6    lvl6  cell6   1g  noisy=0
+RL7    lvl7  cell7   1g  noisy=0
+RL8    lvl8  cell8   1g  noisy=0
+RL9    lvl9  cell9   1g  noisy=0
+RL10   lvl10 cell10  1g  noisy=0
+RL11   lvl11 cell11  1g  noisy=0
+RL12   lvl12 cell12  1g  noisy=0
+RL13   lvl13 cell13  1g  noisy=0
+RL14   lvl14 cell14  1g  noisy=0
+RL15   lvl15 cell15  1g  noisy=0
+XS0    avdd 0 lvl0  low high cell0  storage_cell
+XS1    avdd 0 lvl1  low high cell1  storage_cell
+XS2    avdd 0 lvl2  low high cell2  storage_cell
+XS3    avdd 0 lvl3  low high cell3  storage_cell
+XS4    avdd 0 lvl4  low high cell4  storage_cell
+XS5    avdd 0 lvl5  low high cell5  storage_cell
+XS6    avdd 0 lvl6  low high cell6  storage_cell
+XS7    avdd 0 lvl7  low high cell7  storage_cell
+XS8    avdd 0 lvl8  low high cell8  storage_cell
+XS9    avdd 0 lvl9  low high cell9  storage_cell
+XS10   avdd 0 lvl10 low high cell10 storage_cell
+XS11   avdd 0 lvl11 low high cell11 storage_cell
+XS12   avdd 0 lvl12 low high cell12 storage_cell
+XS13   avdd 0 lvl13 low high cell13 storage_cell
+XS14   avdd 0 lvl14 low high cell14 storage_cell
+XS15   avdd 0 lvl15 low high cell15 storage_cell
+XC0    avdd dvdd 0 en en_b vbp_cmp ramp cell0  out0  comparator
+XC1    avdd dvdd 0 en en_b vbp_cmp ramp cell1  out1  comparator
+XC2    avdd dvdd 0 en en_b vbp_cmp ramp cell2  out2  comparator
+XC3    avdd dvdd 0 en en_b vbp_cmp ramp cell3  out3  comparator
+XC4    avdd dvdd 0 en en_b vbp_cmp ramp cell4  out4  comparator
+XC5    avdd dvdd 0 en en_b vbp_cmp ramp cell5  out5  comparator
+XC6    avdd dvdd 0 en en_b vbp_cmp ramp cell6  out6  comparator
+XC7    avdd dvdd 0 en en_b vbp_cmp ramp cell7  out7  comparator
+XC8    avdd dvdd 0 en en_b vbp_cmp ramp cell8  out8  comparator
+XC9    avdd dvdd 0 en en_b vbp_cmp ramp cell9  out9  comparator
+XC10   avdd dvdd 0 en en_b vbp_cmp ramp cell10 out10 comparator
+XC11   avdd dvdd 0 en en_b vbp_cmp ramp cell11 out11 comparator
+XC12   avdd dvdd 0 en en_b vbp_cmp ramp cell12 out12 comparator
+XC13   avdd dvdd 0 en en_b vbp_cmp ramp cell13 out13 comparator
+XC14   avdd dvdd 0 en en_b vbp_cmp ramp cell14 out14 comparator
+XC15   avdd dvdd 0 en en_b vbp_cmp ramp cell15 out15 comparator
+
+* ------------------------------------------------------------------ integrator capacitance
+* a kit capacitor of the size of Cint, measured at the corner
+VCK    ck       0  0  ac 1
+XCK    ck       0  cap_cmim  w=36.45u  l=36.45u
+
+* ------------------------------------------------------------------ analyses
+* Every figure is integrated from 1 kHz, and slower noise is counted as drift.
+* Each result leaves its plot in a variable, and the const plot is made
+* current before the next analysis, so that a failed analysis finds no
+* vectors to read and the final check prints nothing.
+.control
+set num_threads=1
+
+* trip point, approached from below
+save xcmp.out1 xcmp.o2
+dc VOFS -60m 0 20u
+meas dc trip when v(xcmp.out1)=0.5 cross=1
+let trip_offset = trip
+alterparam offset = $&trip_offset
+destroy all
+reset
+save all
+
+op
+let flag = (abs(v(xcmp.out1) - 0.5) lt 0.02)*(v(xcmp.o2) gt 0.9*v(avdd))
+set trip_ok = "$&flag"
+setplot const
+
+* comparator gain from the ramp input to out1, and Cint
+ac dec 20 1k 10g
+let gain = mag(v(xcmp.out1))
+let current = mag(i(VCK))
+meas ac unity when gain=1 fall=1
+meas ac admittance find current at=1meg
+let capacitance = admittance/(2*pi*1e6)
+set unity = "$&unity"
+set cint = "$&capacitance"
+setplot const
+
+* hold capacitor
+noise v(cell_t) VCIN dec 20 1k 100g
+set cell_v = "$&onoise_total"
+setplot const
+
+* Out1 integrates the pair's current while the ramp crosses, so the noise
+* bandwidth runs to the unity-gain frequency rather than to the 3 dB point.
+noise v(xcmp.out1) VOFS dec 20 1k $unity
+set comparator_v = "$&inoise_total"
+setplot const
+
+* The DAC's current noise is found from the contributions of its own devices
+* and of its reference, each divided by the follower's output impedance.
+* Integrated on Cint from reset release to a mid-scale crossing (200 ns), it
+* has the variance of S_i through the window's response. The window is
+* replaced by a single pole of the same noise bandwidth, T^2/(1+(pi f T)^2),
+* which a log-spaced sweep can integrate.
+noise v(ramp) IINJ dec 20 1k 10g 1
+setplot previous
+let impedance = onoise_spectrum/inoise_spectrum
+let total = onoise_spectrum^2
+let dac = 0*total
+let found = 0
+foreach device xma0.nsg13_hv_nmos xma1.nsg13_hv_nmos xma2.nsg13_hv_nmos xma3.nsg13_hv_nmos xsa0.nsg13_hv_nmos xsa1.nsg13_hv_nmos xmd0.nsg13_hv_pmos xmd1.nsg13_hv_pmos xmd2.nsg13_hv_pmos xsd2.nsg13_hv_nmos xme0.nsg13_hv_nmos xme1.nsg13_hv_nmos xme2.nsg13_hv_nmos xse3.nsg13_hv_nmos xsprk.nsg13_hv_nmos xkp4.nsg13_hv_pmos xkn3.nsg13_hv_nmos xkn4.nsg13_hv_nmos
+  let dac = dac + onoise_n.xramp.$device^2
+  let found = found + length(onoise_n.xramp.$device)/length(frequency)
+end
+foreach device xm1.nsg13_hv_nmos xm2.nsg13_hv_nmos xm2cut.nsg13_hv_nmos xm3.nsg13_hv_pmos xm4.nsg13_hv_pmos xr1.nr1 xm5.nsg13_hv_pmos xm10.nsg13_hv_pmos xm11.nsg13_hv_nmos xm12.nsg13_hv_nmos xm12cut.nsg13_hv_nmos xm13.nsg13_hv_pmos xm14.nsg13_hv_nmos xm14cut.nsg13_hv_nmos xm15.nsg13_hv_pmos xms1.nsg13_hv_nmos xms1en.nsg13_hv_nmos xms2.nsg13_hv_pmos xms3.nsg13_hv_nmos xms3en.nsg13_hv_nmos xmc1.nsg13_hv_pmos xmc2.nsg13_hv_nmos xmc3.nsg13_hv_nmos xmc4.nsg13_hv_pmos xmc5.nsg13_hv_pmos
+  let dac = dac + onoise_n.xrefd.$device^2
+  let found = found + length(onoise_n.xrefd.$device)/length(frequency)
+end
+let flag = found eq 43
+set devices_ok = "$&flag"
+
+let window = 200e-9
+let weight = window^2/(1 + (pi*frequency*window)^2)
+let charge = integ(weight*dac/impedance^2)
+let dac_v = sqrt(charge[length(charge) - 1])/$cint
+set dac_v = "$&dac_v"
+
+* The OTA's noise reaches the ramp through the same unity loop in reset and
+* while integrating, so the rest of the follower's output noise stands for
+* the ramp level at the crossing.
+let others = integ(total - dac)
+let ota_v = sqrt(others[length(others) - 1])
+set ota_v = "$&ota_v"
+setplot const
+
+* ------------------------------------------------------------------ report
+let lsb = 1/256
+let cell_mv = 1000*$cell_v
+let comparator_mv = 1000*$comparator_v
+let ota_mv = 1000*$ota_v
+let dac_mv = 1000*$dac_v
+let code_mv = sqrt(cell_mv^2 + comparator_mv^2 + ota_mv^2 + dac_mv^2)
+let code_lsb = code_mv/(1000*lsb)
+let checks = 0
+let checks = checks + $trip_ok + $devices_ok
+let checks = checks + (code_lsb gt 0)
+if checks = 3
+  echo "code noise is an estimate from .noise analyses, not from a transient"
+  echo "cell_noise_mv = $&cell_mv"
+  echo "comparator_noise_mv = $&comparator_mv"
+  echo "ramp_ota_noise_mv = $&ota_mv"
+  echo "ramp_dac_noise_mv = $&dac_mv"
+  echo "code_noise_mv = $&code_mv"
+  echo "code_noise_lsb = $&code_lsb"
+else
+  echo "noise estimate incomplete, nothing reported"
+end
+.endc
+.end
