@@ -50,9 +50,11 @@ The first review produced the nine findings below.
      - blocks cells converted and code error
      - ``vramp0`` is centred per corner so that a 1.0 V cell reads 127.5.
        Registers preset to 8'h80 (Gray 255) and ``fired`` is an output.
-     - ``conversion`` prints both clearances. Gray and ``fired`` pytests
-       exist. The rerun with the trim one code low and the logic-bench cases
-       are pending.
+     - ``conversion`` prints both clearances (6 LSB at tt) and reruns the
+       sixteen levels with the trim one code low. That rerun converts 15 of
+       16 cells, because one step of the ladder (3.6%) moves the 1.48 V cell
+       by 9.6 LSB. It stays open as a row in ``signoff/pending``. Gray and
+       ``fired`` pytests exist. The logic-bench cases are pending.
    * - R4
      - The 1.0 V offset run is quantised too, and its rounding is common to
        all cells, so the plan's code-error sum reached 1.75 LSB. Kicks of 16
@@ -62,8 +64,9 @@ The first review produced the nine findings below.
        mean, one line fit (gain and common intercept). Low-swing first stage
        in the comparator.
      - The pytest of the synthetic channel (0.95 LSB with one run, at most
-       0.75 with two) exists. The cell-0-alone kick comparison and the
-       mismatch conversion are pending.
+       0.75 with two) exists. At tt ``conversion`` compares cell 0's
+       decision alone and with all 16 firing (``kick_shift_lsb``) and prints
+       the ramp dip. The mismatch conversion is pending.
    * - R5
      - Comparator tails inject their drain swing into a shared bias line and
        pull ``iramp`` by up to 8%.
