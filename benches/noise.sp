@@ -10,6 +10,10 @@ noise : code noise of one conversion, estimate from .noise
 .option sparse
 
 * ------------------------------------------------------------------ supplies
+* The cell and ramp networks stay unpowered while the comparator's trip
+* point is found, so that its operating point comes from direct iteration
+* and the nodeset below holds.
+.param powered = 0
 VAVDD  avdd     0  {vdd}
 VDVDD  dvdd     0  {dvdd}
 VEN    en_s     0  {vdd}
@@ -21,14 +25,23 @@ VLOW   low_s    0  0
 RHIGH  high_s   high  1k
 RLOW   low_s    low   1k
 
+VAVDDR avdd_r   0  {vdd*powered}
+VDVDDR dvdd_r   0  {dvdd*powered}
+VENR   en_r_s   0  {vdd*powered}
+RENR   en_r_s   en_r    500
+RENBR  low_r    en_b_r  500
+VHIGHR high_r_s 0  {vdd*powered}
+RHIGHR high_r_s high_r  1k
+RLOWR  low_r    0       1k
+
 * ------------------------------------------------------------------ hold capacitor
 * The cell tracks 1.0 V through 1 kohm into a powered-down comparator. Its
 * total output noise is what the switch freezes when sample falls.
-VCIN   cin_s    0  1.0  ac 1
+VCIN   cin_s    0  {1.0*powered}  ac 1
 RCIN   cin_s    cin    1k
-XSC    avdd 0 cin high low cell_t storage_cell
-XCC    avdd dvdd 0 low high high ramp_off cell_t out_off comparator
-VROFF  ramp_off 0  0.41
+XSC    avdd_r 0 cin high_r low_r cell_t storage_cell
+XCC    avdd_r dvdd_r 0 low_r high_r high_r ramp_off cell_t out_off comparator
+VROFF  ramp_off 0  {0.41*powered}
 
 * ------------------------------------------------------------------ comparator at its trip point
 * Both inputs sit near 1.0 V. The cell is held and its level is set through a
@@ -50,24 +63,36 @@ XCMP   avdd dvdd 0 en en_b vbp_cmp_c cmp_ramp cmp_cell cmp_out comparator
 XCL    cmp_load cmp_out dvdd 0 sg13g2_buf_1
 
 * The comparator latches through its own output stage, and both states exist
-* for ramp levels from about 50 mV below the trip point up to it. The nodeset
-* keeps the operating point on the rising branch, where the decision is made.
-.nodeset v(xcmp.out1)=0.5 v(xcmp.o2)=2.9
+* for ramp levels from about 50 mV below the trip point up to it. Every node
+* of the comparator and its reference is set to its value on the rising
+* branch of the sweep below, where the decision is made, and the solver is
+* kept from gmin stepping, because otherwise the operating point can land on
+* the latched state.
+.param ns0=2.1 ns1=1.0 ns2=1.0 ns3={vdd-1} ns4=0.5 ns5={vdd} ns6=0 ns7={dvdd} ns8=0
++ ns9=0 ns10=0 ns11=1.0 ns12=1.0 ns13={vdd-1} ns14={vdd-1} ns15=0.6 ns16=0.6 ns17={vdd-1}
++ ns18=1.0 ns19=0.2 ns20=0.1 ns21=0 ns22=0 ns23=0 ns24=0.1 ns25=0.1
+.nodeset v(xcmp.tail)={ns0} v(xcmp.n1)={ns1} v(xcmp.n2)={ns2} v(xcmp.pa)={ns3} v(xcmp.out1)={ns4}
++ v(xcmp.o2)={ns5} v(xcmp.o3)={ns6} v(xcmp.xa)={ns7} v(xcmp.xb)={ns8} v(cmp_out)={ns9}
++ v(cmp_load)={ns10} v(cmp_ramp)={ns11} v(cmp_cell)={ns12} v(vbp_cmp_c)={ns13} v(vbp_ota_c)={ns14}
++ v(iramp_c)={ns15} v(xbc.ng)={ns16} v(xbc.pg)={ns17} v(xbc.nb)={ns18} v(xbc.nd2)={ns19}
++ v(xbc.nr)={ns20} v(xbc.kick)={ns21} v(xbc.start)={ns22} v(xbc.sense)={ns23} v(xbc.sink_ota)={ns24}
++ v(xbc.sink_cmp)={ns25}
 
 * ------------------------------------------------------------------ ramp in reset
 * Two references, so that the noise reaching the ramp through iramp (the
-* DAC) can be told from the noise of the OTA bias.
-VRST   rst_s    0  {vdd}
+* DAC) can be told from the noise of the OTA bias. The correlation of the two
+* paths through one reference in the channel is lost.
+VRST   rst_s    0  {vdd*powered}
 RRST   rst_s    rst    500
-RRSTB  low      rst_b  500
-VSTART start_s  0  0.41
+RRSTB  low_r    rst_b  500
+VSTART start_s  0  {0.41*powered}
 RSTART start_s  vramp0  1k
-XREF   avdd 0 en en_b iramp_ota vbp_ota vbp_cmp bias_ref
+XREF   avdd_r 0 en_r en_b_r iramp_ota vbp_ota vbp_cmp bias_ref
 XIRO   iramp_ota  iramp_ota  0  0  sg13_hv_nmos  w=26u  l=2u  ng=26
-XREFD  avdd 0 en en_b iramp vbp_ota_d vbp_cmp_d bias_ref
+XREFD  avdd_r 0 en_r en_b_r iramp vbp_ota_d vbp_cmp_d bias_ref
 CVBOD  vbp_ota_d  0  20f
 CVBCD  vbp_cmp_d  0  0.8p
-XRAMP  avdd 0 en en_b rst rst_b vramp0 iramp vbp_ota low low low high ramp ramp_gen
+XRAMP  avdd_r 0 en_r en_b_r rst rst_b vramp0 iramp vbp_ota low_r low_r low_r high_r ramp ramp_gen
 CWR    ramp     0  0.2p
 CWV    vbp_cmp  0  0.1p
 CWO    vbp_ota  0  20f
@@ -75,71 +100,72 @@ CWO    vbp_ota  0  20f
 * unit current into ramp, for the follower's output impedance
 IINJ   0        ramp  dc 0  ac 1
 
-* 16 comparators against held cells from 0.52 to 1.48 V
-VL0    lvl0  0  0.52
-VL1    lvl1  0  0.584
-VL2    lvl2  0  0.648
-VL3    lvl3  0  0.712
-VL4    lvl4  0  0.776
-VL5    lvl5  0  0.84
-VL6    lvl6  0  0.904
-VL7    lvl7  0  0.968
-VL8    lvl8  0  1.032
-VL9    lvl9  0  1.096
-VL10   lvl10 0  1.16
-VL11   lvl11 0  1.224
-VL12   lvl12 0  1.288
-VL13   lvl13 0  1.352
-VL14   lvl14 0  1.416
-VL15   lvl15 0  1.48
-RL0    lvl0  cell0   1g  noisy=0
-RL1    lvl1  cell1   1g  noisy=0
-RL2    lvl2  cell2   1g  noisy=0
-RL3    lvl3  cell3   1g  noisy=0
-RL4    lvl4  cell4   1g  noisy=0
-RL5    lvl5  cell5   1g  noisy=0
-RL6    lvl6  cell6   1g  noisy=0
-RL7    lvl7  cell7   1g  noisy=0
-RL8    lvl8  cell8   1g  noisy=0
-RL9    lvl9  cell9   1g  noisy=0
-RL10   lvl10 cell10  1g  noisy=0
-RL11   lvl11 cell11  1g  noisy=0
-RL12   lvl12 cell12  1g  noisy=0
-RL13   lvl13 cell13  1g  noisy=0
-RL14   lvl14 cell14  1g  noisy=0
-RL15   lvl15 cell15  1g  noisy=0
-XS0    avdd 0 lvl0  low high cell0  storage_cell
-XS1    avdd 0 lvl1  low high cell1  storage_cell
-XS2    avdd 0 lvl2  low high cell2  storage_cell
-XS3    avdd 0 lvl3  low high cell3  storage_cell
-XS4    avdd 0 lvl4  low high cell4  storage_cell
-XS5    avdd 0 lvl5  low high cell5  storage_cell
-XS6    avdd 0 lvl6  low high cell6  storage_cell
-XS7    avdd 0 lvl7  low high cell7  storage_cell
-XS8    avdd 0 lvl8  low high cell8  storage_cell
-XS9    avdd 0 lvl9  low high cell9  storage_cell
-XS10   avdd 0 lvl10 low high cell10 storage_cell
-XS11   avdd 0 lvl11 low high cell11 storage_cell
-XS12   avdd 0 lvl12 low high cell12 storage_cell
-XS13   avdd 0 lvl13 low high cell13 storage_cell
-XS14   avdd 0 lvl14 low high cell14 storage_cell
-XS15   avdd 0 lvl15 low high cell15 storage_cell
-XC0    avdd dvdd 0 en en_b vbp_cmp ramp cell0  out0  comparator
-XC1    avdd dvdd 0 en en_b vbp_cmp ramp cell1  out1  comparator
-XC2    avdd dvdd 0 en en_b vbp_cmp ramp cell2  out2  comparator
-XC3    avdd dvdd 0 en en_b vbp_cmp ramp cell3  out3  comparator
-XC4    avdd dvdd 0 en en_b vbp_cmp ramp cell4  out4  comparator
-XC5    avdd dvdd 0 en en_b vbp_cmp ramp cell5  out5  comparator
-XC6    avdd dvdd 0 en en_b vbp_cmp ramp cell6  out6  comparator
-XC7    avdd dvdd 0 en en_b vbp_cmp ramp cell7  out7  comparator
-XC8    avdd dvdd 0 en en_b vbp_cmp ramp cell8  out8  comparator
-XC9    avdd dvdd 0 en en_b vbp_cmp ramp cell9  out9  comparator
-XC10   avdd dvdd 0 en en_b vbp_cmp ramp cell10 out10 comparator
-XC11   avdd dvdd 0 en en_b vbp_cmp ramp cell11 out11 comparator
-XC12   avdd dvdd 0 en en_b vbp_cmp ramp cell12 out12 comparator
-XC13   avdd dvdd 0 en en_b vbp_cmp ramp cell13 out13 comparator
-XC14   avdd dvdd 0 en en_b vbp_cmp ramp cell14 out14 comparator
-XC15   avdd dvdd 0 en en_b vbp_cmp ramp cell15 out15 comparator
+* 16 comparators against cells from 0.52 to 1.48 V, tracking through
+* noiseless sources
+VL0    lvl0  0  {0.52*powered}
+VL1    lvl1  0  {0.584*powered}
+VL2    lvl2  0  {0.648*powered}
+VL3    lvl3  0  {0.712*powered}
+VL4    lvl4  0  {0.776*powered}
+VL5    lvl5  0  {0.84*powered}
+VL6    lvl6  0  {0.904*powered}
+VL7    lvl7  0  {0.968*powered}
+VL8    lvl8  0  {1.032*powered}
+VL9    lvl9  0  {1.096*powered}
+VL10   lvl10 0  {1.16*powered}
+VL11   lvl11 0  {1.224*powered}
+VL12   lvl12 0  {1.288*powered}
+VL13   lvl13 0  {1.352*powered}
+VL14   lvl14 0  {1.416*powered}
+VL15   lvl15 0  {1.48*powered}
+RL0    lvl0  vin0   1k  noisy=0
+RL1    lvl1  vin1   1k  noisy=0
+RL2    lvl2  vin2   1k  noisy=0
+RL3    lvl3  vin3   1k  noisy=0
+RL4    lvl4  vin4   1k  noisy=0
+RL5    lvl5  vin5   1k  noisy=0
+RL6    lvl6  vin6   1k  noisy=0
+RL7    lvl7  vin7   1k  noisy=0
+RL8    lvl8  vin8   1k  noisy=0
+RL9    lvl9  vin9   1k  noisy=0
+RL10   lvl10 vin10  1k  noisy=0
+RL11   lvl11 vin11  1k  noisy=0
+RL12   lvl12 vin12  1k  noisy=0
+RL13   lvl13 vin13  1k  noisy=0
+RL14   lvl14 vin14  1k  noisy=0
+RL15   lvl15 vin15  1k  noisy=0
+XS0    avdd_r 0 vin0  high_r low_r cell0  storage_cell
+XS1    avdd_r 0 vin1  high_r low_r cell1  storage_cell
+XS2    avdd_r 0 vin2  high_r low_r cell2  storage_cell
+XS3    avdd_r 0 vin3  high_r low_r cell3  storage_cell
+XS4    avdd_r 0 vin4  high_r low_r cell4  storage_cell
+XS5    avdd_r 0 vin5  high_r low_r cell5  storage_cell
+XS6    avdd_r 0 vin6  high_r low_r cell6  storage_cell
+XS7    avdd_r 0 vin7  high_r low_r cell7  storage_cell
+XS8    avdd_r 0 vin8  high_r low_r cell8  storage_cell
+XS9    avdd_r 0 vin9  high_r low_r cell9  storage_cell
+XS10   avdd_r 0 vin10 high_r low_r cell10 storage_cell
+XS11   avdd_r 0 vin11 high_r low_r cell11 storage_cell
+XS12   avdd_r 0 vin12 high_r low_r cell12 storage_cell
+XS13   avdd_r 0 vin13 high_r low_r cell13 storage_cell
+XS14   avdd_r 0 vin14 high_r low_r cell14 storage_cell
+XS15   avdd_r 0 vin15 high_r low_r cell15 storage_cell
+XC0    avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell0  out0  comparator
+XC1    avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell1  out1  comparator
+XC2    avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell2  out2  comparator
+XC3    avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell3  out3  comparator
+XC4    avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell4  out4  comparator
+XC5    avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell5  out5  comparator
+XC6    avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell6  out6  comparator
+XC7    avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell7  out7  comparator
+XC8    avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell8  out8  comparator
+XC9    avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell9  out9  comparator
+XC10   avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell10 out10 comparator
+XC11   avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell11 out11 comparator
+XC12   avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell12 out12 comparator
+XC13   avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell13 out13 comparator
+XC14   avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell14 out14 comparator
+XC15   avdd_r dvdd_r 0 en_r en_b_r vbp_cmp ramp cell15 out15 comparator
 
 * ------------------------------------------------------------------ integrator capacitance
 * a kit capacitor of the size of Cint, measured at the corner
@@ -155,14 +181,23 @@ XCK    ck       0  cap_cmim  w=36.45u  l=36.45u
 set num_threads=1
 
 * trip point, approached from below
-save xcmp.out1 xcmp.o2
-dc VOFS -60m 0 20u
+save xcmp.tail xcmp.n1 xcmp.n2 xcmp.pa xcmp.out1 xcmp.o2 xcmp.o3 xcmp.xa xcmp.xb cmp_out cmp_load cmp_ramp cmp_cell vbp_cmp_c vbp_ota_c iramp_c xbc.ng xbc.pg xbc.nb xbc.nd2 xbc.nr xbc.kick xbc.start xbc.sense xbc.sink_ota xbc.sink_cmp
+dc VOFS -100m 100m 50u
 meas dc trip when v(xcmp.out1)=0.5 cross=1
 let trip_offset = trip
 alterparam offset = $&trip_offset
+let point = floor((trip_offset + 100e-3)/50e-6 + 0.5)
+let index = 0
+foreach node xcmp.tail xcmp.n1 xcmp.n2 xcmp.pa xcmp.out1 xcmp.o2 xcmp.o3 xcmp.xa xcmp.xb cmp_out cmp_load cmp_ramp cmp_cell vbp_cmp_c vbp_ota_c iramp_c xbc.ng xbc.pg xbc.nb xbc.nd2 xbc.nr xbc.kick xbc.start xbc.sense xbc.sink_ota xbc.sink_cmp
+  let level = v($node)[point]
+  alterparam ns$&index = $&level
+  let index = index + 1
+end
 destroy all
 reset
 save all
+
+option gminsteps=0 srcsteps=0 itl1=1000
 
 op
 let flag = (abs(v(xcmp.out1) - 0.5) lt 0.02)*(v(xcmp.o2) gt 0.9*v(avdd))
@@ -180,15 +215,22 @@ set unity = "$&unity"
 set cint = "$&capacitance"
 setplot const
 
-* hold capacitor
-noise v(cell_t) VCIN dec 20 1k 100g
-set cell_v = "$&onoise_total"
-setplot const
-
 * Out1 integrates the pair's current while the ramp crosses, so the noise
 * bandwidth runs to the unity-gain frequency rather than to the 3 dB point.
 noise v(xcmp.out1) VOFS dec 20 1k $unity
 set comparator_v = "$&inoise_total"
+setplot const
+
+* cell and ramp networks powered, solver defaults back
+alterparam powered = 1
+destroy all
+reset
+save all
+option gminsteps=1 srcsteps=1 itl1=100
+
+* hold capacitor
+noise v(cell_t) VCIN dec 20 1k 100g
+set cell_v = "$&onoise_total"
 setplot const
 
 * The DAC's current noise is found from the contributions of its own devices

@@ -26,6 +26,10 @@ Vstartf start_f_s 0    0.41 ac 1
 Rstartf start_f_s vramp0_f 1k
 XREFF  avdd 0 en en_b iramp_f vbp_ota_f vbp_cmp_f bias_ref
 XRAMPF avdd 0 en en_b rst_f rst_b_f vramp0_f iramp_f vbp_ota_f low low low high ramp_f ramp_gen
+* 16 comparator input gates held inverted stand in for the comparators. With
+* 16 real comparators the margins came out higher (85.5 deg at tt, 77.4 deg
+* at fast_hot), but the slow_cold operating point then fell back to a transient
+* and took 13 minutes, so the heavier stand-in stays.
 XLOADF avdd    ramp_f  avdd    avdd  sg13_hv_pmos w=20u l=0.5u ng=4 m=16
 Cwiref ramp_f  0       0.2p
 XTAILF tails_f vbp_cmp_f avdd  avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=16

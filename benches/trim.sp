@@ -43,7 +43,10 @@ XRAMP  avdd 0 en en_b rst rst_b vramp0 iramp vbp_ota trim0 trim1 trim2 trim3 ram
 * Loads
 *---------------------------------------------------------------------------
 * 16 comparator input gates with their channels held inverted, the largest
-* capacitance they can show
+* capacitance they can show. Real comparators with their held cells make this
+* sweep take 14 minutes at tt instead of under half a minute, so the stand-in
+* stays. With them firing along the ramp, tt gave the same trim code and full
+* scale, and a deviation of 0.12 mV instead of 0.04 mV.
 XLOAD  avdd    ramp    avdd    avdd  sg13_hv_pmos w=20u l=0.5u ng=4 m=16
 Cwire  ramp    0       0.2p
 * comparator tails on vbp_cmp
