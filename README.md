@@ -24,7 +24,29 @@ The leaves are hand-written SPICE subcircuits in `spice/`, the top `spice/corvid
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/corvid_ramp.toml` of commit d0806d4 on 2026-12-20, and every one is **schematic** (transistor netlists with estimated wire loads). Nothing has been drawn or extracted yet, and there is no real-number model yet, so no figure is labelled extracted or model. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs).
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| wake-up, en to a settled ramp with all comparators biased (ns) | at most 200 | 109.6 | 100.3 | 127.4 | met, schematic |
+| ramp deviation from its best-fit line, 0.5 to 1.5 V (mV) | at most 2 (stretch 1) | 0.132 | 0.116 | 0.137 | met, schematic |
+| code error after offset calibration and channel fit (LSB) | at most 1.5 | 0.504 | 0.497 | 0.529 | met, schematic, no mismatch |
+| cells converted in the sixteen-level run | at least 16 | 16 | 16 | 16 | met, schematic |
+| comparator offset sigma, 30 seeds (mV) | at most 5 | 2.65 | | | met, schematic |
+| active power on avdd over the count (mW) | at most 2.8 | 1.62 | | | met, schematic |
+| powered-down avdd current (uA) | at most 1 | | | 0.045 | met, schematic |
+| typical conversion, every cell at 0.75 V, before calibration (LSB from 64) | at most 4 | 0 | | | met, schematic |
+| trim full-scale error at the chosen code (%) | at most 2 | 0.70 | 1.03 | 1.69 | met, schematic |
+| trim reach from code 8 (%) | at least 15 | 24.9 | 24.9 | 24.9 | met, schematic |
+| comparator delay spread over 0.5 to 1.5 V (ns) | at most 0.4 | 0.006 | 0.011 | 0.007 | met, schematic |
+| ramp loop phase margin (deg) | at least 60 | 79.1 | 86.8 | 70.9 | met, schematic |
+| reference start-up (ns) | at most 200 | 49.9 | 49.3 | 54.5 | met, schematic |
+| code noise, an estimate from .noise (LSB rms) | stretch, at most 0.5 | 0.35 | 0.31 | 0.38 | met, schematic |
+| eoc held after a 20 ns en pulse (ns to the end of the run) | at least 10 | 16.9 | | | met, schematic |
+| cells converted with the trim one code low | at least 16 | 15 | 15 | 15 | missed, open in `signoff/pending` |
+| model agreement, logic bench, reset test, logic flow | | | | | not built, open in `signoff/pending` |
+
+The code error above has no device mismatch. With mismatch at tt, seed 1 gave 0.60 LSB with the cell offsets spread over 2.5 LSB, and seed 2 stopped at an operating point that did not converge (a `signoff sim ... conversion --samples 2` by hand, not part of CI). At tt cell 0 decides 0.06 LSB later when all 16 cells sit at 1.0 V than when it fires alone, and the ramp dips by 1.2 mV just after that common decision. One full-channel transient of 650 ns takes 84 s of CPU on one thread at tt.
 
 ## 3 Setting up and running
 
