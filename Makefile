@@ -41,7 +41,7 @@ sizing:
 	$(PYTHON) -m corvid_ramp.sizing show > sizing/operating_points.txt
 
 # ------------------------------------------------------------------ tests and sign-off
-test:
+test: rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

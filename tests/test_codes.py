@@ -6,7 +6,6 @@ import os
 import numpy as np
 import pytest
 
-from conftest import CASES
 from corvid_ramp import codes
 from corvid_ramp.waves import Vcd, WaveError
 
@@ -43,11 +42,11 @@ def _channel(folder):
     return codes.read_channel(digital, words)
 
 
-def test_logic_dump_reads_known_codes():
+def test_logic_dump_reads_known_codes(logic_dump):
     # comparator 0 rises 16.875 ns after the count opens, comparator 1 rises at
     # 136.875 ns and again later, comparator 15 is high throughout and the rest
     # never rise
-    values, fired, eoc_time = _channel(os.path.join(CASES, "logic_dump"))
+    values, fired, eoc_time = _channel(logic_dump)
     assert values[0] == 13
     assert values[1] == 109
     assert values[15] == 0
@@ -58,15 +57,15 @@ def test_logic_dump_reads_known_codes():
     assert list(np.nonzero(codes.converted(values, fired))[0]) == [0, 1]
 
 
-def test_truncated_dump_fails(tmp_path):
-    source = os.path.join(CASES, "logic_dump", "digital.vcd")
+def test_truncated_dump_fails(tmp_path, logic_dump):
+    source = os.path.join(logic_dump, "digital.vcd")
     with open(source) as handle:
         lines = handle.readlines()
     cut = tmp_path / "digital.vcd"
     start = lines.index("$enddefinitions $end\n")
     cut.write_text("".join(lines[: (start + len(lines)) // 2]))
     digital = Vcd(str(cut), RUN_END)
-    words = [Vcd(os.path.join(CASES, "logic_dump", f"cell{cell}.vcd"), RUN_END)
+    words = [Vcd(os.path.join(logic_dump, f"cell{cell}.vcd"), RUN_END)
              for cell in range(16)]
     with pytest.raises(WaveError):
         codes.read_channel(digital, words)
@@ -84,8 +83,8 @@ def test_missing_dump_fails(tmp_path):
         Vcd(str(tmp_path / "absent.vcd"), RUN_END)
 
 
-def test_dump_cut_inside_a_line_fails(tmp_path):
-    source = os.path.join(CASES, "logic_dump", "digital.vcd")
+def test_dump_cut_inside_a_line_fails(tmp_path, logic_dump):
+    source = os.path.join(logic_dump, "digital.vcd")
     with open(source) as handle:
         text = handle.read()
     cut = tmp_path / "digital.vcd"

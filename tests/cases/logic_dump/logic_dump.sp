@@ -1,12 +1,12 @@
 logic_dump : logic alone under d_cosim, writes the dumps beside it
 * ==============================================================================
-* Generator of the .vcd files in this folder: run `ngspice -b logic_dump.sp`
-* here after `make rtl`. Comparator 0 rises at 280 ns, comparator 1 at 400 ns
-* and again at 420 ns, comparator 15 is high throughout.
+* The tests run it in a folder of their own after `make rtl`, with the logic
+* path set there. Comparator 0 rises at 280 ns, comparator 1 at 400 ns and
+* again at 420 ns, comparator 15 is high throughout.
 * ==============================================================================
 .model osc d_osc(cntl_array=[0 1] freq_array=[800e6 800e6] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 .model ab adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
-.model logic d_cosim simulation="../../../build/rtl/corvid_cosim.so" delay=10p
+.model logic d_cosim simulation="LOGIC" delay=10p
 Vc cntl 0 0
 aclk cntl clk osc
 Vrst rstn_a 0 pwl(0 0 5n 0 5.1n 1.2)
