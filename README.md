@@ -70,7 +70,7 @@ which is what `.ci/run` calls after installing its packages (`requirements.txt` 
 |---|---|
 | `make` / `make rtl` | builds the logic for d_cosim into `build/rtl/` |
 | `make typical VIN=0.75` | trim search, `vramp0` centring and one conversion at VIN, tt |
-| `make test` | pytest of `python/corvid_ramp` |
+| `make test` | pytest of `python/corvid_ramp`, after building the logic |
 | `make signoff` | `signoff run` of the whole configuration |
 | `make check` | both of the above |
 | `make sizing` | sweeps the gm/ID tables into `sizing/` |
