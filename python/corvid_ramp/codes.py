@@ -8,7 +8,6 @@ from .waves import WaveError
 CELLS = 16
 BITS = 8
 FULL_SCALE = 255
-ABOVE_RANGE = 0x80
 
 
 def gray_to_binary(gray):
@@ -67,11 +66,6 @@ def converted(codes, fired):
     """Cells that fired inside the count and read a code clear of both ends."""
     codes = np.asarray(codes)
     return np.asarray(fired) & (codes > 0) & (codes < FULL_SCALE)
-
-
-def ideal_code(vin, low=0.5, high=1.5):
-    """Code of an input on the ideal transfer, 256 steps over low to high."""
-    return (vin - low) / (high - low) * 256.0 - 0.5
 
 
 def worst(errors):

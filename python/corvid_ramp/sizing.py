@@ -150,18 +150,6 @@ def load(path=TABLE):
     return table
 
 
-def width_um(table, kind, length, gm_id, current):
-    """Width that carries current (A) at the given gm/ID, with its VGS and gm/gds."""
-    points = sorted(p for p in table[(kind, length)] if p[0] > 0.5)
-    gm_ids = [p[0] for p in points]
-    if not gm_ids[0] <= gm_id <= gm_ids[-1]:
-        raise ValueError(f"gm/ID {gm_id} outside {gm_ids[0]:.1f} to {gm_ids[-1]:.1f}")
-    density = np.interp(gm_id, gm_ids, [p[1] for p in points])
-    vgs = np.interp(gm_id, gm_ids, [p[2] for p in points])
-    gain = np.interp(gm_id, gm_ids, [p[3] for p in points])
-    return current / density, vgs, gain
-
-
 def operating_point(table, kind, length, width, current):
     """gm/ID, VGS and gm/gds of a device of given width carrying current (A)."""
     points = sorted(table[(kind, length)], key=lambda point: point[1])

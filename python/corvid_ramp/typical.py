@@ -14,12 +14,12 @@ import numpy as np
 
 from . import channel, codes, conversion
 
-SUPPLY_LOW, SUPPLY_HIGH = 0.5, 1.5  # input range
+INPUT_LOW, INPUT_HIGH = 0.5, 1.5
 
 
 def main():
     vin = float(os.environ.get("VIN", "0.75"))
-    if not SUPPLY_LOW <= vin <= SUPPLY_HIGH:
+    if not INPUT_LOW <= vin <= INPUT_HIGH:
         print(f"VIN = {vin} V is outside the input range 0.5 to 1.5 V", file=sys.stderr)
         return 2
     corner = channel.Corner()
@@ -29,7 +29,7 @@ def main():
     vramp0 = conversion.centre(corner, trim, full_scale / channel.COUNTS)
     run = channel.convert(corner, "typical", [vin] * codes.CELLS, vramp0, trim)
 
-    ideal = int(np.floor((vin - SUPPLY_LOW) / channel.LSB_VOLTS))
+    ideal = int(np.floor((vin - INPUT_LOW) / channel.LSB_VOLTS))
     errors = run.codes - ideal
     worst_cell, worst_error = codes.worst(errors)
     power = run.mean_supply(run.count_open, run.eoc_time) * vdd
