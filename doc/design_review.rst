@@ -10,7 +10,8 @@ hand calculation against the specification, the locked limits and the PDK
 files. Every finding below held for the plan. The table gives the failing
 case, its severity, the fix now in the design and the test or run that covers
 it, with whether that test exists yet. A test marked *pending* is listed in
-``signoff/pending``.
+``signoff/pending``. Measured figures quoted in the tables are from the
+``signoff run`` of commit d0806d4, on the schematic.
 
 2 Findings of the first review
 ==============================

@@ -46,7 +46,7 @@ Every figure below comes from one `signoff run signoff/corvid_ramp.toml` of comm
 | cells converted with the trim one code low | at least 16 | 15 | 15 | 15 | missed, open in `signoff/pending` |
 | model agreement, logic bench, reset test, logic flow | | | | | not built, open in `signoff/pending` |
 
-The code error above has no device mismatch. With mismatch at tt, seed 1 gave 0.60 LSB with the cell offsets spread over 2.5 LSB, and seed 2 stopped at an operating point that did not converge (a `signoff sim ... conversion --samples 2` by hand, not part of CI). At tt cell 0 decides 0.06 LSB later when all 16 cells sit at 1.0 V than when it fires alone, and the ramp dips by 1.2 mV just after that common decision. One full-channel transient of 650 ns takes 84 s of CPU on one thread at tt.
+The code error above has no device mismatch. With mismatch at tt (schematic), seed 1 gave 0.60 LSB with the cell offsets spread over 2.5 LSB, and seed 2 stopped at an operating point that did not converge (a `signoff sim ... conversion --samples 2` by hand, not part of CI). In the conversion bench of the same run, at tt, cell 0 decides 0.06 LSB later when all 16 cells sit at 1.0 V than when it fires alone, and the ramp dips by 1.2 mV just after that common decision. One full-channel transient of 650 ns takes 84 s of CPU on one thread at tt (an ngspice run by hand of the `typical` deck, timed with `/usr/bin/time`).
 
 ## 3 Setting up and running
 

@@ -7,3 +7,5 @@ The first start-up pull-up (0.5/20 µm) sourced 2.3 µA and the sense device (2.
 ## 2 Length modulation on the bias lines
 
 The `vbp_ota` and `vbp_cmp` sinks were first mirrored straight from `ng`. They work at 2.2 V of drain against 0.7 V on the 1 µm core diode, and the unit tail carried 6.0 µA instead of 5.0 µA. The sinks now have a mirror of their own, fed by a unit from `pg` into a 4 µm-long diode, and the unit tail carries 5.1 µA at tt with its drain at 1 V.
+
+Figures are from `signoff sim signoff/corvid_ramp.toml startup --corner tt` on the schematic.

@@ -25,3 +25,5 @@ The held cell moved by 24.6 mV at 0.5 V and 30.4 mV at 1.5 V between the end of 
 ## 6 Output latched at power-up
 
 With the cell side pulling `out1` down directly, the tail current overshoot at power-up reached `out1` before the PMOS mirror of the ramp side did, and the positive feedback device held the output high. The ramp side now pulls `out1` down directly, which is also the state before the crossing, and the feedback device is 8 µm long so that its few µA can never hold against the 10 µA of `XMB`. Because the fast swing of `out1` then reaches the ramp side load, the copy `XMB` is kept small; the kick on the ramp is 0.05 mV.
+
+Figures are from `signoff sim signoff/corvid_ramp.toml comparator_delay` at the corner named and `comparator_offset --corner tt --samples 30`, on the schematic. The device-group splits come from a DC Monte Carlo deck outside the project, and were not rerun.

@@ -11,3 +11,5 @@ The first DAC scaled its middle mirror by 19/20 and put the tt slope near code 4
 ## 3 Integrator operating point in the stability bench
 
 The integrator has no DC operating point, so the stability bench holds its ramp at 1.0 V through the reset switch in weak inversion. With the full DAC current in that switch its transconductance (about 170 µS) loaded the inverting node and cut the loop gain by 4 dB at the crossover. The bench now feeds the DAC 50 nA, the switch shows about 2 µS, and the loop gain agrees with the follower's above 3 MHz. A double-injection check at the input gate of a broken copy agreed with the closed-loop method within 1° and 1% at tt.
+
+Figures are from `signoff sim signoff/corvid_ramp.toml stability` and `trim` at the corner named, on the schematic.
