@@ -57,14 +57,15 @@ Cbias  vbp_cmp 0       0.3p
 *---------------------------------------------------------------------------
 * Sweep of the 16 codes
 *---------------------------------------------------------------------------
-* A measurement that fails leaves its vector undefined after "destroy all",
-* so the next line that uses it stops the run before anything is printed.
+* Every full scale starts at -1, which no ramp can give, and the report
+* prints no figure while one is left. Code 0 at the slow crossings needs
+* 1.1 us to reach 1.5 V.
 .control
 set num_threads=1
 save ramp
-let fs = vector(16)*0
+let fs = vector(16)*0 - 1
 let deviation = vector(16)*0
-let tstop = 900e-9
+let tstop = 1300e-9
 let code = 0
 while code < 16
   let bit0 = code - 2*floor(code/2)
@@ -112,6 +113,10 @@ while code < 16
   let value = fs[code]
   echo "fs_code$&code = $&value"
   let code = code + 1
+end
+if vecmin(fs) <= 0
+  echo "trim: a code left no full scale, so no trim figure is given"
+  quit 1
 end
 
 * nearest code to 1 V, both neighbours compared

@@ -1,0 +1,67 @@
+# ==============================================================================
+# trim.py : trim ladder sweep and the chosen code on its real load
+# ==============================================================================
+"""Command bench `trim` at one corner.
+
+The ladder is swept code by code on the stand-in load of benches/trim.sp,
+which picks the code nearest 1 V. That code is then run on the whole channel,
+so the full scale of the figure comes from the ramp loaded by its sixteen
+comparators and held cells, each firing as the ramp passes it.
+"""
+import os
+import sys
+
+from . import channel, codes, rampfit
+
+SWEEP_DECK = os.path.join(channel.ROOT, "benches", "trim.sp")
+LEVELS = [0.52 + 0.064 * cell for cell in range(codes.CELLS)]
+CODES = 16
+
+# the count closes about 20 ns after a slow ramp passes 1.5 V, so the channel
+# ramp is fitted up to 1.45 V
+FIT_HIGH = 1.45
+
+
+def sweep(corner):
+    """Full scale of every code on the stand-in load, and the chosen code."""
+    folder = channel.simulate(corner, "sweep", {}, SWEEP_DECK, logic=None)
+    found = channel.figures(folder)
+    missing = [name for name in [f"fs_code{code}" for code in range(CODES)] + ["trim_code"]
+               if name not in found]
+    if missing:
+        raise channel.SimulationError(f"{folder}: the sweep printed no {', '.join(missing)}")
+    scales = [found[f"fs_code{code}"] for code in range(CODES)]
+    if min(scales) <= 0:
+        raise channel.SimulationError(f"{folder}: a code has no full scale")
+    return scales, int(found["trim_code"])
+
+
+def error_pct(full_scale):
+    return 100 * abs(full_scale - 1.0)
+
+
+def main():
+    corner = channel.Corner()
+    scales, code = sweep(corner)
+
+    run = channel.convert(corner, "load", LEVELS, trim=code)
+    slope, _, _ = rampfit.fit(run.time, run.ramp, 0.5, FIT_HIGH)
+    loaded = rampfit.full_scale(slope)
+
+    for index, value in enumerate(scales):
+        print(f"fs_code{index} = {value:.5f}")
+    steps = [scales[index + 1] / scales[index] for index in range(CODES - 1)]
+    reach = 100 * min(abs(scales[8] - scales[0]), abs(scales[15] - scales[8])) / scales[8]
+    print(f"largest_step_pct = {100 * (max(steps) - 1):.3f}")
+    print(f"trim_code = {code}")
+    print(f"fs_standin_v = {scales[code]:.5f}")
+    print(f"full_scale_v = {loaded:.5f}")
+    print(f"standin_difference_pct = {100 * (scales[code] / loaded - 1):.3f}")
+    print(f"fs_error_pct = {error_pct(loaded):.4f}")
+    print(f"reach_pct = {reach:.3f}")
+    print(f"untrimmed_error_pct = {100 * (scales[8] - 1):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
