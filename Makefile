@@ -11,7 +11,8 @@ RTL     := rtl/corvid_cosim.v rtl/corvid_logic.sv
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all rtl typical check test signoff sizing corners mismatch layout model datasheet clean
+.PHONY: all rtl typical check test signoff sizing corners mismatch layout model datasheet clean \
+        records records-storage records-shifters records-iramp
 
 all: rtl
 
@@ -39,6 +40,31 @@ typical: rtl
 sizing:
 	$(PYTHON) -m corvid_ramp.sizing sweep
 	$(PYTHON) -m corvid_ramp.sizing show > sizing/operating_points.txt
+
+# ------------------------------------------------------------------ recorded runs
+# Two simulations at a time; each table names the commit it was made from.
+RECORDS := build/records
+SIM     := signoff sim -j 2 $(CONFIG)
+
+records: records-storage records-shifters records-iramp
+
+records-storage:
+	$(SIM) storage --corner tt,slow_cold,fast_hot --out $(RECORDS)/storage
+	$(PYTHON) -m corvid_ramp.records_tables storage doc/records/storage_step.md \
+	    storage=$(RECORDS)/storage
+
+records-shifters: rtl
+	$(SIM) level_up --corner slow_cold --at vdd=3.63 --out $(RECORDS)/level_up_crossing
+	$(SIM) level_up --corner tt --out $(RECORDS)/level_up_tt
+	$(SIM) dvdd_absent --corner tt,slow_cold,fast_hot --out $(RECORDS)/dvdd_absent
+	$(PYTHON) -m corvid_ramp.records_tables shifters doc/records/level_shifters.md \
+	    level_up_crossing=$(RECORDS)/level_up_crossing level_up_tt=$(RECORDS)/level_up_tt \
+	    dvdd_absent=$(RECORDS)/dvdd_absent
+
+records-iramp: rtl
+	$(SIM) iramp_probe --corner tt,slow_cold --out $(RECORDS)/iramp_probe
+	$(PYTHON) -m corvid_ramp.records_tables iramp doc/records/iramp_probe.md \
+	    iramp_probe=$(RECORDS)/iramp_probe
 
 # ------------------------------------------------------------------ tests and sign-off
 test: rtl
