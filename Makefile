@@ -42,29 +42,33 @@ sizing:
 	$(PYTHON) -m corvid_ramp.sizing show > sizing/operating_points.txt
 
 # ------------------------------------------------------------------ recorded runs
-# Two simulations at a time; each table names the commit it was made from.
+# Two simulations at a time. Each table names the commit that its runs were
+# made from, which is noted before they start.
 RECORDS := build/records
 SIM     := signoff sim -j 2 $(CONFIG)
 
 records: records-storage records-shifters records-iramp
 
 records-storage:
+	mkdir -p $(RECORDS) && git describe --always --dirty > $(RECORDS)/storage.commit
 	$(SIM) storage --corner tt,slow_cold,fast_hot --out $(RECORDS)/storage
 	$(PYTHON) -m corvid_ramp.records_tables storage doc/records/storage_step.md \
-	    storage=$(RECORDS)/storage
+	    storage=$(RECORDS)/storage commit=$(RECORDS)/storage.commit
 
 records-shifters: rtl
+	mkdir -p $(RECORDS) && git describe --always --dirty > $(RECORDS)/shifters.commit
 	$(SIM) level_up --corner slow_cold --at vdd=3.63 --out $(RECORDS)/level_up_crossing
 	$(SIM) level_up --corner tt --out $(RECORDS)/level_up_tt
 	$(SIM) dvdd_absent --corner tt,slow_cold,fast_hot --out $(RECORDS)/dvdd_absent
 	$(PYTHON) -m corvid_ramp.records_tables shifters doc/records/level_shifters.md \
 	    level_up_crossing=$(RECORDS)/level_up_crossing level_up_tt=$(RECORDS)/level_up_tt \
-	    dvdd_absent=$(RECORDS)/dvdd_absent
+	    dvdd_absent=$(RECORDS)/dvdd_absent commit=$(RECORDS)/shifters.commit
 
 records-iramp: rtl
+	mkdir -p $(RECORDS) && git describe --always --dirty > $(RECORDS)/iramp.commit
 	$(SIM) iramp_probe --corner tt,slow_cold --out $(RECORDS)/iramp_probe
 	$(PYTHON) -m corvid_ramp.records_tables iramp doc/records/iramp_probe.md \
-	    iramp_probe=$(RECORDS)/iramp_probe
+	    iramp_probe=$(RECORDS)/iramp_probe commit=$(RECORDS)/iramp.commit
 
 # ------------------------------------------------------------------ tests and sign-off
 test: rtl

@@ -11,7 +11,8 @@ files. Every finding below held for the plan. The table gives the failing
 case, its severity, the fix now in the design and the test or run that covers
 it, with whether that test exists yet. A test marked *pending* is listed in
 ``signoff/pending``. Measured figures quoted in the tables are from the
-``signoff run`` of commit d0806d4, on the schematic.
+``signoff run`` of commit d0806d4, on the schematic, unless a row names
+another run.
 
 2 Findings of the first review
 ==============================
@@ -74,8 +75,12 @@ The first review produced the nine findings below.
      - blocks model agreement, code error
      - ``bias_ref`` drives ``vbp_cmp``, ``vbp_ota`` and ``iramp`` from
        separate branches.
-     - ``ramp_linearity`` fires all 16 comparators during the ramp (exists).
-       The ``iramp`` probe in the sixteen-level run is pending.
+     - ``ramp_linearity`` fires all 16 comparators during the ramp.
+       ``make records-iramp`` runs the sixteen-level conversion with a 0 V
+       probe between ``bias_ref`` and the DAC (bench ``iramp_probe``). The
+       spread of ``iramp`` over the count is 0.0026% at tt and 0.0023% at
+       slow_cold, against a design target of 0.1% (schematic, commit
+       255c71b). Both exist.
    * - R6
      - A follower with a 10 ns time constant leaves the ramp 4.3 mV off its
        line at 0.5 V when released 19 ns before it.
@@ -106,8 +111,16 @@ The first review produced the nine findings below.
      - degrades margin
      - ``level_up`` sized at ss, -40 C, dvdd 1.08 V, avdd 3.63 V with twice
        the pull-down, and given a defined state without dvdd.
-     - ``level_up`` bench at the corners exists. The crossed-corner and
-       missing-supply runs are pending recorded make targets.
+     - The ``level_up`` bench drives the 16-cell sample load at every
+       corner, with a second shifter whose latch pull-ups are doubled, and
+       prints whether that one still flips both ways. ``make
+       records-shifters`` runs it at ss, -40 C, dvdd 1.08 V and avdd 3.63 V
+       (2.02 ns rising, 2.58 ns falling, flips both ways with the pull-ups
+       doubled) and powers the channel up with dvdd held at 0 (bench
+       ``dvdd_absent``). Without dvdd, ``pwr`` stays low and the avdd
+       current is 0.75 nA at tt and 44.6 nA at fast_hot, against 0.47 nA
+       and 46.1 nA with dvdd present (schematic, commit 255c71b). Both
+       exist. The other crossed corners are pending.
 
 3 Findings of the second review
 ===============================
@@ -143,3 +156,33 @@ The second review added the two cases below.
      - Every full-channel run uses a 20 ns ``en`` pulse, and ``typical``
        prints ``eoc_high_ns`` (a goal of the configuration). The case in the
        logic bench is pending with that bench.
+
+4 Cases raised with the benches
+===============================
+
+The case below was raised when the storage bench was given the real sample
+shifter, and is held by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The charge dummies of the storage cell assume that ``smp`` falls as
+       ``smp_b`` rises, but ``level_up`` releases ``smp_b`` 0.8 to 0.9 ns
+       before ``smp`` falls. A share of the switch charge that depends on
+       the level would bend the held step, and the channel fit cannot
+       remove a bend.
+     - degrades code error
+     - None needed. Driven by the real shifter with its 16-cell load, the
+       held step runs from -2.0 mV at 0.5 V to -0.46 mV at 1.5 V at tt and
+       departs from its straight line by 0.018 LSB at most (slow_cold).
+     - ``storage`` prints the step at eleven levels from 0.5 to 1.5 V and
+       its largest residual from a line, held under 0.1 LSB at every corner
+       by the row ``held_step_residual``. ``make records-storage`` keeps
+       the table (schematic, commit 255c71b). Exists.

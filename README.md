@@ -74,6 +74,10 @@ which is what `.ci/run` calls after installing its packages (`requirements.txt` 
 | `make signoff` | `signoff run` of the whole configuration |
 | `make check` | both of the above |
 | `make sizing` | sweeps the gm/ID tables into `sizing/` |
+| `make records-storage` | held step of the storage cells at tt, slow_cold and fast_hot, table in `doc/records/storage_step.md` |
+| `make records-shifters` | `level_up` at ss, -40 C, dvdd 1.08 V, avdd 3.63 V and the channel powered up without dvdd, table in `doc/records/level_shifters.md` |
+| `make records-iramp` | `iramp` through a probe in the sixteen-level run at tt and slow_cold, table in `doc/records/iramp_probe.md` |
+| `make records` | all three record targets |
 | `make corners`, `make mismatch`, `make layout`, `make model`, `make datasheet` | not built yet, and fail with a message |
 
 ## 4 Layout of the repository
@@ -87,7 +91,7 @@ which is what `.ci/run` calls after installing its packages (`requirements.txt` 
 | `tests/` | pytest cases; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | the configuration, its locked limits and `pending`, the list of what is not met or not built |
 | `sizing/` | gm/ID table and plot of the sg13_hv devices, made by `make sizing` |
-| `doc/` | design review table and notes on design failures |
+| `doc/` | design review table, notes on design failures and, in `doc/records/`, the tables of the recorded runs |
 
 ## 5 Open items
 
