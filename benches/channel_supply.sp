@@ -3,11 +3,14 @@ channel_supply : avdd rising with dvdd present or held at 0
 * channel_supply.sp : avdd current of the channel as avdd powers up
 * ==============================================================================
 .param dvdd_level = 0
+.param t_rise     = 1u
+.param t_stop     = 2u
+.param t_step     = 1n
 
 * ------------------------------------------------------------------ supplies
-* avdd rises from 0 over 1 us. dvdd is either held at 0 or present from the
+* avdd rises from 0 over t_rise. dvdd is either held at 0 or present from the
 * start, and the logic's output bridges swing to the same level.
-VAVDD  avdd 0 pwl(0 0 1u {vdd})
+VAVDD  avdd 0 pwl(0 0 {t_rise} {vdd})
 VDVDD  dvdd 0 {dvdd_level}
 .param dvdd = {dvdd_level}
 
@@ -27,9 +30,9 @@ RTRIM3 trim3  0 1k
 
 * ------------------------------------------------------------------ analog inputs
 * vramp0 and the cell inputs come up with avdd.
-VRAMP0 vramp0_src 0 pwl(0 0 1u 0.41)
+VRAMP0 vramp0_src 0 pwl(0 0 {t_rise} 0.41)
 RRAMP0 vramp0_src vramp0 1k
-VIN    vin_src 0 pwl(0 0 1u 1.0)
+VIN    vin_src 0 pwl(0 0 {t_rise} 1.0)
 RIN0   vin_src vin0  1k
 RIN1   vin_src vin1  1k
 RIN2   vin_src vin2  1k
@@ -69,21 +72,25 @@ XDUT avdd dvdd 0 clk rst_n en sample trim0 trim1 trim2 trim3 vramp0
 + c15b0 c15b1 c15b2 c15b3 c15b4 c15b5 c15b6 c15b7
 + corvid_ramp
 
-.tran 1n 2u
-.save i(VAVDD) v(avdd) v(xdut.pwr) v(xdut.pwr_b) v(xdut.rst) v(xdut.smp)
+.tran {t_step} {t_stop}
+.save i(VAVDD) v(avdd) v(xdut.pwr) v(xdut.pwr_b) v(xdut.rst) v(xdut.smp) v(xdut.xlpwr.absent)
 
 .control
 set num_threads=1
 run
 
 * ------------------------------------------------------------------ settled current and states
-meas tran vana    find v(avdd) at=1.1u
-meas tran supply  avg  i(VAVDD) from=1.6u to=2u
-meas tran peak    min  i(VAVDD) from=0 to=2u
-meas tran pwr     find v(xdut.pwr)   at=2u
-meas tran pwr_b   find v(xdut.pwr_b) at=2u
-meas tran rst     find v(xdut.rst)   at=2u
-meas tran smp     find v(xdut.smp)   at=2u
+* The current is averaged over the last fifth of the run.
+let t_end   = time[length(time)-1]
+let t_from  = 0.8*t_end
+meas tran vana    find v(avdd) at=$&t_end
+meas tran supply  avg  i(VAVDD) from=$&t_from to=$&t_end
+meas tran peak    min  i(VAVDD) from=0 to=$&t_end
+meas tran pwr     find v(xdut.pwr)   at=$&t_end
+meas tran pwr_b   find v(xdut.pwr_b) at=$&t_end
+meas tran rst     find v(xdut.rst)   at=$&t_end
+meas tran smp     find v(xdut.smp)   at=$&t_end
+meas tran absent  find v(xdut.xlpwr.absent) at=$&t_end
 let idle_ua = -supply*1e6
 let peak_ua = -peak*1e6
 echo "avdd_v = $&vana"
@@ -93,5 +100,6 @@ echo "pwr_v = $&pwr"
 echo "pwr_b_v = $&pwr_b"
 echo "rst_v = $&rst"
 echo "smp_v = $&smp"
+echo "absent_v = $&absent"
 .endc
 .end

@@ -125,24 +125,28 @@ def shifters(out_folders):
                      "out_b rise (ns)", "static (nA)", "2x margin, rising", "2x margin, falling"],
                     rows), ""]
     corners = ["tt", "slow_cold", "fast_hot"]
-    names = ["idle_ua_absent", "idle_ua_present", "idle_ratio", "pwr_v_absent",
-             "pwr_b_v_absent", "peak_ua_absent", "pwr_en_low_absent"]
+    runs = [("absent", "dvdd 0, avdd in 1 us"), ("absent_slow", "dvdd 0, avdd in 100 us"),
+            ("present", "dvdd present, avdd in 1 us")]
     rows = []
     for corner in corners:
         where = os.path.join(out_folders["dvdd_absent"], corner)
-        absent, present, ratio, pwr, pwr_b, peak, low = pick(
-            figures(out_folders["dvdd_absent"], "dvdd_absent", corner), names, where)
-        rows.append([corner, f"{absent * 1e3:.3f}", f"{present * 1e3:.3f}", f"{ratio:.2f}",
-                     f"{pwr:.3g}", f"{pwr_b:.3f}", f"{peak:.1f}", "yes" if low == 1 else "no"])
+        found = figures(out_folders["dvdd_absent"], "dvdd_absent", corner)
+        for suffix, label in runs:
+            current, pwr, pwr_b, absent = pick(
+                found, [f"{name}_{suffix}" for name in ("idle_ua", "pwr_v", "pwr_b_v", "absent_v")],
+                where)
+            rows.append([corner, label, f"{current * 1e3:.3f}", f"{pwr:.3g}", f"{pwr_b:.3f}",
+                         f"{absent:.3f}"])
     lines += ["## 2 Channel powered up without dvdd", "",
-              "The `dvdd_absent` bench raises avdd from 0 over 1 us on the whole channel with "
-              "dvdd held at 0, then again with dvdd present, and averages the avdd current "
-              "from 1.6 to 2 us. Every logic input is low and no clock runs in both runs. "
-              "It is run by `signoff sim signoff/corvid_ramp.toml dvdd_absent "
-              "--corner tt,slow_cold,fast_hot`.", ""]
-    lines += [table(["corner", "avdd current, dvdd 0 (nA)", "avdd current, dvdd present (nA)",
-                     "ratio", "pwr, dvdd 0 (V)", "pwr_b, dvdd 0 (V)",
-                     "peak during the rise (uA)", "pwr_en low"], rows), ""]
+              "The `dvdd_absent` bench raises avdd from 0 on the whole channel three times: "
+              "over 1 us and over 100 us with dvdd held at 0, and over 1 us with dvdd present. "
+              "Every logic input is low and no clock runs. The avdd current is averaged over "
+              "the last fifth of each run (2 us and 500 us long), and `absent` is the "
+              "dvdd-absent node of the `pwr_en` shifter at the end. The bench is run by "
+              "`signoff sim signoff/corvid_ramp.toml dvdd_absent --corner tt,slow_cold,fast_hot`.",
+              "", "The currents and states of the three power-ups are given below.", ""]
+    lines += [table(["corner", "power-up", "avdd current (nA)", "pwr (V)", "pwr_b (V)",
+                     "absent (V)"], rows), ""]
     return "\n".join(lines)
 
 
