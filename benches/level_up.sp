@@ -15,8 +15,8 @@ RSRC   src   a  200
 XBUF   in    a  dvdd  0  sg13g2_buf_1
 
 * ------------------------------------------------------------------ shifter on the sample load
-* The sample shifter carries the heaviest load of the seven, the 16 cell
-* gates and the wire estimates of the top.
+* The sample shifter is loaded as in the top, by the 16 cell gates and the
+* wire estimates.
 XDUT   avdd  dvdd  0  in  out  out_b  level_up
 CWOUT  out    0  150f
 CWOUTB out_b  0  150f

@@ -116,11 +116,11 @@ The first review produced the nine findings below.
        prints whether that one still flips both ways. ``make
        records-shifters`` runs it at ss, -40 C, dvdd 1.08 V and avdd 3.63 V
        (2.02 ns rising, 2.58 ns falling, flips both ways with the pull-ups
-       doubled) and powers the channel up with dvdd held at 0 (bench
-       ``dvdd_absent``). Without dvdd, ``pwr`` stays low and the avdd
-       current is 0.75 nA at tt and 44.6 nA at fast_hot, against 0.47 nA
-       and 46.1 nA with dvdd present (schematic, commit 255c71b). Both
-       exist. The other crossed corners are pending.
+       doubled, commit e71f972) and powers the channel up with dvdd held at 0 (bench
+       ``dvdd_absent``). Without dvdd, ``pwr`` stays low, and after avdd
+       rises over 100 us the avdd current is 0.08 nA at tt and 43.5 nA at
+       fast_hot, against 46.1 nA at fast_hot with dvdd present (schematic,
+       commit e71f972). Both exist. The other crossed corners are pending.
 
 3 Findings of the second review
 ===============================

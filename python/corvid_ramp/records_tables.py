@@ -142,7 +142,9 @@ def shifters(out_folders):
               "over 1 us and over 100 us with dvdd held at 0, and over 1 us with dvdd present. "
               "Every logic input is low and no clock runs. The avdd current is averaged over "
               "the last fifth of each run (2 us and 500 us long), and `absent` is the "
-              "dvdd-absent node of the `pwr_en` shifter at the end. The bench is run by "
+              "dvdd-absent node of the `pwr_en` shifter at the end. A 1 us power-up can "
+              "still be charging slow nodes when its run ends, which the 100 us one is not. "
+              "The bench is run by "
               "`signoff sim signoff/corvid_ramp.toml dvdd_absent --corner tt,slow_cold,fast_hot`.",
               "", "The currents and states of the three power-ups are given below.", ""]
     lines += [table(["corner", "power-up", "avdd current (nA)", "pwr (V)", "pwr_b (V)",

@@ -2,7 +2,7 @@
 
 # Level shifters at the sizing point and without dvdd
 
-All figures are schematic, from commit 255c71b.
+All figures are schematic, from commit e71f972.
 
 ## 1 level_up at its sizing point
 
@@ -15,10 +15,18 @@ The `level_up` bench drives the sample load (16 storage cells and the wire estim
 
 ## 2 Channel powered up without dvdd
 
-The `dvdd_absent` bench raises avdd from 0 over 1 us on the whole channel with dvdd held at 0, then again with dvdd present, and averages the avdd current from 1.6 to 2 us. Every logic input is low and no clock runs in both runs. It is run by `signoff sim signoff/corvid_ramp.toml dvdd_absent --corner tt,slow_cold,fast_hot`.
+The `dvdd_absent` bench raises avdd from 0 on the whole channel three times: over 1 us and over 100 us with dvdd held at 0, and over 1 us with dvdd present. Every logic input is low and no clock runs. The avdd current is averaged over the last fifth of each run (2 us and 500 us long), and `absent` is the dvdd-absent node of the `pwr_en` shifter at the end. A 1 us power-up can still be charging slow nodes when its run ends, which the 100 us one is not. The bench is run by `signoff sim signoff/corvid_ramp.toml dvdd_absent --corner tt,slow_cold,fast_hot`.
 
-| corner | avdd current, dvdd 0 (nA) | avdd current, dvdd present (nA) | ratio | pwr, dvdd 0 (V) | pwr_b, dvdd 0 (V) | peak during the rise (uA) | pwr_en low |
-|---|---|---|---|---|---|---|---|
-| tt | 0.749 | 0.469 | 1.60 | 1.51e-08 | 3.300 | 29.9 | yes |
-| slow_cold | 0.546 | 0.318 | 1.72 | 9.47e-09 | 2.970 | 36.1 | yes |
-| fast_hot | 44.644 | 46.071 | 0.97 | 6.88e-07 | 3.630 | 23.3 | yes |
+The currents and states of the three power-ups are given below.
+
+| corner | power-up | avdd current (nA) | pwr (V) | pwr_b (V) | absent (V) |
+|---|---|---|---|---|---|
+| tt | dvdd 0, avdd in 1 us | 0.749 | 1.51e-08 | 3.300 | 2.939 |
+| tt | dvdd 0, avdd in 100 us | 0.078 | 8.91e-10 | 3.300 | 2.940 |
+| tt | dvdd present, avdd in 1 us | 0.469 | 1.51e-08 | 3.300 | 0.000 |
+| slow_cold | dvdd 0, avdd in 1 us | 0.546 | 9.47e-09 | 2.970 | 2.684 |
+| slow_cold | dvdd 0, avdd in 100 us | 0.001 | 1.46e-11 | 2.970 | 2.684 |
+| slow_cold | dvdd present, avdd in 1 us | 0.318 | 9.47e-09 | 2.970 | 0.000 |
+| fast_hot | dvdd 0, avdd in 1 us | 44.644 | 6.88e-07 | 3.630 | 3.185 |
+| fast_hot | dvdd 0, avdd in 100 us | 43.490 | 6.66e-07 | 3.630 | 3.628 |
+| fast_hot | dvdd present, avdd in 1 us | 46.071 | 6.88e-07 | 3.630 | 0.000 |
