@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from corvid_ramp import channel, records_iramp, records_tables
+from corvid_ramp import channel, records_dvdd_absent, records_iramp, records_tables
 from corvid_ramp.waves import WaveError
 
 
@@ -113,3 +113,11 @@ def test_commit_of_the_runs(tmp_path):
         records_tables.commit(str(path))
     with pytest.raises(records_tables.RecordError):
         records_tables.commit(str(tmp_path / "none.commit"))
+
+
+# ------------------------------------------------------------------ powered-down state
+def test_powered_down_needs_both_rails():
+    found = {"avdd_v": 3.63, "pwr_v": 1e-6, "pwr_b_v": 3.63}
+    assert records_dvdd_absent.powered_down(found)
+    assert not records_dvdd_absent.powered_down({**found, "pwr_v": 3.63, "pwr_b_v": 1e-6})
+    assert not records_dvdd_absent.powered_down({**found, "pwr_b_v": 1.8})
