@@ -59,14 +59,14 @@ records-shifters: rtl
 	mkdir -p $(RECORDS) && git describe --always --dirty > $(RECORDS)/shifters.commit
 	$(SIM) level_up --corner slow_cold --at vdd=3.63 --out $(RECORDS)/level_up_crossing
 	$(SIM) level_up --corner tt --out $(RECORDS)/level_up_tt
-	$(SIM) dvdd_absent --corner tt,slow_cold,fast_hot --out $(RECORDS)/dvdd_absent
+	signoff sim -j 2 records/records.toml dvdd_absent --corner tt,slow_cold,fast_hot --out $(RECORDS)/dvdd_absent
 	$(PYTHON) -m corvid_ramp.records_tables shifters doc/records/level_shifters.md \
 	    level_up_crossing=$(RECORDS)/level_up_crossing level_up_tt=$(RECORDS)/level_up_tt \
 	    dvdd_absent=$(RECORDS)/dvdd_absent commit=$(RECORDS)/shifters.commit
 
 records-iramp: rtl
 	mkdir -p $(RECORDS) && git describe --always --dirty > $(RECORDS)/iramp.commit
-	$(SIM) iramp_probe --corner tt,slow_cold --out $(RECORDS)/iramp_probe
+	signoff sim -j 2 records/records.toml iramp_probe --corner tt,slow_cold --out $(RECORDS)/iramp_probe
 	$(PYTHON) -m corvid_ramp.records_tables iramp doc/records/iramp_probe.md \
 	    iramp_probe=$(RECORDS)/iramp_probe commit=$(RECORDS)/iramp.commit
 
