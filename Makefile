@@ -11,7 +11,7 @@ RTL     := rtl/corvid_cosim.v rtl/corvid_logic.sv
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all rtl typical check test signoff sizing corners mismatch layout model datasheet clean \
+.PHONY: all rtl typical check test signoff sizing crossings corners mismatch layout model datasheet clean \
         records records-storage records-shifters records-iramp
 
 all: rtl
@@ -79,8 +79,17 @@ signoff: rtl
 
 check: test signoff
 
+# ------------------------------------------------------------------ crossed and locked corners
+# The crossings take about two CPU-hours; CROSSINGS_JOBS sets the parallel runs.
+crossings: rtl
+	$(PYTHON) -m corvid_ramp.crossed_corners config
+	$(PYTHON) -m corvid_ramp.crossed_corners run
+
+corners: rtl
+	$(PYTHON) -m corvid_ramp.crossed_corners corners
+
 # ------------------------------------------------------------------ not built yet
-corners mismatch layout model datasheet:
+mismatch layout model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -97,9 +97,11 @@ XKP1  mirror     en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $
 XKP2  stage1     en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
 XKP3  bias_pcas  en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
 XKP4  d_dio      en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XKP7  dac_mid    en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum, cascode gates defined
 XKN1  bias_n     en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN2  bias_ncas  en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
-XKN3  a_dio      en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
+XKN3  iramp      en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
+XKN6  a_dio      en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN4  dac_low    en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN5  ramp       en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum, ramp starts from 0 V
 
