@@ -68,6 +68,9 @@ XMAC  dac_mid    iramp     a_out      vss  sg13_hv_nmos w=10u    l=1u   ng=2   $
 XMD0  d_dio      d_dio     avdd       avdd sg13_hv_pmos w=45u    l=1u   ng=45  $ diode, 45 fixed units of 1u/1u
 XMD3  d_dio      d_dio     coarse3    avdd sg13_hv_pmos w=17u    l=1u   ng=17  $ bit 3, 17 units leave the diode
 XSD3  coarse3    trim_hv3  avdd       avdd sg13_hv_pmos w=40u    l=0.5u ng=8   $ switch, opens with the bit set; wide, as the outputs have none
+XSD5  coarse3    trim3_b   d_dio      avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ holds the open units at VGS 0, no floating source
+XIP3  trim3_b    trim_hv3  avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ static inverter for XSD5
+XIN3  trim3_b    trim_hv3  vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ static inverter for XSD5
 XMD0C dac_mid    dac_mid   d_dio      avdd sg13_hv_pmos w=10u    l=0.5u ng=2   $ stacked diode, sets the cascode gates
 XMD1  d_out      d_dio     avdd       avdd sg13_hv_pmos w=29u    l=1u   ng=29  $ base, 29 units
 XMDC  dac_low    dac_mid   d_out      avdd sg13_hv_pmos w=5u     l=0.5u ng=1   $ as XMD0C at 29/62 of its current

@@ -21,3 +21,7 @@ Each bit now has a ratio of its own: bits 0, 1 and 2 add units to the outputs of
 Bit 3 gave about 1% less than its unit ratio with a narrow and with a wide switch, and 1.4% more when the fixed diode units got a matching switch, because the outputs have no switch in their sources and the diode's degeneration sets the weight. The switch is now wide (40 µm), and the unit counts are set above the steps they give as the tt sweep showed, bit 3 by about 1% and bits 0 and 2 by about 0.1%.
 
 Figures are from `signoff sim signoff/corvid_ramp.toml stability` and `trim` at the corner named, on the schematic.
+
+## 5 Operating point with bit 3 set
+
+With bit 3 set, the 17 diode units that leave the PMOS diode kept their gates and drains on `d_dio` while their common source floated behind the open switch. The stability bench at tt then found no DC operating point (gmin and source stepping failed), fell back to a transient operating point and left the integrator unheld. A small PMOS (XSD5), driven by a local inverter, now ties that source to `d_dio` while the bit is set, so the open units sit at VGS 0, and the bench gives 80.2° at tt (`signoff sim signoff/corvid_ramp.toml stability --corner tt`, schematic).
