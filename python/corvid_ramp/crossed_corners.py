@@ -60,6 +60,13 @@ ROWS = [
 ]
 CELLS = ["bias_ref", "ramp_gen", "storage_cell", "comparator", "level_up"]
 
+# the channel, run where the trim bench finds the largest untrimmed error
+CONVERSION = ("conversion", "channel", "env PYTHONPATH=python python3 -m corvid_ramp.conversion",
+              True, ["trim_code", "code_error_lsb", "cells_converted", "clearance_low_lsb",
+                     "clearance_high_lsb"])
+CONVERSION_ROWS = [("code_error", "conversion.code_error_lsb", None, 1.5, "LSB"),
+                   ("cells_converted", "conversion.cells_converted", 16, None, "")]
+
 
 def corner_name(process, passives):
     return f"{process}_{passives}"
@@ -81,14 +88,14 @@ def config_text():
                       f'process = "{process}"', "vdd = 3.3", "temp = 27",
                       f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"',
                       "params = {dvdd = 1.2}", ""]
-    for name, _, source, _, _ in BENCHES:
+    for name, _, source, _, _ in BENCHES + [CONVERSION]:
         lines += ["[[bench]]", f'name = "{name}"']
         if source.endswith(".sp"):
             lines.append(f'deck = "{source}"')
         else:
             lines += [f'command = "{source}"', f"cell = {list_text(CELLS)}"]
         lines.append("")
-    for name, figure, low, high, unit in ROWS:
+    for name, figure, low, high, unit in ROWS + CONVERSION_ROWS:
         lines += ["[[spec]]", f'name = "{name}"', f'figure = "{figure}"']
         if low is not None:
             lines.append(f"min = {low}")
@@ -122,6 +129,33 @@ def run_point(point):
         command += ["--at", f"dvdd={dvdd}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return point, result.returncode, result.stdout + result.stderr
+
+
+def largest_untrimmed(results, count=2):
+    """The crossings whose code-8 full scale lies farthest from 1 V."""
+    found = []
+    for point, code, text in results:
+        if point[0] != "trim" or code != 0:
+            continue
+        for temp, values in parse("trim", text).items():
+            try:
+                found.append((abs(float(values["untrimmed_error_pct"])), point, temp))
+            except (KeyError, ValueError):
+                continue
+    if len(found) < count:
+        raise RuntimeError("the trim bench gave too few untrimmed errors to pick from")
+    found.sort(key=lambda item: -item[0])
+    return [(point, temp) for _, point, temp in found[:count]]
+
+
+def run_conversion(case):
+    (_, corner, vdd, dvdd, _), temp = case
+    out = os.path.join(OUT, f"conversion_{corner}_{vdd}_{temp:g}")
+    command = ["signoff", "sim", CONFIG, "conversion", "--corner", corner, "-j", "2",
+               "--at", f"vdd={vdd}", "--at", f"dvdd={dvdd}", "--at", f"temp={temp:g}",
+               "--out", out]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return ("conversion", corner, vdd, dvdd, True), result.returncode, result.stdout + result.stderr
 
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+) (temp=\S+ vdd=\S+(?: dvdd=\S+)?): (.*)$")
@@ -162,6 +196,9 @@ def main(argv):
     jobs = int(os.environ.get("CROSSINGS_JOBS", "3"))
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(run_point, points()))
+    worst = largest_untrimmed(results)
+    with ThreadPoolExecutor(jobs) as pool:
+        results += list(pool.map(run_conversion, worst))
 
     lines, failures = record_lines(results)
     os.makedirs(os.path.dirname(os.path.join(ROOT, RECORD)), exist_ok=True)
@@ -205,20 +242,25 @@ def record_lines(results):
              "     do not edit. -->", "",
              "# Crossed corners", "",
              f"Every figure below is schematic, from `signoff sim {CONFIG}` on commit {commit}, "
-             "one run for each bench, process and passive corner and supply, at -40 and 125 C. "
+             "one run for each bench, process and passive corner and supply (dvdd at its matching "
+             "end, 1.08 V with 2.97 V and 1.32 V with 3.63 V), at -40 and 125 C. "
              "The limits are the specification's, and a trim code of 0 or 15 counts as a miss "
              "because it leaves no spare step. A run that stopped is listed as failed.", ""]
     failures = 0
-    for bench, block, _, _, names in BENCHES:
-        lines += [f"## {bench} ({block})", "",
-                  "| corner | avdd (V) | temp (C) | " + " | ".join(names) + " | rows missed |",
+    for bench, block, _, _, names in BENCHES + [CONVERSION]:
+        expected = 1 if bench == "conversion" else len(TEMPERATURES)
+        lines += [f"## {bench} ({block})", ""]
+        if bench == "conversion":
+            lines += ["The channel was converted at the two crossings where the trim bench "
+                      "found the code-8 full scale farthest from 1 V.", ""]
+        lines += ["| corner | avdd (V) | temp (C) | " + " | ".join(names) + " | rows missed |",
                   "|---|---|---|" + "---|" * len(names) + "---|"]
         for point, code, text in results:
             if point[0] != bench:
                 continue
             found = parse(bench, text)
             missed = misses(text)
-            if code != 0 or len(found) != len(TEMPERATURES):
+            if code != 0 or len(found) != expected:
                 failures += 1
                 reason = next((line for line in text.splitlines() if "error" in line.lower()),
                               f"exit {code}")
