@@ -92,5 +92,10 @@ XKN2  bias_ncas  en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $
 XKN3  iramp      en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN4  dac_low    en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN5  ramp       en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum, ramp starts from 0 V
+* top_left and top_right are tied to avdd while powered down, where neither
+* PMOS beside them carries current. Between two PMOS that are both off, only
+* leakage set them, and the operating point of mismatch samples failed.
+XKP5  top_left   en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XKP6  top_right  en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
 
 .ends ramp_gen
