@@ -94,3 +94,37 @@ def test_missing_column_fails(tmp_path):
     _write(table, [(0, 0.41), (1e-9, 0.42)])
     with pytest.raises(WaveError):
         read_wrdata(str(table), ["time", "i(vavdd)"])
+
+
+def test_nan_in_wrdata_fails(tmp_path):
+    table = tmp_path / "analog.txt"
+    table.write_text("time v(ramp)\n0 0.41\n1e-9 nan\n2e-9 0.43\n")
+    with pytest.raises(WaveError, match="not finite"):
+        read_wrdata(str(table))
+
+
+def test_infinite_time_in_wrdata_fails(tmp_path):
+    table = tmp_path / "analog.txt"
+    table.write_text("time v(ramp)\n0 0.41\ninf 0.42\n2e-9 0.43\n")
+    with pytest.raises(WaveError, match="not finite"):
+        read_wrdata(str(table))
+
+
+def test_nan_ramp_gives_no_slope():
+    time, ramp = _bowed(0.0)
+    ramp = ramp.copy()
+    ramp[len(ramp) // 2] = np.nan
+    with pytest.raises(WaveError):
+        rampfit.fit(time, ramp)
+
+
+def test_deviation_at_start_has_its_sign():
+    # a ramp that lags its line by 1 mV at 0.5 V reads -1 mV there
+    time, ramp = _bowed(0.0)
+    slope, intercept, _ = rampfit.fit(time, ramp)
+    late = ramp - 1e-3 * (ramp < 0.52)
+    assert rampfit.deviation_at(time, late, 0.5, slope, intercept) == pytest.approx(
+        -1e-3, rel=0.05)
+    early = ramp + 1e-3 * (ramp < 0.52)
+    assert rampfit.deviation_at(time, early, 0.5, slope, intercept) == pytest.approx(
+        1e-3, rel=0.05)

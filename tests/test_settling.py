@@ -37,3 +37,19 @@ def test_start_lag_of_known_integrator():
     assert found == pytest.approx(tau, rel=0.02)
     assert found_slope == pytest.approx(slope, rel=1e-3)
     assert start == pytest.approx(0.41, abs=1e-4)
+
+
+def test_nan_is_never_settled():
+    time = np.linspace(0, 1e-6, 20001)
+    values = 0.41 - 0.3 * np.exp(-time / 20e-9)
+    values[15000] = np.nan
+    with pytest.raises(WaveError, match="not all finite"):
+        settling.settle_time(time, values, 0.0, 0.41, 1e-3)
+
+
+def test_nan_ramp_has_no_start_lag():
+    time = np.linspace(0, 100e-9, 5001)
+    ramp = 0.41 + 3.125e6 * time
+    ramp[100] = np.nan
+    with pytest.raises(WaveError, match="not all finite"):
+        settling.start_lag(time, ramp, 0.0)

@@ -10,6 +10,8 @@ def window(time, ramp, low=0.5, high=1.5):
     """Samples of the first rise of the ramp from low to high."""
     time = np.asarray(time, dtype=float)
     ramp = np.asarray(ramp, dtype=float)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(ramp))):
+        raise WaveError("ramp samples are not all finite")
     above = np.nonzero(ramp >= low)[0]
     if above.size == 0:
         raise WaveError(f"ramp never reaches {low} V")
@@ -36,7 +38,7 @@ def fit(time, ramp, low=0.5, high=1.5):
     values = np.interp(grid, time, ramp)
     slope, intercept = np.polyfit(grid, values, 1)
     residual = values - (slope * grid + intercept)
-    if slope <= 0:
+    if not slope > 0:
         raise WaveError(f"ramp slope {slope:.3g} V/s is not positive")
     return slope, intercept, float(np.max(np.abs(residual)))
 
@@ -50,7 +52,10 @@ def deviation_at(time, ramp, level, slope, intercept):
         raise WaveError(f"ramp does not cross {level} V")
     index = above[0]
     crossing = np.interp(level, ramp[index - 1:index + 1], time[index - 1:index + 1])
-    return float(level - (slope * crossing + intercept))
+    deviation = float(level - (slope * crossing + intercept))
+    if not np.isfinite(deviation):
+        raise WaveError(f"deviation at {level} V is not finite")
+    return deviation
 
 
 def full_scale(slope, counts=256, period=1.25e-9):

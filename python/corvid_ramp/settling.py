@@ -14,6 +14,8 @@ def settle_time(time, values, start, final, band):
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise WaveError("samples are not all finite")
     after = time >= start
     if after.sum() < 2:
         raise WaveError(f"no samples after {start:.4g} s")
@@ -35,6 +37,8 @@ def start_lag(time, ramp, release, span=60e-9, taus=np.linspace(0.2e-9, 40e-9, 3
     """
     time = np.asarray(time, dtype=float)
     ramp = np.asarray(ramp, dtype=float)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(ramp))):
+        raise WaveError("ramp samples are not all finite")
     inside = (time >= release) & (time <= release + span)
     if inside.sum() < 20:
         raise WaveError(f"only {inside.sum()} samples in the first {span * 1e9:.0f} ns")

@@ -39,6 +39,9 @@ def read_wrdata(path, names=None, until=None):
     if not header or len(rows) < 2:
         raise WaveError(f"{path}: no data")
     table = np.array(rows)
+    bad = np.nonzero(~np.isfinite(table).all(axis=1))[0]
+    if bad.size:
+        raise WaveError(f"{path}:{bad[0] + 2}: value is not finite")
     columns = {name: table[:, index] for index, name in enumerate(header)}
     if until is not None and table[-1, 0] < until * (1 - 1e-6):
         raise WaveError(f"{path}: ends at {table[-1, 0]:.4g} s, run was to {until:.4g} s")
