@@ -4,6 +4,8 @@
 import os
 import re
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -19,6 +21,12 @@ TOP = os.path.join(ROOT, "spice", "corvid_ramp.spice")
 CLOCK_PERIOD = 1.25e-9
 COUNTS = 256
 LSB_VOLTS = 1.0 / COUNTS
+MOST_JOBS = 4
+
+# ngspice lines that void a run; the last two mark the transient fallback of a
+# failed operating point, which leaves the latches of the channel metastable
+FAILURES = re.compile(r"\berror\b|timestep too small|singular matrix|"
+                      r"source stepping failed|transient op started", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -39,6 +47,26 @@ class Corner:
         for path in (self.header, self.netlist):
             if not os.path.isfile(path):
                 raise SimulationError(f"{path}: missing")
+        try:
+            self.dvdd = float(environ["SIGNOFF_DVDD"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError) as problem:
+            raise SimulationError(f"corner supplies not given: {problem}") from None
+        self.seed = environ.get("SIGNOFF_SEED") or None
+        self.jobs = jobs(environ)
+
+    @property
+    def threshold(self):
+        """Logic threshold of the comparator outputs, half of dvdd."""
+        return self.dvdd / 2
+
+
+def jobs(environ=os.environ):
+    """ngspice processes one bench may run at once (CORVID_JOBS, 1 to 4)."""
+    text = environ.get("CORVID_JOBS", str(MOST_JOBS))
+    if not text.isdigit() or not 1 <= int(text) <= MOST_JOBS:
+        raise SimulationError(f"CORVID_JOBS = {text!r}, expected 1 to {MOST_JOBS}")
+    return int(text)
 
 
 def _set_params(text, params):
@@ -63,15 +91,49 @@ def compose(corner, params, template=TEMPLATE, logic=LOGIC):
     return "\n".join(lines + [_set_params(body, params)])
 
 
-def figures(folder):
-    """The "name = value" lines that a deck printed, as a dict."""
+def figures(folder, names=()):
+    """The "name = value" lines that a run printed in its run.log, as a dict."""
+    return read_figures(os.path.join(folder, "run.log"), names)
+
+
+def read_figures(path, names=()):
+    """The "name = value" lines of a log, as a dict.
+
+    A log cut inside a line, a name printed twice, a value that is not a
+    finite number or a missing name among names fails.
+    """
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: missing")
+    with open(path) as handle:
+        return parse_figures(handle.read(), path, names)
+
+
+def parse_figures(text, path, names=()):
+    if text and not text.endswith("\n"):
+        raise SimulationError(f"{path}: last line is cut")
     found = {}
-    with open(os.path.join(folder, "run.log")) as handle:
-        for line in handle:
-            match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match:
-                found[match.group(1)] = float(match.group(2))
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise SimulationError(f"{path}: {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"{path}: {name} = {value} is not a number") from None
+        if not np.isfinite(found[name]):
+            raise SimulationError(f"{path}: {name} = {value} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{path}: no {', '.join(missing)}")
     return found
+
+
+# CPU seconds and accepted time points of every run of this process
+LEDGER = []
+_LEDGER_LOCK = threading.Lock()
 
 
 def simulate(corner, name, params, template=TEMPLATE, logic=LOGIC):
@@ -83,16 +145,35 @@ def simulate(corner, name, params, template=TEMPLATE, logic=LOGIC):
         handle.write(compose(corner, params, template, logic))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(_spiceinit(corner))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    problems = [line for line in (result.stdout + result.stderr).splitlines()
-                if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
-    if result.returncode != 0 or problems:
-        detail = "\n".join(problems[:5]) or f"exit code {result.returncode}"
+    log = os.path.join(folder, "run.log")
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log) as handle:
+        problems = [line for line in handle if FAILURES.search(line)]
+    if process.returncode != 0 or problems:
+        detail = "".join(problems[:5]).strip() or f"exit code {process.returncode}"
         raise SimulationError(f"{deck}: {detail}")
+    with _LEDGER_LOCK:
+        LEDGER.append((name, usage.ru_utime + usage.ru_stime))
     return folder
+
+
+def run_all(corner, tasks):
+    """Run (function, arguments) pairs on corner.jobs threads, results in order.
+
+    Every task is finished before the first failure is raised, so no ngspice
+    process outlives the bench.
+    """
+    with ThreadPoolExecutor(max_workers=corner.jobs) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in tasks]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
 
 
 def _spiceinit(corner):
@@ -151,6 +232,10 @@ class ChannelRun(AnalogRun):
 
     def __init__(self, folder, stop):
         super().__init__(folder, stop)
+        printed = figures(folder, ["time_points"])
+        if int(printed["time_points"]) != self.time.size:
+            raise WaveError(f"{folder}: {self.time.size} rows in analog.txt, "
+                            f"ngspice kept {int(printed['time_points'])} time points")
         end = self.time[-1]
         digital = Vcd(os.path.join(folder, "digital.vcd"), end)
         words = [Vcd(os.path.join(folder, f"cell{cell}.vcd"), end)
@@ -178,3 +263,13 @@ def params(levels, vramp0=0.41, trim=8, stop=600e-9):
 def convert(corner, name, levels, vramp0=0.41, trim=8, stop=600e-9):
     folder = simulate(corner, name, params(levels, vramp0, trim, stop))
     return ChannelRun(folder, stop)
+
+
+def cpu_report():
+    """Lines giving the number of channel runs and their CPU seconds."""
+    with _LEDGER_LOCK:
+        entries = list(LEDGER)
+    lines = [f"cpu_s_{name} = {seconds:.1f}" for name, seconds in entries]
+    lines.append(f"channel_runs = {len(entries)}")
+    lines.append(f"channel_cpu_s = {sum(seconds for _, seconds in entries):.1f}")
+    return lines

@@ -3,96 +3,249 @@
 # ==============================================================================
 """Command bench `conversion` at one corner.
 
-The trim code comes from the ramp alone, vramp0 is centred so that a 1.0 V
-cell reads 127.5, two offset runs at 1.0 V half an LSB apart give each cell's
+The trim search runs the channel deck itself with every cell at 1.0 V, so a
+mismatch sample sees the same draws in its search as in its conversion. The
+search run at the chosen code also gives vramp0, centred so that a 1.0 V cell
+reads 127.5. Two offset runs at 1.0 V half an LSB apart give each cell's
 offset, and the sixteen-level run is judged against one channel line.
 """
-import os
+import math
 import sys
 
 import numpy as np
 
-from . import calibration, channel, codes, rampfit
+from . import calibration, channel, codes, ladder, rampfit
+from .waves import WaveError
 
-TRIM_DECK = os.path.join(channel.ROOT, "benches", "trim.sp")
 LEVELS = 0.52 + 0.064 * np.arange(codes.CELLS)
 CENTRE_CODE = 127.5
-START_VRAMP0 = 0.41
+SEARCH_LEVEL = 1.0
+# the search starts near the centred value, so a ramp 4% slow still reaches 1.5 V
+SEARCH_VRAMP0 = 0.44
+# a ramp that misses 1.5 V is fitted up to here, only to predict a code
+ROUGH_HIGH = 1.2
+# a neighbour predicted within 1% of the best code's error is run; the designed
+# ratios and the channel's own steps differed by 0.4% at tt
+NEIGHBOUR_MARGIN = 0.01
 
 
-def trim_search(corner):
-    """Trim code and full scale (V) from the ramp bench, nearest 1 V."""
-    folder = channel.simulate(corner, "trim", {}, TRIM_DECK, logic=None)
-    found = channel.figures(folder)
-    if "trim_code" not in found:
-        raise channel.SimulationError(f"{folder}: the ramp bench printed no trim_code")
-    code = int(found["trim_code"])
-    key = f"fs_code{code}"
-    if key not in found:
-        raise channel.SimulationError(f"{folder}: no {key}")
-    return code, found[key]
+# ------------------------------------------------------------------ search
+class SearchRun:
+    """One channel run of the trim search, every cell at 1.0 V."""
+
+    def __init__(self, run, code):
+        self.run = run
+        self.code = code
+        try:
+            slope, _, _ = rampfit.fit(run.time, run.ramp)
+            self.full_scale = rampfit.full_scale(slope)
+        except WaveError:
+            self.full_scale = None
+        if self.full_scale is None:
+            slope, _, _ = rampfit.fit(run.time, run.ramp, high=ROUGH_HIGH)
+        self.rough_full_scale = rampfit.full_scale(slope)
 
 
-def centre(corner, trim, lsb):
-    """vramp0 that puts a 1.0 V cell at code 127.5, from one run at 1.0 V."""
-    first = channel.convert(corner, "centre", [1.0] * codes.CELLS, START_VRAMP0, trim)
-    if not first.fired.all():
+def predict(full_scale, code, ratios):
+    """Code whose designed ratio brings full_scale, measured at code, nearest 1 V."""
+    if not full_scale > 0:
+        raise ValueError(f"full scale {full_scale} cannot predict a code")
+    errors = [abs(full_scale * ratios[other] / ratios[code] - 1) for other in range(len(ratios))]
+    return int(np.argmin(errors))
+
+
+def best_code(full_scales):
+    """Code nearest 1 V among those whose ramp reached 1.5 V, or None."""
+    best, error = None, math.inf
+    for code in sorted(full_scales):
+        value = full_scales[code]
+        if value is None or not math.isfinite(value):
+            continue
+        if abs(value - 1) < error:
+            best, error = code, abs(value - 1)
+    return best
+
+
+def still_needed(full_scales, ratios, margin=NEIGHBOUR_MARGIN):
+    """Codes to run before the best one is known to beat both its neighbours.
+
+    A neighbour that ran is compared as measured. One that did not run is
+    compared by the designed ladder ratio from the best code's full scale,
+    and runs when that prediction comes within margin of the best.
+    """
+    best = best_code(full_scales)
+    if best is None:
+        top = max(full_scales)
+        if top + 1 >= len(ratios):
+            raise channel.SimulationError("no trim code brings the ramp to 1.5 V")
+        return [top + 1]
+    error = abs(full_scales[best] - 1)
+    wanted = []
+    for code in (best - 1, best + 1):
+        if not 0 <= code < len(ratios) or code in full_scales:
+            continue
+        predicted = full_scales[best] * ratios[code] / ratios[best]
+        if abs(predicted - 1) < error + margin:
+            wanted.append(code)
+    return wanted
+
+
+def centred_vramp0(vramp0, mean_code, lsb):
+    """vramp0 that moves a run's mean code at 1.0 V to 127.5.
+
+    A higher code means the ramp reached the cells late, so vramp0 must rise.
+    """
+    return vramp0 + (mean_code - CENTRE_CODE) * lsb
+
+
+class Setting:
+    """Trim code, full scale and centred vramp0 of one corner or sample."""
+
+    def __init__(self, searched, chosen):
+        self.searched = searched
+        self.trim = chosen.code
+        self.full_scale = chosen.full_scale
+        if self.full_scale is None or not self.full_scale > 0:
+            raise channel.SimulationError(f"code {chosen.code} has no full scale")
+        self.lsb = self.full_scale / channel.COUNTS
+        run = chosen.run
+        done = codes.converted(run.codes, run.fired)
+        if not done.all():
+            raise channel.SimulationError(
+                f"search run at code {chosen.code}: cells {np.nonzero(~done)[0].tolist()} "
+                "did not convert at 1.0 V")
+        self.mean_code = float(run.codes.mean())
+        self.vramp0 = centred_vramp0(SEARCH_VRAMP0, self.mean_code, self.lsb)
+
+    def report(self):
+        lines = [f"fs_code{code} = {self.searched[code].full_scale:.4f}"
+                 for code in sorted(self.searched) if self.searched[code].full_scale]
+        lines += [f"search_runs = {len(self.searched)}",
+                  f"trim_code = {self.trim}",
+                  f"full_scale_v = {self.full_scale:.4f}",
+                  f"centre_mean_code = {self.mean_code:.3f}",
+                  f"vramp0_v = {self.vramp0:.5f}"]
+        return lines
+
+
+def _search_run(corner, code):
+    run = channel.convert(corner, f"search_code{code}", [SEARCH_LEVEL] * codes.CELLS,
+                          SEARCH_VRAMP0, code)
+    return SearchRun(run, code)
+
+
+def trim_search(corner, netlist=None):
+    """Setting of the channel from a few search runs on its own deck.
+
+    Code 8 runs first, and the ladder's designed ratios predict the code
+    nearest 1 V from its full scale. That code runs next, and a neighbour of
+    the best code runs only while the ratios cannot rule it out.
+    """
+    ratios = ladder.designed_ratios(netlist or corner.netlist)
+    searched = {}
+    middle = _search_run(corner, ladder.MIDDLE_CODE)
+    searched[middle.code] = middle
+    guess = predict(middle.full_scale or middle.rough_full_scale, middle.code, ratios)
+    wanted = [] if guess in searched else [guess]
+    for _ in range(ladder.CODES):
+        if not wanted:
+            wanted = still_needed({code: run.full_scale for code, run in searched.items()},
+                                  ratios)
+        if not wanted:
+            break
+        for result in channel.run_all(corner, [(_search_run, (corner, code)) for code in wanted]):
+            searched[result.code] = result
+        wanted = []
+    full_scales = {code: run.full_scale for code, run in searched.items()}
+    best = best_code(full_scales)
+    if best is None or still_needed(full_scales, ratios):
+        raise channel.SimulationError(f"trim search ended without a code, runs {sorted(searched)}")
+    return Setting(searched, searched[best])
+
+
+# ------------------------------------------------------------------ bench
+def offset_run(corner, name, vramp0, trim):
+    """A run at 1.0 V for the offsets, refused unless every cell converted."""
+    run = channel.convert(corner, name, [SEARCH_LEVEL] * codes.CELLS, vramp0, trim)
+    done = codes.converted(run.codes, run.fired)
+    if not done.all():
         raise channel.SimulationError(
-            f"centring run: cells {list(np.nonzero(~first.fired)[0])} never fired")
-    print(f"centre_mean_code = {first.codes.mean():.3f}")
-    return START_VRAMP0 + (first.codes.mean() - CENTRE_CODE) * lsb
+            f"offset run {name}: cells {np.nonzero(~done)[0].tolist()} did not convert")
+    return run
 
 
 def main():
     corner = channel.Corner()
-    trim, full_scale = trim_search(corner)
-    lsb = full_scale / channel.COUNTS
-    print(f"trim_code = {trim}")
-    print(f"full_scale_v = {full_scale:.4f}")
+    setting = trim_search(corner)
+    for line in setting.report():
+        print(line)
+    trim, vramp0, lsb = setting.trim, setting.vramp0, setting.lsb
 
-    vramp0 = centre(corner, trim, lsb)
-    print(f"vramp0_v = {vramp0:.5f}")
+    tasks = [(offset_run, (corner, "offset_a", vramp0 - lsb / 4, trim)),
+             (offset_run, (corner, "offset_b", vramp0 + lsb / 4, trim)),
+             (channel.convert, (corner, "levels", LEVELS, vramp0, trim))]
+    if trim > 0:
+        tasks.append((channel.convert, (corner, "levels_trim_low", LEVELS, vramp0, trim - 1)))
+    kick = corner.name == "tt" and corner.seed is None
+    if kick:
+        alone = [SEARCH_LEVEL] + [LEVELS[0]] * (codes.CELLS - 1)
+        tasks.append((channel.convert, (corner, "offset_alone", alone, vramp0 - lsb / 4, trim)))
+    results = channel.run_all(corner, tasks)
+    low, high, run = results[:3]
 
-    # two offset runs half an LSB apart
-    low = channel.convert(corner, "offset_a", [1.0] * codes.CELLS, vramp0 - lsb / 4, trim)
-    high = channel.convert(corner, "offset_b", [1.0] * codes.CELLS, vramp0 + lsb / 4, trim)
+    # offsets against the channel mean
     offsets = calibration.offsets(low.codes, high.codes)
     print(f"offset_mean_code = {(low.codes.mean() + high.codes.mean()) / 2:.3f}")
     print(f"offset_spread_lsb = {offsets.max() - offsets.min():.3f}")
 
     # sixteen levels
-    run = channel.convert(corner, "levels", LEVELS, vramp0, trim)
+    lines, status = levels_report(run, offsets)
+    for line in lines:
+        print(line)
+    if status:
+        missed = np.nonzero(~codes.converted(run.codes, run.fired))[0].tolist()
+        print(f"no code error: cells {missed} did not convert", file=sys.stderr)
+
+    if trim > 0:
+        slow = results[3]
+        print(f"cells_converted_trim_low = {int(codes.converted(slow.codes, slow.fired).sum())}")
+    if kick:
+        kick_check(corner, low, results[-1], lsb)
+    for line in channel.cpu_report():
+        print(line)
+    return status
+
+
+def levels_report(run, offsets):
+    """Lines of the sixteen-level run and 0, or 1 where a cell did not convert.
+
+    A code error over the converted cells alone would hide the miss, so it is
+    printed only when all sixteen converted.
+    """
+    done = codes.converted(run.codes, run.fired)
+    lines = []
+    for cell in range(codes.CELLS):
+        lines += [f"level_cell{cell} = {LEVELS[cell]:.3f}",
+                  f"code_cell{cell} = {run.codes[cell]}",
+                  f"fired_cell{cell} = {int(run.fired[cell])}",
+                  f"offset_cell{cell} = {offsets[cell]:.3f}"]
+    lines += [f"cells_converted = {int(done.sum())}",
+              f"clearance_low_lsb = {int(run.codes.min())}",
+              f"clearance_high_lsb = {codes.FULL_SCALE - int(run.codes.max())}"]
+    if not done.all():
+        return lines, 1
     residuals, gain, intercept = calibration.code_error(LEVELS, run.codes, offsets)
     worst_cell, worst_error = codes.worst(residuals)
-    done = codes.converted(run.codes, run.fired)
-    for cell in range(codes.CELLS):
-        print(f"level_cell{cell} = {LEVELS[cell]:.3f}")
-        print(f"code_cell{cell} = {run.codes[cell]}")
-        print(f"offset_cell{cell} = {offsets[cell]:.3f}")
-    print(f"gain_codes_per_v = {gain:.3f}")
-    print(f"intercept_codes = {intercept:.3f}")
-    print(f"worst_cell = {worst_cell}")
-    print(f"code_error_lsb = {abs(worst_error):.3f}")
-    print(f"cells_converted = {int(done.sum())}")
-    print(f"clearance_low_lsb = {int(run.codes.min())}")
-    print(f"clearance_high_lsb = {codes.FULL_SCALE - int(run.codes.max())}")
-
-    # the sixteen levels again with the trim one code low
-    if trim > 0:
-        slow = channel.convert(corner, "levels_trim_low", LEVELS, vramp0, trim - 1)
-        print(f"cells_converted_trim_low = {int(codes.converted(slow.codes, slow.fired).sum())}")
-
-    # at tt, cell 0 alone at 1.0 V against all 16 at 1.0 V
-    if corner.name == "tt":
-        kick_check(corner, low, vramp0 - lsb / 4, trim, lsb)
-    return 0
+    lines += [f"gain_codes_per_v = {gain:.3f}",
+              f"intercept_codes = {intercept:.3f}",
+              f"worst_cell = {worst_cell}",
+              f"code_error_lsb = {abs(worst_error):.3f}"]
+    return lines, 0
 
 
-def kick_check(corner, together, vramp0, trim, lsb):
+def kick_check(corner, together, alone, lsb):
     """Shift of cell 0's decision when the other 15 fire with it, and the ramp dip."""
-    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.2")) / 2
-    levels = [1.0] + [LEVELS[0]] * (codes.CELLS - 1)
-    alone = channel.convert(corner, "offset_alone", levels, vramp0, trim)
+    threshold = corner.threshold
     slope, _, _ = rampfit.fit(together.time, together.ramp)
     shift = (together.first_fire(threshold) - alone.first_fire(threshold)) * slope / lsb
     print(f"kick_shift_lsb = {shift:.3f}")

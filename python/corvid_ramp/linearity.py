@@ -3,8 +3,9 @@
 # ==============================================================================
 """Command bench `ramp_linearity` at one corner.
 
-The trim code comes from the ramp bench, and the channel then converts the
-sixteen levels, so every comparator fires during the ramp it loads.
+The trim code and the centred vramp0 come from the search on the channel
+deck, and the channel then converts the sixteen levels, so every comparator
+fires during the ramp it loads and the ramp starts where it does in use.
 """
 import sys
 
@@ -15,19 +16,22 @@ RUNUP = 32 * channel.CLOCK_PERIOD
 
 def main():
     corner = channel.Corner()
-    trim, _ = conversion.trim_search(corner)
-    run = channel.convert(corner, "levels", conversion.LEVELS, conversion.START_VRAMP0, trim)
+    setting = conversion.trim_search(corner)
+    run = channel.convert(corner, "levels", conversion.LEVELS, setting.vramp0, setting.trim)
     slope, intercept, deviation = rampfit.fit(run.time, run.ramp)
     at_start = rampfit.deviation_at(run.time, run.ramp, 0.5, slope, intercept)
     release = run.count_open - RUNUP
     tau, _, _, _ = settling.start_lag(run.time, run.ramp, release)
 
-    print(f"trim_code = {trim}")
+    for line in setting.report():
+        print(line)
     print(f"slope_mv_per_ns = {slope * 1e-6:.4f}")
-    print(f"full_scale_v = {rampfit.full_scale(slope):.4f}")
+    print(f"levels_full_scale_v = {rampfit.full_scale(slope):.4f}")
     print(f"deviation_at_0p5_mv = {at_start * 1e3:.3f}")
     print(f"start_tau_ns = {tau * 1e9:.2f}")
     print(f"deviation_mv = {deviation * 1e3:.3f}")
+    for line in channel.cpu_report():
+        print(line)
     return 0
 
 

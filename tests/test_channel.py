@@ -1,0 +1,147 @@
+# ==============================================================================
+# test_channel.py : run log figures, supply mean and corner settings
+# ==============================================================================
+import numpy as np
+import pytest
+
+from corvid_ramp import channel
+from corvid_ramp.waves import WaveError
+
+COLUMNS = ["time", "v(xdut.ramp)", "v(xdut.vbp_cmp)", "v(xdut.rst)", "v(xdut.pwr)",
+           "v(xdut.cmp0)", "v(xdut.cell0)", "i(vavdd)"]
+
+
+def _log(folder, text):
+    (folder / "run.log").write_text(text)
+    return str(folder)
+
+
+# ------------------------------------------------------------------ figures
+def test_figures_are_read(tmp_path):
+    folder = _log(tmp_path, "Note: run\ntime_points = 2715\n  fs_code8 = 1.007e0 \n")
+    assert channel.figures(folder, ["time_points"]) == {"time_points": 2715.0,
+                                                        "fs_code8": 1.007}
+
+
+def test_cut_log_fails(tmp_path):
+    folder = _log(tmp_path, "time_points = 2715\nfs_code8 = 1.0")
+    with pytest.raises(channel.SimulationError, match="cut"):
+        channel.figures(folder)
+
+
+def test_duplicated_name_fails(tmp_path):
+    folder = _log(tmp_path, "fs_code8 = 1.007\nfs_code8 = 0.0\n")
+    with pytest.raises(channel.SimulationError, match="twice"):
+        channel.figures(folder)
+
+
+def test_nan_figure_fails(tmp_path):
+    folder = _log(tmp_path, "fs_code8 = nan\n")
+    with pytest.raises(channel.SimulationError, match="not finite"):
+        channel.figures(folder)
+
+
+def test_garbled_figure_fails(tmp_path):
+    folder = _log(tmp_path, "fs_code8 = 1.0x7\n")
+    with pytest.raises(channel.SimulationError, match="not a number"):
+        channel.figures(folder)
+
+
+def test_missing_figure_fails(tmp_path):
+    folder = _log(tmp_path, "fs_code8 = 1.007\n")
+    with pytest.raises(channel.SimulationError, match="no time_points"):
+        channel.figures(folder, ["time_points"])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(channel.SimulationError, match="missing"):
+        channel.figures(str(tmp_path))
+
+
+# ------------------------------------------------------------------ supply mean
+def _analog(folder, time, current):
+    rows = [[t, 0.41, 2.0, 0.0, 3.3, 0.0, 1.0, i] for t, i in zip(time, current)]
+    text = " ".join(COLUMNS) + "\n" + "".join(
+        " ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
+    (folder / "analog.txt").write_text(text)
+    return channel.AnalogRun(str(folder), time[-1])
+
+
+def test_supply_mean_is_positive_for_current_drawn(tmp_path):
+    # ngspice gives a source delivering current a negative branch current
+    time = np.linspace(0, 600e-9, 1201)
+    run = _analog(tmp_path, time, np.full_like(time, -0.5e-3))
+    assert run.mean_supply(100e-9, 200e-9) == pytest.approx(0.5e-3, rel=1e-9)
+
+
+def test_supply_mean_keeps_to_its_window(tmp_path):
+    # 1 mA before 300 ns, 3 mA after, on an uneven grid
+    time = np.sort(np.concatenate([np.linspace(0, 600e-9, 601), np.linspace(290e-9, 310e-9, 401)]))
+    time = np.unique(time)
+    current = np.where(time < 300e-9, -1e-3, -3e-3)
+    run = _analog(tmp_path, time, current)
+    assert run.mean_supply(100e-9, 280e-9) == pytest.approx(1e-3, rel=1e-6)
+    assert run.mean_supply(320e-9, 500e-9) == pytest.approx(3e-3, rel=1e-6)
+    assert run.mean_supply(200e-9, 400e-9) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_supply_mean_refuses_an_empty_window(tmp_path):
+    time = np.linspace(0, 600e-9, 61)
+    run = _analog(tmp_path, time, np.full_like(time, -1e-3))
+    with pytest.raises(WaveError):
+        run.mean_supply(100e-9, 120e-9)
+
+
+# ------------------------------------------------------------------ corner
+def _environment(tmp_path, **extra):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    environ = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header),
+               "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+               "SIGNOFF_VDD": "3.3", "SIGNOFF_DVDD": "1.2"}
+    environ.update(extra)
+    return {name: value for name, value in environ.items() if value is not None}
+
+
+def test_corner_reads_its_supplies(tmp_path):
+    corner = channel.Corner(_environment(tmp_path, SIGNOFF_DVDD="1.08"))
+    assert corner.threshold == pytest.approx(0.54)
+    assert corner.seed is None
+
+
+def test_corner_without_dvdd_fails(tmp_path):
+    with pytest.raises(channel.SimulationError, match="SIGNOFF_DVDD"):
+        channel.Corner(_environment(tmp_path, SIGNOFF_DVDD=None))
+
+
+def test_job_count_is_bounded(tmp_path):
+    assert channel.Corner(_environment(tmp_path, CORVID_JOBS="2")).jobs == 2
+    for wrong in ("0", "5", "two"):
+        with pytest.raises(channel.SimulationError, match="CORVID_JOBS"):
+            channel.Corner(_environment(tmp_path, CORVID_JOBS=wrong))
+
+
+def test_failed_task_is_raised_after_the_others(tmp_path):
+    corner = channel.Corner(_environment(tmp_path, CORVID_JOBS="2"))
+    finished = []
+
+    def task(number):
+        if number == 1:
+            raise channel.SimulationError("task 1 failed")
+        finished.append(number)
+        return number
+
+    with pytest.raises(channel.SimulationError, match="task 1"):
+        channel.run_all(corner, [(task, (number,)) for number in range(4)])
+    assert sorted(finished) == [0, 2, 3]
+    assert channel.run_all(corner, [(task, (number,)) for number in (3, 0, 2)]) == [3, 0, 2]
+
+
+def test_fallback_of_a_failed_operating_point_voids_a_run():
+    assert channel.FAILURES.search("Note: Transient op started")
+    assert channel.FAILURES.search("Warning: source stepping failed")
+    assert channel.FAILURES.search("Error: singular matrix:  check node xdut.xramp.comp")
+    assert not channel.FAILURES.search("Warning: Dynamic gmin stepping failed")
+    assert not channel.FAILURES.search("Note: Dynamic gmin stepping completed")
