@@ -8,10 +8,14 @@ LOGIC   := build/rtl/corvid_cosim.so
 # the wake-up bench holds the ramp in reset for 1.5 us to see it settle
 LONG    := build/rtl/corvid_cosim_long.so
 RTL     := rtl/corvid_cosim.v rtl/corvid_logic.sv
+# make mismatch: seeds, benches at once and ngspice runs inside each bench
+SEEDS   ?= 10
+CORES   ?= 2
+export CORVID_JOBS ?= 4
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all rtl typical check test signoff sizing corners mismatch layout model datasheet clean
+.PHONY: all rtl typical mismatch check test signoff sizing corners layout model datasheet clean
 
 all: rtl
 
@@ -36,6 +40,15 @@ $(LONG): $(RTL)
 typical: rtl
 	VIN=$(VIN) signoff sim $(CONFIG) typical --corner tt
 
+# The table is written even when a seed fails, and make then fails with signoff.
+mismatch: rtl
+	mkdir -p doc/records
+	signoff sim $(CONFIG) conversion --corner tt --samples $(SEEDS) -j $(CORES) --out build/mismatch; \
+	status=$$?; \
+	$(PYTHON) -m corvid_ramp.mismatch build/mismatch $$(git rev-parse --short HEAD) \
+	    > doc/records/mismatch.md.new && mv doc/records/mismatch.md.new doc/records/mismatch.md \
+	    && exit $$status
+
 sizing:
 	$(PYTHON) -m corvid_ramp.sizing sweep
 	$(PYTHON) -m corvid_ramp.sizing show > sizing/operating_points.txt
@@ -50,7 +63,7 @@ signoff: rtl
 check: test signoff
 
 # ------------------------------------------------------------------ not built yet
-corners mismatch layout model datasheet:
+corners layout model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
