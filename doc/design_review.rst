@@ -143,3 +143,103 @@ The second review added the two cases below.
      - Every full-channel run uses a 20 ns ``en`` pulse, and ``typical``
        prints ``eoc_high_ns`` (a goal of the configuration). The case in the
        logic bench is pending with that bench.
+
+4 Findings from the benches
+===========================
+
+Running the project's own benches brought out the faults below, in the
+measurement code and in one circuit. Each row names the test or run that now
+covers it. The figures of B9 and B10 are from ``signoff sim
+signoff/corvid_ramp.toml conversion --corner tt --samples 2`` at commit
+8273ff5 and from the operating-point runs described in
+``doc/notes/mismatch-operating-point.md``, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A ``nan`` in simulator output passed ``read_wrdata`` and became a
+       figure. A NaN slope passed the positive-slope check, and
+       ``settle_time`` counted NaN samples as settled.
+     - voids any figure
+     - The wrdata reader, the ramp fit, ``deviation_at``, ``settle_time``
+       and ``start_lag`` refuse values that are not finite.
+     - ``test_nan_in_wrdata_fails``, ``test_nan_ramp_gives_no_slope``,
+       ``test_nan_is_never_settled``, ``test_nan_ramp_has_no_start_lag``.
+   * - B2
+     - A failed measure in the ramp sweep left ``fs_code`` at 0, which would
+       give a trim reach of 100%.
+     - voids trim figures
+     - The trim search of the command benches starts with no code and no
+       full scale, ranks only codes whose ramp reached 1.5 V, and refuses
+       a setting without a finite full scale.
+     - ``test_code_that_misses_the_top_is_never_best``,
+       ``test_setting_refuses_a_code_without_full_scale``.
+   * - B3
+     - The offset runs never checked ``fired``, so a cell that never fired
+       gave an offset from its preset code 255.
+     - voids code error
+     - Every offset run is refused unless all sixteen cells converted.
+     - ``test_offset_run_refuses_an_unfired_cell``,
+       ``test_offset_run_refuses_a_cell_at_an_end``.
+   * - B4
+     - A code error was printed from a sixteen-level run in which a cell did
+       not convert.
+     - voids code error
+     - ``code_error_lsb`` is printed only when all sixteen cells converted.
+       Otherwise the bench names the cells and exits with 1.
+     - ``test_code_error_needs_every_cell_converted``.
+   * - B5
+     - The kick check took 1.2 V as dvdd when ``SIGNOFF_DVDD`` was unset.
+     - wrong threshold at other corners
+     - The corner's dvdd and vdd are required.
+     - ``test_corner_without_dvdd_fails``.
+   * - B6
+     - ``make typical VIN=1.5`` took 256 as the ideal code.
+     - wrong figure at the top
+     - The ideal code is limited to 0 to 255.
+     - ``test_ideal_code_stays_inside_eight_bits``.
+   * - B7
+     - The supply mean, the centring step, the ramp dip and the log parser
+       had no known-answer test, and the crossing tests passed on errors
+       other than the one each meant.
+     - hides faults
+     - Known-answer tests with unequal values and both signs. Every crossing
+       test matches the message it means.
+     - ``test_channel.py``, ``test_conversion.py``, ``test_crossing.py``.
+   * - B8
+     - The ladder test checked a typed copy of the DAC unit counts, so a
+       change of the netlist went unseen.
+     - hides faults
+     - The ladder is read from the DAC devices of ``spice/ramp_gen.spice``
+       (fingers times copies, one finger size a mirror).
+     - ``test_ladder.py``, including ``test_netlist_change_moves_the_ratios``.
+   * - B9
+     - The trim search ran the ramp alone in another deck, so with mismatch
+       it saw other draws of ``ramp_gen``. At seed 1 it chose code 6 for
+       0.988 V while the channel's ramp was 3.6% slow, centring moved
+       ``vramp0`` to 0.474 V and 15 of 16 cells converted.
+     - blocks code error with mismatch
+     - The search runs the channel deck with every cell at 1.0 V and only
+       ``.param`` values changed. It fits the ramp over 0.5 to 1.5 V, runs
+       code 8, the predicted code and its neighbours, and centres
+       ``vramp0`` from the run at the chosen code.
+     - ``conversion --samples 3`` at tt (row ``code_error_mismatch``) and
+       ``make mismatch``.
+   * - B10
+     - With mismatch the channel's operating point fell back to a transient
+       one at 6 of 10 seeds (at seed 2 with a singular matrix at
+       ``xramp.comp``), and the runner let the fallback pass.
+     - blocks code error with mismatch
+     - Clamps XKP5 and XKP6 tie the OTA nodes ``top_left`` and
+       ``top_right`` to avdd while powered down. The runner refuses a
+       transient operating point.
+     - ``test_fallback_of_a_failed_operating_point_voids_a_run``,
+       ``conversion --samples 3`` and ``make mismatch``. The seed table is
+       in ``doc/notes/mismatch-operating-point.md``.
