@@ -8,6 +8,10 @@ LOGIC   := build/rtl/corvid_cosim.so
 # the wake-up bench holds the ramp in reset for 1.5 us to see it settle
 LONG    := build/rtl/corvid_cosim_long.so
 RTL     := rtl/corvid_cosim.v rtl/corvid_logic.sv
+# make mismatch: seeds, benches at once and ngspice runs inside each bench
+SEEDS   ?= 10
+CORES   ?= 2
+export CORVID_JOBS ?= 4
 
 export PYTHONPATH := $(CURDIR)/python
 
@@ -36,6 +40,15 @@ $(LONG): $(RTL)
 # ------------------------------------------------------------------ benches
 typical: rtl
 	VIN=$(VIN) signoff sim $(CONFIG) typical --corner tt
+
+# The table is written even when a seed fails, and make then fails with signoff.
+mismatch: rtl
+	mkdir -p doc/records
+	signoff sim $(CONFIG) conversion --corner tt --samples $(SEEDS) -j $(CORES) --out build/mismatch; \
+	status=$$?; \
+	$(PYTHON) -m corvid_ramp.mismatch build/mismatch $$(git rev-parse --short HEAD) \
+	    > doc/records/mismatch.md.new && mv doc/records/mismatch.md.new doc/records/mismatch.md \
+	    && exit $$status
 
 sizing:
 	$(PYTHON) -m corvid_ramp.sizing sweep
@@ -89,7 +102,7 @@ corners: rtl
 	$(PYTHON) -m corvid_ramp.crossed_corners corners
 
 # ------------------------------------------------------------------ not built yet
-mismatch layout model datasheet:
+layout model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
