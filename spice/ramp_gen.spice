@@ -44,7 +44,6 @@ XRZ   stage1     comp      vss             rppd         w=1u     l=24u         $
 * The bottom plate goes to ramp, where its substrate capacitance is driven.
 XCINT inv        ramp                      cap_cmim     w=36.45u l=36.45u      $ 2.0 pF
 XSR   ramp       rst       inv        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ carries no DC, small charge
-Cinv  inv        vss       5f                                                  $ wire load estimate
 
 *---------------------------------------------------------------------------
 * Trim DAC

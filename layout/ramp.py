@@ -1,0 +1,498 @@
+# ==============================================================================
+# ramp.py : drawn ramp core of ramp_gen
+# ==============================================================================
+import json
+import os
+import subprocess
+import sys
+import tempfile
+
+import gdstk
+
+# ------------------------------------------------------------------ DAC unit counts
+FIRST_DIODE = 26   # XMA0, 1u/2u units
+FIRST_BASE = 26    # XMA1
+FIRST_BIT0 = 1     # XMA2
+FIRST_BIT1 = 2     # XMA3
+MIDDLE_DIODE = 23  # XMD0, 1u/1u units
+MIDDLE_BASE = 19   # XMD1
+MIDDLE_BIT2 = 3    # XMD2
+LAST_DIODE = 3     # XME0, 2u/2u units
+LAST_BASE = 3      # XME1
+LAST_BIT3 = 1      # XME2
+DAC_ROWS = 2       # rows of each of the two large unit arrays
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "layout", "ramp_gen.gds")
+TOP = "ramp_gen"
+
+# ------------------------------------------------------------------ layers
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+THICK_OX = (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+
+# ------------------------------------------------------------------ drawing rules
+GAP = 1.0            # between unit devices of a row
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.3
+TRUNK_PITCH = 1.0
+TRUNK_WIDTH = 0.4
+CHANNEL_MIN = 4.0    # keeps wells of different nets and nBuLay apart
+TAP_CLEARANCE = 1.0  # gate bar to tap strip
+
+# ------------------------------------------------------------------ devices
+# name: (type, finger width, length, units, fingers per unit, drain, gate, source)
+DEVICES = {
+    "XMB1": ("p", 4.0, 2.0, 1, 1, "bias_n", "vbp_ota", "avdd"),
+    "XMB2": ("n", 2.0, 1.0, 1, 1, "bias_n", "bias_n", "vss"),
+    "XMB3": ("p", 4.0, 2.0, 1, 1, "bias_ncas", "vbp_ota", "avdd"),
+    "XMB4": ("n", 0.5, 1.5, 1, 1, "bias_ncas", "bias_ncas", "vss"),
+    "XMB5": ("n", 2.0, 1.0, 1, 1, "bias_pcas", "bias_n", "vss"),
+    "XMB6": ("p", 1.0, 1.0, 1, 1, "bias_pcas", "bias_pcas", "avdd"),
+    "XM0": ("p", 4.0, 2.0, 4, 1, "tail", "vbp_ota", "avdd"),
+    "XM1": ("p", 5.0, 0.5, 4, 1, "fold_left", "inv", "tail"),
+    "XM2": ("p", 5.0, 0.5, 4, 1, "fold_right", "vramp0", "tail"),
+    "XM3": ("n", 2.0, 1.0, 4, 1, "fold_left", "bias_n", "vss"),
+    "XM4": ("n", 2.0, 1.0, 4, 1, "fold_right", "bias_n", "vss"),
+    "XM5": ("n", 2.0, 0.6, 2, 1, "mirror", "bias_ncas", "fold_left"),
+    "XM6": ("n", 2.0, 0.6, 2, 1, "stage1", "bias_ncas", "fold_right"),
+    "XM7": ("p", 3.0, 0.5, 2, 1, "top_left", "mirror", "avdd"),
+    "XM8": ("p", 3.0, 0.5, 2, 1, "top_right", "mirror", "avdd"),
+    "XM9": ("p", 3.0, 0.5, 2, 1, "mirror", "bias_pcas", "top_left"),
+    "XM10": ("p", 3.0, 0.5, 2, 1, "stage1", "bias_pcas", "top_right"),
+    "XM11": ("p", 4.0, 0.5, 1, 8, "ramp", "stage1", "avdd"),
+    "XM12": ("n", 2.0, 1.0, 9, 1, "ramp", "bias_n", "vss"),
+    "XSR": ("n", 1.0, 0.6, 1, 1, "ramp", "rst", "inv"),
+    "XSRUN": ("n", 1.0, 0.6, 1, 1, "dac_out", "rst_b", "inv"),
+    "XSPRK": ("n", 1.0, 0.6, 1, 1, "dac_out", "rst", "ramp"),
+    "XKP1": ("p", 0.5, 0.5, 1, 1, "mirror", "en", "avdd"),
+    "XKP2": ("p", 0.5, 0.5, 1, 1, "stage1", "en", "avdd"),
+    "XKP3": ("p", 0.5, 0.5, 1, 1, "bias_pcas", "en", "avdd"),
+    "XKP4": ("p", 0.5, 0.5, 1, 1, "dac_mid", "en", "avdd"),
+    "XKN1": ("n", 0.5, 0.6, 1, 1, "bias_n", "en_b", "vss"),
+    "XKN2": ("n", 0.5, 0.6, 1, 1, "bias_ncas", "en_b", "vss"),
+    "XKN3": ("n", 0.5, 0.6, 1, 1, "iramp", "en_b", "vss"),
+    "XKN4": ("n", 0.5, 0.6, 1, 1, "dac_low", "en_b", "vss"),
+    "XKN5": ("n", 0.5, 0.6, 1, 1, "ramp", "en_b", "vss"),
+    # trim DAC
+    "XMA0": ("n", 1.0, 2.0, FIRST_DIODE, 1, "iramp", "iramp", "vss"),
+    "XMA1": ("n", 1.0, 2.0, FIRST_BASE, 1, "dac_mid", "iramp", "vss"),
+    "XMA2": ("n", 1.0, 2.0, FIRST_BIT0, 1, "dac_mid", "iramp", "fine0"),
+    "XMA3": ("n", 1.0, 2.0, FIRST_BIT1, 1, "dac_mid", "iramp", "fine1"),
+    "XSA0": ("n", 1.0, 0.6, 1, 1, "fine0", "trim_hv0", "vss"),
+    "XSA1": ("n", 1.0, 0.6, 1, 1, "fine1", "trim_hv1", "vss"),
+    "XMD0": ("p", 1.0, 1.0, MIDDLE_DIODE, 1, "dac_mid", "dac_mid", "avdd"),
+    "XMD1": ("p", 1.0, 1.0, MIDDLE_BASE, 1, "dac_low", "dac_mid", "avdd"),
+    "XMD2": ("p", 1.0, 1.0, MIDDLE_BIT2, 1, "coarse2", "dac_mid", "avdd"),
+    "XSD2": ("n", 1.0, 0.6, 1, 1, "coarse2", "trim_hv2", "dac_low"),
+    "XME0": ("n", 2.0, 2.0, LAST_DIODE, 1, "dac_low", "dac_low", "vss"),
+    "XME1": ("n", 2.0, 2.0, LAST_BASE, 1, "dac_out", "dac_low", "vss"),
+    "XME2": ("n", 2.0, 2.0, LAST_BIT3, 1, "coarse3", "dac_low", "vss"),
+    "XSE3": ("n", 1.0, 0.6, 1, 1, "coarse3", "trim_hv3", "dac_out"),
+}
+
+PORTS = ["avdd", "vss", "en", "en_b", "rst", "rst_b", "vramp0", "iramp", "vbp_ota",
+         "trim_hv0", "trim_hv1", "trim_hv2", "trim_hv3", "ramp"]
+
+# plate nets of the MIM capacitors (top plate first, as in the schematic)
+CAPACITORS = [("XCINT", 36.45, "inv", "ramp"), ("XCC", 20.0, "comp", "ramp")]
+RESISTOR = ("XRZ", 1.0, 24.0, "stage1", "comp")
+
+DUMMY = "dummy"
+
+
+# ------------------------------------------------------------------ unit sequences
+def centroid_sequence(counts):
+    """Mirror-symmetric order of units; odd counts leave one unit each at the centre."""
+    half = {name: count // 2 for name, count in counts}
+    total = sum(half.values())
+    left = []
+    taken = {name: 0 for name in half}
+    for position in range(total):
+        # the device furthest behind its even share goes next
+        name = max(half, key=lambda n: (half[n] * (position + 1) / total - taken[n], half[n]) if taken[n] < half[n] else (-1e9, 0))
+        taken[name] += 1
+        left.append(name)
+    centre = [name for name, count in sorted(counts, key=lambda c: c[1]) if count % 2]
+    centre = centre[1::2][::-1] + centre[0::2]
+    return left + centre + left[::-1]
+
+
+def split_rows(sequence, rows):
+    """Cuts a symmetric sequence into rows placed in the same direction, so the
+    block stays point-symmetric about its centre."""
+    size = -(-len(sequence) // rows)
+    return [sequence[index * size:(index + 1) * size] for index in range(rows)]
+
+
+def interleave(names, units):
+    """ABBA pattern for two matched devices."""
+    first, second = names
+    pattern = []
+    for index in range(units // 2):
+        pattern += [first, second, second, first]
+    return pattern
+
+
+# ------------------------------------------------------------------ rows
+def build_rows():
+    rows = []
+
+    first_mirror = centroid_sequence([("XMA0", FIRST_DIODE), ("XMA1", FIRST_BASE),
+                                      ("XMA2", FIRST_BIT0), ("XMA3", FIRST_BIT1)])
+    for part in split_rows(first_mirror, DAC_ROWS):
+        rows.append(("n", "vss", [DUMMY] + part + [DUMMY]))
+
+    last_mirror = centroid_sequence([("XME0", LAST_DIODE), ("XME1", LAST_BASE), ("XME2", LAST_BIT3)])
+    rows.append(("n", "vss", [DUMMY] + last_mirror + [DUMMY]
+                 + ["XSA0", "XSA1", "XSD2", "XSE3", "XSRUN", "XSPRK", "XSR"]))
+
+    rows.append(("n", "vss", ["XKN1", "XKN2", "XKN3", "XKN4", "XKN5", "XMB4"]
+                 + [DUMMY] + interleave(("XM5", "XM6"), 2) + [DUMMY]))
+
+    sinks = interleave(("XM3", "XM4"), 4)
+    rows.append(("n", "vss", [DUMMY] + ["XM12"] * 4 + sinks[:4] + ["XMB2", "XMB5"]
+                 + sinks[4:] + ["XM12"] * 5 + [DUMMY]))
+
+    middle_mirror = centroid_sequence([("XMD0", MIDDLE_DIODE), ("XMD1", MIDDLE_BASE), ("XMD2", MIDDLE_BIT2)])
+    for part in split_rows(middle_mirror, DAC_ROWS):
+        rows.append(("p", "avdd", [DUMMY] + part + [DUMMY]))
+
+    rows.append(("p", "avdd", ["XKP1", "XKP2", "XKP3", "XKP4", "XMB6"]
+                 + [DUMMY] + interleave(("XM7", "XM8"), 2) + interleave(("XM9", "XM10"), 2) + [DUMMY]
+                 + ["XM11"]))
+
+    rows.append(("p", "avdd", [DUMMY, "XM0", "XM0", "XMB1", "XMB3", "XM0", "XM0", DUMMY]))
+
+    pair = interleave(("XM1", "XM2"), 4)
+    rows.append(("p", "tail", [DUMMY] + pair + [DUMMY]))
+    return rows
+
+
+def dummy_like(row, index):
+    """A dummy takes the size of its nearest real neighbour."""
+    slots = row[2]
+    for distance in range(1, len(slots)):
+        for neighbour in (index - distance, index + distance):
+            if 0 <= neighbour < len(slots) and slots[neighbour] != DUMMY:
+                return DEVICES[slots[neighbour]]
+    raise ValueError("row of dummies only")
+
+
+# ------------------------------------------------------------------ kit cells
+def kit_cell_name(kind, width, length, fingers):
+    return f"{kind}mosHV_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
+
+
+def generate_kit_cells(requests):
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        sys.exit("ramp.py: PYTHON_EXE must name a Python with the klayout module")
+    with tempfile.TemporaryDirectory() as folder:
+        request_file = os.path.join(folder, "cells.json")
+        gds_file = os.path.join(folder, "cells.gds")
+        json.dump(requests, open(request_file, "w"))
+        subprocess.run([python, os.path.join(ROOT, "layout", "kit_cells.py"), request_file, gds_file],
+                       check=True)
+        library = gdstk.read_gds(gds_file)
+    return {cell.name: cell for cell in library.cells}
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return sorted(found)
+
+
+# ------------------------------------------------------------------ drawing helpers
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, half):
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def via(self, lower, x, y):
+        """Via from metal `lower` to the metal above, with landing pads."""
+        self.square(VIA[lower], x, y, 0.095)
+        for level in (lower, lower + 1):
+            self.square(METAL[level], x, y, 0.145 if level == 1 else 0.2)
+
+    def label(self, level, name, x, y):
+        layer = METAL[level]
+        self.cell.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=25))
+        self.square((layer[0], 2), x, y, 0.1)
+
+
+class Router:
+    """Horizontal Metal3 tracks in the channel under each row, joined between
+    channels by vertical Metal4 trunks on the right of the block."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.channels = []   # (net -> track y, net -> [x of drops])
+        self.trunks = {}
+
+    def open_channel(self, nets, top):
+        tracks = {net: top - index * TRACK_PITCH for index, net in enumerate(nets)}
+        self.channels.append((tracks, {net: [] for net in nets}))
+        return tracks
+
+    def drop(self, net, x):
+        self.channels[-1][1][net].append(x)
+
+    def finish(self, trunk_left, always_trunk):
+        span = {}
+        for tracks, drops in self.channels:
+            for net in tracks:
+                span.setdefault(net, []).append(tracks[net])
+        trunk_nets = [net for net in sorted(span) if len(span[net]) > 1 or net in always_trunk]
+        self.trunks = {net: trunk_left + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
+
+        for tracks, drops in self.channels:
+            for net, y in tracks.items():
+                xs = drops[net]
+                if net in self.trunks:
+                    xs = xs + [self.trunks[net]]
+                    self.drawing.via(3, self.trunks[net], y)
+                self.drawing.rect(METAL[3], min(xs) - 0.25, y - TRACK_WIDTH / 2, max(xs) + 0.25, y + TRACK_WIDTH / 2)
+
+        for net, x in self.trunks.items():
+            ys = span[net]
+            self.drawing.rect(METAL[4], x - TRUNK_WIDTH / 2, min(ys) - 0.25, x + TRUNK_WIDTH / 2, max(ys) + 0.25)
+        return span
+
+
+# ------------------------------------------------------------------ rows of devices
+def unit_terminals(name, kind_size, is_dummy, well):
+    kind, width, length, units, fingers, drain, gate, source = kind_size
+    if is_dummy:
+        rail = well
+        return [rail] * (fingers + 1), rail
+    stripes = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    return stripes, gate
+
+
+def row_units(row):
+    return [(slot, DEVICES[slot] if slot != DUMMY else dummy_like(row, index))
+            for index, slot in enumerate(row[2])]
+
+
+def row_nets(row):
+    """Nets of a row in order of first use, the well last."""
+    nets = []
+    for slot, spec in row_units(row):
+        stripes, gate = unit_terminals(slot, spec, slot == DUMMY, row[1])
+        for net in stripes + [gate]:
+            if net not in nets:
+                nets.append(net)
+    if row[1] not in nets:
+        nets.append(row[1])
+    return nets
+
+
+def place_row(drawing, router, kit, row, origin_y):
+    kind, well, slots = row
+    units = row_units(row)
+    nets = row_nets(row)
+    channel_top = origin_y - 1.0
+    tracks = router.open_channel(nets, channel_top)
+
+    x = 0.0
+    tallest = 0.0
+    for slot, spec in units:
+        device_kind, width, length, count, fingers, drain, gate, source = spec
+        cell = kit[kit_cell_name(device_kind, width, length, fingers)]
+        drawing.cell.add(gdstk.Reference(cell, (x, origin_y)))
+        stripes, gate_net = unit_terminals(slot, spec, slot == DUMMY, well)
+        active = boxes(cell, ACTIV)
+        active_right = max(box[2] for box in active)
+        metal = [box for box in boxes(cell, METAL[1])]
+        polys = boxes(cell, POLY)
+        tallest = max(tallest, width)
+
+        # source and drain stripes down to their tracks
+        for stripe, net in zip(metal, stripes):
+            centre = x + (stripe[0] + stripe[2]) / 2
+            track = tracks[net]
+            drawing.rect(METAL[1], x + stripe[0], track, x + stripe[2], origin_y + stripe[1] + 0.1)
+            drawing.via(1, centre, track)
+            drawing.via(2, centre, track)
+            router.drop(net, centre)
+
+        # gate bar over the fingers, then down in the gap to its track
+        bar_low = origin_y + width + 0.225
+        bar_high = bar_low + 0.3
+        bar_mid = (bar_low + bar_high) / 2
+        gate_x = x + active_right + GAP / 2
+        for poly in polys:
+            drawing.rect(POLY, x + poly[0], origin_y + poly[3] - 0.01, x + poly[2], bar_high)
+            drawing.square(CONT, x + (poly[0] + poly[2]) / 2, bar_mid, 0.08)
+        drawing.rect(POLY, x + polys[0][0], bar_low, x + polys[-1][2], bar_high)
+        drawing.rect(METAL[1], x + polys[0][0], bar_mid - 0.145, gate_x + 0.145, bar_mid + 0.145)
+        drawing.via(1, gate_x, bar_mid)
+        drawing.rect(METAL[2], gate_x - 0.1, tracks[gate_net], gate_x + 0.1, bar_mid)
+        drawing.via(2, gate_x, tracks[gate_net])
+        router.drop(gate_net, gate_x)
+
+        x += active_right + GAP
+    row_right = x
+
+    # tap strip along the top, tied down at both ends
+    tap_y = origin_y + tallest + 0.525 + TAP_CLEARANCE
+    tap_left = -1.5
+    tap_length = row_right + 1.5 - tap_left
+    tap = kit[f"{'ntap1' if kind == 'p' else 'ptap1'}_{tap_length:.2f}".replace(".", "p")]
+    drawing.cell.add(gdstk.Reference(tap, (tap_left + tap_length, tap_y), rotation=1.5707963267948966))
+    for drop_x in (-0.6, row_right + 0.5):
+        drawing.via(1, drop_x, tap_y + 0.5)
+        drawing.rect(METAL[2], drop_x - 0.1, tracks[well], drop_x + 0.1, tap_y + 0.5)
+        drawing.via(2, drop_x, tracks[well])
+        router.drop(well, drop_x)
+
+    # wells and implants
+    top = tap_y + 1.0
+    if kind == "p":
+        drawing.rect(NWELL, tap_left - 1.0, origin_y - 0.9, row_right + 2.5, top + 1.0)
+        drawing.rect(PSD, -0.18, origin_y - 0.4, row_right - GAP + 0.18, origin_y + tallest + 0.4)
+        top += 1.0
+    return channel_top - len(nets) * TRACK_PITCH, top, row_right
+
+
+# ------------------------------------------------------------------ capacitors and resistor
+def place_passives(drawing, router, kit, origin_y):
+    nets = ["ramp", "inv", "comp", "stage1"]
+    channel_top = origin_y - 5.0
+    tracks = router.open_channel(nets, channel_top)
+
+    x = 0.0
+    for name, side, top_net, bottom_net in CAPACITORS:
+        cell = kit[f"cmim_{side:g}".replace(".", "p")]
+        drawing.cell.add(gdstk.Reference(cell, (x, origin_y)))
+
+        # bottom plate: Metal5 tab, then down on Metal4
+        bottom_x = x + 2.0
+        drawing.rect(METAL[5], bottom_x - 0.6, origin_y - 3.2, bottom_x + 0.6, origin_y)
+        for offset in (-0.25, 0.25):
+            drawing.square(VIA[4], bottom_x + offset, origin_y - 2.6, 0.095)
+        drawing.rect(METAL[4], bottom_x - 0.6, origin_y - 3.2, bottom_x + 0.6, origin_y - 2.1)
+        drawing.rect(METAL[4], bottom_x - 0.2, tracks[bottom_net], bottom_x + 0.2, origin_y - 2.1)
+        drawing.via(3, bottom_x, tracks[bottom_net])
+        router.drop(bottom_net, bottom_x)
+
+        # top plate: TopMetal1 tab past the bottom plate onto a Metal5 island
+        top_x = x + side - 3.0
+        drawing.rect(METAL[6], top_x - 0.82, origin_y - 3.6, top_x + 0.82, origin_y + 1.0)
+        drawing.rect(METAL[5], top_x - 0.7, origin_y - 3.4, top_x + 0.7, origin_y - 1.8)
+        drawing.square(VIA[5], top_x, origin_y - 2.6, 0.21)
+        drawing.square(VIA[4], top_x, origin_y - 2.0, 0.095)
+        drawing.rect(METAL[4], top_x - 0.2, tracks[top_net], top_x + 0.2, origin_y - 1.8)
+        drawing.via(3, top_x, tracks[top_net])
+        router.drop(top_net, top_x)
+        x += side + 4.0
+
+    # Rz lies along x, so its heads drop straight to the tracks
+    name, width, length, first_net, second_net = RESISTOR
+    cell = kit["rppd_z"]
+    resistor_y = origin_y - 3.0
+    drawing.cell.add(gdstk.Reference(cell, (x + 0.5, resistor_y), rotation=-1.5707963267948966))
+    for head, net in zip(sorted(boxes(cell, METAL[1]), key=lambda box: box[1]), (first_net, second_net)):
+        # rotation by -90 degrees maps (px, py) to (py, -px)
+        head_x = x + 0.5 + (head[1] + head[3]) / 2
+        drawing.rect(METAL[1], head_x - 0.15, tracks[net], head_x + 0.15, resistor_y - 0.1)
+        drawing.via(1, head_x, tracks[net])
+        drawing.via(2, head_x, tracks[net])
+        router.drop(net, head_x)
+    return x + length + 2.0
+
+
+# ------------------------------------------------------------------ top
+def main():
+    rows = build_rows()
+
+    requests = {}
+    for row in rows:
+        for index, slot in enumerate(row[2]):
+            spec = DEVICES[slot] if slot != DUMMY else dummy_like(row, index)
+            kind, width, length, count, fingers = spec[:5]
+            name = kit_cell_name(kind, width, length, fingers)
+            requests[name] = {"name": name, "pcell": f"{kind}mosHV",
+                              "params": {"w": f"{width * fingers:g}u", "l": f"{length:g}u", "ng": fingers}}
+    for name, side, top_net, bottom_net in CAPACITORS:
+        cell = f"cmim_{side:g}".replace(".", "p")
+        requests[cell] = {"name": cell, "pcell": "cmim", "params": {"w": f"{side:g}u", "l": f"{side:g}u"}}
+    requests["rppd_z"] = {"name": "rppd_z", "pcell": "rppd",
+                          "params": {"w": f"{RESISTOR[1]:g}u", "l": f"{RESISTOR[2]:g}u"}}
+
+    # row lengths set the tap strips, so place once on paper first
+    kit = generate_kit_cells(list(requests.values()))
+    widths = []
+    for row in rows:
+        x = 0.0
+        for index, slot in enumerate(row[2]):
+            spec = DEVICES[slot] if slot != DUMMY else dummy_like(row, index)
+            cell = kit[kit_cell_name(spec[0], spec[1], spec[2], spec[4])]
+            x += max(box[2] for box in boxes(cell, ACTIV)) + GAP
+        widths.append(x)
+    taps = {}
+    for row, width in zip(rows, widths):
+        length = width + 3.0
+        name = f"{'ntap1' if row[0] == 'p' else 'ptap1'}_{length:.2f}".replace(".", "p")
+        taps[name] = {"name": name, "pcell": "ntap1" if row[0] == "p" else "ptap1",
+                      "params": {"w": "1u", "l": f"{length:.2f}u"}}
+    kit.update(generate_kit_cells(list(taps.values())))
+
+    library = gdstk.Library(TOP)
+    top = gdstk.Cell(TOP)
+    drawing = Drawing(top)
+    router = Router(drawing)
+
+    # rows bottom to top
+    y = 0.0
+    right = 0.0
+    previous_top = None
+    for row in rows:
+        nets = len(row_nets(row))
+        if previous_top is not None:
+            y = previous_top + max(CHANNEL_MIN, 1.0 + nets * TRACK_PITCH + 1.0)
+        else:
+            y = 1.0 + nets * TRACK_PITCH + 1.0
+        channel_bottom, previous_top, row_right = place_row(drawing, router, kit, row, y)
+        right = max(right, row_right)
+    mos_top = previous_top
+
+    drawing.rect(THICK_OX, -3.0, 0.0, right + 2.5, mos_top + 0.5)
+
+    passive_y = mos_top + 5.0 + 4 * TRACK_PITCH + 1.5
+    passive_right = place_passives(drawing, router, kit, passive_y)
+
+    trunk_left = max(right, passive_right) + 2.0
+    router.finish(trunk_left, set(PORTS))
+    for net in PORTS:
+        x = router.trunks[net]
+        ys = [tracks[net] for tracks, drops in router.channels if net in tracks]
+        drawing.label(4, net, x, max(ys))
+
+    for cell in kit.values():
+        library.add(cell)
+    library.add(top)
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    library.write_gds(OUTPUT)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"ramp_gen: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2 -> {OUTPUT}")
+
+
+if __name__ == "__main__":
+    main()
