@@ -141,6 +141,8 @@ def interleave(names, units):
 
 # ------------------------------------------------------------------ rows
 def build_rows():
+    """Rows from the bottom up. The DAC sits below the OTA, whose rows are
+    ordered so that the folding and mirror nodes join neighbouring rows."""
     rows = []
 
     first_mirror = centroid_sequence([("XMA0", FIRST_DIODE), ("XMA1", FIRST_BASE),
@@ -150,27 +152,28 @@ def build_rows():
 
     last_mirror = centroid_sequence([("XME0", LAST_DIODE), ("XME1", LAST_BASE), ("XME2", LAST_BIT3)])
     rows.append(("n", "vss", [DUMMY] + last_mirror + [DUMMY]
-                 + ["XSA0", "XSA1", "XSD2", "XSE3", "XSRUN", "XSPRK", "XSR"]))
+                 + ["XSA0", "XSA1", "XSD2", "XSE3", "XKN3", "XKN4"]))
 
-    rows.append(("n", "vss", ["XKN1", "XKN2", "XKN3", "XKN4", "XKN5", "XMB4"]
-                 + [DUMMY] + interleave(("XM5", "XM6"), 2) + [DUMMY]))
+    middle_mirror = centroid_sequence([("XMD0", MIDDLE_DIODE), ("XMD1", MIDDLE_BASE), ("XMD2", MIDDLE_BIT2)])
+    for part in split_rows(middle_mirror, DAC_ROWS):
+        rows.append(("p", "avdd", [DUMMY] + part + [DUMMY]))
 
     sinks = interleave(("XM3", "XM4"), 4)
     rows.append(("n", "vss", [DUMMY] + ["XM12"] * 4 + sinks[:4] + ["XMB2", "XMB5"]
                  + sinks[4:] + ["XM12"] * 5 + [DUMMY]))
 
-    middle_mirror = centroid_sequence([("XMD0", MIDDLE_DIODE), ("XMD1", MIDDLE_BASE), ("XMD2", MIDDLE_BIT2)])
-    for part in split_rows(middle_mirror, DAC_ROWS):
-        rows.append(("p", "avdd", [DUMMY] + part + [DUMMY]))
+    pair = interleave(("XM1", "XM2"), 4)
+    rows.append(("p", "tail", [DUMMY] + pair + [DUMMY]))
+
+    rows.append(("n", "vss", ["XKN1", "XKN2", "XKN5", "XMB4"]
+                 + [DUMMY] + interleave(("XM5", "XM6"), 2) + [DUMMY]
+                 + ["XSR", "XSRUN", "XSPRK"]))
 
     rows.append(("p", "avdd", ["XKP1", "XKP2", "XKP3", "XKP4", "XMB6"]
                  + [DUMMY] + interleave(("XM7", "XM8"), 2) + interleave(("XM9", "XM10"), 2) + [DUMMY]
                  + ["XM11"]))
 
     rows.append(("p", "avdd", [DUMMY, "XM0", "XM0", "XMB1", "XMB3", "XM0", "XM0", DUMMY]))
-
-    pair = interleave(("XM1", "XM2"), 4)
-    rows.append(("p", "tail", [DUMMY] + pair + [DUMMY]))
     return rows
 
 
@@ -228,7 +231,11 @@ class Drawing:
         """Via from metal `lower` to the metal above, with landing pads."""
         self.square(VIA[lower], x, y, 0.095)
         for level in (lower, lower + 1):
-            self.square(METAL[level], x, y, 0.145 if level == 1 else 0.2)
+            if level == 3:
+                # as high as the track, so that pads side by side leave no notch
+                self.rect(METAL[3], x - 0.2, y - TRACK_WIDTH / 2, x + 0.2, y + TRACK_WIDTH / 2)
+            else:
+                self.square(METAL[level], x, y, 0.145 if level == 1 else 0.2)
 
     def label(self, level, name, x, y):
         layer = METAL[level]
@@ -244,6 +251,7 @@ class Router:
         self.drawing = drawing
         self.channels = []   # (net -> track y, net -> [x of drops])
         self.trunks = {}
+        self.reserved = []   # Metal4 columns of the capacitor plates
 
     def open_channel(self, nets, top):
         tracks = {net: top - index * TRACK_PITCH for index, net in enumerate(nets)}
@@ -253,13 +261,29 @@ class Router:
     def drop(self, net, x):
         self.channels[-1][1][net].append(x)
 
-    def finish(self, trunk_left, always_trunk):
+    def finish(self, always_trunk):
         span = {}
+        reach = {}
         for tracks, drops in self.channels:
             for net in tracks:
                 span.setdefault(net, []).append(tracks[net])
+                reach.setdefault(net, []).extend(drops[net])
         trunk_nets = [net for net in sorted(span) if len(span[net]) > 1 or net in always_trunk]
-        self.trunks = {net: trunk_left + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
+
+        # longest trunks first, each on the free column nearest the middle of its drops
+        taken = []
+        for net in sorted(trunk_nets, key=lambda n: (min(span[n]) - max(span[n]), n)):
+            xs = sorted(reach[net])
+            column = round(xs[len(xs) // 2] / TRUNK_PITCH)
+            for step in range(1000):
+                choices = [(column + step) * TRUNK_PITCH, (column - step) * TRUNK_PITCH]
+                free = [x for x in choices
+                        if all(abs(x - other) >= TRUNK_PITCH for other in taken)
+                        and all(abs(x - other) >= 1.5 for other in self.reserved)]
+                if free:
+                    self.trunks[net] = free[0]
+                    taken.append(free[0])
+                    break
 
         for tracks, drops in self.channels:
             for net, y in tracks.items():
@@ -391,6 +415,7 @@ def place_passives(drawing, router, kit, origin_y):
         drawing.rect(METAL[4], bottom_x - 0.2, tracks[bottom_net], bottom_x + 0.2, origin_y - 2.1)
         drawing.via(3, bottom_x, tracks[bottom_net])
         router.drop(bottom_net, bottom_x)
+        router.reserved.append(bottom_x)
 
         # top plate: TopMetal1 tab past the bottom plate onto a Metal5 island
         top_x = x + side - 3.0
@@ -401,6 +426,7 @@ def place_passives(drawing, router, kit, origin_y):
         drawing.rect(METAL[4], top_x - 0.2, tracks[top_net], top_x + 0.2, origin_y - 1.8)
         drawing.via(3, top_x, tracks[top_net])
         router.drop(top_net, top_x)
+        router.reserved.append(top_x)
         x += side + 4.0
 
     # Rz lies along x, so its heads drop straight to the tracks
@@ -478,8 +504,7 @@ def main():
     passive_y = mos_top + 5.0 + 4 * TRACK_PITCH + 1.5
     passive_right = place_passives(drawing, router, kit, passive_y)
 
-    trunk_left = max(right, passive_right) + 2.0
-    router.finish(trunk_left, set(PORTS))
+    router.finish(set(PORTS))
     for net in PORTS:
         x = router.trunks[net]
         ys = [tracks[net] for tracks, drops in router.channels if net in tracks]
