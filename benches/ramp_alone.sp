@@ -36,19 +36,26 @@ Rstart vramp0_s vramp0 1k
 *---------------------------------------------------------------------------
 * Reference currents from kit devices
 *---------------------------------------------------------------------------
-* The output branches of bias_ref, fed by a 5 uA bench source with 20 Mohm
-* across it in place of the beta-multiplier core. The current is the same at
-* every corner, so the trim code found here differs from the channel's.
+* The output branches of bias_ref with their cut switches and clamps, fed by
+* a 5 uA bench source with 20 Mohm across it in place of the beta-multiplier
+* core. The current is the same at every corner, so the trim code found here
+* differs from the channel's.
 Iref   pg      0       5u
 Rref   pg      0       20meg
-XREFD  pg      pg      avdd    avdd  sg13_hv_pmos w=4u  l=2u   ng=1
-XIRAMP iramp   pg      avdd    avdd  sg13_hv_pmos w=4u  l=2u   ng=1
-XNB    nb      pg      avdd    avdd  sg13_hv_pmos w=4u  l=2u   ng=1
-XNBD   nb      nb      0       0     sg13_hv_nmos w=2u  l=4u   ng=1
-XSOTA  vbp_ota nb      0       0     sg13_hv_nmos w=2u  l=4u   ng=1 m=2
-XDOTA  vbp_ota vbp_ota avdd    avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=2
-XSCMP  vbp_cmp nb      0       0     sg13_hv_nmos w=2u  l=4u   ng=1 m=3
-XDCMP  vbp_cmp vbp_cmp avdd    avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=3
+XREFD  pg      pg      avdd     avdd  sg13_hv_pmos w=4u  l=2u   ng=1
+XIRAMP iramp   pg      avdd     avdd  sg13_hv_pmos w=4u  l=2u   ng=1
+XNB    nb      pg      avdd     avdd  sg13_hv_pmos w=4u  l=2u   ng=1
+XNBD   nb      nb      0        0     sg13_hv_nmos w=2u  l=4u   ng=1
+XSOTA  sink_ota nb     0        0     sg13_hv_nmos w=2u  l=4u   ng=1 m=2
+XCOTA  vbp_ota en      sink_ota 0     sg13_hv_nmos w=1u  l=0.6u ng=1
+XDOTA  vbp_ota vbp_ota avdd     avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=2
+XSCMP  sink_cmp nb     0        0     sg13_hv_nmos w=2u  l=4u   ng=1 m=3
+XCCMP  vbp_cmp en      sink_cmp 0     sg13_hv_nmos w=1u  l=0.6u ng=1
+XDCMP  vbp_cmp vbp_cmp avdd     avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=3
+XKPG   pg      en      avdd     avdd  sg13_hv_pmos w=1u  l=0.5u ng=1
+XKNB   nb      en_b    0        0     sg13_hv_nmos w=1u  l=0.6u ng=1
+XKOTA  vbp_ota en      avdd     avdd  sg13_hv_pmos w=1u  l=0.5u ng=1
+XKCMP  vbp_cmp en      avdd     avdd  sg13_hv_pmos w=1u  l=0.5u ng=1
 
 *---------------------------------------------------------------------------
 * Ramp core

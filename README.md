@@ -24,7 +24,7 @@ The leaves are hand-written SPICE subcircuits in `spice/`, the top `spice/corvid
 
 ## 2 Results
 
-Every figure below comes from one `signoff run signoff/corvid_ramp.toml` of commit d0806d4 on 2026-12-20, and every one is **schematic** (transistor netlists with estimated wire loads). Nothing has been drawn or extracted yet, and there is no real-number model yet, so no figure is labelled extracted or model. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs).
+Every figure below comes from one `signoff run signoff/corvid_ramp.toml` of commit d0806d4 on 2026-12-20, and every one is **schematic** (transistor netlists with estimated wire loads). At that commit nothing had been drawn or extracted, and there is no real-number model yet, so no figure is labelled extracted or model. The ramp core has since been drawn, and every channel bench now simulates its extraction. Its own figures, with the stability and trim figures on the extracted ramp, are in `doc/notes/ramp_gen-layout.md`. The other rows above have not been rerun on the extracted ramp. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The main job converts all 16 cells at one input level at the typical corner:
 make typical VIN=0.75
 ```
 
-The tests (pytest of the measurement code, then `signoff run signoff/corvid_ramp.toml` at every corner) are run by
+The tests (pytest of the measurement code, then `signoff run` of `signoff/corvid_ramp.toml` and of `signoff/ramp_gen.toml`, the drawn ramp core, at every corner) are run by
 
 ```
 make check
@@ -71,10 +71,12 @@ which is what `.ci/run` calls after installing its packages (`requirements.txt` 
 | `make` / `make rtl` | builds the logic for d_cosim into `build/rtl/` |
 | `make typical VIN=0.75` | trim search, `vramp0` centring and one conversion at VIN, tt |
 | `make test` | pytest of `python/corvid_ramp`, after building the logic |
-| `make signoff` | `signoff run` of the whole configuration |
+| `make signoff` | draws the ramp core, then `signoff run` of both configurations |
 | `make check` | both of the above |
 | `make sizing` | sweeps the gm/ID tables into `sizing/` |
-| `make corners`, `make mismatch`, `make layout`, `make model`, `make datasheet` | not built yet, and fail with a message |
+| `make layout` | draws the ramp core into `build/layout/`, runs the kit's KLayout DRC on one thread, then `signoff run signoff/ramp_gen.toml` (DRC, LVS, extraction, the core alone) |
+| `make layout-figure` | redraws `doc/ramp_gen_layout.png` from the built GDS |
+| `make corners`, `make mismatch`, `make model`, `make datasheet` | not built yet, and fail with a message |
 
 ## 4 Layout of the repository
 
@@ -87,8 +89,9 @@ which is what `.ci/run` calls after installing its packages (`requirements.txt` 
 | `tests/` | pytest cases; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | the configuration, its locked limits and `pending`, the list of what is not met or not built |
 | `sizing/` | gm/ID table and plot of the sg13_hv devices, made by `make sizing` |
-| `doc/` | design review table and notes on design failures |
+| `layout/` | the drawn ramp core (`ramp.py`, gdstk), the kit PCell generator it calls and the picture script |
+| `doc/` | design review table, notes on design failures and the layout picture |
 
 ## 5 Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The real-number model, the logic bench, the reset test, the logic flow, the layout of the ramp and the datasheet target are not built yet, so the run ends SIGNOFF OPEN.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The real-number model, the logic bench, the reset test, the logic flow and the datasheet target are not built yet, so the run ends SIGNOFF OPEN.
