@@ -6,6 +6,8 @@ CONFIG  := signoff/corvid_ramp.toml
 CORE    := signoff/ramp_gen.toml
 GDS     := build/layout/ramp_gen.gds
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+# extra flags for signoff run, such as -j 2 on a shared machine
+SIGNOFF_FLAGS ?=
 VIN     ?= 0.75
 LOGIC   := build/rtl/corvid_cosim.so
 # the wake-up bench holds the ramp in reset for 1.5 us to see it settle
@@ -44,7 +46,7 @@ layout: $(GDS)
 	rm -rf build/layout/drc
 	$(PYTHON) $(KIT_DRC) --path=$(GDS) --topcell=ramp_gen --mp=1 --density_thr=1 --no_density \
 	    --run_dir=build/layout/drc
-	signoff run $(CORE)
+	signoff run $(SIGNOFF_FLAGS) $(CORE)
 
 # picture for the documents, made from the built GDS
 layout-figure: $(GDS)
@@ -65,7 +67,7 @@ test: rtl
 
 # both configurations run even when the first fails
 signoff: rtl $(GDS)
-	signoff run $(CONFIG); status=$$?; signoff run $(CORE) && exit $$status
+	signoff run $(SIGNOFF_FLAGS) $(CONFIG); status=$$?; signoff run $(SIGNOFF_FLAGS) $(CORE) && exit $$status
 
 check: test signoff
 

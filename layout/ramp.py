@@ -1,6 +1,7 @@
 # ==============================================================================
 # ramp.py : drawn ramp core of ramp_gen
 # ==============================================================================
+import itertools
 import json
 import os
 import subprocess
@@ -20,7 +21,8 @@ MIDDLE_BIT2 = 3    # XMD2
 LAST_DIODE = 3     # XME0, 2u/2u units
 LAST_BASE = 3      # XME1
 LAST_BIT3 = 1      # XME2
-DAC_ROWS = 2       # rows of each of the two large unit arrays
+FIRST_ROWS = 3     # rows of the XMA array
+MIDDLE_ROWS = 3    # rows of the XMD array
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "layout", "ramp_gen.gds")
@@ -106,28 +108,63 @@ RESISTOR = ("XRZ", 1.0, 24.0, "stage1", "comp")
 DUMMY = "dummy"
 
 
-# ------------------------------------------------------------------ unit sequences
-def centroid_sequence(counts):
-    """Mirror-symmetric order of units; odd counts leave one unit each at the centre."""
-    half = {name: count // 2 for name, count in counts}
-    total = sum(half.values())
-    left = []
-    taken = {name: 0 for name in half}
-    for position in range(total):
-        # the device furthest behind its even share goes next
-        name = max(half, key=lambda n: (half[n] * (position + 1) / total - taken[n], half[n]) if taken[n] < half[n] else (-1e9, 0))
-        taken[name] += 1
-        left.append(name)
-    centre = [name for name, count in sorted(counts, key=lambda c: c[1]) if count % 2]
-    centre = centre[1::2][::-1] + centre[0::2]
-    return left + centre + left[::-1]
+# ------------------------------------------------------------------ unit arrays
+def centroid_array(counts, rows):
+    """Places the units of a mirror array on a grid of rows, with every
+    device's centroid as near the grid centre as swaps can bring it."""
+    total = sum(count for name, count in counts)
+    width = -(-total // rows)
+    names = [name for name, count in counts]
+    shares = list(counts) + [(DUMMY, rows * width - total)]
 
+    # interleaved start: each place goes to the device furthest behind its share
+    placed = {name: 0 for name, count in shares}
+    cells = [(column, row) for row in range(rows) for column in range(width)]
+    grid = {}
+    for position, cell in enumerate(cells):
+        name = max((name for name, count in shares if placed[name] < count),
+                   key=lambda n: dict(shares)[n] * (position + 1) / len(cells) - placed[n])
+        placed[name] += 1
+        grid[cell] = name
 
-def split_rows(sequence, rows):
-    """Cuts a symmetric sequence into rows placed in the same direction, so the
-    block stays point-symmetric about its centre."""
-    size = -(-len(sequence) // rows)
-    return [sequence[index * size:(index + 1) * size] for index in range(rows)]
+    centre = ((width - 1) / 2, (rows - 1) / 2)
+
+    def cost(layout):
+        total_cost = 0.0
+        for name in names:
+            places = [cell for cell, unit in layout.items() if unit == name]
+            total_cost += 100 * ((sum(c[0] for c in places) - len(places) * centre[0]) ** 2
+                                 + (sum(c[1] for c in places) - len(places) * centre[1]) ** 2)
+        for (column, row), unit in layout.items():
+            if unit != DUMMY and layout.get((column + 1, row)) == unit:
+                total_cost += 1
+        return total_cost
+
+    # a short array is searched whole
+    if len(cells) <= 10:
+        pool = [grid[cell] for cell in cells]
+        candidates = sorted(set(itertools.permutations(pool)))
+        chosen = min(candidates, key=lambda order: cost(dict(zip(cells, order))))
+        grid = dict(zip(cells, chosen))
+
+    # swaps that lower the cost, a bounded number of sweeps
+    best = cost(grid)
+    for sweep in range(40):
+        improved = False
+        for first in cells:
+            for second in cells:
+                if grid[first] == grid[second]:
+                    continue
+                grid[first], grid[second] = grid[second], grid[first]
+                trial = cost(grid)
+                if trial < best - 1e-9:
+                    best = trial
+                    improved = True
+                else:
+                    grid[first], grid[second] = grid[second], grid[first]
+        if not improved:
+            break
+    return [[grid[(column, row)] for column in range(width)] for row in range(rows)]
 
 
 def interleave(names, units):
@@ -145,17 +182,18 @@ def build_rows():
     ordered so that the folding and mirror nodes join neighbouring rows."""
     rows = []
 
-    first_mirror = centroid_sequence([("XMA0", FIRST_DIODE), ("XMA1", FIRST_BASE),
-                                      ("XMA2", FIRST_BIT0), ("XMA3", FIRST_BIT1)])
-    for part in split_rows(first_mirror, DAC_ROWS):
+    first_mirror = centroid_array([("XMA0", FIRST_DIODE), ("XMA1", FIRST_BASE),
+                                   ("XMA2", FIRST_BIT0), ("XMA3", FIRST_BIT1)], FIRST_ROWS)
+    for part in first_mirror:
         rows.append(("n", "vss", [DUMMY] + part + [DUMMY]))
 
-    last_mirror = centroid_sequence([("XME0", LAST_DIODE), ("XME1", LAST_BASE), ("XME2", LAST_BIT3)])
+    last_mirror, = centroid_array([("XME0", LAST_DIODE), ("XME1", LAST_BASE), ("XME2", LAST_BIT3)], 1)
     rows.append(("n", "vss", [DUMMY] + last_mirror + [DUMMY]
                  + ["XSA0", "XSA1", "XSD2", "XSE3", "XKN3", "XKN4"]))
 
-    middle_mirror = centroid_sequence([("XMD0", MIDDLE_DIODE), ("XMD1", MIDDLE_BASE), ("XMD2", MIDDLE_BIT2)])
-    for part in split_rows(middle_mirror, DAC_ROWS):
+    middle_mirror = centroid_array([("XMD0", MIDDLE_DIODE), ("XMD1", MIDDLE_BASE), ("XMD2", MIDDLE_BIT2)],
+                                   MIDDLE_ROWS)
+    for part in middle_mirror:
         rows.append(("p", "avdd", [DUMMY] + part + [DUMMY]))
 
     sinks = interleave(("XM3", "XM4"), 4)
