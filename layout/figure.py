@@ -40,7 +40,9 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 900, 1100)
+    box = view.cellview(0).cell.dbbox()
+    height = 1100
+    view.save_image(png, int(height * box.width() / box.height()) + 40, height)
     add_text_chunk(png, "Comment", note)
 
 
