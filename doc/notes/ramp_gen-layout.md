@@ -8,18 +8,18 @@ The rows are listed below from the bottom up.
 
 | row | devices | arrangement |
 |---|---|---|
-| 1, 2 | XMA0 to XMA3 (1u/2u units) | one mirror-symmetric sequence cut into two rows, so the block is point-symmetric, dummies at the row ends |
-| 3 | XME0 to XME2 (2u/2u), DAC switches, XKN3, XKN4 | mirror-symmetric sequence with dummies |
-| 4, 5 | XMD0 to XMD2 (1u/1u units) | as rows 1 and 2 |
-| 6 | XMB2, XMB5, XM3, XM4, XM12 (2u/1u sinks) | XM3 and XM4 in two ABBA groups either side of the XMB2 and XMB5 diodes, XM12 split over both ends |
-| 7 | XM1, XM2 (5u/0.5u) | ABBA ABBA with dummies, own well on `tail` |
-| 8 | XM5, XM6, reset and steering switches, clamps | XM5 and XM6 ABBA with dummies |
-| 9 | XM7 to XM11, XMB6, clamps | XM7 and XM8 ABBA, XM9 and XM10 ABBA, dummies |
-| 10 | XM0, XMB1, XMB3 (4u/2u) | XM0 split around the two bias units, dummies |
+| 1 to 3 | XMA0 to XMA3 (1u/2u units) | common-centroid grid of 3 by 19, two padding dummies inside, dummies at the row ends |
+| 4 | XME0 to XME2 (2u/2u), DAC switches, XKN3, XKN4 | common centroid in one row, dummies at its ends |
+| 5 to 7 | XMD0 to XMD2 (1u/1u units) | common-centroid grid of 3 by 15, dummies at the row ends |
+| 8 | XMB2, XMB5, XM3, XM4, XM12 (2u/1u sinks) | XM3 and XM4 in two ABBA groups either side of the XMB2 and XMB5 diodes, XM12 split over both ends |
+| 9 | XM1, XM2 (5u/0.5u) | ABBA ABBA with dummies, own well on `tail` |
+| 10 | XM5, XM6, reset and steering switches, clamps | XM5 and XM6 ABBA with dummies |
+| 11 | XM7 to XM11, XMB6, clamps | XM7 and XM8 ABBA, XM9 and XM10 ABBA, dummies |
+| 12 | XM0, XMB1, XMB3 (4u/2u) | XM0 split around the two bias units, dummies |
 
-The DAC unit counts are set at the top of the script, so a change of count is one edit there. Cint has its bottom plate on `ramp` and its top plate on `inv`, as in the schematic.
+The DAC unit counts and the rows of each array are set at the top of the script, so a change of count is one edit there. Each DAC array starts from an interleaved order and is then improved by a bounded number of sweeps of unit swaps, which bring the centroid of every device onto the centre of its grid, in both directions, and keep like units apart. A grid of ten places or fewer is searched whole. Cint has its bottom plate on `ramp` and its top plate on `inv`, as in the schematic.
 
-The core measures 115.9 by 174.4 µm (20213 µm²). The picture `doc/ramp_gen_layout.png` shows the drawing layers of that layout, made by `make layout-figure` from the GDS of the commit named in the file's own comment.
+The core measures 92.6 by 191.3 µm (17702 µm²). The picture `doc/ramp_gen_layout.png` shows the drawn layers of that layout (wells, diffusion, poly, metals and MIM). It was made by `make layout-figure` at commit f5b69e4, from the GDS that `layout/ramp.py` draws, and names that commit in its own comment.
 
 ## 2 Verification
 
@@ -29,10 +29,10 @@ The figures below come from `signoff run signoff/ramp_gen.toml -j 2` of this lay
 |---|---|
 | KLayout DRC, the kit's deck (density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | 48 devices and 14 ports match |
-| wiring capacitance | 531.3 fF |
+| wiring capacitance | 534.3 fF |
 | ramp deviation alone, tt (trim code 7) | 0.038 mV |
-| ramp deviation alone, slow_cold (trim code 11) | 0.031 mV |
-| ramp deviation alone, fast_hot (trim code 4) | 0.144 mV |
+| ramp deviation alone, slow_cold (trim code 11) | 0.032 mV |
+| ramp deviation alone, fast_hot (trim code 4) | 0.114 mV |
 | planted fault, Cint plates exchanged | caught by LVS |
 
 The bench `benches/ramp_alone.sp` feeds the core from the output branches of `bias_ref` built of kit devices and a 5 µA bench source, so its current does not follow the corner as the reference's does, and its trim codes differ from the channel's.
@@ -47,7 +47,7 @@ Once the trunks moved next to the devices, a via pad on a trunk could land 0.07 
 
 ## 5 Phase margin lost to long tracks
 
-In the first drawing every trunk stood at the right edge of the block and each track ran the full width to reach it. With that extraction the ramp loop had 63.6° of phase margin at tt, against 79.1° on the schematic, and the folding nodes carried about 15 fF of coupling each to `inv` and to each other. The trunks were moved to the middle of their drops, and the rows were reordered so that the folding nodes join neighbouring rows (sinks, input pair, cascodes). The margin is now 74.9° at tt, 82.6° at slow_cold and 66.8° at fast_hot (`signoff sim signoff/corvid_ramp.toml stability` at each corner, extracted ramp).
+In the first drawing every trunk stood at the right edge of the block and each track ran the full width to reach it. With that extraction the ramp loop had 63.6° of phase margin at tt, against 79.1° on the schematic, and the folding nodes carried about 15 fF of coupling each to `inv` and to each other. The trunks were moved to the middle of their drops, and the rows were reordered so that the folding nodes join neighbouring rows (sinks, input pair, cascodes). The margin is now 74.7° at tt, 82.4° at slow_cold and 66.7° at fast_hot (`signoff sim signoff/corvid_ramp.toml stability` at each corner, extracted ramp), against 79.1°, 86.8° and 70.9° on the schematic.
 
 ## 6 Operating point of the ramp benches
 
