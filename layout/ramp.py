@@ -283,7 +283,7 @@ class Drawing:
 
 class Router:
     """Horizontal Metal3 tracks in the channel under each row, joined between
-    channels by vertical Metal4 trunks on the right of the block."""
+    channels by vertical Metal4 trunks near the middle of their drops."""
 
     def __init__(self, drawing):
         self.drawing = drawing
@@ -334,15 +334,15 @@ class Router:
         for net, x in self.trunks.items():
             ys = span[net]
             self.drawing.rect(METAL[4], x - TRUNK_WIDTH / 2, min(ys) - 0.25, x + TRUNK_WIDTH / 2, max(ys) + 0.25)
-        return span
 
 
 # ------------------------------------------------------------------ rows of devices
-def unit_terminals(name, kind_size, is_dummy, well):
-    kind, width, length, units, fingers, drain, gate, source = kind_size
+def unit_terminals(spec, is_dummy, well):
+    """Nets of the source and drain stripes, left to right, and of the gate.
+    A dummy has every terminal on its well."""
+    kind, width, length, units, fingers, drain, gate, source = spec
     if is_dummy:
-        rail = well
-        return [rail] * (fingers + 1), rail
+        return [well] * (fingers + 1), well
     stripes = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
     return stripes, gate
 
@@ -356,7 +356,7 @@ def row_nets(row):
     """Nets of a row in order of first use, the well last."""
     nets = []
     for slot, spec in row_units(row):
-        stripes, gate = unit_terminals(slot, spec, slot == DUMMY, row[1])
+        stripes, gate = unit_terminals(spec, slot == DUMMY, row[1])
         for net in stripes + [gate]:
             if net not in nets:
                 nets.append(net)
@@ -378,10 +378,10 @@ def place_row(drawing, router, kit, row, origin_y):
         device_kind, width, length, count, fingers, drain, gate, source = spec
         cell = kit[kit_cell_name(device_kind, width, length, fingers)]
         drawing.cell.add(gdstk.Reference(cell, (x, origin_y)))
-        stripes, gate_net = unit_terminals(slot, spec, slot == DUMMY, well)
+        stripes, gate_net = unit_terminals(spec, slot == DUMMY, well)
         active = boxes(cell, ACTIV)
         active_right = max(box[2] for box in active)
-        metal = [box for box in boxes(cell, METAL[1])]
+        metal = boxes(cell, METAL[1])
         polys = boxes(cell, POLY)
         tallest = max(tallest, width)
 
