@@ -37,6 +37,20 @@ The figures below come from `signoff run signoff/ramp_gen.toml -j 2` of this lay
 
 The bench `benches/ramp_alone.sp` feeds the core from the output branches of `bias_ref` built of kit devices and a 5 µA bench source, so its current does not follow the corner as the reference's does, and its trim codes differ from the channel's.
 
+The channel configuration simulates the extracted core in every bench. The table below compares a few of its benches at tt (and the phase margin at every corner) with the same runs on the schematic (`signoff sim signoff/corvid_ramp.toml BENCH --corner CORNER`, with and without `--schematic`). CPU times are of the whole `signoff sim` command, which includes the extraction.
+
+| bench, figure | schematic | extracted |
+|---|---|---|
+| stability, phase margin tt / slow_cold / fast_hot (deg) | 79.1 / 86.8 / 70.9 | 74.7 / 82.4 / 66.7 |
+| stability, CPU time at tt (s) | 5.9 | 16.2 |
+| trim, code and full-scale error at tt (%) | 8, 0.70 | 8, 0.41 |
+| trim, reach at tt (%) | 24.9 | 24.9 |
+| ramp_linearity, deviation at tt (mV) | 0.133 | 0.128 |
+| ramp_linearity, CPU time at tt (s) | 211 | 406 |
+| wakeup, wake-up at tt (ns) | 109.6 | 109.6 |
+
+The extracted core has 204 transistors, dummies included, against 45 in the schematic, because every unit and every finger is a device of its own in the extraction. That sets most of the extra CPU time. The other benches of the channel, and these benches at the other corners apart from the phase margin, have not been run on the extracted core.
+
 ## 3 NWell enclosure of the tap strips
 
 The first drawing failed NW.e1 at 15 places, because the row well enclosed the n+ tap strip by 0.6 µm where a tap inside ThickGateOx needs 0.62 µm. The well of each PMOS row now encloses its tap strip by 1.0 µm.
