@@ -2,6 +2,8 @@
 # Makefile : build, benches and sign-off of corvid-ramp
 # ==============================================================================
 PYTHON  ?= python3
+# a Python with the klayout module, for the kit's PCells
+PYTHON_EXE ?= $(PYTHON)
 CONFIG  := signoff/corvid_ramp.toml
 CORE    := signoff/ramp_gen.toml
 GDS     := build/layout/ramp_gen.gds

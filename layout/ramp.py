@@ -231,9 +231,7 @@ def kit_cell_name(kind, width, length, fingers):
 
 
 def generate_kit_cells(requests):
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        sys.exit("ramp.py: PYTHON_EXE must name a Python with the klayout module")
+    python = os.environ.get("PYTHON_EXE") or sys.executable
     with tempfile.TemporaryDirectory() as folder:
         request_file = os.path.join(folder, "cells.json")
         gds_file = os.path.join(folder, "cells.gds")
