@@ -11,18 +11,19 @@ import tempfile
 import gdstk
 
 # ------------------------------------------------------------------ DAC unit counts
-FIRST_DIODE = 26   # XMA0, 1u/2u units
-FIRST_BASE = 26    # XMA1
-FIRST_BIT0 = 1     # XMA2
-FIRST_BIT1 = 2     # XMA3
-MIDDLE_DIODE = 23  # XMD0, 1u/1u units
-MIDDLE_BASE = 19   # XMD1
-MIDDLE_BIT2 = 3    # XMD2
-LAST_DIODE = 3     # XME0, 2u/2u units
-LAST_BASE = 3      # XME1
-LAST_BIT3 = 1      # XME2
-FIRST_ROWS = 3     # rows of the XMA array
-MIDDLE_ROWS = 3    # rows of the XMD array
+FIRST_DIODE = 49   # XMA0, 1u/2u units
+FIRST_BASE = 49    # XMA1
+FIRST_BIT0 = 2     # XMA2
+MIDDLE_DIODE = 45  # XMD0, 1u/1u units
+MIDDLE_BIT3 = 17   # XMD3, leaves the diode
+MIDDLE_BASE = 29   # XMD1
+MIDDLE_BIT2 = 5    # XMD2
+LAST_DIODE = 20    # XME0, 2u/2u units
+LAST_BASE = 37     # XME1
+LAST_BIT1 = 3      # XME2
+FIRST_ROWS = 5     # rows of each array, odd so that odd counts can centre
+MIDDLE_ROWS = 3
+LAST_ROWS = 3
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "layout", "ramp_gen.gds")
@@ -75,27 +76,39 @@ DEVICES = {
     "XKP1": ("p", 0.5, 0.5, 1, 1, "mirror", "en", "avdd"),
     "XKP2": ("p", 0.5, 0.5, 1, 1, "stage1", "en", "avdd"),
     "XKP3": ("p", 0.5, 0.5, 1, 1, "bias_pcas", "en", "avdd"),
-    "XKP4": ("p", 0.5, 0.5, 1, 1, "dac_mid", "en", "avdd"),
+    "XKP4": ("p", 0.5, 0.5, 1, 1, "d_dio", "en", "avdd"),
     "XKN1": ("n", 0.5, 0.6, 1, 1, "bias_n", "en_b", "vss"),
     "XKN2": ("n", 0.5, 0.6, 1, 1, "bias_ncas", "en_b", "vss"),
     "XKN3": ("n", 0.5, 0.6, 1, 1, "iramp", "en_b", "vss"),
     "XKN4": ("n", 0.5, 0.6, 1, 1, "dac_low", "en_b", "vss"),
     "XKN5": ("n", 0.5, 0.6, 1, 1, "ramp", "en_b", "vss"),
+    "XKP7": ("p", 0.5, 0.5, 1, 1, "dac_mid", "en", "avdd"),
+    "XKN6": ("n", 0.5, 0.6, 1, 1, "a_dio", "en_b", "vss"),
     # trim DAC
-    "XMA0": ("n", 1.0, 2.0, FIRST_DIODE, 1, "iramp", "iramp", "vss"),
-    "XMA1": ("n", 1.0, 2.0, FIRST_BASE, 1, "dac_mid", "iramp", "vss"),
-    "XMA2": ("n", 1.0, 2.0, FIRST_BIT0, 1, "dac_mid", "iramp", "fine0"),
-    "XMA3": ("n", 1.0, 2.0, FIRST_BIT1, 1, "dac_mid", "iramp", "fine1"),
+    "XMA0": ("n", 1.0, 2.0, FIRST_DIODE, 1, "a_dio", "a_dio", "vss"),
+    "XMA0C": ("n", 5.0, 1.0, 2, 1, "iramp", "iramp", "a_dio"),
+    "XMA1": ("n", 1.0, 2.0, FIRST_BASE, 1, "a_out", "a_dio", "fine0_on"),
+    "XSA1": ("n", 5.0, 0.6, 1, 5, "fine0_on", "en", "vss"),
+    "XMA2": ("n", 1.0, 2.0, FIRST_BIT0, 1, "a_out", "a_dio", "fine0"),
     "XSA0": ("n", 1.0, 0.6, 1, 1, "fine0", "trim_hv0", "vss"),
-    "XSA1": ("n", 1.0, 0.6, 1, 1, "fine1", "trim_hv1", "vss"),
-    "XMD0": ("p", 1.0, 1.0, MIDDLE_DIODE, 1, "dac_mid", "dac_mid", "avdd"),
-    "XMD1": ("p", 1.0, 1.0, MIDDLE_BASE, 1, "dac_low", "dac_mid", "avdd"),
-    "XMD2": ("p", 1.0, 1.0, MIDDLE_BIT2, 1, "coarse2", "dac_mid", "avdd"),
-    "XSD2": ("n", 1.0, 0.6, 1, 1, "coarse2", "trim_hv2", "dac_low"),
+    "XMAC": ("n", 5.0, 1.0, 2, 1, "dac_mid", "iramp", "a_out"),
+    "XMD0": ("p", 1.0, 1.0, MIDDLE_DIODE, 1, "d_dio", "d_dio", "avdd"),
+    "XMD3": ("p", 1.0, 1.0, MIDDLE_BIT3, 1, "d_dio", "d_dio", "coarse3"),
+    "XSD3": ("p", 5.0, 0.5, 1, 8, "coarse3", "trim_hv3", "avdd"),
+    "XSD5": ("p", 0.5, 0.5, 1, 1, "coarse3", "trim3_b", "d_dio"),
+    "XIP3": ("p", 0.5, 0.5, 1, 1, "trim3_b", "trim_hv3", "avdd"),
+    "XIN3": ("n", 0.5, 0.6, 1, 1, "trim3_b", "trim_hv3", "vss"),
+    "XMD0C": ("p", 5.0, 0.5, 2, 1, "dac_mid", "dac_mid", "d_dio"),
+    "XMD1": ("p", 1.0, 1.0, MIDDLE_BASE, 1, "d_out", "d_dio", "avdd"),
+    "XMDC": ("p", 5.0, 0.5, 1, 1, "dac_low", "dac_mid", "d_out"),
+    "XMD2": ("p", 1.0, 1.0, MIDDLE_BIT2, 1, "coarse2", "d_dio", "avdd"),
+    "XMDC2": ("p", 1.0, 0.5, 1, 1, "coarse2_c", "dac_mid", "coarse2"),
+    "XSD2": ("n", 1.0, 0.6, 1, 1, "coarse2_c", "trim_hv2", "dac_low"),
     "XME0": ("n", 2.0, 2.0, LAST_DIODE, 1, "dac_low", "dac_low", "vss"),
-    "XME1": ("n", 2.0, 2.0, LAST_BASE, 1, "dac_out", "dac_low", "vss"),
-    "XME2": ("n", 2.0, 2.0, LAST_BIT3, 1, "coarse3", "dac_low", "vss"),
-    "XSE3": ("n", 1.0, 0.6, 1, 1, "coarse3", "trim_hv3", "dac_out"),
+    "XME1": ("n", 2.0, 2.0, LAST_BASE, 1, "dac_out", "dac_low", "fine1_on"),
+    "XSE2": ("n", 4.0, 0.6, 1, 3, "fine1_on", "en", "vss"),
+    "XME2": ("n", 2.0, 2.0, LAST_BIT1, 1, "dac_out", "dac_low", "fine1"),
+    "XSE1": ("n", 1.0, 0.6, 1, 1, "fine1", "trim_hv1", "vss"),
 }
 
 PORTS = ["avdd", "vss", "en", "en_b", "rst", "rst_b", "vramp0", "iramp", "vbp_ota",
@@ -109,36 +122,102 @@ DUMMY = "dummy"
 
 
 # ------------------------------------------------------------------ unit arrays
+def proportional(shares, length):
+    """Order of `length` places in which each name keeps up with its share."""
+    placed = {name: 0 for name, count in shares}
+    order = []
+    for position in range(length):
+        name = max((name for name, count in shares if placed[name] < count),
+                   key=lambda n: dict(shares)[n] * (position + 1) / length - placed[n])
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def centroid_pairs(counts, rows, width):
+    """Exact common centroid on a grid of odd size: units go in pairs mirrored
+    about the centre cell. One odd unit takes the centre, and each further odd
+    unit turns a pair into a triple whose mirror image is a triple too."""
+    if rows < 3 or rows % 2 == 0 or width % 2 == 0:
+        return None
+    centre = ((width - 1) // 2, (rows - 1) // 2)
+
+    def mirror(cell):
+        return (width - 1 - cell[0], rows - 1 - cell[1])
+
+    grid = {}
+    odd = sorted((name for name, count in counts if count % 2), key=lambda n: -dict(counts)[n])
+    remaining = dict(counts)
+    remaining[DUMMY] = rows * width - sum(remaining.values())
+    if odd:
+        grid[centre] = odd[0]
+        remaining[odd[0]] -= 1
+    takers = odd[1:]
+    if len(takers) % 2:
+        takers.append(DUMMY)
+    for couple in range(len(takers) // 2):
+        step = couple + 1
+        triple = [(centre[0] - 2 * step, centre[1]), (centre[0] + step, centre[1] - 1),
+                  (centre[0] + step, centre[1] + 1)]
+        for name, cells in zip(takers[2 * couple:2 * couple + 2], (triple, [mirror(c) for c in triple])):
+            if remaining[name] < 3 or min(c[0] for c in cells) < 0 or max(c[0] for c in cells) >= width:
+                return None
+            for cell in cells:
+                grid[cell] = name
+            remaining[name] -= 3
+    if any(count < 0 or count % 2 for count in remaining.values()):
+        return None
+
+    # the rest in mirrored pairs, interleaved along the first half
+    half = [(column, row) for row in range(rows) for column in range(width)
+            if (row, column) < (mirror((column, row))[1], mirror((column, row))[0]) and (column, row) not in grid]
+    shares = [(name, count // 2) for name, count in remaining.items() if count]
+    for cell, name in zip(half, proportional(shares, len(half))):
+        grid[cell] = name
+        grid[mirror(cell)] = name
+    return grid
+
+
 def centroid_array(counts, rows):
     """Places the units of a mirror array on a grid of rows, with every
-    device's centroid as near the grid centre as swaps can bring it."""
+    device's centroid on the grid centre where the grid allows it."""
     total = sum(count for name, count in counts)
     width = -(-total // rows)
+    if width % 2 == 0 and any(count % 2 for name, count in counts):
+        width += 1    # an odd count can only centre on a middle column
     names = [name for name, count in counts]
     shares = list(counts) + [(DUMMY, rows * width - total)]
-
-    # interleaved start: each place goes to the device furthest behind its share
-    placed = {name: 0 for name, count in shares}
     cells = [(column, row) for row in range(rows) for column in range(width)]
-    grid = {}
-    for position, cell in enumerate(cells):
-        name = max((name for name, count in shares if placed[name] < count),
-                   key=lambda n: dict(shares)[n] * (position + 1) / len(cells) - placed[n])
-        placed[name] += 1
-        grid[cell] = name
 
+    exact = centroid_pairs(counts, rows, width)
+    if exact is not None:
+        return [[exact[(column, row)] for column in range(width)] for row in range(rows)]
+
+    grid = dict(zip(cells, proportional(shares, len(cells))))
     centre = ((width - 1) / 2, (rows - 1) / 2)
 
-    def cost(layout):
-        total_cost = 0.0
-        for name in names:
-            places = [cell for cell, unit in layout.items() if unit == name]
-            total_cost += 100 * ((sum(c[0] for c in places) - len(places) * centre[0]) ** 2
-                                 + (sum(c[1] for c in places) - len(places) * centre[1]) ** 2)
+    def offsets(layout):
+        moments = {name: [0.0, 0.0] for name in names}
         for (column, row), unit in layout.items():
-            if unit != DUMMY and layout.get((column + 1, row)) == unit:
-                total_cost += 1
-        return total_cost
+            if unit in moments:
+                moments[unit][0] += column - centre[0]
+                moments[unit][1] += row - centre[1]
+        return moments
+
+    def centroid_cost(moment):
+        return 100 * (moment[0] ** 2 + moment[1] ** 2)
+
+    def neighbours(layout, touched):
+        pairs = set()
+        for column, row in touched:
+            pairs.add(((column - 1, row), (column, row)))
+            pairs.add(((column, row), (column + 1, row)))
+        return sum(1 for left, right in pairs
+                   if layout.get(left) == layout.get(right) and layout.get(left) not in (None, DUMMY))
+
+    def cost(layout):
+        return (sum(centroid_cost(moment) for moment in offsets(layout).values())
+                + neighbours(layout, layout.keys()))
 
     # a short array is searched whole
     if len(cells) <= 10:
@@ -148,20 +227,31 @@ def centroid_array(counts, rows):
         grid = dict(zip(cells, chosen))
 
     # swaps that lower the cost, a bounded number of sweeps
-    best = cost(grid)
+    moments = offsets(grid)
     for sweep in range(40):
         improved = False
         for first in cells:
             for second in cells:
-                if grid[first] == grid[second]:
+                a, b = grid[first], grid[second]
+                if a == b:
                     continue
-                grid[first], grid[second] = grid[second], grid[first]
-                trial = cost(grid)
-                if trial < best - 1e-9:
-                    best = trial
+                before = neighbours(grid, (first, second))
+                before += sum(centroid_cost(moments[n]) for n in (a, b) if n in moments)
+                shift = (second[0] - first[0], second[1] - first[1])
+                trial = {n: list(moments[n]) for n in (a, b) if n in moments}
+                if a in trial:
+                    trial[a][0] += shift[0]
+                    trial[a][1] += shift[1]
+                if b in trial:
+                    trial[b][0] -= shift[0]
+                    trial[b][1] -= shift[1]
+                grid[first], grid[second] = b, a
+                after = neighbours(grid, (first, second)) + sum(centroid_cost(m) for m in trial.values())
+                if after < before - 1e-9:
+                    moments.update(trial)
                     improved = True
                 else:
-                    grid[first], grid[second] = grid[second], grid[first]
+                    grid[first], grid[second] = a, b
         if not improved:
             break
     return [[grid[(column, row)] for column in range(width)] for row in range(rows)]
@@ -182,19 +272,25 @@ def build_rows():
     ordered so that the folding and mirror nodes join neighbouring rows."""
     rows = []
 
-    first_mirror = centroid_array([("XMA0", FIRST_DIODE), ("XMA1", FIRST_BASE),
-                                   ("XMA2", FIRST_BIT0), ("XMA3", FIRST_BIT1)], FIRST_ROWS)
+    first_mirror = centroid_array([("XMA0", FIRST_DIODE), ("XMA1", FIRST_BASE), ("XMA2", FIRST_BIT0)],
+                                  FIRST_ROWS)
     for part in first_mirror:
         rows.append(("n", "vss", [DUMMY] + part + [DUMMY]))
 
-    last_mirror, = centroid_array([("XME0", LAST_DIODE), ("XME1", LAST_BASE), ("XME2", LAST_BIT3)], 1)
-    rows.append(("n", "vss", [DUMMY] + last_mirror + [DUMMY]
-                 + ["XSA0", "XSA1", "XSD2", "XSE3", "XKN3", "XKN4"]))
+    rows.append(("n", "vss", [DUMMY] + interleave(("XMA0C", "XMAC"), 2) + [DUMMY]
+                 + ["XSA1", "XSA0", "XSE2", "XSE1", "XSD2", "XIN3", "XKN3", "XKN4", "XKN6"]))
 
-    middle_mirror = centroid_array([("XMD0", MIDDLE_DIODE), ("XMD1", MIDDLE_BASE), ("XMD2", MIDDLE_BIT2)],
-                                   MIDDLE_ROWS)
+    last_mirror = centroid_array([("XME0", LAST_DIODE), ("XME1", LAST_BASE), ("XME2", LAST_BIT1)], LAST_ROWS)
+    for part in last_mirror:
+        rows.append(("n", "vss", [DUMMY] + part + [DUMMY]))
+
+    middle_mirror = centroid_array([("XMD0", MIDDLE_DIODE), ("XMD3", MIDDLE_BIT3), ("XMD1", MIDDLE_BASE),
+                                    ("XMD2", MIDDLE_BIT2)], MIDDLE_ROWS)
     for part in middle_mirror:
         rows.append(("p", "avdd", [DUMMY] + part + [DUMMY]))
+
+    rows.append(("p", "avdd", [DUMMY, "XMD0C", "XMDC", "XMD0C", DUMMY]
+                 + ["XSD3", "XSD5", "XIP3", "XMDC2", "XKP4", "XKP7"]))
 
     sinks = interleave(("XM3", "XM4"), 4)
     rows.append(("n", "vss", [DUMMY] + ["XM12"] * 4 + sinks[:4] + ["XMB2", "XMB5"]
@@ -207,7 +303,7 @@ def build_rows():
                  + [DUMMY] + interleave(("XM5", "XM6"), 2) + [DUMMY]
                  + ["XSR", "XSRUN", "XSPRK"]))
 
-    rows.append(("p", "avdd", ["XKP1", "XKP2", "XKP3", "XKP4", "XMB6"]
+    rows.append(("p", "avdd", ["XKP1", "XKP2", "XKP3", "XMB6"]
                  + [DUMMY] + interleave(("XM7", "XM8"), 2) + interleave(("XM9", "XM10"), 2) + [DUMMY]
                  + ["XM11"]))
 

@@ -48,27 +48,40 @@ XSR   ramp       rst       inv        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $
 *---------------------------------------------------------------------------
 * Trim DAC
 *---------------------------------------------------------------------------
-* Three mirrors in cascade multiply their ratios, so the 16 slopes are
-* spaced nearly geometrically: (26 + b0 + 2 b1)/26 x (19 + 3 b2)/19 x (3 + b3)/3.
-* The switched units of the first mirror are cut at their sources because
-* their drains sit 0.8 V below avdd.
-XMA0  iramp      iramp     vss        vss  sg13_hv_nmos w=26u    l=2u   ng=26  $ 26 units of 1u/2u
-XMA1  dac_mid    iramp     vss        vss  sg13_hv_nmos w=26u    l=2u   ng=26  $ base, 26 units
-XMA2  dac_mid    iramp     fine0      vss  sg13_hv_nmos w=1u     l=2u   ng=1   $ bit 0, one unit
-XMA3  dac_mid    iramp     fine1      vss  sg13_hv_nmos w=2u     l=2u   ng=2   $ bit 1, two units
+* Each bit scales the current by a ratio of its own, so the 16 slopes are
+* spaced geometrically, at just under 1.04 per code:
+* (49 + 2 b0)/49 x (37 + 3 b1)/37 x (29 + 5 b2)/29 x 62/(62 - 17 b3).
+* Bit 3 takes units out of the PMOS diode rather than adding outputs, which
+* gives the large ratio with few units. The outputs that work against avdd
+* are cascoded from stacked diodes, so the ladder does not follow the supply.
+* The ratios are set about 0.1% (bits 0 and 2) and 1% (bit 3) above the
+* steps they give, which the simulated trim sweep showed.
+XMA0  a_dio      a_dio     vss        vss  sg13_hv_nmos w=49u    l=2u   ng=49  $ 49 units of 1u/2u
+XMA0C iramp      iramp     a_dio      vss  sg13_hv_nmos w=10u    l=1u   ng=2   $ stacked diode, sets the cascode gate
+XMA1  a_out      a_dio     fine0_on   vss  sg13_hv_nmos w=49u    l=2u   ng=49  $ base, 49 units
+XSA1  fine0_on   en        vss        vss  sg13_hv_nmos w=25u    l=0.6u ng=5   $ as XSA0 per unit, so the bit weighs 2/49
+XMA2  a_out      a_dio     fine0      vss  sg13_hv_nmos w=2u     l=2u   ng=2   $ bit 0, two units
 XSA0  fine0      trim_hv0  vss        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ switch, 0.2 uA
-XSA1  fine1      trim_hv1  vss        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ switch, 0.4 uA
+XMAC  dac_mid    iramp     a_out      vss  sg13_hv_nmos w=10u    l=1u   ng=2   $ as XMA0C, so a_out sits at a_dio
 
-* 23 units set the nominal slope near code 8 at tt
-XMD0  dac_mid    dac_mid   avdd       avdd sg13_hv_pmos w=23u    l=1u   ng=23  $ 23 units of 1u/1u
-XMD1  dac_low    dac_mid   avdd       avdd sg13_hv_pmos w=19u    l=1u   ng=19  $ base, 19 units
-XMD2  coarse2    dac_mid   avdd       avdd sg13_hv_pmos w=3u     l=1u   ng=3   $ bit 2, three units
-XSD2  coarse2    trim_hv2  dac_low    vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ switch, drain near 0.8 V
+XMD0  d_dio      d_dio     avdd       avdd sg13_hv_pmos w=45u    l=1u   ng=45  $ diode, 45 fixed units of 1u/1u
+XMD3  d_dio      d_dio     coarse3    avdd sg13_hv_pmos w=17u    l=1u   ng=17  $ bit 3, 17 units leave the diode
+XSD3  coarse3    trim_hv3  avdd       avdd sg13_hv_pmos w=40u    l=0.5u ng=8   $ switch, opens with the bit set; wide, as the outputs have none
+XSD5  coarse3    trim3_b   d_dio      avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ holds the open units at VGS 0, no floating source
+XIP3  trim3_b    trim_hv3  avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ static inverter for XSD5
+XIN3  trim3_b    trim_hv3  vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ static inverter for XSD5
+XMD0C dac_mid    dac_mid   d_dio      avdd sg13_hv_pmos w=10u    l=0.5u ng=2   $ stacked diode, sets the cascode gates
+XMD1  d_out      d_dio     avdd       avdd sg13_hv_pmos w=29u    l=1u   ng=29  $ base, 29 units
+XMDC  dac_low    dac_mid   d_out      avdd sg13_hv_pmos w=5u     l=0.5u ng=1   $ as XMD0C at 29/62 of its current
+XMD2  coarse2    d_dio     avdd       avdd sg13_hv_pmos w=5u     l=1u   ng=5   $ bit 2, five units
+XMDC2 coarse2_c  dac_mid   coarse2    avdd sg13_hv_pmos w=1u     l=0.5u ng=1   $ cascode of bit 2
+XSD2  coarse2_c  trim_hv2  dac_low    vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ switch, drain near 0.7 V
 
-XME0  dac_low    dac_low   vss        vss  sg13_hv_nmos w=6u     l=2u   ng=3   $ three units of 2u/2u
-XME1  dac_out    dac_low   vss        vss  sg13_hv_nmos w=6u     l=2u   ng=3   $ base, Vdsat 0.2 V under inv
-XME2  coarse3    dac_low   vss        vss  sg13_hv_nmos w=2u     l=2u   ng=1   $ bit 3, one unit
-XSE3  coarse3    trim_hv3  dac_out    vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ switch, drain near 0.4 V
+XME0  dac_low    dac_low   vss        vss  sg13_hv_nmos w=40u    l=2u   ng=20  $ 20 units of 2u/2u, sets the gain
+XME1  dac_out    dac_low   fine1_on   vss  sg13_hv_nmos w=74u    l=2u   ng=37  $ base, 37 units
+XSE2  fine1_on   en        vss        vss  sg13_hv_nmos w=12u    l=0.6u ng=3   $ as XSE1 per unit, so the bit weighs 3/37
+XME2  dac_out    dac_low   fine1      vss  sg13_hv_nmos w=6u     l=2u   ng=3   $ bit 1, three units
+XSE1  fine1      trim_hv1  vss        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ switch, 0.3 uA
 
 *---------------------------------------------------------------------------
 * DAC steering
@@ -85,10 +98,12 @@ XSPRK dac_out    rst       ramp       vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $
 XKP1  mirror     en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
 XKP2  stage1     en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
 XKP3  bias_pcas  en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
-XKP4  dac_mid    en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XKP4  d_dio      en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XKP7  dac_mid    en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum, cascode gates defined
 XKN1  bias_n     en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN2  bias_ncas  en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN3  iramp      en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
+XKN6  a_dio      en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN4  dac_low    en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN5  ramp       en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum, ramp starts from 0 V
 

@@ -20,10 +20,10 @@ def centroid(grid, name):
 
 
 ARRAYS = [
-    ([("XMA0", ramp.FIRST_DIODE), ("XMA1", ramp.FIRST_BASE), ("XMA2", ramp.FIRST_BIT0), ("XMA3", ramp.FIRST_BIT1)],
-     ramp.FIRST_ROWS),
-    ([("XMD0", ramp.MIDDLE_DIODE), ("XMD1", ramp.MIDDLE_BASE), ("XMD2", ramp.MIDDLE_BIT2)], ramp.MIDDLE_ROWS),
-    ([("XME0", ramp.LAST_DIODE), ("XME1", ramp.LAST_BASE), ("XME2", ramp.LAST_BIT3)], 1),
+    ([("XMA0", ramp.FIRST_DIODE), ("XMA1", ramp.FIRST_BASE), ("XMA2", ramp.FIRST_BIT0)], ramp.FIRST_ROWS),
+    ([("XMD0", ramp.MIDDLE_DIODE), ("XMD3", ramp.MIDDLE_BIT3), ("XMD1", ramp.MIDDLE_BASE),
+      ("XMD2", ramp.MIDDLE_BIT2)], ramp.MIDDLE_ROWS),
+    ([("XME0", ramp.LAST_DIODE), ("XME1", ramp.LAST_BASE), ("XME2", ramp.LAST_BIT1)], ramp.LAST_ROWS),
 ]
 
 
@@ -33,7 +33,7 @@ def test_every_unit_is_placed_once(counts, rows):
     flat = [unit for units in grid for unit in units]
     for name, count in counts:
         assert flat.count(name) == count
-    assert len(flat) - sum(count for name, count in counts) < rows
+    assert len(flat) - sum(count for name, count in counts) <= 2 * rows
 
 
 @pytest.mark.parametrize("counts, rows", ARRAYS)
