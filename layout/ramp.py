@@ -120,6 +120,10 @@ RESISTOR = ("XRZ", 1.0, 24.0, "stage1", "comp")
 
 DUMMY = "dummy"
 
+# The DAC output steps when the reset opens, and its charge must not reach
+# the mirror gate that sets its current, so their tracks keep the rail between.
+SEPARATE = [("dac_low", "dac_out")]
+
 
 # ------------------------------------------------------------------ unit arrays
 def proportional(shares, length):
@@ -456,6 +460,10 @@ def row_nets(row):
                 nets.append(net)
     if row[1] not in nets:
         nets.append(row[1])
+    for first, second in SEPARATE:
+        if first in nets and second in nets:
+            rest = [net for net in nets if net not in (first, second, row[1])]
+            nets = [first, row[1], second] + rest
     return nets
 
 
