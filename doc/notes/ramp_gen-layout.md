@@ -8,18 +8,22 @@ The rows are listed below from the bottom up.
 
 | row | devices | arrangement |
 |---|---|---|
-| 1 to 3 | XMA0 to XMA3 (1u/2u units) | common-centroid grid of 3 by 19, two padding dummies inside, dummies at the row ends |
-| 4 | XME0 to XME2 (2u/2u), DAC switches, XKN3, XKN4 | common centroid in one row, dummies at its ends |
-| 5 to 7 | XMD0 to XMD2 (1u/1u units) | common-centroid grid of 3 by 15, dummies at the row ends |
-| 8 | XMB2, XMB5, XM3, XM4, XM12 (2u/1u sinks) | XM3 and XM4 in two ABBA groups either side of the XMB2 and XMB5 diodes, XM12 split over both ends |
-| 9 | XM1, XM2 (5u/0.5u) | ABBA ABBA with dummies, own well on `tail` |
-| 10 | XM5, XM6, reset and steering switches, clamps | XM5 and XM6 ABBA with dummies |
-| 11 | XM7 to XM11, XMB6, clamps | XM7 and XM8 ABBA, XM9 and XM10 ABBA, dummies |
-| 12 | XM0, XMB1, XMB3 (4u/2u) | XM0 split around the two bias units, dummies |
+| 1 to 5 | XMA0 to XMA2 (1u/2u units) | common-centroid grid of 5 by 21 with 5 dummies inside, dummies at the row ends |
+| 6 | XMA0C, XMAC (5u/1u), DAC switches, XIN3, XKN3, XKN4, XKN6 | XMA0C and XMAC ABBA with dummies |
+| 7 to 9 | XME0 to XME2 (2u/2u units) | common-centroid grid of 3 by 21 with 3 dummies inside |
+| 10 to 12 | XMD0, XMD3, XMD1, XMD2 (1u/1u units) | common-centroid grid of 3 by 33 with 3 dummies inside |
+| 13 | XMD0C, XMDC (5u/0.5u), XSD3, XSD5, XIP3, XMDC2, XKP4, XKP7 | XMD0C around XMDC, with dummies |
+| 14 | XMB2, XMB5, XM3, XM4, XM12 (2u/1u sinks) | XM3 and XM4 in two ABBA groups either side of the XMB2 and XMB5 diodes, XM12 split over both ends |
+| 15 | XM1, XM2 (5u/0.5u) | ABBA ABBA with dummies, own well on `tail` |
+| 16 | XM5, XM6, reset and steering switches, clamps | XM5 and XM6 ABBA with dummies |
+| 17 | XM7 to XM11, XMB6, clamps | XM7 and XM8 ABBA, XM9 and XM10 ABBA, dummies |
+| 18 | XM0, XMB1, XMB3 (4u/2u) | XM0 split around the two bias units, dummies |
 
-The DAC unit counts and the rows of each array are set at the top of the script, so a change of count is one edit there. Each DAC array starts from an interleaved order and is then improved by a bounded number of sweeps of unit swaps, which bring the centroid of every device onto the centre of its grid, in both directions, and keep like units apart. A grid of ten places or fewer is searched whole. Cint has its bottom plate on `ramp` and its top plate on `inv`, as in the schematic.
+The DAC is drawn from the settled ladder of commit a498f22. Its unit counts and the rows of each array are set at the top of the script, so a change of count is one edit there. In each DAC grid the units go in pairs mirrored about the centre place, so that every device's centroid lies exactly on the centre in both directions. One odd unit takes the centre, and each further device with an odd count takes three places whose centroid is the centre, the mirror image of those three going to the next such device or to three dummies. For that reason every grid has an odd number of rows and columns. The pairs are interleaved in proportion to the counts. A grid that cannot be built this way falls back to a bounded search of unit swaps.
 
-The core measures 92.6 by 191.3 µm (17702 µm²). The picture `doc/ramp_gen_layout.png` shows the drawn layers of that layout (wells, diffusion, poly, metals and MIM). It was made by `make layout-figure` at commit f5b69e4, from the GDS that `layout/ramp.py` draws, and names that commit in its own comment.
+Cint has its bottom plate on `ramp` and its top plate on `inv`, as in the schematic.
+
+The core measures 99.3 by 270.6 µm (26871 µm²). The picture `doc/ramp_gen_layout.png` shows the drawn layers of that layout (wells, diffusion, poly, metals and MIM). It was made by `make layout-figure` at commit d4ae422, from the GDS that `layout/ramp.py` draws, and names that commit in its own comment.
 
 ## 2 Verification
 
@@ -68,3 +72,9 @@ In the first drawing every trunk stood at the right edge of the block and each t
 The first `ramp_alone` deck fed `vbp_ota` and `iramp` from bias branches without the cut switches and clamps of `bias_ref`. With `en` low at the start, the OTA tail then still ran while the clamps in `ramp_gen` held its sinks off, a state that the channel never reaches, and ngspice found the operating point only by its transient fallback. The bench now has the cut switches and clamps of `bias_ref`, and source stepping finds the operating point at tt.
 
 The fallback still appeared with layouts before the present one: in `trim` once in its 16 runs at tt, and in `ramp_alone` in two runs at slow_cold. With the present layout, neither bench fell back at the corners run (`ramp_alone` at all three, `trim` at tt), and `trim` on the schematic never did. Its cause has not been found, and signoff prints a note whenever it happens. The fallback starts from a state in which `en` is low and every node of the core is clamped, and the reset is released 200 ns later.
+
+## 7 Trim DAC still settling when the ramp starts
+
+With the settled ladder drawn, the deviation of the core alone at tt rose from 0.032 mV on the schematic to 1.01 mV on the extraction (`signoff sim signoff/ramp_gen.toml ramp_alone --corner tt`, with and without `--schematic`, trim code 10 both times). Removing the wiring capacitors of `dac_low` and `dac_out` from the extracted netlist brought it back to 0.06 mV. Probes of the same run show why. The three mirrors of the ladder start one after the other after `en`, each charging the gates of its own large unit array from a few µA. On the schematic `dac_low` is within 2 mV of its final 0.600 V about 190 ns after `en`. On the extraction it is still at 0.50 V when the reset opens 200 ns after `en`, and comes within 2 mV of its final value about 50 ns later, so the ramp starts while the DAC current still rises.
+
+The tracks of `dac_low` and `dac_out` ran side by side in the channels of the last mirror, and the step of `dac_out` at the release coupled straight into the mirror gate. They now keep the `vss` track between them, which brought the deviation at tt to 0.82 mV. The remaining slowness belongs to the circuit, because the schematic alone is settled only 10 ns before the release. A faster start of the ladder (a start-up current into its diodes, or a smaller last mirror) is left open. The row holds as it is (0.82 mV against 2 mV).
