@@ -27,33 +27,33 @@ The core measures 99.3 by 270.6 µm (26871 µm²). The picture `doc/ramp_gen_lay
 
 ## 2 Verification
 
-The figures below come from `signoff run signoff/ramp_gen.toml -j 2` of this layout, on the extracted netlist (capacitance only).
+The figures below come from `signoff run signoff/ramp_gen.toml -j 2` of commit d4ae422, on the extracted netlist (capacitance only).
 
 | item | result |
 |---|---|
 | KLayout DRC, the kit's deck (density and antenna rules not run) | no violation |
-| LVS, Magic and netgen | 48 devices and 14 ports match |
-| wiring capacitance | 534.3 fF |
-| ramp deviation alone, tt (trim code 7) | 0.038 mV |
-| ramp deviation alone, slow_cold (trim code 11) | 0.032 mV |
-| ramp deviation alone, fast_hot (trim code 4) | 0.114 mV |
+| LVS, Magic and netgen | 60 devices and 14 ports match |
+| wiring capacitance | 1124 fF |
+| ramp deviation alone, tt (trim code 10) | 0.816 mV |
+| ramp deviation alone, slow_cold (trim code 13) | 0.217 mV |
+| ramp deviation alone, fast_hot (trim code 7) | 0.344 mV |
 | planted fault, Cint plates exchanged | caught by LVS |
 
-The bench `benches/ramp_alone.sp` feeds the core from the output branches of `bias_ref` built of kit devices and a 5 µA bench source, so its current does not follow the corner as the reference's does, and its trim codes differ from the channel's.
+The bench `benches/ramp_alone.sp` feeds the core from the output branches of `bias_ref` built of kit devices and a 5 µA bench source, so its current does not follow the corner as the reference's does, and its trim codes differ from the channel's. Section 7 explains the larger deviation at tt.
 
-The channel configuration simulates the extracted core in every bench. The table below compares a few of its benches at tt (and the phase margin at every corner) with the same runs on the schematic (`signoff sim signoff/corvid_ramp.toml BENCH --corner CORNER`, with and without `--schematic`). CPU times are of the whole `signoff sim` command, which includes the extraction.
+The channel configuration simulates the extracted core in every bench. The table below compares a few of its benches with the same runs on the schematic (`signoff sim signoff/corvid_ramp.toml BENCH --corner CORNER`, with and without `--schematic`), all at commit d4ae422. CPU times are of the whole `signoff sim` command, which includes the extraction.
 
 | bench, figure | schematic | extracted |
 |---|---|---|
-| stability, phase margin tt / slow_cold / fast_hot (deg) | 79.1 / 86.8 / 70.9 | 74.7 / 82.4 / 66.7 |
-| stability, CPU time at tt (s) | 5.9 | 16.2 |
-| trim, code and full-scale error at tt (%) | 8, 0.70 | 8, 0.41 |
-| trim, reach at tt (%) | 24.9 | 24.9 |
-| ramp_linearity, deviation at tt (mV) | 0.133 | 0.128 |
-| ramp_linearity, CPU time at tt (s) | 211 | 406 |
-| wakeup, wake-up at tt (ns) | 109.6 | 109.6 |
+| stability, phase margin tt / slow_cold / fast_hot (deg) | 78.7 / 86.4 / 70.6 | 73.7 / 81.0 / 66.1 |
+| stability, CPU time at tt (s) | 6.7 | 41.0 |
+| trim, code and full-scale error at tt (%) | 11, 1.66 | 11, 1.38 |
+| trim, reach at tt (%) | 26.7 | 26.7 |
+| ramp_linearity, deviation at tt (mV) | 0.128 | 0.118 |
+| ramp_linearity, CPU time at tt (s) | 264 | 658 |
+| wakeup, wake-up at tt (ns) | | 109.6 |
 
-The extracted core has 204 transistors, dummies included, against 45 in the schematic, because every unit and every finger is a device of its own in the extraction. That sets most of the extra CPU time. The other benches of the channel, and these benches at the other corners apart from the phase margin, have not been run on the extracted core.
+The extracted core has 402 transistors, dummies included, against 57 in the schematic, because every unit and every finger is a device of its own in the extraction. That sets most of the extra CPU time. The other benches of the channel, and these benches at the other corners apart from the phase margin, have not been run on the extracted core. These runs use the `bias_ref` of this branch, not the one redesigned together with the ladder.
 
 ## 3 NWell enclosure of the tap strips
 
@@ -65,7 +65,7 @@ Once the trunks moved next to the devices, a via pad on a trunk could land 0.07 
 
 ## 5 Phase margin lost to long tracks
 
-In the first drawing every trunk stood at the right edge of the block and each track ran the full width to reach it. With that extraction the ramp loop had 63.6° of phase margin at tt, against 79.1° on the schematic, and the folding nodes carried about 15 fF of coupling each to `inv` and to each other. The trunks were moved to the middle of their drops, and the rows were reordered so that the folding nodes join neighbouring rows (sinks, input pair, cascodes). The margin is now 74.7° at tt, 82.4° at slow_cold and 66.7° at fast_hot (`signoff sim signoff/corvid_ramp.toml stability` at each corner, extracted ramp), against 79.1°, 86.8° and 70.9° on the schematic.
+In the first drawing every trunk stood at the right edge of the block and each track ran the full width to reach it. With that extraction the ramp loop had 63.6° of phase margin at tt, against 79.1° on the schematic, and the folding nodes carried about 15 fF of coupling each to `inv` and to each other. The trunks were moved to the middle of their drops, and the rows were reordered so that the folding nodes join neighbouring rows (sinks, input pair, cascodes). With the earlier DAC the margin then came to 74.7° at tt, 82.4° at slow_cold and 66.7° at fast_hot, against 79.1°, 86.8° and 70.9° on the schematic (`signoff sim signoff/corvid_ramp.toml stability` at each corner). Section 2 has the figures with the settled ladder.
 
 ## 6 Operating point of the ramp benches
 
@@ -75,6 +75,6 @@ The fallback still appeared with layouts before the present one: in `trim` once 
 
 ## 7 Trim DAC still settling when the ramp starts
 
-With the settled ladder drawn, the deviation of the core alone at tt rose from 0.032 mV on the schematic to 1.01 mV on the extraction (`signoff sim signoff/ramp_gen.toml ramp_alone --corner tt`, with and without `--schematic`, trim code 10 both times). Removing the wiring capacitors of `dac_low` and `dac_out` from the extracted netlist brought it back to 0.06 mV. Probes of the same run show why. The three mirrors of the ladder start one after the other after `en`, each charging the gates of its own large unit array from a few µA. On the schematic `dac_low` is within 2 mV of its final 0.600 V about 190 ns after `en`. On the extraction it is still at 0.50 V when the reset opens 200 ns after `en`, and comes within 2 mV of its final value about 50 ns later, so the ramp starts while the DAC current still rises.
+With the settled ladder drawn, the deviation of the core alone at tt rose from 0.032 mV on the schematic to 1.01 mV on the extraction (`signoff sim signoff/ramp_gen.toml ramp_alone --corner tt`, with and without `--schematic`, trim code 10 both times). In a copy of that deck run by hand at code 10, removing the wiring capacitors of `dac_low` and `dac_out` from the extracted netlist brought it back to 0.06 mV, and probes of the DAC nodes show why. The three mirrors of the ladder start one after the other after `en`, each charging the gates of its own large unit array from a few µA. On the schematic `dac_low` is within 2 mV of its final 0.600 V about 190 ns after `en`. On the extraction it is still at 0.50 V when the reset opens 200 ns after `en`, and comes within 2 mV of its final value about 50 ns later, so the ramp starts while the DAC current still rises.
 
-The tracks of `dac_low` and `dac_out` ran side by side in the channels of the last mirror, and the step of `dac_out` at the release coupled straight into the mirror gate. They now keep the `vss` track between them, which brought the deviation at tt to 0.82 mV. The remaining slowness belongs to the circuit, because the schematic alone is settled only 10 ns before the release. A faster start of the ladder (a start-up current into its diodes, or a smaller last mirror) is left open. The row holds as it is (0.82 mV against 2 mV).
+The tracks of `dac_low` and `dac_out` ran side by side in the channels of the last mirror, and the step of `dac_out` at the release coupled straight into the mirror gate. They now keep the `vss` track between them, which brought the deviation at tt to 0.82 mV. The remaining slowness belongs to the circuit, because the schematic alone is settled only 10 ns before the release. A faster start of the ladder (a start-up current into its diodes, or a smaller last mirror) is left open. The row holds as it is (0.82 mV against 2 mV). In the channel's `ramp_linearity` bench at tt, where `bias_ref` feeds the core, the extracted deviation is 0.118 mV, which suggests that the ladder is settled there before the ramp starts. The start of the lone bench's reference has not been compared with that of `bias_ref`.
