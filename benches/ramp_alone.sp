@@ -36,15 +36,18 @@ Rstart vramp0_s vramp0 1k
 *---------------------------------------------------------------------------
 * Reference currents from kit devices
 *---------------------------------------------------------------------------
-* The output branches of bias_ref with their cut switches and clamps, fed by
-* a 5 uA bench source with 20 Mohm across it in place of the beta-multiplier
-* core. The current is the same at every corner, so the trim code found here
-* differs from the channel's.
+* The output branches of bias_ref, cascoded units with their cut switches
+* and clamps, fed by a 5 uA bench source with 20 Mohm across it in place of
+* the beta-multiplier core. The current is the same at every corner, so the
+* trim code found here differs from the channel's.
 Iref   pg      0       5u
 Rref   pg      0       20meg
-XREFD  pg      pg      avdd     avdd  sg13_hv_pmos w=4u  l=2u   ng=1
-XIRAMP iramp   pg      avdd     avdd  sg13_hv_pmos w=4u  l=2u   ng=1
-XNB    nb      pg      avdd     avdd  sg13_hv_pmos w=4u  l=2u   ng=1
+XREFD  p4      pg      avdd     avdd  sg13_hv_pmos w=2u  l=4u   ng=1
+XREFDC pg      pg      p4       avdd  sg13_hv_pmos w=16u l=0.5u ng=2
+XIRAMP p5      pg      avdd     avdd  sg13_hv_pmos w=2u  l=4u   ng=1
+XIRAMC iramp   pg      p5       avdd  sg13_hv_pmos w=16u l=0.5u ng=2
+XNB    p10     pg      avdd     avdd  sg13_hv_pmos w=2u  l=4u   ng=1
+XNBC   nb      pg      p10      avdd  sg13_hv_pmos w=16u l=0.5u ng=2
 XNBD   nb      nb      0        0     sg13_hv_nmos w=2u  l=4u   ng=1
 XSOTA  sink_ota nb     0        0     sg13_hv_nmos w=2u  l=4u   ng=1 m=2
 XCOTA  vbp_ota en      sink_ota 0     sg13_hv_nmos w=1u  l=0.6u ng=1
