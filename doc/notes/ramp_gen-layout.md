@@ -27,19 +27,19 @@ The core measures 99.3 by 270.6 µm (26871 µm²). The picture `doc/ramp_gen_lay
 
 ## 2 Verification
 
-The figures below come from `signoff run signoff/ramp_gen.toml -j 2` of commit d4ae422, on the extracted netlist (capacitance only).
+The figures below come from `signoff run signoff/ramp_gen.toml -j 1` of the layout of commit d4ae422 with the lone bench of the commit after it, on the extracted netlist (capacitance only).
 
 | item | result |
 |---|---|
 | KLayout DRC, the kit's deck (density and antenna rules not run) | no violation |
 | LVS, Magic and netgen | 60 devices and 14 ports match |
 | wiring capacitance | 1124 fF |
-| ramp deviation alone, tt (trim code 10) | 0.816 mV |
-| ramp deviation alone, slow_cold (trim code 13) | 0.217 mV |
-| ramp deviation alone, fast_hot (trim code 7) | 0.344 mV |
+| ramp deviation alone, tt (trim code 10) | 0.795 mV |
+| ramp deviation alone, slow_cold (trim code 13) | 0.190 mV |
+| ramp deviation alone, fast_hot (trim code 7) | 1.547 mV |
 | planted fault, Cint plates exchanged | caught by LVS |
 
-The bench `benches/ramp_alone.sp` feeds the core from the output branches of `bias_ref` built of kit devices and a 5 µA bench source, so its current does not follow the corner as the reference's does, and its trim codes differ from the channel's. Section 7 explains the larger deviation at tt.
+The bench `benches/ramp_alone.sp` feeds the core from the output branches of `bias_ref` built of kit devices and a 5 µA bench source, so its current does not follow the corner as the reference's does, and its trim codes differ from the channel's. Section 7 explains why the deviation is much larger than on the schematic.
 
 The channel configuration simulates the extracted core in every bench. The table below compares a few of its benches with the same runs on the schematic (`signoff sim signoff/corvid_ramp.toml BENCH --corner CORNER`, with and without `--schematic`), all at commit d4ae422. CPU times are of the whole `signoff sim` command, which includes the extraction.
 
@@ -77,4 +77,4 @@ The fallback still appeared with layouts before the present one: in `trim` once 
 
 With the settled ladder drawn, the deviation of the core alone at tt rose from 0.032 mV on the schematic to 1.01 mV on the extraction (`signoff sim signoff/ramp_gen.toml ramp_alone --corner tt`, with and without `--schematic`, trim code 10 both times). In a copy of that deck run by hand at code 10, removing the wiring capacitors of `dac_low` and `dac_out` from the extracted netlist brought it back to 0.06 mV, and probes of the DAC nodes show why. The three mirrors of the ladder start one after the other after `en`, each charging the gates of its own large unit array from a few µA. On the schematic `dac_low` is within 2 mV of its final 0.600 V about 190 ns after `en`. On the extraction it is still at 0.50 V when the reset opens 200 ns after `en`, and comes within 2 mV of its final value about 50 ns later, so the ramp starts while the DAC current still rises.
 
-The tracks of `dac_low` and `dac_out` ran side by side in the channels of the last mirror, and the step of `dac_out` at the release coupled straight into the mirror gate. They now keep the `vss` track between them, which brought the deviation at tt to 0.82 mV. The remaining slowness belongs to the circuit, because the schematic alone is settled only 10 ns before the release. A faster start of the ladder (a start-up current into its diodes, or a smaller last mirror) is left open. The row holds as it is (0.82 mV against 2 mV). In the channel's `ramp_linearity` bench at tt, where `bias_ref` feeds the core, the extracted deviation is 0.118 mV, which suggests that the ladder is settled there before the ramp starts. The start of the lone bench's reference has not been compared with that of `bias_ref`.
+The tracks of `dac_low` and `dac_out` ran side by side in the channels of the last mirror, and the step of `dac_out` at the release coupled straight into the mirror gate. They now keep the `vss` track between them, which brought the deviation at tt to 0.82 mV. With the lone bench then fed through cascoded units as in the redesigned reference, the deviation is 0.79 mV at tt, 0.19 mV at slow_cold and 1.55 mV at fast_hot, so fast_hot keeps only 0.45 mV of margin. The remaining slowness belongs to the circuit, because the schematic alone is settled only 10 ns before the release. A faster start of the ladder (a start-up current into its diodes, or a smaller last mirror) is left open. The row holds as it is. In the channel's `ramp_linearity` bench at tt, where `bias_ref` feeds the core, the extracted deviation is 0.118 mV, which suggests that the ladder is settled there before the ramp starts. The start of the lone bench's reference has not been compared with that of `bias_ref`.
