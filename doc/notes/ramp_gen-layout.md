@@ -77,4 +77,4 @@ The fallback still appeared with layouts before the present one: in `trim` once 
 
 With the settled ladder drawn, the deviation of the core alone at tt rose from 0.032 mV on the schematic to 1.01 mV on the extraction (`signoff sim signoff/ramp_gen.toml ramp_alone --corner tt`, with and without `--schematic`, trim code 10 both times). In a copy of that deck run by hand at code 10, removing the wiring capacitors of `dac_low` and `dac_out` from the extracted netlist brought it back to 0.06 mV, and probes of the DAC nodes show why. The three mirrors of the ladder start one after the other after `en`, each charging the gates of its own large unit array from a few µA. On the schematic `dac_low` is within 2 mV of its final 0.600 V about 190 ns after `en`. On the extraction it is still at 0.50 V when the reset opens 200 ns after `en`, and comes within 2 mV of its final value about 50 ns later, so the ramp starts while the DAC current still rises.
 
-The tracks of `dac_low` and `dac_out` ran side by side in the channels of the last mirror, and the step of `dac_out` at the release coupled straight into the mirror gate. They now keep the `vss` track between them, which brought the deviation at tt to 0.82 mV. With the lone bench then fed through cascoded units as in the redesigned reference, the deviation is 0.79 mV at tt, 0.19 mV at slow_cold and 1.55 mV at fast_hot, so fast_hot keeps only 0.45 mV of margin. The remaining slowness belongs to the circuit, because the schematic alone is settled only 10 ns before the release. A faster start of the ladder (a start-up current into its diodes, or a smaller last mirror) is left open. The row holds as it is. In the channel's `ramp_linearity` bench at tt, where `bias_ref` feeds the core, the extracted deviation is 0.118 mV, which suggests that the ladder is settled there before the ramp starts. The start of the lone bench's reference has not been compared with that of `bias_ref`.
+The tracks of `dac_low` and `dac_out` ran side by side in the channels of the last mirror, and the step of `dac_out` at the release coupled straight into the mirror gate. They now keep the `vss` track between them, which brought the deviation at tt to 0.82 mV. With the lone bench then fed through cascoded units as in the redesigned reference, the deviation is 0.79 mV at tt, 0.19 mV at slow_cold and 1.55 mV at fast_hot, so fast_hot keeps only 0.45 mV of margin. On the schematic the same bench gives 0.034 mV at fast_hot. The remaining slowness belongs to the circuit, because the schematic alone is settled only 10 ns before the release. A faster start of the ladder (a start-up current into its diodes, or a smaller last mirror) is left open. The row holds as it is. In the channel's `ramp_linearity` bench at tt, where `bias_ref` feeds the core, the extracted deviation is 0.118 mV, which suggests that the ladder is settled there before the ramp starts. The start of the lone bench's reference has not been compared with that of `bias_ref`.
