@@ -71,7 +71,7 @@ In the first drawing every trunk stood at the right edge of the block and each t
 
 The first `ramp_alone` deck fed `vbp_ota` and `iramp` from bias branches without the cut switches and clamps of `bias_ref`. With `en` low at the start, the OTA tail then still ran while the clamps in `ramp_gen` held its sinks off, a state that the channel never reaches, and ngspice found the operating point only by its transient fallback. The bench now has the cut switches and clamps of `bias_ref`, and source stepping finds the operating point at tt.
 
-The fallback still appeared with layouts before the present one: in `trim` once in its 16 runs at tt, and in `ramp_alone` in two runs at slow_cold. With the present layout, neither bench fell back at the corners run (`ramp_alone` at all three, `trim` at tt), and `trim` on the schematic never did. Its cause has not been found, and signoff prints a note whenever it happens. The fallback starts from a state in which `en` is low and every node of the core is clamped, and the reset is released 200 ns later.
+The fallback still appears. With the present layout, `ramp_alone` fell back in one of its runs at tt, two at slow_cold and none at fast_hot. With an earlier layout `trim` fell back once in its 16 runs at tt, and on the schematic it never did. Its cause has not been found, and signoff prints a note whenever it happens. The fallback starts from a state in which `en` is low and every node of the core is clamped, and the reset is released 200 ns later.
 
 ## 7 Trim DAC still settling when the ramp starts
 
