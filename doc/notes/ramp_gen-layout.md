@@ -2,7 +2,7 @@
 
 ## 1 Drawn core
 
-`layout/ramp.py` draws `ramp_gen` with gdstk from the kit's own PCells, which `layout/kit_cells.py` generates one at a time through KLayout. Every transistor is split into unit devices of one finger, each in its own diffusion, so that matched devices can be interleaved freely and every unit sees the same surroundings. The units stand in rows of one device type, with a tap strip along the top of each row. Under each row runs a channel of Metal3 tracks, one per net of the row. Sources and drains drop to their tracks on Metal1, and gates are strapped above the fingers and drop on Metal2 in the gap beside the unit. Nets that reach more than one channel, and every port, are joined by vertical Metal4 trunks placed near the middle of their drops. Cint, Cc and Rz sit above the rows, with their own channel below them. Ports are labelled on their Metal4 trunks.
+`layout/ramp.py` draws `ramp_gen` with gdstk from the kit's own PCells, which `layout/kit_cells.py` generates one at a time through KLayout. Every transistor that matters for matching is split into unit devices of one finger, each in its own diffusion, so that matched devices can be interleaved freely and every unit sees the same surroundings. XM11 and the wide DAC switches (XSA1, XSE2, XSD3) are single kit cells with all their fingers. The units stand in rows of one device type, with a tap strip along the top of each row. Under each row runs a channel of Metal3 tracks, one per net of the row. Sources and drains drop to their tracks on Metal1, and gates are strapped above the fingers and drop on Metal2 in the gap beside the unit. Nets that reach more than one channel, and every port, are joined by vertical Metal4 trunks placed near the middle of their drops. Cint, Cc and Rz sit above the rows, with their own channel below them. Ports are labelled on their Metal4 trunks.
 
 The rows are listed below from the bottom up.
 
@@ -27,7 +27,7 @@ The core measures 99.3 by 270.6 µm (26871 µm²). The picture `doc/ramp_gen_lay
 
 ## 2 Verification
 
-The figures below come from `signoff run signoff/ramp_gen.toml -j 1` of the layout of commit d4ae422 with the lone bench of the commit after it, on the extracted netlist (capacitance only).
+The figures below come from `signoff run signoff/ramp_gen.toml -j 1` of the layout of commit d4ae422 with the lone bench of commit a44949b, on the extracted netlist (capacitance only).
 
 | item | result |
 |---|---|
