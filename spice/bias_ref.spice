@@ -62,4 +62,13 @@ XMC2     ng        en_b     vss       vss   sg13_hv_nmos  w=1u    l=0.6u  ng=1  
 XMC3     nb        en_b     vss       vss   sg13_hv_nmos  w=1u    l=0.6u  ng=1       $ minimum
 XMC4     vbp_ota   en       avdd      avdd  sg13_hv_pmos  w=1u    l=0.5u  ng=1       $ minimum
 XMC5     vbp_cmp   en       avdd      avdd  sg13_hv_pmos  w=1u    l=0.5u  ng=1       $ minimum
+* The self-cascode midpoints and the XM2 branch sit between devices that are
+* all off while powered down, and the channel's operating point failed with
+* them left to leakage.
+XMC6     p3        en       avdd      avdd  sg13_hv_pmos  w=0.5u  l=0.5u  ng=1       $ minimum
+XMC7     p4        en       avdd      avdd  sg13_hv_pmos  w=0.5u  l=0.5u  ng=1       $ minimum
+XMC8     p5        en       avdd      avdd  sg13_hv_pmos  w=0.5u  l=0.5u  ng=1       $ minimum
+XMC9     p10       en       avdd      avdd  sg13_hv_pmos  w=0.5u  l=0.5u  ng=1       $ minimum
+XMC10    nc2       en_b     vss       vss   sg13_hv_nmos  w=0.5u  l=0.6u  ng=1       $ minimum
+XMC11    sense     en_b     vss       vss   sg13_hv_nmos  w=0.5u  l=0.6u  ng=1       $ minimum
 .ends bias_ref

@@ -1,0 +1,663 @@
+# ==============================================================================
+# ramp.py : drawn ramp core of ramp_gen
+# ==============================================================================
+import itertools
+import json
+import os
+import subprocess
+import sys
+import tempfile
+
+import gdstk
+
+# ------------------------------------------------------------------ DAC unit counts
+FIRST_DIODE = 49   # XMA0, 1u/2u units
+FIRST_BASE = 49    # XMA1
+FIRST_BIT0 = 2     # XMA2
+MIDDLE_DIODE = 45  # XMD0, 1u/1u units
+MIDDLE_BIT3 = 17   # XMD3, leaves the diode
+MIDDLE_BASE = 29   # XMD1
+MIDDLE_BIT2 = 5    # XMD2
+LAST_DIODE = 20    # XME0, 2u/2u units
+LAST_BASE = 37     # XME1
+LAST_BIT1 = 3      # XME2
+FIRST_ROWS = 5     # rows of each array, odd so that odd counts can centre
+MIDDLE_ROWS = 3
+LAST_ROWS = 3
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build", "layout", "ramp_gen.gds")
+TOP = "ramp_gen"
+
+# ------------------------------------------------------------------ layers
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+THICK_OX = (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+
+# ------------------------------------------------------------------ drawing rules
+GAP = 1.0            # between unit devices of a row
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.3
+TRUNK_PITCH = 1.0
+TRUNK_WIDTH = 0.4
+CHANNEL_MIN = 4.0    # keeps wells of different nets and nBuLay apart
+TAP_CLEARANCE = 1.0  # gate bar to tap strip
+
+# ------------------------------------------------------------------ devices
+# name: (type, finger width, length, units, fingers per unit, drain, gate, source)
+DEVICES = {
+    "XMB1": ("p", 4.0, 2.0, 1, 1, "bias_n", "vbp_ota", "avdd"),
+    "XMB2": ("n", 2.0, 1.0, 1, 1, "bias_n", "bias_n", "vss"),
+    "XMB3": ("p", 4.0, 2.0, 1, 1, "bias_ncas", "vbp_ota", "avdd"),
+    "XMB4": ("n", 0.5, 1.5, 1, 1, "bias_ncas", "bias_ncas", "vss"),
+    "XMB5": ("n", 2.0, 1.0, 1, 1, "bias_pcas", "bias_n", "vss"),
+    "XMB6": ("p", 1.0, 1.0, 1, 1, "bias_pcas", "bias_pcas", "avdd"),
+    "XM0": ("p", 4.0, 2.0, 4, 1, "tail", "vbp_ota", "avdd"),
+    "XM1": ("p", 5.0, 0.5, 4, 1, "fold_left", "inv", "tail"),
+    "XM2": ("p", 5.0, 0.5, 4, 1, "fold_right", "vramp0", "tail"),
+    "XM3": ("n", 2.0, 1.0, 4, 1, "fold_left", "bias_n", "vss"),
+    "XM4": ("n", 2.0, 1.0, 4, 1, "fold_right", "bias_n", "vss"),
+    "XM5": ("n", 2.0, 0.6, 2, 1, "mirror", "bias_ncas", "fold_left"),
+    "XM6": ("n", 2.0, 0.6, 2, 1, "stage1", "bias_ncas", "fold_right"),
+    "XM7": ("p", 3.0, 0.5, 2, 1, "top_left", "mirror", "avdd"),
+    "XM8": ("p", 3.0, 0.5, 2, 1, "top_right", "mirror", "avdd"),
+    "XM9": ("p", 3.0, 0.5, 2, 1, "mirror", "bias_pcas", "top_left"),
+    "XM10": ("p", 3.0, 0.5, 2, 1, "stage1", "bias_pcas", "top_right"),
+    "XM11": ("p", 4.0, 0.5, 1, 8, "ramp", "stage1", "avdd"),
+    "XM12": ("n", 2.0, 1.0, 9, 1, "ramp", "bias_n", "vss"),
+    "XSR": ("n", 1.0, 0.6, 1, 1, "ramp", "rst", "inv"),
+    "XSRUN": ("n", 1.0, 0.6, 1, 1, "dac_out", "rst_b", "inv"),
+    "XSPRK": ("n", 1.0, 0.6, 1, 1, "dac_out", "rst", "ramp"),
+    "XKP1": ("p", 0.5, 0.5, 1, 1, "mirror", "en", "avdd"),
+    "XKP2": ("p", 0.5, 0.5, 1, 1, "stage1", "en", "avdd"),
+    "XKP3": ("p", 0.5, 0.5, 1, 1, "bias_pcas", "en", "avdd"),
+    "XKP4": ("p", 0.5, 0.5, 1, 1, "d_dio", "en", "avdd"),
+    "XKN1": ("n", 0.5, 0.6, 1, 1, "bias_n", "en_b", "vss"),
+    "XKN2": ("n", 0.5, 0.6, 1, 1, "bias_ncas", "en_b", "vss"),
+    "XKN3": ("n", 0.5, 0.6, 1, 1, "iramp", "en_b", "vss"),
+    "XKN4": ("n", 0.5, 0.6, 1, 1, "dac_low", "en_b", "vss"),
+    "XKN5": ("n", 0.5, 0.6, 1, 1, "ramp", "en_b", "vss"),
+    "XKP7": ("p", 0.5, 0.5, 1, 1, "dac_mid", "en", "avdd"),
+    "XKN6": ("n", 0.5, 0.6, 1, 1, "a_dio", "en_b", "vss"),
+    # trim DAC
+    "XMA0": ("n", 1.0, 2.0, FIRST_DIODE, 1, "a_dio", "a_dio", "vss"),
+    "XMA0C": ("n", 5.0, 1.0, 2, 1, "iramp", "iramp", "a_dio"),
+    "XMA1": ("n", 1.0, 2.0, FIRST_BASE, 1, "a_out", "a_dio", "fine0_on"),
+    "XSA1": ("n", 5.0, 0.6, 1, 5, "fine0_on", "en", "vss"),
+    "XMA2": ("n", 1.0, 2.0, FIRST_BIT0, 1, "a_out", "a_dio", "fine0"),
+    "XSA0": ("n", 1.0, 0.6, 1, 1, "fine0", "trim_hv0", "vss"),
+    "XMAC": ("n", 5.0, 1.0, 2, 1, "dac_mid", "iramp", "a_out"),
+    "XMD0": ("p", 1.0, 1.0, MIDDLE_DIODE, 1, "d_dio", "d_dio", "avdd"),
+    "XMD3": ("p", 1.0, 1.0, MIDDLE_BIT3, 1, "d_dio", "d_dio", "coarse3"),
+    "XSD3": ("p", 5.0, 0.5, 1, 8, "coarse3", "trim_hv3", "avdd"),
+    "XSD5": ("p", 0.5, 0.5, 1, 1, "coarse3", "trim3_b", "d_dio"),
+    "XIP3": ("p", 0.5, 0.5, 1, 1, "trim3_b", "trim_hv3", "avdd"),
+    "XIN3": ("n", 0.5, 0.6, 1, 1, "trim3_b", "trim_hv3", "vss"),
+    "XMD0C": ("p", 5.0, 0.5, 2, 1, "dac_mid", "dac_mid", "d_dio"),
+    "XMD1": ("p", 1.0, 1.0, MIDDLE_BASE, 1, "d_out", "d_dio", "avdd"),
+    "XMDC": ("p", 5.0, 0.5, 1, 1, "dac_low", "dac_mid", "d_out"),
+    "XMD2": ("p", 1.0, 1.0, MIDDLE_BIT2, 1, "coarse2", "d_dio", "avdd"),
+    "XMDC2": ("p", 1.0, 0.5, 1, 1, "coarse2_c", "dac_mid", "coarse2"),
+    "XSD2": ("n", 1.0, 0.6, 1, 1, "coarse2_c", "trim_hv2", "dac_low"),
+    "XME0": ("n", 2.0, 2.0, LAST_DIODE, 1, "dac_low", "dac_low", "vss"),
+    "XME1": ("n", 2.0, 2.0, LAST_BASE, 1, "dac_out", "dac_low", "fine1_on"),
+    "XSE2": ("n", 4.0, 0.6, 1, 3, "fine1_on", "en", "vss"),
+    "XME2": ("n", 2.0, 2.0, LAST_BIT1, 1, "dac_out", "dac_low", "fine1"),
+    "XSE1": ("n", 1.0, 0.6, 1, 1, "fine1", "trim_hv1", "vss"),
+}
+
+PORTS = ["avdd", "vss", "en", "en_b", "rst", "rst_b", "vramp0", "iramp", "vbp_ota",
+         "trim_hv0", "trim_hv1", "trim_hv2", "trim_hv3", "ramp"]
+
+# plate nets of the MIM capacitors (top plate first, as in the schematic)
+CAPACITORS = [("XCINT", 36.45, "inv", "ramp"), ("XCC", 20.0, "comp", "ramp")]
+RESISTOR = ("XRZ", 1.0, 24.0, "stage1", "comp")
+
+DUMMY = "dummy"
+
+# The DAC output steps when the reset opens, and its charge must not reach
+# the mirror gate that sets its current, so their tracks keep the rail between.
+SEPARATE = [("dac_low", "dac_out")]
+
+
+# ------------------------------------------------------------------ unit arrays
+def proportional(shares, length):
+    """Order of `length` places in which each name keeps up with its share."""
+    placed = {name: 0 for name, count in shares}
+    order = []
+    for position in range(length):
+        name = max((name for name, count in shares if placed[name] < count),
+                   key=lambda n: dict(shares)[n] * (position + 1) / length - placed[n])
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def centroid_pairs(counts, rows, width):
+    """Exact common centroid on a grid of odd size: units go in pairs mirrored
+    about the centre cell. One odd unit takes the centre, and each further odd
+    unit turns a pair into a triple whose mirror image is a triple too."""
+    if rows < 3 or rows % 2 == 0 or width % 2 == 0:
+        return None
+    centre = ((width - 1) // 2, (rows - 1) // 2)
+
+    def mirror(cell):
+        return (width - 1 - cell[0], rows - 1 - cell[1])
+
+    grid = {}
+    odd = sorted((name for name, count in counts if count % 2), key=lambda n: -dict(counts)[n])
+    remaining = dict(counts)
+    remaining[DUMMY] = rows * width - sum(remaining.values())
+    if odd:
+        grid[centre] = odd[0]
+        remaining[odd[0]] -= 1
+    takers = odd[1:]
+    if len(takers) % 2:
+        takers.append(DUMMY)
+    for couple in range(len(takers) // 2):
+        step = couple + 1
+        triple = [(centre[0] - 2 * step, centre[1]), (centre[0] + step, centre[1] - 1),
+                  (centre[0] + step, centre[1] + 1)]
+        for name, cells in zip(takers[2 * couple:2 * couple + 2], (triple, [mirror(c) for c in triple])):
+            if remaining[name] < 3 or min(c[0] for c in cells) < 0 or max(c[0] for c in cells) >= width:
+                return None
+            for cell in cells:
+                grid[cell] = name
+            remaining[name] -= 3
+    if any(count < 0 or count % 2 for count in remaining.values()):
+        return None
+
+    # the rest in mirrored pairs, interleaved along the first half
+    half = [(column, row) for row in range(rows) for column in range(width)
+            if (row, column) < (mirror((column, row))[1], mirror((column, row))[0]) and (column, row) not in grid]
+    shares = [(name, count // 2) for name, count in remaining.items() if count]
+    for cell, name in zip(half, proportional(shares, len(half))):
+        grid[cell] = name
+        grid[mirror(cell)] = name
+    return grid
+
+
+def centroid_array(counts, rows):
+    """Places the units of a mirror array on a grid of rows, with every
+    device's centroid on the grid centre where the grid allows it."""
+    total = sum(count for name, count in counts)
+    width = -(-total // rows)
+    if width % 2 == 0 and any(count % 2 for name, count in counts):
+        width += 1    # an odd count can only centre on a middle column
+    names = [name for name, count in counts]
+    shares = list(counts) + [(DUMMY, rows * width - total)]
+    cells = [(column, row) for row in range(rows) for column in range(width)]
+
+    exact = centroid_pairs(counts, rows, width)
+    if exact is not None:
+        return [[exact[(column, row)] for column in range(width)] for row in range(rows)]
+
+    grid = dict(zip(cells, proportional(shares, len(cells))))
+    centre = ((width - 1) / 2, (rows - 1) / 2)
+
+    def offsets(layout):
+        moments = {name: [0.0, 0.0] for name in names}
+        for (column, row), unit in layout.items():
+            if unit in moments:
+                moments[unit][0] += column - centre[0]
+                moments[unit][1] += row - centre[1]
+        return moments
+
+    def centroid_cost(moment):
+        return 100 * (moment[0] ** 2 + moment[1] ** 2)
+
+    def neighbours(layout, touched):
+        pairs = set()
+        for column, row in touched:
+            pairs.add(((column - 1, row), (column, row)))
+            pairs.add(((column, row), (column + 1, row)))
+        return sum(1 for left, right in pairs
+                   if layout.get(left) == layout.get(right) and layout.get(left) not in (None, DUMMY))
+
+    def cost(layout):
+        return (sum(centroid_cost(moment) for moment in offsets(layout).values())
+                + neighbours(layout, layout.keys()))
+
+    # a short array is searched whole
+    if len(cells) <= 10:
+        pool = [grid[cell] for cell in cells]
+        candidates = sorted(set(itertools.permutations(pool)))
+        chosen = min(candidates, key=lambda order: cost(dict(zip(cells, order))))
+        grid = dict(zip(cells, chosen))
+
+    # swaps that lower the cost, a bounded number of sweeps
+    moments = offsets(grid)
+    for sweep in range(40):
+        improved = False
+        for first in cells:
+            for second in cells:
+                a, b = grid[first], grid[second]
+                if a == b:
+                    continue
+                before = neighbours(grid, (first, second))
+                before += sum(centroid_cost(moments[n]) for n in (a, b) if n in moments)
+                shift = (second[0] - first[0], second[1] - first[1])
+                trial = {n: list(moments[n]) for n in (a, b) if n in moments}
+                if a in trial:
+                    trial[a][0] += shift[0]
+                    trial[a][1] += shift[1]
+                if b in trial:
+                    trial[b][0] -= shift[0]
+                    trial[b][1] -= shift[1]
+                grid[first], grid[second] = b, a
+                after = neighbours(grid, (first, second)) + sum(centroid_cost(m) for m in trial.values())
+                if after < before - 1e-9:
+                    moments.update(trial)
+                    improved = True
+                else:
+                    grid[first], grid[second] = a, b
+        if not improved:
+            break
+    return [[grid[(column, row)] for column in range(width)] for row in range(rows)]
+
+
+def interleave(names, units):
+    """ABBA pattern for two matched devices."""
+    first, second = names
+    pattern = []
+    for index in range(units // 2):
+        pattern += [first, second, second, first]
+    return pattern
+
+
+# ------------------------------------------------------------------ rows
+def build_rows():
+    """Rows from the bottom up. The DAC sits below the OTA, whose rows are
+    ordered so that the folding and mirror nodes join neighbouring rows."""
+    rows = []
+
+    first_mirror = centroid_array([("XMA0", FIRST_DIODE), ("XMA1", FIRST_BASE), ("XMA2", FIRST_BIT0)],
+                                  FIRST_ROWS)
+    for part in first_mirror:
+        rows.append(("n", "vss", [DUMMY] + part + [DUMMY]))
+
+    rows.append(("n", "vss", [DUMMY] + interleave(("XMA0C", "XMAC"), 2) + [DUMMY]
+                 + ["XSA1", "XSA0", "XSE2", "XSE1", "XSD2", "XIN3", "XKN3", "XKN4", "XKN6"]))
+
+    last_mirror = centroid_array([("XME0", LAST_DIODE), ("XME1", LAST_BASE), ("XME2", LAST_BIT1)], LAST_ROWS)
+    for part in last_mirror:
+        rows.append(("n", "vss", [DUMMY] + part + [DUMMY]))
+
+    middle_mirror = centroid_array([("XMD0", MIDDLE_DIODE), ("XMD3", MIDDLE_BIT3), ("XMD1", MIDDLE_BASE),
+                                    ("XMD2", MIDDLE_BIT2)], MIDDLE_ROWS)
+    for part in middle_mirror:
+        rows.append(("p", "avdd", [DUMMY] + part + [DUMMY]))
+
+    rows.append(("p", "avdd", [DUMMY, "XMD0C", "XMDC", "XMD0C", DUMMY]
+                 + ["XSD3", "XSD5", "XIP3", "XMDC2", "XKP4", "XKP7"]))
+
+    sinks = interleave(("XM3", "XM4"), 4)
+    rows.append(("n", "vss", [DUMMY] + ["XM12"] * 4 + sinks[:4] + ["XMB2", "XMB5"]
+                 + sinks[4:] + ["XM12"] * 5 + [DUMMY]))
+
+    pair = interleave(("XM1", "XM2"), 4)
+    rows.append(("p", "tail", [DUMMY] + pair + [DUMMY]))
+
+    rows.append(("n", "vss", ["XKN1", "XKN2", "XKN5", "XMB4"]
+                 + [DUMMY] + interleave(("XM5", "XM6"), 2) + [DUMMY]
+                 + ["XSR", "XSRUN", "XSPRK"]))
+
+    rows.append(("p", "avdd", ["XKP1", "XKP2", "XKP3", "XMB6"]
+                 + [DUMMY] + interleave(("XM7", "XM8"), 2) + interleave(("XM9", "XM10"), 2) + [DUMMY]
+                 + ["XM11"]))
+
+    rows.append(("p", "avdd", [DUMMY, "XM0", "XM0", "XMB1", "XMB3", "XM0", "XM0", DUMMY]))
+    return rows
+
+
+def dummy_like(row, index):
+    """A dummy takes the size of its nearest real neighbour."""
+    slots = row[2]
+    for distance in range(1, len(slots)):
+        for neighbour in (index - distance, index + distance):
+            if 0 <= neighbour < len(slots) and slots[neighbour] != DUMMY:
+                return DEVICES[slots[neighbour]]
+    raise ValueError("row of dummies only")
+
+
+# ------------------------------------------------------------------ kit cells
+def kit_cell_name(kind, width, length, fingers):
+    return f"{kind}mosHV_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")
+
+
+def generate_kit_cells(requests):
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+    with tempfile.TemporaryDirectory() as folder:
+        request_file = os.path.join(folder, "cells.json")
+        gds_file = os.path.join(folder, "cells.gds")
+        json.dump(requests, open(request_file, "w"))
+        subprocess.run([python, os.path.join(ROOT, "layout", "kit_cells.py"), request_file, gds_file],
+                       check=True)
+        library = gdstk.read_gds(gds_file)
+    return {cell.name: cell for cell in library.cells}
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return sorted(found)
+
+
+# ------------------------------------------------------------------ drawing helpers
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, half):
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def via(self, lower, x, y):
+        """Via from metal `lower` to the metal above, with landing pads."""
+        self.square(VIA[lower], x, y, 0.095)
+        for level in (lower, lower + 1):
+            if level == 3:
+                # as high as the track, so that pads side by side leave no notch
+                self.rect(METAL[3], x - 0.2, y - TRACK_WIDTH / 2, x + 0.2, y + TRACK_WIDTH / 2)
+            else:
+                self.square(METAL[level], x, y, 0.145 if level == 1 else 0.2)
+
+    def label(self, level, name, x, y):
+        layer = METAL[level]
+        self.cell.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=25))
+        self.square((layer[0], 2), x, y, 0.1)
+
+
+class Router:
+    """Horizontal Metal3 tracks in the channel under each row, joined between
+    channels by vertical Metal4 trunks near the middle of their drops."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.channels = []   # (net -> track y, net -> [x of drops])
+        self.trunks = {}
+        self.reserved = []   # Metal4 columns of the capacitor plates
+
+    def open_channel(self, nets, top):
+        tracks = {net: top - index * TRACK_PITCH for index, net in enumerate(nets)}
+        self.channels.append((tracks, {net: [] for net in nets}))
+        return tracks
+
+    def drop(self, net, x):
+        self.channels[-1][1][net].append(x)
+
+    def finish(self, always_trunk):
+        span = {}
+        reach = {}
+        for tracks, drops in self.channels:
+            for net in tracks:
+                span.setdefault(net, []).append(tracks[net])
+                reach.setdefault(net, []).extend(drops[net])
+        trunk_nets = [net for net in sorted(span) if len(span[net]) > 1 or net in always_trunk]
+
+        # longest trunks first, each on the free column nearest the middle of its drops
+        taken = []
+        for net in sorted(trunk_nets, key=lambda n: (min(span[n]) - max(span[n]), n)):
+            xs = sorted(reach[net])
+            column = round(xs[len(xs) // 2] / TRUNK_PITCH)
+            for step in range(1000):
+                choices = [(column + step) * TRUNK_PITCH, (column - step) * TRUNK_PITCH]
+                free = [x for x in choices
+                        if all(abs(x - other) >= TRUNK_PITCH for other in taken)
+                        and all(abs(x - other) >= 1.5 for other in self.reserved)]
+                if free:
+                    self.trunks[net] = free[0]
+                    taken.append(free[0])
+                    break
+
+        for tracks, drops in self.channels:
+            for net, y in tracks.items():
+                xs = drops[net]
+                if net in self.trunks:
+                    xs = xs + [self.trunks[net]]
+                    self.drawing.via(3, self.trunks[net], y)
+                self.drawing.rect(METAL[3], min(xs) - 0.25, y - TRACK_WIDTH / 2, max(xs) + 0.25, y + TRACK_WIDTH / 2)
+
+        for net, x in self.trunks.items():
+            ys = span[net]
+            self.drawing.rect(METAL[4], x - TRUNK_WIDTH / 2, min(ys) - 0.25, x + TRUNK_WIDTH / 2, max(ys) + 0.25)
+
+
+# ------------------------------------------------------------------ rows of devices
+def unit_terminals(spec, is_dummy, well):
+    """Nets of the source and drain stripes, left to right, and of the gate.
+    A dummy has every terminal on its well."""
+    kind, width, length, units, fingers, drain, gate, source = spec
+    if is_dummy:
+        return [well] * (fingers + 1), well
+    stripes = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    return stripes, gate
+
+
+def row_units(row):
+    return [(slot, DEVICES[slot] if slot != DUMMY else dummy_like(row, index))
+            for index, slot in enumerate(row[2])]
+
+
+def row_nets(row):
+    """Nets of a row in order of first use, the well last."""
+    nets = []
+    for slot, spec in row_units(row):
+        stripes, gate = unit_terminals(spec, slot == DUMMY, row[1])
+        for net in stripes + [gate]:
+            if net not in nets:
+                nets.append(net)
+    if row[1] not in nets:
+        nets.append(row[1])
+    for first, second in SEPARATE:
+        if first in nets and second in nets:
+            rest = [net for net in nets if net not in (first, second, row[1])]
+            nets = [first, row[1], second] + rest
+    return nets
+
+
+def place_row(drawing, router, kit, row, origin_y):
+    kind, well, slots = row
+    units = row_units(row)
+    nets = row_nets(row)
+    channel_top = origin_y - 1.0
+    tracks = router.open_channel(nets, channel_top)
+
+    x = 0.0
+    tallest = 0.0
+    for slot, spec in units:
+        device_kind, width, length, count, fingers, drain, gate, source = spec
+        cell = kit[kit_cell_name(device_kind, width, length, fingers)]
+        drawing.cell.add(gdstk.Reference(cell, (x, origin_y)))
+        stripes, gate_net = unit_terminals(spec, slot == DUMMY, well)
+        active = boxes(cell, ACTIV)
+        active_right = max(box[2] for box in active)
+        metal = boxes(cell, METAL[1])
+        polys = boxes(cell, POLY)
+        tallest = max(tallest, width)
+
+        # source and drain stripes down to their tracks
+        for stripe, net in zip(metal, stripes):
+            centre = x + (stripe[0] + stripe[2]) / 2
+            track = tracks[net]
+            drawing.rect(METAL[1], x + stripe[0], track, x + stripe[2], origin_y + stripe[1] + 0.1)
+            drawing.via(1, centre, track)
+            drawing.via(2, centre, track)
+            router.drop(net, centre)
+
+        # gate bar over the fingers, then down in the gap to its track
+        bar_low = origin_y + width + 0.225
+        bar_high = bar_low + 0.3
+        bar_mid = (bar_low + bar_high) / 2
+        gate_x = x + active_right + GAP / 2
+        for poly in polys:
+            drawing.rect(POLY, x + poly[0], origin_y + poly[3] - 0.01, x + poly[2], bar_high)
+            drawing.square(CONT, x + (poly[0] + poly[2]) / 2, bar_mid, 0.08)
+        drawing.rect(POLY, x + polys[0][0], bar_low, x + polys[-1][2], bar_high)
+        drawing.rect(METAL[1], x + polys[0][0], bar_mid - 0.145, gate_x + 0.145, bar_mid + 0.145)
+        drawing.via(1, gate_x, bar_mid)
+        drawing.rect(METAL[2], gate_x - 0.1, tracks[gate_net], gate_x + 0.1, bar_mid)
+        drawing.via(2, gate_x, tracks[gate_net])
+        router.drop(gate_net, gate_x)
+
+        x += active_right + GAP
+    row_right = x
+
+    # tap strip along the top, tied down at both ends
+    tap_y = origin_y + tallest + 0.525 + TAP_CLEARANCE
+    tap_left = -1.5
+    tap_length = row_right + 1.5 - tap_left
+    tap = kit[f"{'ntap1' if kind == 'p' else 'ptap1'}_{tap_length:.2f}".replace(".", "p")]
+    drawing.cell.add(gdstk.Reference(tap, (tap_left + tap_length, tap_y), rotation=1.5707963267948966))
+    for drop_x in (-0.6, row_right + 0.5):
+        drawing.via(1, drop_x, tap_y + 0.5)
+        drawing.rect(METAL[2], drop_x - 0.1, tracks[well], drop_x + 0.1, tap_y + 0.5)
+        drawing.via(2, drop_x, tracks[well])
+        router.drop(well, drop_x)
+
+    # wells and implants
+    top = tap_y + 1.0
+    if kind == "p":
+        drawing.rect(NWELL, tap_left - 1.0, origin_y - 0.9, row_right + 2.5, top + 1.0)
+        drawing.rect(PSD, -0.18, origin_y - 0.4, row_right - GAP + 0.18, origin_y + tallest + 0.4)
+        top += 1.0
+    return channel_top - len(nets) * TRACK_PITCH, top, row_right
+
+
+# ------------------------------------------------------------------ capacitors and resistor
+def place_passives(drawing, router, kit, origin_y):
+    nets = ["ramp", "inv", "comp", "stage1"]
+    channel_top = origin_y - 5.0
+    tracks = router.open_channel(nets, channel_top)
+
+    x = 0.0
+    for name, side, top_net, bottom_net in CAPACITORS:
+        cell = kit[f"cmim_{side:g}".replace(".", "p")]
+        drawing.cell.add(gdstk.Reference(cell, (x, origin_y)))
+
+        # bottom plate: Metal5 tab, then down on Metal4
+        bottom_x = x + 2.0
+        drawing.rect(METAL[5], bottom_x - 0.6, origin_y - 3.2, bottom_x + 0.6, origin_y)
+        for offset in (-0.25, 0.25):
+            drawing.square(VIA[4], bottom_x + offset, origin_y - 2.6, 0.095)
+        drawing.rect(METAL[4], bottom_x - 0.6, origin_y - 3.2, bottom_x + 0.6, origin_y - 2.1)
+        drawing.rect(METAL[4], bottom_x - 0.2, tracks[bottom_net], bottom_x + 0.2, origin_y - 2.1)
+        drawing.via(3, bottom_x, tracks[bottom_net])
+        router.drop(bottom_net, bottom_x)
+        router.reserved.append(bottom_x)
+
+        # top plate: TopMetal1 tab past the bottom plate onto a Metal5 island
+        top_x = x + side - 3.0
+        drawing.rect(METAL[6], top_x - 0.82, origin_y - 3.6, top_x + 0.82, origin_y + 1.0)
+        drawing.rect(METAL[5], top_x - 0.7, origin_y - 3.4, top_x + 0.7, origin_y - 1.8)
+        drawing.square(VIA[5], top_x, origin_y - 2.6, 0.21)
+        drawing.square(VIA[4], top_x, origin_y - 2.0, 0.095)
+        drawing.rect(METAL[4], top_x - 0.2, tracks[top_net], top_x + 0.2, origin_y - 1.8)
+        drawing.via(3, top_x, tracks[top_net])
+        router.drop(top_net, top_x)
+        router.reserved.append(top_x)
+        x += side + 4.0
+
+    # Rz lies along x, so its heads drop straight to the tracks
+    name, width, length, first_net, second_net = RESISTOR
+    cell = kit["rppd_z"]
+    resistor_y = origin_y - 3.0
+    drawing.cell.add(gdstk.Reference(cell, (x + 0.5, resistor_y), rotation=-1.5707963267948966))
+    for head, net in zip(sorted(boxes(cell, METAL[1]), key=lambda box: box[1]), (first_net, second_net)):
+        # rotation by -90 degrees maps (px, py) to (py, -px)
+        head_x = x + 0.5 + (head[1] + head[3]) / 2
+        drawing.rect(METAL[1], head_x - 0.15, tracks[net], head_x + 0.15, resistor_y - 0.1)
+        drawing.via(1, head_x, tracks[net])
+        drawing.via(2, head_x, tracks[net])
+        router.drop(net, head_x)
+    return x + length + 2.0
+
+
+# ------------------------------------------------------------------ top
+def main():
+    rows = build_rows()
+
+    requests = {}
+    for row in rows:
+        for index, slot in enumerate(row[2]):
+            spec = DEVICES[slot] if slot != DUMMY else dummy_like(row, index)
+            kind, width, length, count, fingers = spec[:5]
+            name = kit_cell_name(kind, width, length, fingers)
+            requests[name] = {"name": name, "pcell": f"{kind}mosHV",
+                              "params": {"w": f"{width * fingers:g}u", "l": f"{length:g}u", "ng": fingers}}
+    for name, side, top_net, bottom_net in CAPACITORS:
+        cell = f"cmim_{side:g}".replace(".", "p")
+        requests[cell] = {"name": cell, "pcell": "cmim", "params": {"w": f"{side:g}u", "l": f"{side:g}u"}}
+    requests["rppd_z"] = {"name": "rppd_z", "pcell": "rppd",
+                          "params": {"w": f"{RESISTOR[1]:g}u", "l": f"{RESISTOR[2]:g}u"}}
+
+    # row lengths set the tap strips, so place once on paper first
+    kit = generate_kit_cells(list(requests.values()))
+    widths = []
+    for row in rows:
+        x = 0.0
+        for index, slot in enumerate(row[2]):
+            spec = DEVICES[slot] if slot != DUMMY else dummy_like(row, index)
+            cell = kit[kit_cell_name(spec[0], spec[1], spec[2], spec[4])]
+            x += max(box[2] for box in boxes(cell, ACTIV)) + GAP
+        widths.append(x)
+    taps = {}
+    for row, width in zip(rows, widths):
+        length = width + 3.0
+        name = f"{'ntap1' if row[0] == 'p' else 'ptap1'}_{length:.2f}".replace(".", "p")
+        taps[name] = {"name": name, "pcell": "ntap1" if row[0] == "p" else "ptap1",
+                      "params": {"w": "1u", "l": f"{length:.2f}u"}}
+    kit.update(generate_kit_cells(list(taps.values())))
+
+    library = gdstk.Library(TOP)
+    top = gdstk.Cell(TOP)
+    drawing = Drawing(top)
+    router = Router(drawing)
+
+    # rows bottom to top
+    y = 0.0
+    right = 0.0
+    previous_top = None
+    for row in rows:
+        nets = len(row_nets(row))
+        if previous_top is not None:
+            y = previous_top + max(CHANNEL_MIN, 1.0 + nets * TRACK_PITCH + 1.0)
+        else:
+            y = 1.0 + nets * TRACK_PITCH + 1.0
+        channel_bottom, previous_top, row_right = place_row(drawing, router, kit, row, y)
+        right = max(right, row_right)
+    mos_top = previous_top
+
+    drawing.rect(THICK_OX, -3.0, 0.0, right + 2.5, mos_top + 0.5)
+
+    passive_y = mos_top + 5.0 + 4 * TRACK_PITCH + 1.5
+    passive_right = place_passives(drawing, router, kit, passive_y)
+
+    router.finish(set(PORTS))
+    for net in PORTS:
+        x = router.trunks[net]
+        ys = [tracks[net] for tracks, drops in router.channels if net in tracks]
+        drawing.label(4, net, x, max(ys))
+
+    for cell in kit.values():
+        library.add(cell)
+    library.add(top)
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    library.write_gds(OUTPUT)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"ramp_gen: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2 -> {OUTPUT}")
+
+
+if __name__ == "__main__":
+    main()
