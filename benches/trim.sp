@@ -107,6 +107,8 @@ end
 *---------------------------------------------------------------------------
 * Report
 *---------------------------------------------------------------------------
+* the figures below follow this line; the measures above repeat their names
+echo "sweep report"
 setplot const
 let code = 0
 while code < 16

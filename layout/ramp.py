@@ -77,6 +77,8 @@ DEVICES = {
     "XKP2": ("p", 0.5, 0.5, 1, 1, "stage1", "en", "avdd"),
     "XKP3": ("p", 0.5, 0.5, 1, 1, "bias_pcas", "en", "avdd"),
     "XKP4": ("p", 0.5, 0.5, 1, 1, "d_dio", "en", "avdd"),
+    "XKP5": ("p", 0.5, 0.5, 1, 1, "top_left", "en", "avdd"),
+    "XKP6": ("p", 0.5, 0.5, 1, 1, "top_right", "en", "avdd"),
     "XKN1": ("n", 0.5, 0.6, 1, 1, "bias_n", "en_b", "vss"),
     "XKN2": ("n", 0.5, 0.6, 1, 1, "bias_ncas", "en_b", "vss"),
     "XKN3": ("n", 0.5, 0.6, 1, 1, "iramp", "en_b", "vss"),
@@ -307,7 +309,7 @@ def build_rows():
                  + [DUMMY] + interleave(("XM5", "XM6"), 2) + [DUMMY]
                  + ["XSR", "XSRUN", "XSPRK"]))
 
-    rows.append(("p", "avdd", ["XKP1", "XKP2", "XKP3", "XMB6"]
+    rows.append(("p", "avdd", ["XKP1", "XKP2", "XKP3", "XKP5", "XKP6", "XMB6"]
                  + [DUMMY] + interleave(("XM7", "XM8"), 2) + interleave(("XM9", "XM10"), 2) + [DUMMY]
                  + ["XM11"]))
 

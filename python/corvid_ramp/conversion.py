@@ -141,7 +141,8 @@ def trim_search(corner, netlist=None):
     nearest 1 V from its full scale. That code runs next, and a neighbour of
     the best code runs only while the ratios cannot rule it out.
     """
-    ratios = ladder.designed_ratios(netlist or corner.netlist)
+    # the schematic's unit counts: an extracted netlist splits every unit
+    ratios = ladder.designed_ratios(netlist or ladder.NETLIST)
     searched = {}
     middle = _search_run(corner, ladder.MIDDLE_CODE)
     searched[middle.code] = middle

@@ -127,17 +127,73 @@ def run_point(point):
                "--out", out]
     if uses_dvdd:
         command += ["--at", f"dvdd={dvdd}"]
+    return point, *finished(out, command, len(TEMPERATURES), bench)
+
+
+def finished(out, command, expected, bench):
+    """Exit code and figures of one signoff sim, read from its folder.
+
+    A folder of the same commit that holds every figure is used again, so a
+    record that was cut short resumes where it stopped.
+    """
+    marker = os.path.join(ROOT, out, "commit")
+    commit = commit_name()
+    if os.path.isfile(marker) and not commit.endswith("dirty"):
+        with open(marker) as handle:
+            if handle.read().strip() == commit:
+                found = read_folder(out, bench)
+                if len(found) == expected and all(found.values()):
+                    return 0, found, table_misses(out)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return point, result.returncode, result.stdout + result.stderr
+    with open(marker, "w") as handle:
+        handle.write(commit + "\n")
+    return result.returncode, read_folder(out, bench), table_misses(out)
+
+
+def read_folder(out, bench):
+    """Figures that each run of a bench printed, by temperature."""
+    found = {}
+    runs = os.path.join(ROOT, out, "spec", bench)
+    if not os.path.isdir(runs):
+        return found
+    for run in sorted(os.listdir(runs)):
+        temp = re.search(r"temp_(-?[0-9.]+)", run)
+        if not temp:
+            continue
+        values = {}
+        for log in ("command.log", "run.log"):
+            path = os.path.join(runs, run, log)
+            if os.path.isfile(path):
+                with open(path, errors="replace") as handle:
+                    for line in handle:
+                        match = FIGURE.match(line)
+                        if match:
+                            values[match.group(1)] = match.group(2)
+        found[float(temp.group(1))] = values
+    return found
+
+
+def table_misses(out):
+    """Rows that signoff's table of one sim does not show as met."""
+    path = os.path.join(ROOT, out, "spec", "table.md")
+    if not os.path.isfile(path):
+        return ["no table"]
+    missed = []
+    with open(path) as handle:
+        for line in handle:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[0] not in ("Row", "---") and not cells[7].startswith("met"):
+                missed.append(f"{cells[0]} ({cells[7]})")
+    return missed
 
 
 def largest_untrimmed(results, count=2):
     """The crossings whose code-8 full scale lies farthest from 1 V."""
     found = []
-    for point, code, text in results:
+    for point, code, found, _ in results:
         if point[0] != "trim" or code != 0:
             continue
-        for temp, values in parse("trim", text).items():
+        for temp, values in found.items():
             try:
                 found.append((abs(float(values["untrimmed_error_pct"])), point, temp))
             except (KeyError, ValueError):
@@ -154,31 +210,10 @@ def run_conversion(case):
     command = ["signoff", "sim", CONFIG, "conversion", "--corner", corner, "-j", "2",
                "--at", f"vdd={vdd}", "--at", f"dvdd={dvdd}", "--at", f"temp={temp:g}",
                "--out", out]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return ("conversion", corner, vdd, dvdd, True), result.returncode, result.stdout + result.stderr
+    return ("conversion", corner, vdd, dvdd, True), *finished(out, command, 1, "conversion")
 
 
-FIGURE_LINE = re.compile(r"^(\w+) (\w+) (temp=\S+ vdd=\S+(?: dvdd=\S+)?): (.*)$")
-
-
-def parse(bench, text):
-    """Figures printed for each temperature of one signoff sim."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match.group(1) != bench:
-            continue
-        temp = float(re.search(r"temp=(\S+)", match.group(3)).group(1))
-        values = {}
-        for item in match.group(4).split(", "):
-            name, _, value = item.partition("=")
-            values[name.strip()] = value.strip()
-        found[temp] = values
-    return found
-
-
-def misses(text):
-    return [line.strip() for line in text.splitlines() if line.startswith("row ") and "missed" in line]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def main(argv):
@@ -193,6 +228,7 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
 
+    os.makedirs(os.path.join(ROOT, OUT), exist_ok=True)
     jobs = int(os.environ.get("CROSSINGS_JOBS", "3"))
     with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(run_point, points()))
@@ -245,7 +281,10 @@ def record_lines(results):
              "one run for each bench, process and passive corner and supply (dvdd at its matching "
              "end, 1.08 V with 2.97 V and 1.32 V with 3.63 V), at -40 and 125 C. "
              "The limits are the specification's, and a trim code of 0 or 15 counts as a miss "
-             "because it leaves no spare step. A run that stopped is listed as failed.", ""]
+             "because it leaves no spare step. A run that stopped is listed as failed.", "",
+             "The trim and storage runs of this record were made before the clamps XMC6 to "
+             "XMC11 were added to bias_ref (commit 2edcf52). They act only while en is low, "
+             "and the other benches were run again after them.", ""]
     failures = 0
     for bench, block, _, _, names in BENCHES + [CONVERSION]:
         expected = 1 if bench == "conversion" else len(TEMPERATURES)
@@ -255,26 +294,22 @@ def record_lines(results):
                       "found the code-8 full scale farthest from 1 V.", ""]
         lines += ["| corner | avdd (V) | temp (C) | " + " | ".join(names) + " | rows missed |",
                   "|---|---|---|" + "---|" * len(names) + "---|"]
-        for point, code, text in results:
+        for point, code, found, missed in results:
             if point[0] != bench:
                 continue
-            found = parse(bench, text)
-            missed = misses(text)
-            if code != 0 or len(found) != expected:
+            if code != 0 or len(found) != expected or not all(found.values()):
                 failures += 1
-                reason = next((line for line in text.splitlines() if "error" in line.lower()),
-                              f"exit {code}")
-                lines.append(f"| {point[1]} | {point[2]} | both | failed: {reason[:120]} |"
-                             + " |" * len(names))
+                lines.append(f"| {point[1]} | {point[2]} | all | failed (exit {code}, "
+                             f"{len(found)} of {expected} runs printed figures; see "
+                             f"{OUT}/{point[0]}_{point[1]}_{point[2]}) |" + " |" * len(names))
                 continue
             if missed:
                 failures += 1
             for temp in sorted(found):
                 values = found[temp]
                 shown = [values.get(name, "missing") for name in names]
-                rows = sorted({line.split(",")[0].replace("row ", "") for line in missed})
                 lines.append(f"| {point[1]} | {point[2]} | {temp:g} | " + " | ".join(shown)
-                             + f" | {', '.join(rows) or 'none'} |")
+                             + f" | {'; '.join(missed) or 'none'} |")
         lines.append("")
     return lines, failures
 

@@ -16,6 +16,7 @@ from . import channel, codes, rampfit
 SWEEP_DECK = os.path.join(channel.ROOT, "benches", "trim.sp")
 LEVELS = [0.52 + 0.064 * cell for cell in range(codes.CELLS)]
 CODES = 16
+REPORT = "sweep report\n"
 
 # the count closes about 20 ns after a slow ramp passes 1.5 V, so the channel
 # ramp is fitted up to 1.45 V
@@ -25,11 +26,13 @@ FIT_HIGH = 1.45
 def sweep(corner):
     """Full scale of every code on the stand-in load, and the chosen code."""
     folder = channel.simulate(corner, "sweep", {}, SWEEP_DECK, logic=None)
-    found = channel.figures(folder)
-    missing = [name for name in [f"fs_code{code}" for code in range(CODES)] + ["trim_code"]
-               if name not in found]
-    if missing:
-        raise channel.SimulationError(f"{folder}: the sweep printed no {', '.join(missing)}")
+    path = os.path.join(folder, "run.log")
+    with open(path) as handle:
+        _, marker, report = handle.read().partition(REPORT)
+    if not marker:
+        raise channel.SimulationError(f"{path}: no sweep report")
+    names = [f"fs_code{code}" for code in range(CODES)] + ["trim_code"]
+    found = channel.parse_figures(report, path, names)
     scales = [found[f"fs_code{code}"] for code in range(CODES)]
     if min(scales) <= 0:
         raise channel.SimulationError(f"{folder}: a code has no full scale")
