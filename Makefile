@@ -43,9 +43,10 @@ typical: rtl
 # The table is written even when a seed fails, and make then fails with signoff.
 mismatch: rtl
 	mkdir -p doc/records
+	commit=$$(git rev-parse --short HEAD); \
 	signoff sim $(CONFIG) conversion --corner tt --samples $(SEEDS) -j $(CORES) --out build/mismatch; \
 	status=$$?; \
-	$(PYTHON) -m corvid_ramp.mismatch build/mismatch $$(git rev-parse --short HEAD) \
+	$(PYTHON) -m corvid_ramp.mismatch build/mismatch $$commit \
 	    > doc/records/mismatch.md.new && mv doc/records/mismatch.md.new doc/records/mismatch.md \
 	    && exit $$status
 

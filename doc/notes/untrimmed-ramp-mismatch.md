@@ -1,0 +1,20 @@
+# Untrimmed ramp spread from device mismatch
+
+The trim search of each mismatch sample runs code 8 first, and its full scale shows how far mismatch alone moves the untrimmed ramp at tt. The table below lists it for the ten seeds of the mismatch record.
+
+| seed | full scale at code 8 (V) | chosen code | full scale at the chosen code (V) |
+|---|---|---|---|
+| 1 | 1.018 | 7 | 0.995 |
+| 2 | 1.007 | 8 | 1.007 |
+| 3 | 1.168 | 4 | 1.018 |
+| 4 | 0.932 (ramp short of 1.5 V, fitted to 1.2 V) | 10 | 1.000 |
+| 5 | 0.894 (ramp short of 1.5 V, fitted to 1.2 V) | 11 | 0.988 |
+| 6 | 0.965 | 9 | 0.999 |
+| 7 | 1.129 | 5 | 1.004 |
+| 8 | 1.018 | 8 | 1.018 |
+| 9 | 1.149 | 4 | 0.984 |
+| 10 | 1.023 | 7 | 0.983 |
+
+At tt the ladder absorbs this, and every seed converted its sixteen levels. The spread (from −11% to +17% over ten seeds) is of the size of the passive corners, though, and the ladder reaches only 0.75 to 1.29 times the full scale of code 8. A sample like seed 5 at slow_cold (0.781 times nominal before trim) or like seed 3 at fast_hot (1.312 times) would end outside the reach. The mismatch rows run at tt only, so CI does not see this. The block that causes the spread (the reference core, its output mirror or the DAC mirrors) has not been found yet.
+
+Figures are from `make mismatch` (`signoff sim signoff/corvid_ramp.toml conversion --corner tt --samples 10`) at commit c513c54, on the schematic. Seeds 4 and 5 show the rough fit that the search uses only to predict a code. The sixteen-level runs of the same seeds kept only 2 LSB of clearance at the low end and 3 LSB at the high end at seeds 9 and 10, against the 2.5 LSB that the budget of the architecture allows for.
