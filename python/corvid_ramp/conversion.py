@@ -184,7 +184,9 @@ def main():
     tasks = [(offset_run, (corner, "offset_a", vramp0 - lsb / 4, trim)),
              (offset_run, (corner, "offset_b", vramp0 + lsb / 4, trim)),
              (channel.convert, (corner, "levels", LEVELS, vramp0, trim))]
-    if trim > 0:
+    # the trim-low and kick runs serve rows of the nominal corners only
+    trim_low = trim > 0 and corner.seed is None
+    if trim_low:
         tasks.append((channel.convert, (corner, "levels_trim_low", LEVELS, vramp0, trim - 1)))
     kick = corner.name == "tt" and corner.seed is None
     if kick:
@@ -206,7 +208,7 @@ def main():
         missed = np.nonzero(~codes.converted(run.codes, run.fired))[0].tolist()
         print(f"no code error: cells {missed} did not convert", file=sys.stderr)
 
-    if trim > 0:
+    if trim_low:
         slow = results[3]
         print(f"cells_converted_trim_low = {int(codes.converted(slow.codes, slow.fired).sum())}")
     if kick:
