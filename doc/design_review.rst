@@ -7,7 +7,9 @@ corvid-ramp design review of the plan
 
 The plan was reviewed twice before the circuits were drawn up, by reading and
 hand calculation against the specification, the locked limits and the PDK
-files. Every finding below held for the plan. The table gives the failing
+files. A third review ran the project's own benches on the first channel,
+at the crossings of the stated range and with mismatch. Every finding below
+held. The table gives the failing
 case, its severity, the fix now in the design and the test or run that covers
 it, with whether that test exists yet. A test marked *pending* is listed in
 ``signoff/pending``. Measured figures quoted in the tables are from the
@@ -40,11 +42,12 @@ The first review produced the nine findings below.
      - A linear trim ladder cannot reach the fast_hot ramp (1.312 times
        nominal) and steps too coarsely at its low end.
      - blocks trim full scale
-     - Geometric 4-bit ladder, two cascaded 2-bit mirror stages with steps
-       of at most 1.04 and a span of 1.69. The trim search compares both
-       neighbouring codes.
-     - ``trim`` prints the full scale at every code. The ladder pytest checks
-       the spacing and the span. Both exist.
+     - Geometric 4-bit ladder in three cascoded mirror stages, one ratio per
+       bit, simulated steps of 3.97 to 3.99% at the locked corners and a
+       span of 1.79. The trim search compares both neighbouring codes.
+     - ``trim`` prints the full scale at every code and its largest step
+       (row ``trim_largest_step``). The ladder pytest reads the unit counts
+       from the netlist and checks the span. Both exist. See V1.
    * - R3
      - Code 0 was placed without comparator delay, integrator lag and
        switch drop, so the 1.48 V cell can drop out of the window. A register
@@ -157,8 +160,72 @@ The second review added the two cases below.
        prints ``eoc_high_ns`` (a goal of the configuration). The case in the
        logic bench is pending with that bench.
 
-4 Findings from the benches
-===========================
+4 Findings of the third review
+==============================
+
+The third review ran the project's own benches at the crossings of the
+stated range and with device mismatch. Its five findings are below; the
+rows of section 5 give the measurement faults of V2 and V4 one by one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The ramp current fell about 1500 ppm/K and followed rsil as
+       R^-1.45, and the supply moved the slope by 11.7%. At ff, bcs, -40 C,
+       3.63 V the untrimmed ramp was 1.75 times nominal and at ss, wcs,
+       125 C, 2.97 V 0.63 times, against a ladder of 0.748 to 1.29.
+     - blocks trim full scale over the stated range
+     - A wide reference pair near weak inversion (zero temperature
+       coefficient, R^-1.1) with cascodes, a charge kick for its start-up,
+       and a DAC of three cascoded stages with one ratio per bit. The
+       untrimmed full scale spans 0.572 to 0.980 V over the 32 crossings,
+       inside the reach of codes 1 to 14.
+     - ``make crossings`` (doc/records/crossings.md), the trim rows at both
+       temperature ends of every locked corner (row
+       ``trim_full_scale_temperature_ends``) and ``trim_largest_step``.
+       Notes: doc/notes/bias_ref.md sections 3 and 4, doc/notes/ramp_gen.md
+       sections 4 and 5.
+   * - V2
+     - The trim search ran in another deck than the conversion, so a
+       mismatch sample saw other draws of ``ramp_gen``, and seed 2's
+       operating point failed.
+     - blocks code error with mismatch
+     - B9 and B10 below.
+     - ``conversion --samples 3`` (row ``code_error_mismatch``) and
+       ``make mismatch``.
+   * - V3
+     - The trim rows were judged on a stand-in load, and ``ramp_linearity``
+       ran at 0.41 V instead of the centred ``vramp0``.
+     - understates trim error and start lag
+     - ``trim`` is a command bench that sweeps the codes on the stand-in
+       load and runs the chosen code on the whole channel, whose ramp gives
+       the figure. It prints the stand-in's difference (under 0.02% over
+       the crossings). ``ramp_linearity`` runs at its corner's centred
+       ``vramp0`` and prints the deviation at 0.5 V and the start time
+       constant.
+     - ``trim`` and ``ramp_linearity`` at every corner. Exist.
+   * - V4
+     - Non-finite values, unchecked ``fired`` bits, a code error from a run
+       with an unconverted cell, a default dvdd and untested measurement
+       helpers could all give passing figures.
+     - voids figures
+     - B1 to B8 below.
+     - The pytest cases named there.
+   * - V5
+     - No bench drove a storage cell from its real ``level_up``.
+     - degrades code error
+     - B11 below. None needed in the circuit.
+     - ``storage`` and row ``held_step_residual``.
+
+5 Faults found with the benches
+===============================
 
 Running the project's own benches brought out the faults below, in the
 measurement code and in one circuit. Each row names the test or run that now

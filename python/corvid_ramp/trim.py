@@ -4,16 +4,21 @@
 """Command bench `trim` at one corner.
 
 The ladder is swept code by code on the stand-in load of benches/trim.sp,
-which picks the code nearest 1 V. That code is then run on the whole channel,
-so the full scale of the figure comes from the ramp loaded by its sixteen
-comparators and held cells, each firing as the ramp passes it.
+with ramp_gen as its schematic, which picks the code nearest 1 V. That code is
+then run on the whole channel with the netlist signoff gives (the extracted
+ramp once it is drawn), so the full scale of the figure comes from the ramp
+loaded by its sixteen comparators and held cells, each firing as the ramp
+passes it. The bench prints the sweep's difference from it at that code.
 """
+import copy
 import os
+import re
 import sys
 
 from . import channel, codes, rampfit
 
 SWEEP_DECK = os.path.join(channel.ROOT, "benches", "trim.sp")
+SCHEMATIC = os.path.join(channel.ROOT, "spice", "ramp_gen.spice")
 LEVELS = [0.52 + 0.064 * cell for cell in range(codes.CELLS)]
 CODES = 16
 REPORT = "sweep report\n"
@@ -23,9 +28,27 @@ REPORT = "sweep report\n"
 FIT_HIGH = 1.45
 
 
+def schematic_corner(corner):
+    """The corner with ramp_gen taken from its schematic in the leaf netlist."""
+    with open(corner.netlist) as handle:
+        leaves = handle.read()
+    block = re.compile(r"^\.subckt\s+ramp_gen\s.*?^\.ends\b[^\n]*\n", re.MULTILINE | re.DOTALL | re.I)
+    leaves, count = block.subn("", leaves)
+    if count != 1:
+        raise channel.SimulationError(f"{corner.netlist}: ramp_gen found {count} times")
+    with open(SCHEMATIC) as handle:
+        leaves += "\n" + handle.read()
+    path = os.path.join(corner.folder, "sweep_cells.spice")
+    with open(path, "w") as handle:
+        handle.write(leaves)
+    swept = copy.copy(corner)
+    swept.netlist = path
+    return swept
+
+
 def sweep(corner):
     """Full scale of every code on the stand-in load, and the chosen code."""
-    folder = channel.simulate(corner, "sweep", {}, SWEEP_DECK, logic=None)
+    folder = channel.simulate(schematic_corner(corner), "sweep", {}, SWEEP_DECK, logic=None)
     path = os.path.join(folder, "run.log")
     with open(path) as handle:
         _, marker, report = handle.read().partition(REPORT)
