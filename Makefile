@@ -68,9 +68,11 @@ typical: rtl
 mismatch: rtl
 	mkdir -p doc/records
 	commit=$$(git rev-parse --short HEAD); \
-	signoff sim $(CONFIG) conversion --corner tt --samples $(SEEDS) -j $(CORES) --out build/mismatch; \
+	signoff sim $(CONFIG) conversion --corner tt --samples $(SEEDS) -j $(CORES) $(MISMATCH_FLAGS) \
+	    --out build/mismatch; \
 	status=$$?; \
 	$(PYTHON) -m corvid_ramp.mismatch build/mismatch $$commit \
+	    "$(if $(findstring --schematic,$(MISMATCH_FLAGS)),every block on the schematic,ramp_gen extracted and the other blocks on the schematic)" \
 	    > doc/records/mismatch.md.new && mv doc/records/mismatch.md.new doc/records/mismatch.md \
 	    && exit $$status
 
