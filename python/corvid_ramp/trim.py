@@ -5,27 +5,25 @@
 
 The ladder is swept code by code on the stand-in load of benches/trim.sp,
 with ramp_gen as its schematic, which picks the code nearest 1 V. That code is
-then run on the whole channel with the netlist signoff gives (the extracted
-ramp once it is drawn), so the full scale of the figure comes from the ramp
-loaded by its sixteen comparators and held cells, each firing as the ramp
-passes it. The bench prints the sweep's difference from it at that code.
+then run with the netlist signoff gives (the extracted ramp once it is
+drawn) in benches/trim_load.sp, where the ramp carries its sixteen comparators
+and held cells at the sixteen levels, each firing as the ramp passes it, so
+the full scale of the figure comes from the ramp on its real load. The bench prints the sweep's difference from it at that code.
 """
 import copy
 import os
 import re
 import sys
 
-from . import channel, codes, rampfit
+from . import channel, rampfit
+from .waves import read_wrdata
 
 SWEEP_DECK = os.path.join(channel.ROOT, "benches", "trim.sp")
+LOAD_DECK = os.path.join(channel.ROOT, "benches", "trim_load.sp")
 SCHEMATIC = os.path.join(channel.ROOT, "spice", "ramp_gen.spice")
-LEVELS = [0.52 + 0.064 * cell for cell in range(codes.CELLS)]
 CODES = 16
 REPORT = "sweep report\n"
 
-# the count closes about 20 ns after a slow ramp passes 1.5 V, so the channel
-# ramp is fitted up to 1.45 V
-FIT_HIGH = 1.45
 
 
 def schematic_corner(corner):
@@ -70,8 +68,9 @@ def main():
     corner = channel.Corner()
     scales, code = sweep(corner)
 
-    run = channel.convert(corner, "load", LEVELS, trim=code)
-    slope, _, _ = rampfit.fit(run.time, run.ramp, 0.5, FIT_HIGH)
+    folder = channel.simulate(corner, "load", {"trim_code": str(code)}, LOAD_DECK, logic=None)
+    ramp = read_wrdata(os.path.join(folder, "ramp.txt"), ["time", "v(ramp)"])
+    slope, _, _ = rampfit.fit(ramp["time"], ramp["v(ramp)"])
     loaded = rampfit.full_scale(slope)
 
     for index, value in enumerate(scales):
