@@ -322,7 +322,10 @@ def record_lines(results):
              "because it leaves no spare step. A run that stopped is listed as failed.", "",
              "The trim and storage runs of this record were made before the clamps XMC6 to "
              "XMC11 were added to bias_ref (commit 2edcf52). They act only while en is low, "
-             "and the other benches were run again after them.", ""]
+             "and the other benches were run again after them. In the trim runs made before "
+             "commit 2e948cc the chosen code's full scale came from the whole channel deck, "
+             "and after it from benches/trim_load.sp; both load the ramp with its sixteen "
+             "comparators and held cells.", ""]
     failures = 0
     for bench, block, _, _, names in BENCHES + [CONVERSION]:
         expected = 1 if bench == "conversion" else len(TEMPERATURES)
