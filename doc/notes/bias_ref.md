@@ -19,3 +19,7 @@ The core is now a wide pair near the bottom of moderate inversion (W/L 42, K 16)
 The wide pair puts about 2 pF on `ng`, and the kick of the first design overshot the core current eightfold and left it 155 ns from its final value, which made the wake-up 201 ns at tt. A capacitor (XCK, 1.1 pF) from `en` now couples most of the operating charge onto `ng` as `en` rises, and the kick pulls `pg` only until the `nb` branch carries current. With the kick sensing `ng` instead, a slow avdd ramp with `en` following let XCK hold `ng` near 0.6 V with no current in the core, the kick stayed off and the core started 260 to 345 ns after avdd settled. Sensing `nb` keeps the kick on until the core conducts.
 
 Figures in sections 3 and 4 are from `signoff sim` of the `startup`, `trim` and `wakeup` benches run by hand on the schematic during the redesign, at the corners named; the record of the crossings is doc/records/crossings.md.
+
+## 5 Operating point of the channel while powered down
+
+With the wide core in place, the channel deck's operating point failed at tt (gmin and source stepping failed, and the transient operating point stopped with a timestep too small at `trim0`), while the reference alone and the old reference in the same deck solved. The new self-cascode midpoints (`p3`, `p4`, `p5`, `p10`) and the XM2 branch (`nc2`) sit between devices that are all off while `en` is low, so only leakage set them. Minimum clamps XMC6 to XMC11 now tie them to a rail while powered down, and `signoff sim signoff/corvid_ramp.toml typical --corner tt` runs again (2 LSB from code 64, 1.78 mW, with the extracted ramp).
