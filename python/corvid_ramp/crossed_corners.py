@@ -190,19 +190,19 @@ def table_misses(out):
 
 def largest_untrimmed(results, count=2):
     """The crossings whose code-8 full scale lies farthest from 1 V."""
-    found = []
+    errors = []
     for point, code, found, _ in results:
         if point[0] != "trim" or code != 0:
             continue
         for temp, values in found.items():
             try:
-                found.append((abs(float(values["untrimmed_error_pct"])), point, temp))
+                errors.append((abs(float(values["untrimmed_error_pct"])), point, temp))
             except (KeyError, ValueError):
                 continue
-    if len(found) < count:
+    if len(errors) < count:
         raise RuntimeError("the trim bench gave too few untrimmed errors to pick from")
-    found.sort(key=lambda item: -item[0])
-    return [(point, temp) for _, point, temp in found[:count]]
+    errors.sort(key=lambda item: -item[0])
+    return [(point, temp) for _, point, temp in errors[:count]]
 
 
 def run_conversion(case):
