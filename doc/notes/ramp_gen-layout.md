@@ -16,10 +16,10 @@ The rows are listed below from the bottom up.
 | 14 | XMB2, XMB5, XM3, XM4, XM12 (2u/1u sinks) | XM3 and XM4 in two ABBA groups either side of the XMB2 and XMB5 diodes, XM12 split over both ends |
 | 15 | XM1, XM2 (5u/0.5u) | ABBA ABBA with dummies, own well on `tail` |
 | 16 | XM5, XM6, reset and steering switches, clamps | XM5 and XM6 ABBA with dummies |
-| 17 | XM7 to XM11, XMB6, clamps | XM7 and XM8 ABBA, XM9 and XM10 ABBA, dummies |
+| 17 | XM7 to XM11, XMB6, clamps XKP1 to XKP3, XKP5, XKP6 | XM7 and XM8 ABBA, XM9 and XM10 ABBA, dummies |
 | 18 | XM0, XMB1, XMB3 (4u/2u) | XM0 split around the two bias units, dummies |
 
-The DAC is drawn from the settled ladder of commit a498f22. Its unit counts and the rows of each array are set at the top of the script, so a change of count is one edit there. In each DAC grid the units go in pairs mirrored about the centre place, so that every device's centroid lies exactly on the centre in both directions. One odd unit takes the centre, and each further device with an odd count takes three places whose centroid is the centre, the mirror image of those three going to the next such device or to three dummies. For that reason every grid has an odd number of rows and columns. The pairs are interleaved in proportion to the counts. A grid that cannot be built this way falls back to a bounded search of unit swaps.
+The DAC is drawn from the settled ladder of commit a498f22, and the OTA's power-down clamps XKP5 and XKP6, added to the schematic for the operating point of mismatch samples, were drawn into row 17 afterwards (LVS matched again with `signoff extract signoff/ramp_gen.toml ramp_gen`). Its unit counts and the rows of each array are set at the top of the script, so a change of count is one edit there. In each DAC grid the units go in pairs mirrored about the centre place, so that every device's centroid lies exactly on the centre in both directions. One odd unit takes the centre, and each further device with an odd count takes three places whose centroid is the centre, the mirror image of those three going to the next such device or to three dummies. For that reason every grid has an odd number of rows and columns. The pairs are interleaved in proportion to the counts. A grid that cannot be built this way falls back to a bounded search of unit swaps.
 
 Cint has its bottom plate on `ramp` and its top plate on `inv`, as in the schematic.
 
