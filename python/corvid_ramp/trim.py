@@ -22,6 +22,7 @@ SWEEP_DECK = os.path.join(channel.ROOT, "benches", "trim.sp")
 LOAD_DECK = os.path.join(channel.ROOT, "benches", "trim_load.sp")
 SCHEMATIC = os.path.join(channel.ROOT, "spice", "ramp_gen.spice")
 CODES = 16
+NEIGHBOUR_CHECK_PCT = 1.5
 REPORT = "sweep report\n"
 
 
@@ -64,14 +65,27 @@ def error_pct(full_scale):
     return 100 * abs(full_scale - 1.0)
 
 
+def loaded_scale(corner, code):
+    """Full scale of one code with the ramp on its real load."""
+    folder = channel.simulate(corner, f"load_code{code}", {"trim_code": str(code)}, LOAD_DECK,
+                              logic=None)
+    ramp = read_wrdata(os.path.join(folder, "ramp.txt"), ["time", "v(ramp)"])
+    slope, _, _ = rampfit.fit(ramp["time"], ramp["v(ramp)"])
+    return rampfit.full_scale(slope)
+
+
 def main():
     corner = channel.Corner()
     scales, code = sweep(corner)
 
-    folder = channel.simulate(corner, "load", {"trim_code": str(code)}, LOAD_DECK, logic=None)
-    ramp = read_wrdata(os.path.join(folder, "ramp.txt"), ["time", "v(ramp)"])
-    slope, _, _ = rampfit.fit(ramp["time"], ramp["v(ramp)"])
-    loaded = rampfit.full_scale(slope)
+    # The sweep's ramp is the schematic, so where it leaves the chosen code
+    # far from 1 V the neighbour on the other side is run on the real load too.
+    loaded = loaded_scale(corner, code)
+    neighbour = code + 1 if loaded < 1 else code - 1
+    if error_pct(loaded) > NEIGHBOUR_CHECK_PCT and 0 <= neighbour < CODES:
+        other = loaded_scale(corner, neighbour)
+        if error_pct(other) < error_pct(loaded):
+            code, loaded = neighbour, other
 
     for index, value in enumerate(scales):
         print(f"fs_code{index} = {value:.5f}")
