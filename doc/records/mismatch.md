@@ -2,20 +2,20 @@
 
 # Conversion with device mismatch at tt
 
-Each row is one mismatch seed of the `conversion` bench at tt on the schematic, run
-by `make mismatch` at commit c513c54. Every seed has its own trim search, vramp0
+Each row is one mismatch seed of the `conversion` bench at tt (every block on the schematic), run
+by `make mismatch` at commit 3fea9c6. Every seed has its own trim search, vramp0
 centring, offset calibration and channel gain fit. A blank figure was not
 printed, and the last column gives the line that stopped the sample.
 
 | seed | trim code | vramp0 (V) | search runs | offset spread (LSB) | cells converted | clearance low (LSB) | clearance high (LSB) | code error (LSB) | converted, trim one low | stopped by |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 7 | 0.4509 | 2 | 2.500 | 16 | 4 | 4 | 0.686 | 15 |  |
-| 2 | 8 | 0.4449 | 1 | 2.500 | 16 | 6 | 5 | 0.687 | 15 |  |
-| 3 | 4 | 0.4432 | 3 | 2.500 | 16 | 6 | 8 | 0.602 | 15 |  |
-| 4 | 10 | 0.4495 | 2 | 2.000 | 16 | 4 | 6 | 0.596 | 15 |  |
-| 5 | 11 | 0.4615 | 2 | 3.000 | 16 | 3 | 4 | 0.674 | 15 |  |
-| 6 | 9 | 0.4407 | 2 | 3.000 | 16 | 3 | 3 | 0.599 | 15 |  |
-| 7 | 5 | 0.4437 | 2 | 3.500 | 16 | 6 | 5 | 0.453 | 15 |  |
-| 8 | 8 | 0.4402 | 2 | 3.500 | 16 | 5 | 7 | 0.444 | 15 |  |
-| 9 | 4 | 0.4525 | 3 | 3.500 | 16 | 2 | 3 | 0.653 | 15 |  |
-| 10 | 7 | 0.4578 | 2 | 2.000 | 16 | 2 | 3 | 0.606 | 15 |  |
+| 1 | 8 | 0.4305 | 2 | 1.500 | 16 | 8 | 7 | 0.707 |  |  |
+| 2 | 8 | 0.4439 | 1 | 3.000 | 16 | 4 | 4 | 0.294 |  |  |
+| 3 | 7 | 0.4420 | 2 | 3.000 | 16 | 5 | 5 | 0.426 |  |  |
+| 4 | 9 | 0.4338 | 2 | 3.000 | 16 | 5 | 6 | 0.570 |  |  |
+| 5 | 8 | 0.4417 | 1 | 3.000 | 16 | 4 | 5 | 0.595 |  |  |
+| 6 | 9 | 0.4442 | 2 | 2.500 | 16 | 5 | 6 | 0.557 |  |  |
+| 7 | 8 | 0.4595 | 1 | 3.000 | 16 | 2 | 3 | 0.607 |  |  |
+| 8 | 9 | 0.4437 | 2 | 3.000 | 16 | 5 | 4 | 0.711 |  |  |
+| 9 | 8 | 0.4480 | 1 | 2.500 | 16 | 3 | 3 | 0.585 |  |  |
+| 10 | 9 | 0.4318 | 2 | 3.500 | 16 | 7 | 6 | 0.582 |  |  |
