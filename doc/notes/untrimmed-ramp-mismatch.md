@@ -38,4 +38,4 @@ The wide reference pair (K 16) and the larger DAC arrays shrank the spread. The 
 | 9 | 0.9919 | 8 | 0.9919 |
 | 10 | 0.9773 | 9 | 1.0194 |
 
-Mismatch alone now moves the untrimmed ramp by -2.4% to +5.1%. At the extreme crossings the reach leaves only 0.1 to 0.5% before codes 0 and 15 are needed, so a sample like seed 3 there would take code 0 or 15; no mismatch run is made at the crossings.
+Mismatch alone now moves the untrimmed ramp by -2.9% to +5.1%. At the extreme crossings the reach leaves only 0.1 to 0.5% before codes 0 and 15 are needed, so a sample like seed 3 there would take code 0 or 15; no mismatch run is made at the crossings.
