@@ -12,7 +12,7 @@ The `vbp_ota` and `vbp_cmp` sinks were first mirrored straight from `ng`. They w
 
 The first core (W/L 10, K 4) ran in moderate inversion. Its current fell about 1500 ppm/K, because the mobility term of a strongly inverted pair falls faster than rsil rises, and it followed rsil as R^-1.45 instead of 1/R. The locked corners pair slow passives with cold and fast with hot, where the drift cancels part of the passives, so they hid it. Over the crossings the untrimmed ramp spanned 0.63 to 1.75 of nominal, against a ladder of 0.75 to 1.29. The trim bench at ss, wcs, 2.97 V also showed 11.7% between 2.97 and 3.63 V at one code, about half from the core (the XM2 drain followed avdd through DIBL, and the PMOS mirror ran at unequal drains) and half from the DAC mirrors.
 
-The core is now a wide pair near the bottom of moderate inversion (W/L 42, K 16), where the current's temperature coefficient is close to zero and it follows R^-1.1. XM2 has a cascode biased from `nb`, and every PMOS unit is a self-cascode pair, so the core moves under 0.2% over the supply range. A deeper weak-inversion pair tracks rsil better (R^-1.04) but turns PTAT by 6% over the temperature range, and a shorter one (L 0.5 µm) follows rsil as R^-1.4, so both widen the spread more than they save. The residual spread of the untrimmed ramp is set by the passives, rsil (±14%) against cap_cmim (±10%), which alone give a ratio of 1.62. The simulated spread over the 32 crossings is 1.714 (code 0 from 0.572 to 0.980 V).
+The core is now a wide pair near the bottom of moderate inversion (W/L 42, K 16), where the current's temperature coefficient is close to zero and it follows R^-1.1. XM2 has a cascode biased from `nb`, and every PMOS unit is a self-cascode pair, so the core moves under 0.2% over the supply range. A deeper weak-inversion pair tracks rsil better (R^-1.04) but turns PTAT by 6% over the temperature range, and a shorter one (L 0.5 µm) follows rsil as R^-1.4, so both widen the spread more than they save. The residual spread of the untrimmed ramp is set by the passives, rsil (±14%) against cap_cmim (±10%), which alone give a ratio of 1.62. The spread over the 32 crossings is 1.714 (code 0 from 0.570 to 0.978 V in the trim runs of `make crossings`, doc/records/crossings.md).
 
 ## 4 Start-up of the wide pair
 
