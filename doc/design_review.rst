@@ -185,8 +185,8 @@ rows of section 5 give the measurement faults of V2 and V4 one by one.
      - A wide reference pair near weak inversion (zero temperature
        coefficient, R^-1.1) with cascodes, a charge kick for its start-up,
        and a DAC of three cascoded stages with one ratio per bit. The
-       untrimmed full scale spans 0.572 to 0.980 V over the 32 crossings,
-       inside the reach of codes 1 to 14.
+       untrimmed full scale spans 0.570 to 0.978 V over the 32 crossings
+       (trim runs of ``make crossings``), inside the reach of codes 1 to 14.
      - ``make crossings`` (doc/records/crossings.md), the trim rows at both
        temperature ends of every locked corner (row
        ``trim_full_scale_temperature_ends``) and ``trim_largest_step``.
