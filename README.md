@@ -53,7 +53,7 @@ The figures below come from one `.ci/run` (`make check`) on a clean clone of com
 | ramp_gen: KLayout DRC, LVS, Cint plates fault | zero errors, match, caught | | | | met (SIGNOFF PASS) |
 | model agreement, logic bench, reset test, logic flow | | | | | not built, open in `signoff/pending` |
 
-At slow_cold the trim sweep, which runs on the schematic ramp, chose code 14, and on the extracted ramp with its real load that code gave 0.9798 V (2.02%). The trim bench now also runs the code on the other side of 1 V on the real load when the chosen one is more than 1.5% away, and keeps the nearer. `ramp_linearity` at slow_cold did not finish within signoff's 30 minutes on the shared machine, so the channel benches now have 60. In a second clean-clone run of the mended commit (4906162), read while it was still running, the trim bench chose code 15 at slow_cold with 1.84% (1.84% also at 125 C), and `ramp_linearity` at slow_cold finished with 0.733 mV. Code 15 leaves no spare code at that corner on the extracted ramp. That run's `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN, every failure being on `signoff/pending`, after 2052 s for its rows.
+At slow_cold the trim sweep, which runs on the schematic ramp, chose code 14, and on the extracted ramp with its real load that code gave 0.9798 V (2.02%). The trim bench now also runs the code on the other side of 1 V on the real load when the chosen one is more than 1.5% away, and keeps the nearer. `ramp_linearity` at slow_cold did not finish within signoff's 30 minutes on the shared machine, so the channel benches now have 60. In a second clean-clone run of the mended commit (4906162), read while it was still running, the trim bench chose code 15 at slow_cold with 1.84% (1.84% also at 125 C), and `ramp_linearity` at slow_cold finished with 0.733 mV. Code 15 leaves no spare code at that corner on the extracted ramp. That run's `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN, every failure being on `signoff/pending`, after 2052 s for its rows, `signoff/ramp_gen.toml` ended SIGNOFF PASS, and the whole `.ci/run` passed in 2267 s of wall time and 14707 s of CPU.
 
 The whole `.ci/run` took 3278 s of wall time and 14721 s of CPU (user and sys), with the mismatch and crossing records running beside it, against an aim of 30 minutes and 120 CPU-minutes. Most of the time goes to the channel benches with the extracted ramp, whose 402 extracted devices make each channel transient about twice as slow as on the schematic.
 
