@@ -23,7 +23,7 @@ export CORVID_JOBS ?= 4
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: all rtl typical check test signoff sizing crossings corners mismatch layout layout-figure model \
-        datasheet clean records records-storage records-shifters records-iramp
+        datasheet clean records records-storage records-shifters records-iramp records-kick
 
 all: rtl
 
@@ -86,7 +86,7 @@ sizing:
 RECORDS := build/records
 SIM     := signoff sim -j 2 $(CONFIG)
 
-records: records-storage records-shifters records-iramp
+records: records-storage records-shifters records-iramp records-kick
 
 records-storage:
 	mkdir -p $(RECORDS) && git describe --always --dirty > $(RECORDS)/storage.commit
@@ -108,6 +108,12 @@ records-iramp: rtl
 	signoff sim -j 2 records/records.toml iramp_probe --corner tt,slow_cold --out $(RECORDS)/iramp_probe
 	$(PYTHON) -m corvid_ramp.records_tables iramp doc/records/iramp_probe.md \
 	    iramp_probe=$(RECORDS)/iramp_probe commit=$(RECORDS)/iramp.commit
+
+records-kick: rtl
+	mkdir -p $(RECORDS) && git describe --always --dirty > $(RECORDS)/kick.commit
+	signoff sim records/records.toml kick --corner tt --out $(RECORDS)/kick
+	$(PYTHON) -m corvid_ramp.records_tables kick doc/records/kick.md \
+	    kick=$(RECORDS)/kick commit=$(RECORDS)/kick.commit
 
 # ------------------------------------------------------------------ tests and sign-off
 test: rtl

@@ -66,6 +66,15 @@ XM14   avdd 0 cell_in out_m out_m_b cell_m14 storage_cell
 XM15   avdd 0 cell_in out_m out_m_b cell_m15 storage_cell
 
 * ------------------------------------------------------------------ measurement
+* At ff, wcs, -40 C, 2.97 V gmin and source stepping failed and the
+* transient fallback ran into NaN. 1 Tohm from every node to ground lets the
+* stepping converge (10 Tohm needed the fallback again). The shunts draw 1 pA
+* per volt from each node, against the uA of the shifter's switching
+* branches, but they add to the leakage that static_ua reads: 2.53 nA at tt
+* with them, 1.26 nA without. static_ua is a check for a DC path, which would
+* read in uA.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save in out out_b out_m out_m_b avdd dvdd i(VAVDD)

@@ -1,5 +1,7 @@
 noise : code noise of one conversion, estimate from .noise
 * ******************************************************************************
+* python/corvid_ramp/noise.py puts the corner header and the leaf netlist in
+* front of this deck and fills in the device lists marked with @.
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so the code noise is an estimate built from .noise analyses of
 * three separate networks, taken at their own operating points and added as a
@@ -180,13 +182,31 @@ XCK    ck       0  cap_cmim  w=36.45u  l=36.45u
 .control
 set num_threads=1
 
-* trip point, approached from below
+* trip point, approached from below: a sweep in 1 mV steps finds it roughly,
+* and one in 20 uV steps from 2 mV under it, whose first point starts from
+* the first sweep's solution there, finds it finely
 save xcmp.tail xcmp.n1 xcmp.n2 xcmp.pa xcmp.out1 xcmp.o2 xcmp.o3 xcmp.xa xcmp.xb cmp_out cmp_load cmp_ramp cmp_cell vbp_cmp_c vbp_ota_c iramp_c xbc.ng xbc.pg xbc.nb xbc.nd2 xbc.nr xbc.kick xbc.start xbc.sense xbc.sink_ota xbc.sink_cmp
-dc VOFS -100m 100m 50u
+dc VOFS -100m 100m 1m
+meas dc rough when v(xcmp.out1)=0.5 cross=1
+let point = floor((rough - 2e-3 + 100e-3)/1e-3)
+let fine_low = -100e-3 + point*1e-3
+let fine_high = fine_low + 4e-3
+set fine_low = "$&fine_low"
+set fine_high = "$&fine_high"
+let index = 0
+foreach node xcmp.tail xcmp.n1 xcmp.n2 xcmp.pa xcmp.out1 xcmp.o2 xcmp.o3 xcmp.xa xcmp.xb cmp_out cmp_load cmp_ramp cmp_cell vbp_cmp_c vbp_ota_c iramp_c xbc.ng xbc.pg xbc.nb xbc.nd2 xbc.nr xbc.kick xbc.start xbc.sense xbc.sink_ota xbc.sink_cmp
+  let level = v($node)[point]
+  alterparam ns$&index = $&level
+  let index = index + 1
+end
+destroy all
+reset
+save xcmp.tail xcmp.n1 xcmp.n2 xcmp.pa xcmp.out1 xcmp.o2 xcmp.o3 xcmp.xa xcmp.xb cmp_out cmp_load cmp_ramp cmp_cell vbp_cmp_c vbp_ota_c iramp_c xbc.ng xbc.pg xbc.nb xbc.nd2 xbc.nr xbc.kick xbc.start xbc.sense xbc.sink_ota xbc.sink_cmp
+dc VOFS $fine_low $fine_high 20u
 meas dc trip when v(xcmp.out1)=0.5 cross=1
 let trip_offset = trip
 alterparam offset = $&trip_offset
-let point = floor((trip_offset + 100e-3)/50e-6 + 0.5)
+let point = floor((trip_offset - $fine_low)/20e-6 + 0.5)
 let index = 0
 foreach node xcmp.tail xcmp.n1 xcmp.n2 xcmp.pa xcmp.out1 xcmp.o2 xcmp.o3 xcmp.xa xcmp.xb cmp_out cmp_load cmp_ramp cmp_cell vbp_cmp_c vbp_ota_c iramp_c xbc.ng xbc.pg xbc.nb xbc.nd2 xbc.nr xbc.kick xbc.start xbc.sense xbc.sink_ota xbc.sink_cmp
   let level = v($node)[point]
@@ -245,15 +265,15 @@ let impedance = onoise_spectrum/inoise_spectrum
 let total = onoise_spectrum^2
 let dac = 0*total
 let found = 0
-foreach device xma0.nsg13_hv_nmos xma1.nsg13_hv_nmos xma2.nsg13_hv_nmos xma3.nsg13_hv_nmos xsa0.nsg13_hv_nmos xsa1.nsg13_hv_nmos xmd0.nsg13_hv_pmos xmd1.nsg13_hv_pmos xmd2.nsg13_hv_pmos xsd2.nsg13_hv_nmos xme0.nsg13_hv_nmos xme1.nsg13_hv_nmos xme2.nsg13_hv_nmos xse3.nsg13_hv_nmos xsprk.nsg13_hv_nmos xkp4.nsg13_hv_pmos xkn3.nsg13_hv_nmos xkn4.nsg13_hv_nmos
+foreach device @DAC_DEVICES@
   let dac = dac + onoise_n.xramp.$device^2
   let found = found + length(onoise_n.xramp.$device)/length(frequency)
 end
-foreach device xm1.nsg13_hv_nmos xm2.nsg13_hv_nmos xm2cut.nsg13_hv_nmos xm3.nsg13_hv_pmos xm4.nsg13_hv_pmos xr1.nr1 xm5.nsg13_hv_pmos xm10.nsg13_hv_pmos xm11.nsg13_hv_nmos xm12.nsg13_hv_nmos xm12cut.nsg13_hv_nmos xm13.nsg13_hv_pmos xm14.nsg13_hv_nmos xm14cut.nsg13_hv_nmos xm15.nsg13_hv_pmos xms1.nsg13_hv_nmos xms1en.nsg13_hv_nmos xms2.nsg13_hv_pmos xms3.nsg13_hv_nmos xms3en.nsg13_hv_nmos xmc1.nsg13_hv_pmos xmc2.nsg13_hv_nmos xmc3.nsg13_hv_nmos xmc4.nsg13_hv_pmos xmc5.nsg13_hv_pmos
+foreach device @REFERENCE_DEVICES@
   let dac = dac + onoise_n.xrefd.$device^2
   let found = found + length(onoise_n.xrefd.$device)/length(frequency)
 end
-let flag = found eq 43
+let flag = found eq @DEVICE_COUNT@
 set devices_ok = "$&flag"
 
 let window = 200e-9

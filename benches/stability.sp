@@ -60,6 +60,17 @@ XTAILI tails_i vbp_cmp_i avdd  avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=16
 Rtaili tails_i 0       60k
 
 *---------------------------------------------------------------------------
+* Operating point
+*---------------------------------------------------------------------------
+* At ss, 3.63 V, -40 C (wcs and bcs) gmin and source stepping failed at the
+* reference's ng, and the transient fallback left the servo where it started,
+* so the integrator was not held. 1 Tohm from every node to ground lets the
+* stepping converge; it draws 1 pA at 1 V, against the 50 nA that the switch
+* carries, and its 1 pS is nothing beside the uS of the loop. The margins at
+* the locked corners read the same with it to 0.01 deg.
+.option rshunt=1e12
+
+*---------------------------------------------------------------------------
 * Loop gain
 *---------------------------------------------------------------------------
 * The loop closes inside ramp_gen, so its gain is taken from the closed-loop

@@ -67,11 +67,13 @@ The first review produced the nine findings below.
      - blocks code error
      - Two offset runs half an LSB apart, offsets taken against the channel
        mean, one line fit (gain and common intercept). Low-swing first stage
-       in the comparator.
+       in the comparator. The search run at the chosen trim code is the
+       first offset run, the second is made with vramp0 half an LSB higher.
      - The pytest of the synthetic channel (0.95 LSB with one run, at most
-       0.75 with two) exists. At tt ``conversion`` compares cell 0's
-       decision alone and with all 16 firing (``kick_shift_lsb``) and prints
-       the ramp dip. The mismatch conversion is pending.
+       0.75 with two) exists. ``make records-kick`` (bench ``kick`` of
+       ``records/records.toml``, outside CI) compares cell 0's decision alone
+       and with all 16 firing (``kick_shift_lsb``) and prints the ramp dip.
+       The mismatch conversion exists (``code_error_mismatch``).
    * - R5
      - Comparator tails inject their drain swing into a shared bias line and
        pull ``iramp`` by up to 8%.

@@ -78,7 +78,7 @@ def test_search_runs_few_codes(monkeypatch):
         return types.SimpleNamespace(code=code, full_scale=full_scale,
                                      rough_full_scale=full_scale, run=run)
 
-    corner = types.SimpleNamespace(jobs=2, netlist=None)
+    corner = types.SimpleNamespace(jobs=2, netlist=None, seed="1")
     monkeypatch.setattr(conversion, "_search_run", fake_run)
     monkeypatch.setattr(ladder, "designed_ratios", lambda path: RATIOS)
     setting = conversion.trim_search(corner, netlist="unused")
@@ -86,6 +86,26 @@ def test_search_runs_few_codes(monkeypatch):
     assert setting.full_scale == pytest.approx(0.94 * 1.037 ** 2)
     assert ran[:2] == [8, 10]
     assert len(ran) <= 3
+
+
+def test_nominal_search_starts_at_the_swept_code(monkeypatch):
+    # the stand-in sweep puts code 13 nearest 1 V and the channel agrees
+    ran = []
+    swept = [0.61 * 1.04 ** code for code in range(16)]
+
+    def fake_run(corner, code):
+        ran.append(code)
+        full_scale = 0.997 * swept[code]
+        run = types.SimpleNamespace(codes=np.full(16, 127), fired=np.ones(16, dtype=bool))
+        return types.SimpleNamespace(code=code, full_scale=full_scale,
+                                     rough_full_scale=full_scale, run=run)
+
+    corner = types.SimpleNamespace(jobs=2, netlist=None, seed=None)
+    monkeypatch.setattr(conversion, "_search_run", fake_run)
+    monkeypatch.setattr(conversion.trim, "sweep", lambda corner, schematic, name: (swept, 13))
+    setting = conversion.trim_search(corner)
+    assert ran == [13]
+    assert setting.trim == 13
 
 
 # ------------------------------------------------------------------ centring

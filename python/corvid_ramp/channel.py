@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import codes, crossing
+from . import codes, crossing, netlist
 from .waves import Vcd, WaveError, read_wrdata
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -54,11 +54,29 @@ class Corner:
             raise SimulationError(f"corner supplies not given: {problem}") from None
         self.seed = environ.get("SIGNOFF_SEED") or None
         self.jobs = jobs(environ)
+        self.netlist = merged_netlist(self.netlist, self.folder)
 
     @property
     def threshold(self):
         """Logic threshold of the comparator outputs, half of dvdd."""
         return self.dvdd / 2
+
+
+def merged_netlist(path, folder):
+    """The leaf netlist with parallel extracted units merged, written to folder.
+
+    Prints how many transistor instances signoff gave and how many are
+    simulated, so every bench log shows the merge.
+    """
+    with open(path) as handle:
+        text, given, written = netlist.merge(handle.read())
+    merged = os.path.join(folder, "cells_merged.spice")
+    with open(merged, "w") as handle:
+        handle.write(f"* {path} with parallel transistors merged by "
+                     "python/corvid_ramp/netlist.py\n" + text)
+    print(f"transistors_given = {given}")
+    print(f"transistors_simulated = {written}")
+    return merged
 
 
 def jobs(environ=os.environ):

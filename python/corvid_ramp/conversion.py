@@ -6,15 +6,16 @@
 The trim search runs the channel deck itself with every cell at 1.0 V, so a
 mismatch sample sees the same draws in its search as in its conversion. The
 search run at the chosen code also gives vramp0, centred so that a 1.0 V cell
-reads 127.5. Two offset runs at 1.0 V half an LSB apart give each cell's
-offset, and the sixteen-level run is judged against one channel line.
+reads 127.5, and is the first of the two offset runs; the second is made at
+1.0 V with vramp0 half an LSB higher, and the two give each cell's offset.
+The sixteen-level run is judged against one channel line.
 """
 import math
 import sys
 
 import numpy as np
 
-from . import calibration, channel, codes, ladder, rampfit
+from . import calibration, channel, codes, ladder, rampfit, trim
 from .waves import WaveError
 
 LEVELS = 0.52 + 0.064 * np.arange(codes.CELLS)
@@ -27,6 +28,11 @@ ROUGH_HIGH = 1.2
 # a neighbour predicted within 1% of the best code's error is run; the designed
 # ratios and the channel's own steps differed by 0.4% at tt
 NEIGHBOUR_MARGIN = 0.01
+# with the ratios of the stand-in sweep on the same ramp netlist the margin is
+# 0.3%: the stand-in moves the full scale by 0.25 to 0.32% (the trim bench's
+# standin_difference_pct), nearly alike at every code, so the step from one
+# code to the next differs far less than that
+SWEPT_MARGIN = 0.003
 
 
 # ------------------------------------------------------------------ search
@@ -134,24 +140,40 @@ def _search_run(corner, code):
     return SearchRun(run, code)
 
 
+def swept_start(corner):
+    """First code and ratios from the stand-in sweep with the corner's own ramp."""
+    scales, code = trim.sweep(corner, schematic=False, name="search_sweep")
+    print(f"search_sweep_code = {code}")
+    return code, scales
+
+
 def trim_search(corner, netlist=None):
     """Setting of the channel from a few search runs on its own deck.
 
-    Code 8 runs first, and the ladder's designed ratios predict the code
-    nearest 1 V from its full scale. That code runs next, and a neighbour of
-    the best code runs only while the ratios cannot rule it out.
+    At a nominal corner the stand-in sweep of benches/trim.sp with the same
+    ramp netlist picks the first code and gives the ratios between codes. A
+    mismatch sample draws other values in that deck than in the channel's, so
+    there code 8 runs first with the ladder's designed ratios. The code that
+    the ratios predict nearest 1 V from the first run's full scale runs next,
+    and a neighbour of the best code runs only while the ratios cannot rule it
+    out.
     """
-    # the schematic's unit counts: an extracted netlist splits every unit
-    ratios = ladder.designed_ratios(netlist or ladder.NETLIST)
+    if corner.seed is None:
+        first, ratios = swept_start(corner)
+        margin = SWEPT_MARGIN
+    else:
+        # the schematic's unit counts: an extracted netlist splits every unit
+        first, ratios = ladder.MIDDLE_CODE, ladder.designed_ratios(netlist or ladder.NETLIST)
+        margin = NEIGHBOUR_MARGIN
     searched = {}
-    middle = _search_run(corner, ladder.MIDDLE_CODE)
-    searched[middle.code] = middle
-    guess = predict(middle.full_scale or middle.rough_full_scale, middle.code, ratios)
+    start = _search_run(corner, first)
+    searched[start.code] = start
+    guess = predict(start.full_scale or start.rough_full_scale, start.code, ratios)
     wanted = [] if guess in searched else [guess]
     for _ in range(ladder.CODES):
         if not wanted:
             wanted = still_needed({code: run.full_scale for code, run in searched.items()},
-                                  ratios)
+                                  ratios, margin)
         if not wanted:
             break
         for result in channel.run_all(corner, [(_search_run, (corner, code)) for code in wanted]):
@@ -159,7 +181,7 @@ def trim_search(corner, netlist=None):
         wanted = []
     full_scales = {code: run.full_scale for code, run in searched.items()}
     best = best_code(full_scales)
-    if best is None or still_needed(full_scales, ratios):
+    if best is None or still_needed(full_scales, ratios, margin):
         raise channel.SimulationError(f"trim search ended without a code, runs {sorted(searched)}")
     return Setting(searched, searched[best])
 
@@ -182,19 +204,16 @@ def main():
         print(line)
     trim, vramp0, lsb = setting.trim, setting.vramp0, setting.lsb
 
-    tasks = [(offset_run, (corner, "offset_a", vramp0 - lsb / 4, trim)),
-             (offset_run, (corner, "offset_b", vramp0 + lsb / 4, trim)),
+    # the search run at the chosen code is the first offset run
+    low = setting.searched[trim].run
+    tasks = [(offset_run, (corner, "offset_b", SEARCH_VRAMP0 + lsb / 2, trim)),
              (channel.convert, (corner, "levels", LEVELS, vramp0, trim))]
-    # the trim-low and kick runs serve rows of the nominal corners only
+    # the trim-low run serves a row of the nominal corners only
     trim_low = trim > 0 and corner.seed is None
     if trim_low:
         tasks.append((channel.convert, (corner, "levels_trim_low", LEVELS, vramp0, trim - 1)))
-    kick = corner.name == "tt" and corner.seed is None
-    if kick:
-        alone = [SEARCH_LEVEL] + [LEVELS[0]] * (codes.CELLS - 1)
-        tasks.append((channel.convert, (corner, "offset_alone", alone, vramp0 - lsb / 4, trim)))
     results = channel.run_all(corner, tasks)
-    low, high, run = results[:3]
+    high, run = results[:2]
 
     # offsets against the channel mean
     offsets = calibration.offsets(low.codes, high.codes)
@@ -210,10 +229,8 @@ def main():
         print(f"no code error: cells {missed} did not convert", file=sys.stderr)
 
     if trim_low:
-        slow = results[3]
+        slow = results[2]
         print(f"cells_converted_trim_low = {int(codes.converted(slow.codes, slow.fired).sum())}")
-    if kick:
-        kick_check(corner, low, results[-1], lsb)
     for line in channel.cpu_report():
         print(line)
     return status

@@ -177,7 +177,25 @@ def iramp(out_folders):
     return "\n".join(lines)
 
 
-MAKERS = {"storage": storage, "shifters": shifters, "iramp": iramp}
+def kick(out_folders):
+    names = ["trim_code", "vramp0_v", "kick_shift_lsb", "ramp_dip_mv"]
+    where = os.path.join(out_folders["kick"], "tt")
+    trim, vramp0, shift, dip = pick(figures(out_folders["kick"], "kick", "tt"), names, where)
+    lines = banner("records-kick", "signoff sim records/records.toml kick --corner tt",
+                   "Kick of the other comparators on cell 0")
+    lines += [f"The ramp is extracted (the layout key of ramp_gen), the rest schematic, from commit "
+              f"{commit(out_folders['commit'])}. Cell 0 is at 1.0 V in both runs, at the trim code "
+              "of the channel's own search and vramp0 a quarter LSB below the centred value. In one "
+              "run the other 15 cells are also at 1.0 V and fire with it, in the other they are at "
+              "0.52 V and fire about 130 ns earlier. The shift is the difference of cell 0's firing "
+              "times times the ramp slope, in LSB; the dip is the largest difference of the two "
+              "ramps within 40 ns of the firing, less their difference before it.", ""]
+    lines += [table(["corner", "trim code", "vramp0 (V)", "shift (LSB)", "ramp dip (mV)"],
+                    [["tt", f"{int(trim)}", f"{vramp0:.4f}", f"{shift:.3f}", f"{dip:.3f}"]]), ""]
+    return "\n".join(lines)
+
+
+MAKERS = {"storage": storage, "shifters": shifters, "iramp": iramp, "kick": kick}
 
 
 def main(argv=None):

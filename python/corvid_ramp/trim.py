@@ -45,9 +45,14 @@ def schematic_corner(corner):
     return swept
 
 
-def sweep(corner):
-    """Full scale of every code on the stand-in load, and the chosen code."""
-    folder = channel.simulate(schematic_corner(corner), "sweep", {}, SWEEP_DECK, logic=None)
+def sweep(corner, schematic=True, name="sweep"):
+    """Full scale of every code on the stand-in load, and the chosen code.
+
+    The ramp is its schematic unless schematic is false, when it is the
+    netlist that the corner holds.
+    """
+    swept = schematic_corner(corner) if schematic else corner
+    folder = channel.simulate(swept, name, {}, SWEEP_DECK, logic=None)
     path = os.path.join(folder, "run.log")
     with open(path) as handle:
         _, marker, report = handle.read().partition(REPORT)

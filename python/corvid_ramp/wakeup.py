@@ -1,7 +1,8 @@
 # ==============================================================================
 # wakeup.py : en to a settled ramp with every comparator biased
 # ==============================================================================
-"""Command bench `wakeup`: the channel with its reset phase held for 1.5 us.
+"""Command bench `wakeup`: the channel with its reset phase held for 1.5 us,
+simulated to 0.7 us.
 
 The ramp's start level is its own settled reset level (taken over the last
 100 ns of the run), so the OTA offset does not count. A comparator is taken
@@ -15,7 +16,10 @@ import numpy as np
 from . import channel, codes, settling
 
 EN_TIME = 20.1e-9
-STOP = 1.3e-6
+# In the 1.3 us runs of the clean-clone run of 4906162 the ramp and vbp_cmp
+# moved by under 2 uV from 500 to 600 ns to the last 100 ns, so 0.7 us ends
+# the run well after both have settled.
+STOP = 0.7e-6
 RAMP_BAND = 1e-3
 BIAS_BAND = 5e-3
 TRIM = 15
