@@ -183,8 +183,8 @@ def kick(out_folders):
     trim, vramp0, shift, dip = pick(figures(out_folders["kick"], "kick", "tt"), names, where)
     lines = banner("records-kick", "signoff sim records/records.toml kick --corner tt",
                    "Kick of the other comparators on cell 0")
-    lines += [f"The ramp is extracted (the layout key of ramp_gen), the rest schematic, from commit "
-              f"{commit(out_folders['commit'])}. Cell 0 is at 1.0 V in both runs, at the trim code "
+    lines += [f"All figures are schematic (records/records.toml gives ramp_gen no layout), from "
+              f"commit {commit(out_folders['commit'])}. Cell 0 is at 1.0 V in both runs, at the trim code "
               "of the channel's own search and vramp0 a quarter LSB below the centred value. In one "
               "run the other 15 cells are also at 1.0 V and fire with it, in the other they are at "
               "0.52 V and fire about 130 ns earlier. The shift is the difference of cell 0's firing "
