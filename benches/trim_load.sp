@@ -47,7 +47,11 @@ Rtrim0 trim0_s trim0   1k
 Rtrim1 trim1_s trim1   1k
 Rtrim2 trim2_s trim2   1k
 Rtrim3 trim3_s trim3   1k
-Vstart vramp0_s 0      0.41
+* vramp0 at 0.45 V, the middle of the centred values of the conversion bench
+* (0.444 to 0.455 V at the locked corners and mismatch samples). The full
+* scale rises 0.15% for 10 mV of vramp0, through the output resistance of the
+* DAC's last stage, so 0.41 V read it 0.46% lower than 0.44 V.
+Vstart vramp0_s 0      0.45
 Rstart vramp0_s vramp0 1k
 
 * ------------------------------------------------------------------ reference and ramp

@@ -21,8 +21,11 @@ from .waves import WaveError
 LEVELS = 0.52 + 0.064 * np.arange(codes.CELLS)
 CENTRE_CODE = 127.5
 SEARCH_LEVEL = 1.0
-# the search starts near the centred value, so a ramp 4% slow still reaches 1.5 V
-SEARCH_VRAMP0 = 0.44
+# the search starts near the centred value (0.444 to 0.455 V at the locked
+# corners and mismatch samples), so a ramp 4% slow still reaches 1.5 V and the
+# full scale is read where the channel is used: it rises 0.15% for 10 mV of
+# vramp0, through the output resistance of the DAC's last stage
+SEARCH_VRAMP0 = 0.45
 # a ramp that misses 1.5 V is fitted up to here, only to predict a code
 ROUGH_HIGH = 1.2
 # a neighbour predicted within 1% of the best code's error is run; the designed

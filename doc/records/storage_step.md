@@ -2,7 +2,7 @@
 
 # Held step of the storage cells
 
-All figures are schematic, from commit 255c71b. The cells are sampled through the real level_up with its load of 16 cells, and the held step is the held cell voltage 20 ns after `sample` falls less the input level.
+All figures are schematic, from commit 5766658. The cells are sampled through the real level_up with its load of 16 cells, and the held step is the held cell voltage 20 ns after `sample` falls less the input level.
 
 The held step at each input level is given below in mV.
 
