@@ -71,7 +71,7 @@ def merge(text):
         joined.append(line)
         if line.strip() and not line.lstrip().startswith("*"):
             last = len(joined) - 1
-    out, group, names, inside = [], {}, {}, False
+    out, body, group, inside = [], [], {}, False
     given = written = 0
     for line in joined:
         if SUBCKT.match(line):
@@ -79,15 +79,20 @@ def merge(text):
             out.append(line)
             continue
         if inside and ENDS.match(line):
-            for key, count in group.items():
-                out.append(_line(names[key], key, count))
-                written += 1
-            group, names, inside = {}, {}, False
+            # each group stands where its first unit stood
+            for entry in body:
+                if isinstance(entry, tuple):
+                    name, key = entry
+                    out.append(_line(name, key, group[key]))
+                    written += 1
+                else:
+                    out.append(entry)
+            body, group, inside = [], {}, False
             out.append(line)
             continue
         found = _device(line.split(), line) if inside else None
         if found is None:
-            out.append(line)
+            (body if inside else out).append(line)
             continue
         key, count, nodes = found
         given += 1
@@ -95,7 +100,7 @@ def merge(text):
             continue
         if key not in group:
             group[key] = 0
-            names[key] = line.split()[0]
+            body.append((line.split()[0], key))
         group[key] += count
     if inside:
         raise NetlistError("a .subckt has no .ends")
