@@ -63,8 +63,8 @@ def spread(time, current, start, stop):
 
 def main():
     corner = channel.Corner()
-    trim, full_scale = conversion.trim_search(corner)
-    vramp0 = conversion.centre(corner, trim, full_scale / channel.COUNTS)
+    setting = conversion.trim_search(corner)
+    trim, vramp0 = setting.trim, setting.vramp0
 
     top = os.path.join(corner.folder, "corvid_ramp_probe.spice")
     template = os.path.join(corner.folder, "channel_probe.sp")
@@ -76,8 +76,8 @@ def main():
     probe = read_wrdata(os.path.join(folder, "analog.txt"), ["time", PROBE_COLUMN], until=STOP)
     mean, relative = spread(probe["time"], probe[PROBE_COLUMN], run.count_open, run.eoc_time)
 
-    print(f"trim_code = {trim}")
-    print(f"vramp0_v = {vramp0:.5f}")
+    for line in setting.report():
+        print(line)
     print(f"cells_converted = {int(codes.converted(run.codes, run.fired).sum())}")
     print(f"iramp_mean_ua = {mean * 1e6:.4f}")
     print(f"iramp_spread_pct = {relative * 100:.4f}")

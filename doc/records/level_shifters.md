@@ -2,7 +2,7 @@
 
 # Level shifters at the sizing point and without dvdd
 
-All figures are schematic, from commit e71f972.
+All figures are schematic, from commit 4f0c40e.
 
 ## 1 level_up at its sizing point
 
@@ -10,8 +10,8 @@ The `level_up` bench drives the sample load (16 storage cells and the wire estim
 
 | point | out rise (ns) | out fall (ns) | out_b fall (ns) | out_b rise (ns) | static (nA) | 2x margin, rising | 2x margin, falling |
 |---|---|---|---|---|---|---|---|
-| ss, -40 C, dvdd 1.08 V, avdd 3.63 V | 2.017 | 2.584 | 2.565 | 1.986 | 1.383 | yes | yes |
-| tt, 27 C, dvdd 1.2 V, avdd 3.3 V | 0.792 | 1.580 | 1.569 | 0.763 | 1.265 | yes | yes |
+| ss, -40 C, dvdd 1.08 V, avdd 3.63 V | 2.017 | 2.584 | 2.566 | 1.986 | 1.387 | yes | yes |
+| tt, 27 C, dvdd 1.2 V, avdd 3.3 V | 0.792 | 1.580 | 1.569 | 0.763 | 2.526 | yes | yes |
 
 ## 2 Channel powered up without dvdd
 
@@ -21,12 +21,12 @@ The currents and states of the three power-ups are given below.
 
 | corner | power-up | avdd current (nA) | pwr (V) | pwr_b (V) | absent (V) |
 |---|---|---|---|---|---|
-| tt | dvdd 0, avdd in 1 us | 0.749 | 1.51e-08 | 3.300 | 2.939 |
-| tt | dvdd 0, avdd in 100 us | 0.078 | 8.91e-10 | 3.300 | 2.940 |
-| tt | dvdd present, avdd in 1 us | 0.469 | 1.51e-08 | 3.300 | 0.000 |
-| slow_cold | dvdd 0, avdd in 1 us | 0.546 | 9.47e-09 | 2.970 | 2.684 |
-| slow_cold | dvdd 0, avdd in 100 us | 0.001 | 1.46e-11 | 2.970 | 2.684 |
-| slow_cold | dvdd present, avdd in 1 us | 0.318 | 9.47e-09 | 2.970 | 0.000 |
-| fast_hot | dvdd 0, avdd in 1 us | 44.644 | 6.88e-07 | 3.630 | 3.185 |
-| fast_hot | dvdd 0, avdd in 100 us | 43.490 | 6.66e-07 | 3.630 | 3.628 |
-| fast_hot | dvdd present, avdd in 1 us | 46.071 | 6.88e-07 | 3.630 | 0.000 |
+| tt | dvdd 0, avdd in 1 us | 0.498 | 1.11e-08 | 3.300 | 2.939 |
+| tt | dvdd 0, avdd in 100 us | 0.083 | 8.96e-10 | 3.300 | 2.940 |
+| tt | dvdd present, avdd in 1 us | 0.218 | 1.1e-08 | 3.300 | 0.000 |
+| slow_cold | dvdd 0, avdd in 1 us | 0.443 | 6.71e-09 | 2.970 | 2.684 |
+| slow_cold | dvdd 0, avdd in 100 us | 0.001 | 1.45e-11 | 2.970 | 2.684 |
+| slow_cold | dvdd present, avdd in 1 us | 0.216 | 6.71e-09 | 2.970 | 0.000 |
+| fast_hot | dvdd 0, avdd in 1 us | 47.599 | 6.87e-07 | 3.630 | 3.185 |
+| fast_hot | dvdd 0, avdd in 100 us | 46.889 | 6.66e-07 | 3.630 | 3.628 |
+| fast_hot | dvdd present, avdd in 1 us | 49.033 | 6.8e-07 | 3.630 | 0.000 |
