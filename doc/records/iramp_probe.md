@@ -2,9 +2,9 @@
 
 # iramp during the sixteen-level run
 
-All figures are schematic, from commit 255c71b. A copy of the top made by the bench places a 0 V source between the `iramp` output of bias_ref and the DAC input of ramp_gen. The channel converts the sixteen levels 0.52 + 0.064 k V with the trim code of the ramp bench and `vramp0` centred, and the spread is the largest minus the smallest probe current over the count window, divided by its mean. The design target is a spread under 0.1%.
+All figures are schematic, from commit d87e5be. A copy of the top made by the bench places a 0 V source between the `iramp` output of bias_ref and the DAC input of ramp_gen. The channel converts the sixteen levels 0.52 + 0.064 k V with the trim code of the ramp bench and `vramp0` centred, and the spread is the largest minus the smallest probe current over the count window, divided by its mean. The design target is a spread under 0.1%.
 
 | corner | trim code | vramp0 (V) | cells converted | iramp mean (uA) | spread (%) | under 0.1% |
 |---|---|---|---|---|---|---|
-| tt | 8 | 0.4395 | 16 | 5.0249 | 0.0026 | yes |
-| slow_cold | 13 | 0.4356 | 16 | 4.7374 | 0.0023 | yes |
+| tt | 8 | 0.4442 | 16 | 5.5158 | 0.0081 | yes |
+| slow_cold | 14 | 0.4519 | 16 | 4.8283 | 0.0073 | yes |
