@@ -339,3 +339,35 @@ signoff/corvid_ramp.toml conversion --corner tt --samples 2`` at commit
        its largest residual from a line, held under 0.1 LSB at every corner
        by the row ``held_step_residual``. ``make records-storage`` keeps
        the table (schematic, commit 255c71b). Exists.
+   * - B12
+     - At ss, 3.63 V, -40 C (wcs and bcs passives) the stability deck's
+       operating point failed, and the transient fallback left the servo
+       that holds the integrator where it started: no margin was printed.
+       At ff, wcs, 2.97 V, -40 C the level_up deck's operating point ran
+       into NaN and ngspice exited with an error.
+     - voids the margin and the shifter figures at those crossings
+     - Both decks set ``rshunt=1e12`` (1 Tohm from every node to ground),
+       which lets gmin and source stepping converge. The margins at the
+       locked corners move by under 0.01 deg; the shifter's leakage
+       figure ``static_ua`` reads about 1.3 nA more at tt.
+     - ``make crossings``; ``doc/notes/crossing-operating-points.md``.
+   * - B13
+     - The noise deck named the DAC's and the reference's devices one by
+       one. The redesign and the extracted ramp, whose transistors are
+       numbered, removed the names, and ``code_noise_stretch`` went
+       unmeasured.
+     - voids the code-noise estimate
+     - ``noise`` is a command bench that lists the DAC's transistors by
+       their nets in the netlist signoff gives and every device of
+       ``bias_ref``, and the deck checks that ngspice found each.
+     - ``noise`` at every corner; ``doc/notes/noise-bench-devices.md``.
+   * - B14
+     - The trim decks held vramp0 at 0.41 V while the channel runs centred
+       at 0.444 to 0.455 V. The full scale rises 0.15% for 10 mV of vramp0
+       through the output resistance of the DAC's last stage, so the trim
+       bench read it 0.3 to 0.5% below the channel's own search at the
+       same code, and chose code 15 instead of 14 at slow_cold.
+     - biases trim_full_scale and the spare codes
+     - The trim decks and the channel's trim search run at vramp0 = 0.45 V.
+     - ``trim`` at every corner and ``make crossings``;
+       ``doc/notes/trim-vramp0.md``.
