@@ -4,7 +4,7 @@
 """Merge the transistors that an extraction splits into one device per unit.
 
 Magic writes each drawn unit of a mirror or DAC array as its own instance,
-so the extracted ramp_gen has 404 transistors where the schematic has 62.
+so the extracted ramp_gen has 404 transistors where the schematic has 59.
 Units that share all four nodes, the model and every geometry value are one
 device of multiplicity m: the kit passes m to PSP's mult, which scales every
 current and charge, junctions included, so the merge leaves the circuit
