@@ -2,7 +2,7 @@
 
 # iramp during the sixteen-level run
 
-All figures are schematic, from commit d87e5be. A copy of the top made by the bench places a 0 V source between the `iramp` output of bias_ref and the DAC input of ramp_gen. The channel converts the sixteen levels 0.52 + 0.064 k V with the trim code of the ramp bench and `vramp0` centred, and the spread is the largest minus the smallest probe current over the count window, divided by its mean. The design target is a spread under 0.1%.
+All figures are schematic, from commit d87e5be. A copy of the top made by the bench places a 0 V source between the `iramp` output of bias_ref and the DAC input of ramp_gen. The channel converts the sixteen levels 0.52 + 0.064 k V with the trim code of the channel's own trim search and `vramp0` centred, and the spread is the largest minus the smallest probe current over the count window, divided by its mean. The design target is a spread under 0.1%.
 
 | corner | trim code | vramp0 (V) | cells converted | iramp mean (uA) | spread (%) | under 0.1% |
 |---|---|---|---|---|---|---|
