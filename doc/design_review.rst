@@ -83,9 +83,9 @@ The first review produced the nine findings below.
      - ``ramp_linearity`` fires all 16 comparators during the ramp.
        ``make records-iramp`` runs the sixteen-level conversion with a 0 V
        probe between ``bias_ref`` and the DAC (bench ``iramp_probe``). The
-       spread of ``iramp`` over the count is 0.0026% at tt and 0.0023% at
+       spread of ``iramp`` over the count is 0.0081% at tt and 0.0073% at
        slow_cold, against a design target of 0.1% (schematic, commit
-       255c71b). Both exist.
+       d87e5be). Both exist.
    * - R6
      - A follower with a 10 ns time constant leaves the ramp 4.3 mV off its
        line at 0.5 V when released 19 ns before it.
@@ -121,11 +121,12 @@ The first review produced the nine findings below.
        prints whether that one still flips both ways. ``make
        records-shifters`` runs it at ss, -40 C, dvdd 1.08 V and avdd 3.63 V
        (2.02 ns rising, 2.58 ns falling, flips both ways with the pull-ups
-       doubled, commit e71f972) and powers the channel up with dvdd held at 0 (bench
+       doubled) and powers the channel up with dvdd held at 0 (bench
        ``dvdd_absent``). Without dvdd, ``pwr`` stays low, and after avdd
-       rises over 100 us the avdd current is 0.08 nA at tt and 43.5 nA at
-       fast_hot, against 46.1 nA at fast_hot with dvdd present (schematic,
-       commit e71f972). Both exist. The other crossed corners are pending.
+       rises over 100 us the avdd current is 0.08 nA at tt and 46.9 nA at
+       fast_hot, against 49.0 nA at fast_hot with dvdd present (schematic,
+       commit 4f0c40e). Both exist. ``make crossings`` runs the bench at
+       every crossing.
 
 3 Findings of the second review
 ===============================
@@ -338,7 +339,7 @@ signoff/corvid_ramp.toml conversion --corner tt --samples 2`` at commit
      - ``storage`` prints the step at eleven levels from 0.5 to 1.5 V and
        its largest residual from a line, held under 0.1 LSB at every corner
        by the row ``held_step_residual``. ``make records-storage`` keeps
-       the table (schematic, commit 255c71b). Exists.
+       the table (schematic, commit 5766658). Exists.
    * - B12
      - At ss, 3.63 V, -40 C (wcs and bcs passives) the stability deck's
        operating point failed, and the transient fallback left the servo
