@@ -319,13 +319,10 @@ def record_lines(results):
              "one run for each bench, process and passive corner and supply (dvdd at its matching "
              "end, 1.08 V with 2.97 V and 1.32 V with 3.63 V), at -40 and 125 C. "
              "The limits are the specification's, and a trim code of 0 or 15 counts as a miss "
-             "because it leaves no spare step. A run that stopped is listed as failed.", "",
-             "The trim and storage runs of this record were made before the clamps XMC6 to "
-             "XMC11 were added to bias_ref (commit 2edcf52). They act only while en is low, "
-             "and the other benches were run again after them. In the trim runs made before "
-             "commit 2e948cc the chosen code's full scale came from the whole channel deck, "
-             "and after it from benches/trim_load.sp; both load the ramp with its sixteen "
-             "comparators and held cells.", ""]
+             "because it leaves no spare step. A run that stopped or printed too little is "
+             "listed as failed; a run that printed every figure and missed a row lists the "
+             "row. Every run of this record was made with the circuits and decks of that "
+             "commit.", ""]
     failures = 0
     for bench, block, _, _, names in BENCHES + [CONVERSION]:
         expected = 1 if bench == "conversion" else len(TEMPERATURES)
@@ -338,12 +335,16 @@ def record_lines(results):
         for point, code, found, missed in results:
             if point[0] != bench:
                 continue
-            if code != 0 or len(found) != expected or not all(found.values()):
+            complete = len(found) == expected and all(
+                all(name in values for name in names) for values in found.values())
+            if not complete:
                 failures += 1
                 lines.append(f"| {point[1]} | {point[2]} | all | failed (exit {code}, "
                              f"{len(found)} of {expected} runs printed figures; see "
                              f"{OUT}/{point[0]}_{point[1]}_{point[2]}) |" + " |" * len(names))
                 continue
+            if code != 0 and not missed:
+                missed = [f"signoff sim exited with {code}"]
             if missed:
                 failures += 1
             for temp in sorted(found):
