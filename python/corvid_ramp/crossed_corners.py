@@ -191,8 +191,9 @@ def table_misses(out):
 def largest_untrimmed(results, count=2):
     """The crossings whose code-8 full scale lies farthest from 1 V."""
     errors = []
-    for point, code, found, _ in results:
-        if point[0] != "trim" or code != 0:
+    # a run that missed a row (a code without a spare step) still counts
+    for point, _, found, _ in results:
+        if point[0] != "trim":
             continue
         for temp, values in found.items():
             try:
