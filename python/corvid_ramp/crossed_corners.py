@@ -46,7 +46,7 @@ BENCHES = [
     ("comparator_delay", "comparator", "benches/comparator_delay.sp", True,
      ["spread_ns"]),
     ("storage", "storage_cell", "benches/storage.sp", True,
-     ["pedestal_spread_mv", "droop_mv"]),
+     ["step_spread_mv", "step_residual_lsb", "droop_mv"]),
     ("level_up", "level_up", "benches/level_up.sp", True,
      ["rise_ns", "fall_ns", "static_ua"]),
 ]
