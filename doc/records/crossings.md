@@ -3,9 +3,7 @@
 
 # Crossed corners
 
-Every figure below is schematic, from `signoff sim crossings/crossings.toml` with the circuits and decks of commit 2e948cc (record written at 3b17101), one run for each bench, process and passive corner and supply (dvdd at its matching end, 1.08 V with 2.97 V and 1.32 V with 3.63 V), at -40 and 125 C. The limits are the specification's, and a trim code of 0 or 15 counts as a miss because it leaves no spare step. A run that stopped is listed as failed.
-
-The trim and storage runs of this record were made before the clamps XMC6 to XMC11 were added to bias_ref (commit 2edcf52). They act only while en is low, and the other benches were run again after them. In the trim runs made before commit 2e948cc the chosen code's full scale came from the whole channel deck, and after it from benches/trim_load.sp; both load the ramp with its sixteen comparators and held cells.
+Every figure below is schematic, from `signoff sim crossings/crossings.toml` with the circuits and decks of commit 3e1f03f (record written at e877e4a), one run for each bench, process and passive corner and supply (dvdd at its matching end, 1.08 V with 2.97 V and 1.32 V with 3.63 V), at -40 and 125 C. The limits are the specification's, and a trim code of 0 or 15 counts as a miss because it leaves no spare step. A run that stopped or printed too little is listed as failed; a run that printed every figure and missed a row lists the row. Every run of this record was made with the circuits and decks of that commit.
 
 ## startup (bias_ref)
 
@@ -48,73 +46,75 @@ The trim and storage runs of this record were made before the clamps XMC6 to XMC
 
 | corner | avdd (V) | temp (C) | phase_margin_deg | integrator_bw_mhz | rows missed |
 |---|---|---|---|---|---|
-| ss_wcs | 2.97 | -40 | 86.8113 | 33.2008 | none |
-| ss_wcs | 2.97 | 125 | 79.2185 | 25.3842 | none |
-| ss_wcs | 3.63 | all | failed (exit 1, 2 of 2 runs printed figures; see build/crossings/stability_ss_wcs_3.63) | | |
-| ss_bcs | 2.97 | -40 | 79.913 | 54.1246 | none |
-| ss_bcs | 2.97 | 125 | 72.8421 | 40.4627 | none |
-| ss_bcs | 3.63 | all | failed (exit 1, 2 of 2 runs printed figures; see build/crossings/stability_ss_bcs_3.63) | | |
-| ff_wcs | 2.97 | -40 | 87.0776 | 35.0551 | none |
-| ff_wcs | 2.97 | 125 | 79.2851 | 26.3647 | none |
-| ff_wcs | 3.63 | -40 | 87.2522 | 35.382 | none |
-| ff_wcs | 3.63 | 125 | 79.3394 | 26.5616 | none |
-| ff_bcs | 2.97 | -40 | 79.8808 | 57.231 | none |
-| ff_bcs | 2.97 | 125 | 72.6901 | 41.9591 | none |
-| ff_bcs | 3.63 | -40 | 80.0273 | 57.6887 | none |
-| ff_bcs | 3.63 | 125 | 72.722 | 42.2042 | none |
-| sf_wcs | 2.97 | -40 | 86.8548 | 34.5854 | none |
-| sf_wcs | 2.97 | 125 | 79.1498 | 26.1287 | none |
-| sf_wcs | 3.63 | -40 | 87.0185 | 34.9096 | none |
-| sf_wcs | 3.63 | 125 | 79.1983 | 26.323 | none |
-| sf_bcs | 2.97 | -40 | 79.7742 | 56.5041 | none |
-| sf_bcs | 2.97 | 125 | 72.6309 | 41.6179 | none |
-| sf_bcs | 3.63 | -40 | 79.9107 | 56.9539 | none |
-| sf_bcs | 3.63 | 125 | 72.6582 | 41.8606 | none |
-| fs_wcs | 2.97 | -40 | 87.0637 | 33.6228 | none |
-| fs_wcs | 2.97 | 125 | 79.3856 | 25.602 | none |
-| fs_wcs | 3.63 | -40 | 87.2345 | 33.9182 | none |
-| fs_wcs | 3.63 | 125 | 79.4346 | 25.788 | none |
-| fs_bcs | 2.97 | -40 | 80.0554 | 54.7708 | none |
-| fs_bcs | 2.97 | 125 | 72.9438 | 40.781 | none |
-| fs_bcs | 3.63 | -40 | 80.1949 | 55.1893 | none |
-| fs_bcs | 3.63 | 125 | 72.9714 | 41.0196 | none |
+| ss_wcs | 2.97 | -40 | 86.8114 | 33.2008 | none |
+| ss_wcs | 2.97 | 125 | 79.2186 | 25.3842 | none |
+| ss_wcs | 3.63 | -40 | 86.9693 | 33.4971 | none |
+| ss_wcs | 3.63 | 125 | 79.2592 | 25.5691 | none |
+| ss_bcs | 2.97 | -40 | 79.9131 | 54.1246 | none |
+| ss_bcs | 2.97 | 125 | 72.8422 | 40.4627 | none |
+| ss_bcs | 3.63 | -40 | 80.0445 | 54.5406 | none |
+| ss_bcs | 3.63 | 125 | 72.8627 | 40.7002 | none |
+| ff_wcs | 2.97 | -40 | 87.0777 | 35.0551 | none |
+| ff_wcs | 2.97 | 125 | 79.2853 | 26.3647 | none |
+| ff_wcs | 3.63 | -40 | 87.2524 | 35.3821 | none |
+| ff_wcs | 3.63 | 125 | 79.3397 | 26.5616 | none |
+| ff_bcs | 2.97 | -40 | 79.8809 | 57.2311 | none |
+| ff_bcs | 2.97 | 125 | 72.6903 | 41.9591 | none |
+| ff_bcs | 3.63 | -40 | 80.0275 | 57.6888 | none |
+| ff_bcs | 3.63 | 125 | 72.7222 | 42.2042 | none |
+| sf_wcs | 2.97 | -40 | 86.8549 | 34.5855 | none |
+| sf_wcs | 2.97 | 125 | 79.1499 | 26.1287 | none |
+| sf_wcs | 3.63 | -40 | 87.0187 | 34.9096 | none |
+| sf_wcs | 3.63 | 125 | 79.1986 | 26.323 | none |
+| sf_bcs | 2.97 | -40 | 79.7743 | 56.5041 | none |
+| sf_bcs | 2.97 | 125 | 72.631 | 41.6179 | none |
+| sf_bcs | 3.63 | -40 | 79.9109 | 56.954 | none |
+| sf_bcs | 3.63 | 125 | 72.6584 | 41.8606 | none |
+| fs_wcs | 2.97 | -40 | 87.0638 | 33.6228 | none |
+| fs_wcs | 2.97 | 125 | 79.3858 | 25.602 | none |
+| fs_wcs | 3.63 | -40 | 87.2347 | 33.9183 | none |
+| fs_wcs | 3.63 | 125 | 79.4349 | 25.7881 | none |
+| fs_bcs | 2.97 | -40 | 80.0555 | 54.7709 | none |
+| fs_bcs | 2.97 | 125 | 72.944 | 40.781 | none |
+| fs_bcs | 3.63 | -40 | 80.195 | 55.1893 | none |
+| fs_bcs | 3.63 | 125 | 72.9716 | 41.0196 | none |
 
 ## trim (ramp_gen)
 
 | corner | avdd (V) | temp (C) | untrimmed_error_pct | trim_code | fs_error_pct | largest_step_pct | standin_difference_pct | rows missed |
 |---|---|---|---|---|---|---|---|---|
-| ss_wcs | 2.97 | -40 | -22.166 | 14 | 1.7645 | 3.970 | -0.008 | none |
-| ss_wcs | 2.97 | 125 | -21.902 | 14 | 1.5819 | 3.995 | 0.016 | none |
-| ss_wcs | 3.63 | -40 | -21.843 | 14 | 1.3357 | 3.982 | -0.008 | none |
-| ss_wcs | 3.63 | 125 | -21.436 | 14 | 0.9406 | 3.983 | -0.003 | none |
-| ss_bcs | 2.97 | -40 | 31.546 | 1 | 0.3472 | 3.971 | -0.002 | none |
-| ss_bcs | 2.97 | 125 | 28.706 | 1 | 1.5933 | 4.011 | 0.007 | none |
-| ss_bcs | 3.63 | -40 | 32.179 | 1 | 0.7749 | 3.966 | -0.002 | none |
-| ss_bcs | 3.63 | 125 | 29.663 | 1 | 0.9578 | 4.000 | 0.003 | none |
-| ff_wcs | 2.97 | -40 | -21.221 | 14 | 0.5538 | 4.021 | -0.008 | none |
-| ff_wcs | 2.97 | 125 | -21.152 | 14 | 0.5815 | 3.984 | 0.007 | none |
-| ff_wcs | 3.63 | -40 | -20.889 | 14 | 0.1105 | 4.053 | -0.008 | none |
-| ff_wcs | 3.63 | 125 | -20.704 | 14 | 0.0327 | 3.982 | -0.007 | none |
-| ff_bcs | 2.97 | -40 | 32.817 | 1 | 1.2127 | 3.971 | -0.002 | none |
-| ff_bcs | 2.97 | 125 | 29.916 | 1 | 0.7734 | 4.001 | 0.002 | none |
-| ff_bcs | 3.63 | -40 | 33.456 | 1 | 1.6361 | 3.998 | -0.002 | none |
-| ff_bcs | 3.63 | 125 | 30.816 | 1 | 0.1825 | 3.990 | -0.001 | none |
-| sf_wcs | 2.97 | -40 | -21.923 | 14 | 1.4513 | 4.003 | -0.007 | none |
-| sf_wcs | 2.97 | 125 | -21.729 | 14 | 1.3507 | 3.992 | 0.012 | none |
-| sf_wcs | 3.63 | -40 | -21.608 | 14 | 1.0323 | 4.035 | -0.008 | none |
-| sf_wcs | 3.63 | 125 | -21.271 | 14 | 0.7201 | 3.979 | -0.005 | none |
-| sf_bcs | 2.97 | -40 | 31.883 | 1 | 0.5317 | 3.971 | -0.002 | none |
-| sf_bcs | 2.97 | 125 | 28.994 | 1 | 1.4260 | 4.008 | 0.007 | none |
-| sf_bcs | 3.63 | -40 | 32.492 | 1 | 0.9344 | 3.980 | -0.002 | none |
-| sf_bcs | 3.63 | 125 | 29.925 | 1 | 0.8096 | 3.997 | 0.000 | none |
-| fs_wcs | 2.97 | -40 | -21.502 | 14 | 0.9159 | 3.980 | -0.008 | none |
-| fs_wcs | 2.97 | 125 | -21.342 | 14 | 0.8370 | 3.988 | 0.009 | none |
-| fs_wcs | 3.63 | -40 | -21.171 | 14 | 0.4753 | 4.011 | -0.008 | none |
-| fs_wcs | 3.63 | 125 | -20.893 | 14 | 0.2230 | 3.977 | -0.003 | none |
-| fs_bcs | 2.97 | -40 | 32.418 | 1 | 0.9658 | 3.971 | -0.002 | none |
-| fs_bcs | 2.97 | 125 | 29.592 | 1 | 0.9932 | 4.004 | 0.005 | none |
-| fs_bcs | 3.63 | -40 | 33.061 | 1 | 1.3938 | 3.974 | -0.002 | none |
-| fs_bcs | 3.63 | 125 | 30.503 | 1 | 0.3937 | 3.993 | 0.001 | none |
+| ss_wcs | 2.97 | -40 | -21.711 | 14 | 1.1730 | 3.973 | -0.049 | none |
+| ss_wcs | 2.97 | 125 | -21.637 | 14 | 1.2437 | 3.984 | -0.015 | none |
+| ss_wcs | 3.63 | -40 | -21.387 | 14 | 0.7410 | 3.985 | -0.052 | none |
+| ss_wcs | 3.63 | 125 | -21.179 | 14 | 0.6042 | 3.972 | -0.041 | none |
+| ss_bcs | 2.97 | -40 | 32.320 | 1 | 0.9520 | 3.967 | -0.006 | none |
+| ss_bcs | 2.97 | 125 | 29.157 | 1 | 1.2607 | 4.000 | 0.013 | none |
+| ss_bcs | 3.63 | -40 | 32.955 | 1 | 1.3833 | 3.966 | -0.007 | none |
+| ss_bcs | 3.63 | 125 | 30.116 | 1 | 0.6246 | 3.988 | 0.011 | none |
+| ff_wcs | 2.97 | -40 | -20.756 | 14 | 0.0517 | 4.022 | -0.049 | none |
+| ff_wcs | 2.97 | 125 | -20.892 | 14 | 0.2426 | 3.973 | -0.030 | none |
+| ff_wcs | 3.63 | -40 | -20.422 | 14 | 0.4981 | 4.054 | -0.051 | none |
+| ff_wcs | 3.63 | 125 | -20.451 | 14 | 0.3697 | 3.988 | -0.052 | none |
+| ff_bcs | 2.97 | -40 | 33.609 | 1 | 1.8291 | 3.967 | -0.007 | none |
+| ff_bcs | 2.97 | 125 | 30.370 | 1 | 0.4403 | 3.990 | 0.007 | none |
+| ff_bcs | 3.63 | -40 | 34.250 | 0 | 1.6427 | 3.996 | -0.007 | trim_spare_code (missed on the schematic) |
+| ff_bcs | 3.63 | 125 | 31.266 | 1 | 0.1532 | 3.979 | 0.002 | trim_spare_code (missed on the schematic) |
+| sf_wcs | 2.97 | -40 | -21.465 | 14 | 0.8574 | 4.003 | -0.046 | none |
+| sf_wcs | 2.97 | 125 | -21.465 | 14 | 1.0116 | 3.981 | -0.019 | none |
+| sf_wcs | 3.63 | -40 | -21.149 | 14 | 0.4341 | 4.035 | -0.050 | none |
+| sf_wcs | 3.63 | 125 | -21.017 | 14 | 0.3828 | 3.969 | -0.046 | none |
+| sf_bcs | 2.97 | -40 | 32.663 | 1 | 1.1390 | 3.967 | -0.006 | none |
+| sf_bcs | 2.97 | 125 | 29.449 | 1 | 1.0934 | 3.999 | 0.013 | none |
+| sf_bcs | 3.63 | -40 | 33.274 | 1 | 1.5453 | 3.977 | -0.007 | none |
+| sf_bcs | 3.63 | 125 | 30.379 | 1 | 0.4755 | 3.987 | 0.006 | none |
+| fs_wcs | 2.97 | -40 | -21.040 | 14 | 0.3150 | 3.984 | -0.050 | none |
+| fs_wcs | 2.97 | 125 | -21.081 | 14 | 0.4983 | 3.976 | -0.029 | none |
+| fs_wcs | 3.63 | -40 | -20.708 | 14 | 0.1299 | 4.011 | -0.054 | none |
+| fs_wcs | 3.63 | 125 | -20.640 | 14 | 0.1155 | 3.975 | -0.052 | none |
+| fs_bcs | 2.97 | -40 | 33.204 | 1 | 1.5795 | 3.967 | -0.006 | none |
+| fs_bcs | 2.97 | 125 | 30.042 | 1 | 0.6591 | 3.993 | 0.008 | none |
+| fs_bcs | 3.63 | -40 | 33.849 | 0 | 1.8785 | 3.974 | -0.007 | trim_spare_code (missed on the schematic) |
+| fs_bcs | 3.63 | 125 | 30.951 | 1 | 0.0580 | 3.982 | 0.004 | trim_spare_code (missed on the schematic) |
 
 ## comparator_delay (comparator)
 
@@ -155,76 +155,77 @@ The trim and storage runs of this record were made before the clamps XMC6 to XMC
 
 ## storage (storage_cell)
 
-| corner | avdd (V) | temp (C) | pedestal_spread_mv | droop_mv | rows missed |
-|---|---|---|---|---|---|
-| ss_wcs | 2.97 | -40 | missing | 0 | none |
-| ss_wcs | 2.97 | 125 | missing | 0.0079 | none |
-| ss_wcs | 3.63 | -40 | missing | 0 | none |
-| ss_wcs | 3.63 | 125 | missing | 0.0096 | none |
-| ss_bcs | 2.97 | -40 | missing | 0 | none |
-| ss_bcs | 2.97 | 125 | missing | 0.0096 | none |
-| ss_bcs | 3.63 | -40 | missing | 0 | none |
-| ss_bcs | 3.63 | 125 | missing | 0.0117 | none |
-| ff_wcs | 2.97 | -40 | missing | 0.0001 | none |
-| ff_wcs | 2.97 | 125 | missing | 0.0115 | none |
-| ff_wcs | 3.63 | -40 | missing | 0.0006 | none |
-| ff_wcs | 3.63 | 125 | missing | 0.0186 | none |
-| ff_bcs | 2.97 | -40 | missing | 0.0001 | none |
-| ff_bcs | 2.97 | 125 | missing | 0.0139 | none |
-| ff_bcs | 3.63 | -40 | missing | 0.0006 | none |
-| ff_bcs | 3.63 | 125 | missing | 0.0226 | none |
-| sf_wcs | 2.97 | -40 | missing | 0 | none |
-| sf_wcs | 2.97 | 125 | missing | 0.0097 | none |
-| sf_wcs | 3.63 | -40 | missing | 0.0001 | none |
-| sf_wcs | 3.63 | 125 | missing | 0.014 | none |
-| sf_bcs | 2.97 | -40 | missing | 0 | none |
-| sf_bcs | 2.97 | 125 | missing | 0.0117 | none |
-| sf_bcs | 3.63 | -40 | missing | 0.0001 | none |
-| sf_bcs | 3.63 | 125 | missing | 0.0171 | none |
-| fs_wcs | 2.97 | -40 | missing | 0 | none |
-| fs_wcs | 2.97 | 125 | missing | 0.0083 | none |
-| fs_wcs | 3.63 | -40 | missing | 0 | none |
-| fs_wcs | 3.63 | 125 | missing | 0.0103 | none |
-| fs_bcs | 2.97 | -40 | missing | 0 | none |
-| fs_bcs | 2.97 | 125 | missing | 0.01 | none |
-| fs_bcs | 3.63 | -40 | missing | 0 | none |
-| fs_bcs | 3.63 | 125 | missing | 0.0125 | none |
+| corner | avdd (V) | temp (C) | step_spread_mv | step_residual_lsb | droop_mv | rows missed |
+|---|---|---|---|---|---|---|
+| ss_wcs | 2.97 | -40 | 1.2547 | 0.0178641 | 0 | none |
+| ss_wcs | 2.97 | 125 | 1.0009 | 0.0169937 | 0.0079 | none |
+| ss_wcs | 3.63 | -40 | 1.4504 | 0.00867491 | 0 | none |
+| ss_wcs | 3.63 | 125 | 1.1851 | 0.0112407 | 0.0096 | none |
+| ss_bcs | 2.97 | -40 | 1.6181 | 0.0235904 | 0 | none |
+| ss_bcs | 2.97 | 125 | 1.3268 | 0.0224698 | 0.0096 | none |
+| ss_bcs | 3.63 | -40 | 1.8502 | 0.0112756 | 0 | none |
+| ss_bcs | 3.63 | 125 | 1.5467 | 0.0151226 | 0.0117 | none |
+| ff_wcs | 2.97 | -40 | 1.4734 | 0.0124835 | 0.0001 | none |
+| ff_wcs | 2.97 | 125 | 1.1625 | 0.015225 | 0.0115 | none |
+| ff_wcs | 3.63 | -40 | 1.6623 | 0.00675258 | 0.0006 | none |
+| ff_wcs | 3.63 | 125 | 1.3551 | 0.0100271 | 0.0186 | none |
+| ff_bcs | 2.97 | -40 | 1.8821 | 0.0170938 | 0.0001 | none |
+| ff_bcs | 2.97 | 125 | 1.5234 | 0.0201239 | 0.0139 | none |
+| ff_bcs | 3.63 | -40 | 2.102 | 0.00868887 | 0.0006 | none |
+| ff_bcs | 3.63 | 125 | 1.7511 | 0.0142964 | 0.0226 | none |
+| sf_wcs | 2.97 | -40 | 1.3166 | 0.0158068 | 0 | none |
+| sf_wcs | 2.97 | 125 | 1.0407 | 0.0155543 | 0.0097 | none |
+| sf_wcs | 3.63 | -40 | 1.5165 | 0.00732509 | 0.0001 | none |
+| sf_wcs | 3.63 | 125 | 1.2271 | 0.0105926 | 0.014 | none |
+| sf_bcs | 2.97 | -40 | 1.6941 | 0.0209455 | 0 | none |
+| sf_bcs | 2.97 | 125 | 1.3735 | 0.0206394 | 0.0117 | none |
+| sf_bcs | 3.63 | -40 | 1.9269 | 0.00973382 | 0.0001 | none |
+| sf_bcs | 3.63 | 125 | 1.5938 | 0.0150353 | 0.0171 | none |
+| fs_wcs | 2.97 | -40 | 1.3952 | 0.0152902 | 0 | none |
+| fs_wcs | 2.97 | 125 | 1.1129 | 0.016519 | 0.0083 | none |
+| fs_wcs | 3.63 | -40 | 1.5849 | 0.008128 | 0 | none |
+| fs_wcs | 3.63 | 125 | 1.3044 | 0.0110324 | 0.0103 | none |
+| fs_bcs | 2.97 | -40 | 1.7891 | 0.0204742 | 0 | none |
+| fs_bcs | 2.97 | 125 | 1.4646 | 0.0219311 | 0.01 | none |
+| fs_bcs | 3.63 | -40 | 2.0129 | 0.0103075 | 0 | none |
+| fs_bcs | 3.63 | 125 | 1.6921 | 0.0152879 | 0.0125 | none |
 
 ## level_up (level_up)
 
 | corner | avdd (V) | temp (C) | rise_ns | fall_ns | static_ua | rows missed |
 |---|---|---|---|---|---|---|
-| ss_wcs | 2.97 | -40 | 1.50664 | 2.27761 | 0.00113179 | none |
-| ss_wcs | 2.97 | 125 | 1.50585 | 2.76453 | 0.0335303 | none |
-| ss_wcs | 3.63 | -40 | 0.719314 | 1.3447 | 0.00138328 | none |
-| ss_wcs | 3.63 | 125 | 0.896733 | 1.91621 | 0.00272777 | none |
-| ss_bcs | 2.97 | -40 | 1.50641 | 2.27752 | 0.00113183 | none |
-| ss_bcs | 2.97 | 125 | 1.50582 | 2.7645 | 0.00759457 | none |
-| ss_bcs | 3.63 | -40 | 0.719171 | 1.34467 | 0.00138332 | none |
-| ss_bcs | 3.63 | 125 | 0.896552 | 1.9162 | 0.00272982 | none |
-| ff_wcs | 2.97 | all | failed (exit 1, 2 of 2 runs printed figures; see build/crossings/level_up_ff_wcs_2.97) | | | |
-| ff_wcs | 3.63 | -40 | 0.4677 | 1.02714 | 0.00144489 | none |
-| ff_wcs | 3.63 | 125 | 0.613103 | 1.52435 | 0.00606107 | none |
-| ff_bcs | 2.97 | -40 | 0.731406 | 1.39808 | 0.00114374 | none |
-| ff_bcs | 2.97 | 125 | 0.886303 | 1.99326 | 0.00503523 | none |
-| ff_bcs | 3.63 | -40 | 0.454231 | 1.02709 | 0.00144494 | none |
-| ff_bcs | 3.63 | 125 | 0.613083 | 1.52432 | 0.00606075 | none |
-| sf_wcs | 2.97 | -40 | 1.18237 | 1.91979 | 0.00113335 | none |
-| sf_wcs | 2.97 | 125 | 1.23941 | 2.44148 | 0.00328863 | none |
-| sf_wcs | 3.63 | -40 | 0.596719 | 1.19562 | 0.00139405 | none |
-| sf_wcs | 3.63 | 125 | 0.757527 | 1.7291 | 0.00316621 | none |
-| sf_bcs | 2.97 | -40 | 1.18218 | 1.91977 | 0.00113339 | none |
-| sf_bcs | 2.97 | 125 | 1.23925 | 2.44145 | 0.00328869 | none |
-| sf_bcs | 3.63 | -40 | 0.596582 | 1.19561 | 0.00139409 | none |
-| sf_bcs | 3.63 | 125 | 0.757507 | 1.72907 | 0.00276385 | none |
-| fs_wcs | 2.97 | -40 | 0.915329 | 1.60532 | 0.00113182 | none |
-| fs_wcs | 2.97 | 125 | 1.06893 | 2.2281 | 0.00323516 | none |
-| fs_wcs | 3.63 | -40 | 0.569376 | 1.146 | 0.00138341 | none |
-| fs_wcs | 3.63 | 125 | 0.731714 | 1.68031 | 0.00403293 | none |
-| fs_bcs | 2.97 | -40 | 0.915116 | 1.60503 | 0.00113186 | none |
-| fs_bcs | 2.97 | 125 | 1.06875 | 2.22807 | 0.003235 | none |
-| fs_bcs | 3.63 | -40 | 0.569182 | 1.14599 | 0.00138346 | none |
-| fs_bcs | 3.63 | 125 | 0.731545 | 1.68023 | 0.00404687 | none |
+| ss_wcs | 2.97 | -40 | 1.50683 | 2.27759 | 0.00113476 | none |
+| ss_wcs | 2.97 | 125 | 1.49755 | 2.76454 | 0.00337813 | none |
+| ss_wcs | 3.63 | -40 | 0.719433 | 1.34469 | 0.00138691 | none |
+| ss_wcs | 3.63 | 125 | 0.890752 | 1.91622 | 0.00411462 | none |
+| ss_bcs | 2.97 | -40 | 1.50667 | 2.27694 | 0.0011348 | none |
+| ss_bcs | 2.97 | 125 | 1.49738 | 2.7645 | 0.0033786 | none |
+| ss_bcs | 3.63 | -40 | 0.719305 | 1.34468 | 0.00138695 | none |
+| ss_bcs | 3.63 | 125 | 0.890618 | 1.9162 | 0.00411759 | none |
+| ff_wcs | 2.97 | -40 | 0.726791 | 1.39809 | 0.00114667 | none |
+| ff_wcs | 2.97 | 125 | 0.882025 | 1.99328 | 0.00687989 | none |
+| ff_wcs | 3.63 | -40 | 0.458359 | 1.02715 | 0.00144852 | none |
+| ff_wcs | 3.63 | 125 | 0.6126 | 1.52427 | 0.00883115 | none |
+| ff_bcs | 2.97 | -40 | 0.726732 | 1.39808 | 0.00114671 | none |
+| ff_bcs | 2.97 | 125 | 0.881888 | 1.99326 | 0.00687972 | none |
+| ff_bcs | 3.63 | -40 | 0.458331 | 1.02711 | 0.00144857 | none |
+| ff_bcs | 3.63 | 125 | 0.612469 | 1.52444 | 0.00883091 | none |
+| sf_wcs | 2.97 | -40 | 1.18145 | 1.91972 | 0.00113632 | none |
+| sf_wcs | 2.97 | 125 | 1.23952 | 2.44148 | 0.00442336 | none |
+| sf_wcs | 3.63 | -40 | 0.593522 | 1.19564 | 0.00139768 | none |
+| sf_wcs | 3.63 | 125 | 0.755671 | 1.7291 | 0.00553421 | none |
+| sf_bcs | 2.97 | -40 | 1.18134 | 1.91977 | 0.00113637 | none |
+| sf_bcs | 2.97 | 125 | 1.23937 | 2.44145 | 0.00442346 | none |
+| sf_bcs | 3.63 | -40 | 0.593463 | 1.19561 | 0.00139772 | none |
+| sf_bcs | 3.63 | 125 | 0.755611 | 1.72907 | 0.00553399 | none |
+| fs_wcs | 2.97 | -40 | 0.915278 | 1.60505 | 0.00113479 | none |
+| fs_wcs | 2.97 | 125 | 1.06769 | 2.2281 | 0.0043699 | none |
+| fs_wcs | 3.63 | -40 | 0.56952 | 1.14606 | 0.00138705 | none |
+| fs_wcs | 3.63 | 125 | 0.727729 | 1.68025 | 0.00542156 | none |
+| fs_bcs | 2.97 | -40 | 0.91513 | 1.60503 | 0.00113483 | none |
+| fs_bcs | 2.97 | 125 | 1.06752 | 2.22807 | 0.00436977 | none |
+| fs_bcs | 3.63 | -40 | 0.569378 | 1.14599 | 0.00138709 | none |
+| fs_bcs | 3.63 | 125 | 0.727589 | 1.68023 | 0.00543365 | none |
 
 ## conversion (channel)
 
@@ -232,6 +233,6 @@ The channel was converted at the two crossings where the trim bench found the co
 
 | corner | avdd (V) | temp (C) | trim_code | code_error_lsb | cells_converted | clearance_low_lsb | clearance_high_lsb | rows missed |
 |---|---|---|---|---|---|---|---|---|
-| ff_bcs | 3.63 | all | failed (exit 1, 1 of 1 runs printed figures; see build/crossings/conversion_ff_bcs_3.63) | | | | | |
-| fs_bcs | 3.63 | all | failed (exit 1, 1 of 1 runs printed figures; see build/crossings/conversion_fs_bcs_3.63) | | | | | |
+| ff_bcs | 3.63 | -40 | 0 | 0.450 | 16 | 3 | 2 | none |
+| fs_bcs | 3.63 | -40 | 0 | 0.493 | 16 | 2 | 2 | none |
 
