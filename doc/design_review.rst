@@ -187,9 +187,14 @@ rows of section 5 give the measurement faults of V2 and V4 one by one.
      - blocks trim full scale over the stated range
      - A wide reference pair near weak inversion (zero temperature
        coefficient, R^-1.1) with cascodes, a charge kick for its start-up,
-       and a DAC of three cascoded stages with one ratio per bit. The
-       untrimmed full scale spans 0.570 to 0.978 V over the 32 crossings
-       (trim runs of ``make crossings``), inside the reach of codes 1 to 14.
+       and a DAC of three cascoded stages with one ratio per bit. With the
+       trim decks at the channel's vramp0 (B14) the untrimmed code-0 full
+       scale spans 0.574 to 0.984 V over the 32 crossings (trim runs of
+       ``make crossings``, commit 3e1f03f), every trim error is at most
+       1.88%, and codes 1 to 14 reach all but two crossings: ff, bcs and
+       fs, bcs at 3.63 V and -40 C take code 0, which leaves no spare code
+       there (``doc/notes/trim-reach-slack.md``). The channel converts all
+       sixteen levels at those two crossings (0.450 and 0.493 LSB).
      - ``make crossings`` (doc/records/crossings.md), the trim rows at both
        temperature ends of every locked corner (row
        ``trim_full_scale_temperature_ends``) and ``trim_largest_step``.
@@ -208,9 +213,10 @@ rows of section 5 give the measurement faults of V2 and V4 one by one.
        ran at 0.41 V instead of the centred ``vramp0``.
      - understates trim error and start lag
      - ``trim`` is a command bench that sweeps the codes on the stand-in
-       load and runs the chosen code on the whole channel, whose ramp gives
-       the figure. It prints the stand-in's difference (under 0.02% over
-       the crossings). ``ramp_linearity`` runs at its corner's centred
+       load and runs the chosen code with the ramp's sixteen comparators
+       and held cells (``benches/trim_load.sp``), whose ramp gives the
+       figure. It prints the stand-in's difference (within 0.06% over the
+       crossings at commit 3e1f03f). ``ramp_linearity`` runs at its corner's centred
        ``vramp0`` and prints the deviation at 0.5 V and the start time
        constant.
      - ``trim`` and ``ramp_linearity`` at every corner. Exist.
