@@ -66,7 +66,7 @@ Runs too long for CI are make targets whose tables are committed with their gene
 | `doc/records/crossings.md` | `make crossings` | the shortest bench of every block and the trim bench at processes ss, ff, sf and fs, passives wcs and bcs, avdd 2.97 and 3.63 V (dvdd at its matching end), -40 and 125 C, and the channel converted at the two crossings with the largest untrimmed error, schematic |
 | `doc/records/corners.md` | `make corners` | signoff's table of the locked corners |
 | `doc/records/mismatch.md` | `make mismatch` | the conversion at ten mismatch seeds at tt: code error, offset spread and both clearances per seed |
-| `doc/records/storage_step.md`, `level_shifters.md`, `iramp_probe.md` | `make records` | the held step from the real shifter, the shifters at their sizing point and with dvdd absent, and the iramp probe (R5), made before the reference and the DAC were redesigned |
+| `doc/records/storage_step.md`, `level_shifters.md`, `iramp_probe.md`, `kick.md` | `make records` | the held step from the real shifter, the shifters at their sizing point and with dvdd absent, the iramp probe (R5), and the shift of a comparator's decision when the other 15 fire with it, schematic |
 
 ## 4 Setting up and running
 
@@ -98,7 +98,7 @@ which is what `.ci/run` calls after installing its packages (`requirements.txt` 
 | `make crossings` | the crossed corners into `doc/records/crossings.md` (about two CPU-hours) |
 | `make corners` | `signoff run` of the locked corners into `doc/records/corners.md` |
 | `make mismatch` | ten mismatch seeds at tt into `doc/records/mismatch.md`; `MISMATCH_FLAGS=--schematic` keeps every block on the schematic |
-| `make records` | the storage, shifter and iramp-probe tables |
+| `make records` | the storage, shifter, iramp-probe and kick tables |
 | `make sizing` | sweeps the gm/ID tables into `sizing/` |
 | `make model`, `make datasheet` | not built yet, and fail with a message |
 
@@ -119,4 +119,4 @@ which is what `.ci/run` calls after installing its packages (`requirements.txt` 
 
 ## 6 Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The real-number model, the logic bench, the reset test, the logic flow and the datasheet target are not built yet, so the run ends SIGNOFF OPEN at best. The list also holds the step of trim bit 3 at the cold crossings (4.05% at most), the code-noise bench, the CI time, and the records made before the redesign.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The real-number model, the logic bench, the reset test, the logic flow and the datasheet target are not built yet, so the run ends SIGNOFF OPEN at best. The list also holds the rows of the trim ladder that the crossings and mismatch leave with no margin (the step of bit 3 at the cold crossings, 4.05% at most; no spare code at two fast crossings; the spread from mismatch), the run with the trim one code low, and the CI time.
