@@ -10,6 +10,12 @@ noise : code noise of one conversion, estimate from .noise
 
 * KLU breaks .noise
 .option sparse
+* At slow_cold the operating point of the powered networks needed the
+* transient fallback. 1 Tohm from every node to ground lets gmin stepping
+* converge; its noise current is 4kT/R, and the pole it makes with the
+* 2 pF nodes sits near 0.1 Hz, below the 1 kHz where every figure starts.
+* At tt the figures are the same with it to five digits.
+.option rshunt=1e12
 
 * ------------------------------------------------------------------ supplies
 * The cell and ramp networks stay unpowered while the comparator's trip
