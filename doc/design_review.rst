@@ -196,8 +196,10 @@ rows of section 5 give the measurement faults of V2 and V4 one by one.
        there (``doc/notes/trim-reach-slack.md``). The channel converts all
        sixteen levels at those two crossings (0.450 and 0.493 LSB).
      - ``make crossings`` (doc/records/crossings.md), the trim rows at both
-       temperature ends of every locked corner (row
-       ``trim_full_scale_temperature_ends``) and ``trim_largest_step``.
+       temperature ends of every locked corner (``trim_full_scale`` at the
+       corner's own temperature, ``trim_full_scale_hot_end`` and
+       ``trim_full_scale_cold_end`` at the other) and
+       ``trim_largest_step``.
        Notes: doc/notes/bias_ref.md sections 3 and 4, doc/notes/ramp_gen.md
        sections 4 and 5.
    * - V2
