@@ -25,37 +25,37 @@ The leaves are hand-written SPICE subcircuits in `spice/`, the top `spice/corvid
 The reference is a beta multiplier with a wide pair (W/L 42, K 16) near the bottom of moderate inversion, where the ramp's temperature coefficient is close to zero, with cascodes that keep it off the supply and a charge kick from `en` for a fast start. The trim DAC has three cascoded mirror stages with one ratio per bit, about 1.04 per code over a span of 1.79, so that the untrimmed full scale of every crossing of process, passives, supply and temperature (0.570 to 0.978 V at code 0, from `make crossings`) falls within 2% of 1 V at a code from 1 to 14. The design notes in `doc/notes/` give the reasons and the failures met on the way.
 ## 2 Results
 
-The figures below come from one `.ci/run` (`make check`) on a clean clone of commit 3e305c9, on 2026-12-21, with other simulations sharing the machine. In every channel bench `ramp_gen` is its extraction (capacitance only) and the other blocks are transistor netlists with estimated wire loads; signoff's own table, which labels these rows schematic, is kept in `doc/records/corners.md`. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs). That run ended SIGNOFF FAIL on two rows, the trim full scale at slow_cold and the ramp deviation at slow_cold, and both are mended in later commits, as the last two lines of the table say.
+The figures below come from one `.ci/run` (`make check`) on a clean clone of commit b66aee7, on 2026-12-21, alone on the machine. In every channel bench and in `wakeup`, `ramp_linearity` and `noise` the ramp core `ramp_gen` is its extraction (capacitance only), with its parallel units merged into one instance each (`python/corvid_ramp/netlist.py`), and the other blocks are transistor netlists; signoff's own table, which labels every row schematic, is kept in `doc/records/corners.md`. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs). `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN (19 of 28 items), every failure being on `signoff/pending`, and `signoff run signoff/ramp_gen.toml` ended SIGNOFF PASS.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| wake-up, en to a settled ramp with all comparators biased (ns) | at most 200 | 137.2 | 116.6 | 165.0 | met |
-| ramp deviation from its best-fit line, 0.5 to 1.5 V (mV) | at most 2 (stretch 1) | | | | not measured, see below |
-| code error after offset calibration and channel fit (LSB) | at most 1.5 | 0.288 | 0.488 | 0.459 | met |
-| code error with mismatch, seeds 1 to 3 at tt (LSB) | at most 1.5 | 0.715, 0.475, 0.220 | | | met |
-| cells converted in the sixteen-level run | at least 16 | 16 | 16 | 16 | met |
+| wake-up, en to a settled ramp with all comparators biased (ns) | at most 200 | 119.1 | 156.5 | 164.8 | met, extracted ramp |
+| ramp deviation from its best-fit line, 0.5 to 1.5 V (mV) | at most 2 (stretch 1) | 0.264 | 0.713 | 0.130 | met, extracted ramp |
+| code error after offset calibration and channel fit (LSB) | at most 1.5 | 0.501 | 0.444 | 0.463 | met, extracted ramp |
+| code error with mismatch, seeds 1 to 3 at tt (LSB) | at most 1.5 | 0.549, 0.721, 0.682 | | | met, extracted ramp |
+| cells converted in the sixteen-level run | at least 16 | 16 | 16 | 16 | met, extracted ramp |
 | comparator offset sigma, 30 seeds (mV) | at most 5 | 3.11 | | | met, schematic |
-| active power on avdd over the count (mW) | at most 2.8 | 1.78 | | | met |
-| powered-down avdd current (uA) | at most 1 | | | 0.048 | met |
-| typical conversion, every cell at 0.75 V, before calibration (LSB from 64) | at most 4 | 2 | | | met |
-| trim full-scale error at the chosen code (%) | at most 2 | 1.03 | 2.02 | 0.48 | missed at slow_cold, see below |
-| trim full-scale error at -40 and 125 C (%) | at most 2 | 0.11, 0.80 | 2.02, 1.84 | 1.31, 0.48 | missed at slow_cold, -40 C |
-| largest trim step (%) | at most 4 | 3.98 | 3.97 | 3.99 | met |
-| trim reach from code 8 (%) | at least 15 | 26.7 | 26.7 | 26.6 | met |
+| active power on avdd over the count (mW) | at most 2.8 | 1.78 | | | met, extracted ramp |
+| powered-down avdd current (uA) | at most 1 | | | 0.048 | met, extracted ramp |
+| typical conversion, every cell at 0.75 V, before calibration (LSB from 64) | at most 4 | 1 | | | met, extracted ramp |
+| trim full-scale error at the chosen code (%) | at most 2 | 0.57 (code 8) | 1.43 (code 14) | 0.14 (code 1) | met, extracted ramp |
+| trim full-scale error at the other temperature end (%) | at most 2 | 0.49 (-40 C), 0.46 (125 C) | 1.49 (125 C) | 1.93 (-40 C) | met, extracted ramp |
+| largest trim step (%) | at most 4 | 3.97 | 3.97 | 3.98 | met, schematic ramp on the stand-in load |
+| trim reach from code 8 (%) | at least 15 | 26.7 | 26.7 | 26.6 | met, schematic ramp on the stand-in load |
 | comparator delay spread over 0.5 to 1.5 V (ns) | at most 0.4 | 0.041 | 0.021 | 0.095 | met, schematic |
-| ramp loop phase margin (deg) | at least 60 | 75.1 | 81.2 | 68.2 | met |
+| ramp loop phase margin (deg) | at least 60 | 75.1 | 81.2 | 68.2 | met, extracted ramp |
 | reference start-up (ns) | at most 200 | 103.9 | 93.8 | 116.4 | met, schematic |
 | held step's residual from a line (LSB) | at most 0.1 | 0.014 | 0.018 | 0.014 | met, schematic |
 | eoc held after a 20 ns en pulse (ns to the end of the run) | at least 10 | 16.9 | | | met |
 | cells converted with the trim one code low | at least 16 | 15 | 15 | 15 | missed, open in `signoff/pending` |
-| code noise, an estimate from .noise (LSB rms) | stretch, at most 0.5 | | | | not measured: the bench names devices the redesign removed |
+| code noise, an estimate from .noise (LSB rms) | stretch, at most 0.5 | 0.352 | 0.298 | 0.373 | met, extracted ramp |
 | ramp_gen alone, drawn and extracted: ramp deviation (mV) | at most 2 | 0.792 | 0.193 | 1.650 | met, extracted |
 | ramp_gen: KLayout DRC, LVS, Cint plates fault | zero errors, match, caught | | | | met (SIGNOFF PASS) |
 | model agreement, logic bench, reset test, logic flow | | | | | not built, open in `signoff/pending` |
 
-At slow_cold the trim sweep, which runs on the schematic ramp, chose code 14, and on the extracted ramp with its real load that code gave 0.9798 V (2.02%). The trim bench now also runs the code on the other side of 1 V on the real load when the chosen one is more than 1.5% away, and keeps the nearer. `ramp_linearity` at slow_cold did not finish within signoff's 30 minutes on the shared machine, so the channel benches now have 60. In a second clean-clone run of the mended commit (4906162), read while it was still running, the trim bench chose code 15 at slow_cold with 1.84% (1.84% also at 125 C), and `ramp_linearity` at slow_cold finished with 0.733 mV. Code 15 leaves no spare code at that corner on the extracted ramp. That run's `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN, every failure being on `signoff/pending`, after 2052 s for its rows, `signoff/ramp_gen.toml` ended SIGNOFF PASS, and the whole `.ci/run` passed in 2267 s of wall time and 14707 s of CPU.
+The whole `.ci/run` took 1516 s of wall time and 9073 s of CPU (user and sys), against an aim of 30 minutes and 120 CPU-minutes: the wall time is met, the CPU time (151 minutes) is not. The conversion benches take 4245 s of it, `ramp_linearity` 1429 s and the trim runs 1499 s; `doc/notes/conversion-cost.md` gives the cuts made and what is left.
 
-The whole `.ci/run` took 3278 s of wall time and 14721 s of CPU (user and sys), with the mismatch and crossing records running beside it, against an aim of 30 minutes and 120 CPU-minutes. Most of the time goes to the channel benches with the extracted ramp, whose 402 extracted devices make each channel transient about twice as slow as on the schematic.
+Outside CI, `make crossings` ran every block's shortest bench and the trim bench at the 32 crossings of process, passives, supply and temperature, and the channel at the two crossings with the largest untrimmed error (schematic, circuits of commit 3e1f03f, `doc/records/crossings.md`). Every row is met there except a spare trim code at the fast end: at ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within the 2% of the trim row), and the channel converts all sixteen levels at both (0.450 and 0.493 LSB). `doc/notes/trim-reach-slack.md` explains why the ladder's reach leaves so little margin.
 
 ## 3 Records outside CI
 

@@ -38,3 +38,15 @@ With `ramp_gen` taken from its extraction, the clean-clone run of 4906162 spent 
 - end the wake-up run at 0.7 us instead of 1.3 us: in the 1.3 us runs of 4906162 the ramp and `vbp_cmp` moved by under 2 uV from 500 to 600 ns to the last 100 ns.
 
 The CPU time of one run depends on what else the machine runs: the same merged sixteen-level deck took 128 s alone, 196 s with eight copies at once, 200 s with four and 215 s with two at a later time.
+
+## 4 Measured on a clean clone
+
+| commit | wall (s) | CPU, user and sys (s) | what changed |
+|---|---|---|---|
+| 4906162 | 2267 | 14707 | the first run with the extracted ramp in every channel bench |
+| 01a64e3 | 1644 | 10463 | the cuts of section 3, the noise bench measuring, trim decks at vramp0 = 0.45 V |
+| b66aee7 | 1516 | 9073 | the temperature-end trim rows no longer repeat a corner's own temperature (two trim runs fewer) |
+
+Each is `.ci/run` on a fresh clone with an empty HOME, alone on the 8-core machine, timed with `/usr/bin/time`. In the run of b66aee7 the conversion benches took 4245 s of CPU (three corners and three mismatch samples), `ramp_linearity` 1429 s, the seven trim runs 1499 s, `typical` 263 s, `wakeup` 301 s and `noise` 217 s. One sixteen-level run with the extracted ramp took 185 s of CPU at tt and 404 s at slow_cold there, against 128 s at tt when it ran alone, so about a third of the CPU time is the machine running eight simulations at once.
+
+The aim is 30 minutes and 120 CPU-minutes. The wall time is met (25.3 minutes); the CPU time, 151 minutes, is not. What is left is mostly runs that the rows ask for: each conversion bench needs a search run, a second offset run, the sixteen levels and, at the nominal corners, the run one trim code low, and `ramp_linearity` repeats the search and the sixteen levels because benches share no results.
