@@ -22,7 +22,7 @@ corvid-ramp is a duty-cycled Wilkinson (single-slope) conversion channel for IHP
 
 The leaves are hand-written SPICE subcircuits in `spice/`, the top `spice/corvid_ramp.spice` wires them with estimated wire loads, and the logic in `rtl/` runs inside ngspice through d_cosim (Verilator). The ramp core (`ramp_gen`) is drawn by `layout/ramp.py`, and every channel bench simulates its extraction (capacitance only).
 
-The reference is a beta multiplier with a wide pair (W/L 42, K 16) near the bottom of moderate inversion, where the ramp's temperature coefficient is close to zero, with cascodes that keep it off the supply and a charge kick from `en` for a fast start. The trim DAC has three cascoded mirror stages with one ratio per bit, about 1.04 per code over a span of 1.79, so that the untrimmed full scale of every crossing of process, passives, supply and temperature (0.574 to 0.984 V at code 0, from `make crossings`) falls within 2% of 1 V, at a code from 1 to 14 everywhere but at two fast crossings, which take code 0. The design notes in `doc/notes/` give the reasons and the failures met on the way.
+The reference is a beta multiplier with a wide pair (W/L 42, K 16) near the bottom of moderate inversion, where the ramp's temperature coefficient is close to zero, with cascodes that keep it off the supply and a charge kick from `en` for a fast start. The trim DAC has three cascoded mirror stages with one ratio per bit, about 1.04 per code over a span of 1.79, so that the untrimmed full scale of every crossing of process, passives, supply and temperature (0.574 to 0.984 V at code 0, from `make crossings`, schematic, circuits of commit 3e1f03f) falls within 2% of 1 V, at a code from 1 to 14 everywhere but at two fast crossings, which take code 0. The design notes in `doc/notes/` give the reasons and the failures met on the way.
 ## 2 Results
 
 The figures below come from one `.ci/run` (`make check`) on a clean clone of commit b66aee7, on 2026-12-21, alone on the machine. In every channel bench and in `wakeup`, `ramp_linearity` and `noise` the ramp core `ramp_gen` is its extraction (capacitance only), with its parallel units merged into one instance each (`python/corvid_ramp/netlist.py`), and the other blocks are transistor netlists; signoff's own table, which labels every row schematic, is kept in `doc/records/corners.md`. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs). `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN (19 of 28 items), every failure being on `signoff/pending`, and `signoff run signoff/ramp_gen.toml` ended SIGNOFF PASS.

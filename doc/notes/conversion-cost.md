@@ -31,13 +31,13 @@ Figures are from `signoff sim signoff/corvid_ramp.toml conversion` on the schema
 
 With `ramp_gen` taken from its extraction, the clean-clone run of 4906162 spent 14707 s of CPU on `.ci/run`, 6929 s of it in the six conversion benches (three corners and three mismatch samples), 2649 s in the nine trim runs, 2414 s in `ramp_linearity` and 1334 s in a noise bench that measured nothing. Magic writes every unit of the DAC and mirror arrays as its own transistor, 404 in all against 59 transistor instances in the schematic, and a full-channel transient cost about 1.7 times what it cost on the schematic. The benches now:
 
-- merge the extracted units that share all four nodes and every geometry value into one instance with `m` (`python/corvid_ramp/netlist.py`), leaving out the dummies whose terminals are one node: 404 transistors of `ramp_gen` become 65. A sixteen-level run at tt then gave the same 16 codes as the unmerged netlist, a ramp within 1 uV of it over the count, and took 128 s of CPU instead of 194 s (the two run side by side). With mismatch the kit draws dW and dL once for a merged group rather than once per unit, which overstates their share; delvto and factuo are drawn with sigma / sqrt(m W L) as for the units averaged.
+- merge the extracted units that share all four nodes and every geometry value into one instance with `m` (`python/corvid_ramp/netlist.py`), leaving out the dummies whose terminals are one node: 404 transistors of `ramp_gen` become 65. A sixteen-level run at tt then gave the same 16 codes as the unmerged netlist, a ramp within 1 uV of it over the count, and took 128 s of CPU instead of 194 s (the two run side by side by hand, on the tt sixteen-level deck and leaf netlist of the clean-clone run of 4906162, extracted ramp). With mismatch the kit draws dW and dL once for a merged group rather than once per unit, which overstates their share; delvto and factuo are drawn with sigma / sqrt(m W L) as for the units averaged.
 - take the search run at the chosen trim code as the first of the two offset runs, so each conversion bench makes one channel run fewer;
 - start the trim search at a nominal corner from the stand-in sweep of `benches/trim.sp` with the same ramp netlist (about 40 s), and use its full scales as the ratios between codes, so that slow_cold needs two search runs instead of three and fast_hot one instead of two;
 - run the kick check, which no row reads, as the record `make records-kick` outside CI;
 - end the wake-up run at 0.7 us instead of 1.3 us: in the 1.3 us runs of 4906162 the ramp and `vbp_cmp` moved by under 2 uV from 500 to 600 ns to the last 100 ns.
 
-The CPU time of one run depends on what else the machine runs: the same merged sixteen-level deck took 128 s alone, 196 s with eight copies at once, 200 s with four and 215 s with two at a later time.
+The CPU time of one run depends on what else the machine runs: the same merged sixteen-level deck, run by hand, took 128 s alone, 196 s with eight copies at once, 200 s with four and 215 s with two at a later time.
 
 ## 4 Measured on a clean clone
 

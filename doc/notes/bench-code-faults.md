@@ -1,0 +1,17 @@
+# Faults of the bench and record code met while cutting CI time
+
+## 1 The merge reordered the instances
+
+The first merge of parallel transistors (`python/corvid_ramp/netlist.py`) wrote every transistor group at the end of its subcircuit. Nothing merged in the schematic netlists, but their instances came out in another order, and the `dvdd_absent` record then failed at slow_cold: the operating point of the `dvdd_present` run needed the transient fallback, which the benches refuse (`make records-shifters` at commit 3e1f03f, schematic). The same deck with the original order converged by gmin stepping. The merge now writes each group where its first unit stood, so a netlist with nothing to merge keeps its order (checked on the slow_cold netlist of that run: 140 transistors in, 140 out, same order), and the record ran through at commit 4f0c40e.
+
+## 2 The iramp probe still used the old search
+
+`records_iramp.py` unpacked the trim search as a (code, full scale) pair and called a centring function that the search had replaced, so `make records-iramp` stopped with a TypeError at both corners. It now takes the search's setting (code and centred vramp0) and prints its report; the record ran at commit d87e5be.
+
+## 3 The crossings record misread three cases
+
+- A trim run that printed every figure but missed the spare-code row (signoff sim exits with 1) was listed as a failed run, and left out of the choice of the crossings where the channel is converted, so the conversion ran at the third and fourth largest untrimmed errors. Such a run now shows its figures and the missed row, and counts in that choice.
+- The storage bench's figures were listed by names it no longer prints (`pedestal_spread_mv`), so every storage crossing read as failed once the record checked for every figure. It now lists `step_spread_mv`, `step_residual_lsb` and `droop_mv`.
+- The record's opening still said that the trim and storage runs predated the bias_ref clamps; every run of the present record is of one commit (3e1f03f), and it says so.
+
+The record in `doc/records/crossings.md` was written again from the same runs after these changes (`make crossings`, which reused every run of commit 3e1f03f and ran the two conversion crossings that the choice now gives).
