@@ -380,3 +380,20 @@ signoff/corvid_ramp.toml conversion --corner tt --samples 2`` at commit
      - The trim decks and the channel's trim search run at vramp0 = 0.45 V.
      - ``trim`` at every corner and ``make crossings``;
        ``doc/notes/trim-vramp0.md``.
+   * - B15
+     - Under a mismatch seed the trim bench took its code and error from
+       real-load decks, which draw their devices in another order than the
+       sweep, so the printed code and error were not those of one die
+       (sample 2 of ``trim --corner tt --samples 5`` at commit a431ad7:
+       1.045 V at code 9 on the sweep, 0.998 V on the real load).
+       Its own sweeps showed every sample with a step above 4% (4.06 to
+       4.69% at tt), and at the two extreme crossings two of the five dice
+       outside the reach of trim_full_scale (+2.81% at code 0, -4.51% at
+       code 15).
+     - misleads trim figures under mismatch; trim full scale over the
+       stated range with mismatch is missed
+     - A mismatch sample prints its sweep alone: every code, the largest
+       step, the nearest code and its error on the stand-in load. The
+       ladder's limits are open in ``signoff/pending``; no ladder of 16
+       codes holds them against the kit's passive spread and mismatch.
+     - ``tests/test_trim.py``; ``doc/notes/trim-ladder-limits.md``.

@@ -9,6 +9,11 @@ then run with the netlist signoff gives (the extracted ramp once it is
 drawn) in benches/trim_load.sp, where the ramp carries its sixteen comparators
 and held cells at the sixteen levels, each firing as the ramp passes it, so
 the full scale of the figure comes from the ramp on its real load. The bench prints the sweep's difference from it at that code.
+
+Under a mismatch seed the two decks draw their devices in another order, so
+the real-load runs would be other dice than the sweep. A sample therefore
+prints only what its own sweep gives: every code's full scale, the largest
+step, the nearest code and its error on the stand-in load.
 """
 import copy
 import os
@@ -79,9 +84,38 @@ def loaded_scale(corner, code):
     return rampfit.full_scale(slope)
 
 
+def nearest(scales):
+    """The code whose full scale lies nearest 1 V."""
+    return min(range(len(scales)), key=lambda code: error_pct(scales[code]))
+
+
+def sweep_report(scales):
+    """Lines that one sweep gives on its own: every code, step and reach."""
+    lines = [f"fs_code{index} = {value:.5f}" for index, value in enumerate(scales)]
+    steps = [scales[index + 1] / scales[index] for index in range(CODES - 1)]
+    reach = 100 * min(abs(scales[8] - scales[0]), abs(scales[15] - scales[8])) / scales[8]
+    lines += [f"largest_step_pct = {100 * (max(steps) - 1):.3f}",
+              f"reach_pct = {reach:.3f}",
+              f"untrimmed_error_pct = {100 * (scales[8] - 1):.3f}"]
+    return lines
+
+
+def sample_report(scales):
+    """A mismatch sample: its sweep alone, one die on the stand-in load."""
+    code = nearest(scales)
+    return sweep_report(scales) + [f"trim_code = {code}",
+                                   f"fs_standin_v = {scales[code]:.5f}",
+                                   f"sweep_error_pct = {error_pct(scales[code]):.4f}"]
+
+
 def main():
     corner = channel.Corner()
     scales, code = sweep(corner)
+    if corner.seed is not None:
+        print("mismatch sample: the real-load decks would draw other devices, "
+              "so only the sweep is reported", file=sys.stderr)
+        print("\n".join(sample_report(scales)))
+        return 0
 
     # The sweep's ramp is the schematic, so where it leaves the chosen code
     # far from 1 V the neighbour on the other side is run on the real load too.
@@ -92,18 +126,12 @@ def main():
         if error_pct(other) < error_pct(loaded):
             code, loaded = neighbour, other
 
-    for index, value in enumerate(scales):
-        print(f"fs_code{index} = {value:.5f}")
-    steps = [scales[index + 1] / scales[index] for index in range(CODES - 1)]
-    reach = 100 * min(abs(scales[8] - scales[0]), abs(scales[15] - scales[8])) / scales[8]
-    print(f"largest_step_pct = {100 * (max(steps) - 1):.3f}")
+    print("\n".join(sweep_report(scales)))
     print(f"trim_code = {code}")
     print(f"fs_standin_v = {scales[code]:.5f}")
     print(f"full_scale_v = {loaded:.5f}")
     print(f"standin_difference_pct = {100 * (scales[code] / loaded - 1):.3f}")
     print(f"fs_error_pct = {error_pct(loaded):.4f}")
-    print(f"reach_pct = {reach:.3f}")
-    print(f"untrimmed_error_pct = {100 * (scales[8] - 1):.3f}")
     return 0
 
 

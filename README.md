@@ -55,7 +55,7 @@ The figures below come from one `.ci/run` (`make check`) on a clean clone of com
 
 The whole `.ci/run` took 1516 s of wall time and 9073 s of CPU (user and sys), against an aim of 30 minutes and 120 CPU-minutes: the wall time is met, the CPU time (151 minutes) is not. The conversion benches take 4245 s of it, `ramp_linearity` 1429 s and the trim runs 1499 s; `doc/notes/conversion-cost.md` gives the cuts made and what is left.
 
-Outside CI, `make crossings` ran every block's shortest bench and the trim bench at the 32 crossings of process, passives, supply and temperature, and the channel at the two crossings with the largest untrimmed error (schematic, circuits of commit 3e1f03f, `doc/records/crossings.md`). Every row is met there except a spare trim code at the fast end: at ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within the 2% of the trim row), and the channel converts all sixteen levels at both (0.450 and 0.493 LSB). `doc/notes/trim-reach-slack.md` explains why the ladder's reach leaves so little margin.
+Outside CI, `make crossings` ran every block's shortest bench and the trim bench at the 32 crossings of process, passives, supply and temperature, and the channel at the two crossings with the largest untrimmed error (schematic, circuits of commit 3e1f03f, `doc/records/crossings.md`). Every row is met there except a spare trim code at the fast end: at ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within the 2% of the trim row), and the channel converts all sixteen levels at both (0.450 and 0.493 LSB). `doc/notes/trim-reach-slack.md` explains why the ladder's reach leaves so little margin. With device mismatch it is not enough: five samples of the trim sweep at tt move the untrimmed full scale with a sigma of 3.5% and each has a step above 4% (4.06 to 4.69%), and of the same five dice one lies outside the reach of the trim row at ff, bcs, 3.63 V, -40 C (+2.81% at code 0) and another at ss, wcs, 2.97 V, -40 C (-4.51% at code 15) (`signoff sim` of the trim bench with `--samples 5`, commit a431ad7, schematic ramp on the stand-in load). `doc/notes/trim-ladder-limits.md` works out why sixteen codes cannot hold the kit's passive spread with mismatch.
 
 ## 3 Records outside CI
 
@@ -119,4 +119,4 @@ which is what `.ci/run` calls after installing its packages (`requirements.txt` 
 
 ## 6 Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The real-number model, the logic bench, the reset test, the logic flow and the datasheet target are not built yet, so the run ends SIGNOFF OPEN at best. The list also holds the rows of the trim ladder that the crossings and mismatch leave with no margin (the step of bit 3 at the cold crossings, 4.05% at most; no spare code at two fast crossings; the spread from mismatch), the run with the trim one code low, and the CI time.
+Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The real-number model, the logic bench, the reset test, the logic flow and the datasheet target are not built yet, so the run ends SIGNOFF OPEN at best. The list also holds the rows of the trim ladder that the crossings and mismatch leave with no margin (the step of bit 3 at the cold crossings, 4.05% at most; no spare code at two fast crossings; the spread from mismatch, which puts two of five dice outside the trim row's reach at the extreme crossings), the run with the trim one code low, and the CI time. Each has been tried three times or shown out of reach by its arithmetic (`doc/notes/trim-ladder-limits.md`, `doc/notes/conversion-cost.md`); they stay listed, with their best figures, until the rest of the specification is built.

@@ -7,3 +7,5 @@ Over the 32 crossings of `make crossings` at commit 3e1f03f (schematic, trim dec
 Moving the window cannot give both ends a useful margin. A 0.5% lower gain (Cint 0.5% larger) would leave about 0.2% at each end of the schematic crossings, while the extracted ramp runs about 0.25% slower than the schematic (channel search at slow_cold, code 14: 0.9843 V extracted at vramp0 = 0.44 V, 0.9883 V schematic at 0.45 V; vramp0 adds 0.15% per 10 mV), and device mismatch alone moves the untrimmed ramp by -2.9% to +5.1% at tt (`doc/notes/untrimmed-ramp-mismatch.md`). A spare code at both ends in every case would need either a smaller untrimmed spread (the passives' corners make most of it) or a span above 1.79, which with 16 codes means steps above 4% and a half-step residual above 2%.
 
 The crossing rows that miss a spare code stay listed in `signoff/pending`. Attempts recorded so far: the first ladder (reach 0.748 to 1.29, `doc/notes/bias_ref.md`), the redesigned reference and ladder (span 1.79, `doc/design_review.rst` V1), and the trim decks moved to the channel's vramp0 (`doc/notes/trim-vramp0.md`), which moved the miss from the slow end of the extracted ramp to the fast end of the crossings.
+
+`doc/notes/trim-ladder-limits.md` works out the whole budget of the sixteen codes, with the step of bit 3, the run with the trim one code low, and the same mismatch samples run at the two extreme crossings, where two of five dice miss trim_full_scale at one of them.
