@@ -12,20 +12,16 @@ def figures(lines):
     return dict((name.strip(), float(value)) for name, value in (line.split("=") for line in lines))
 
 
-def test_sample_takes_the_nearest_code_of_its_own_sweep():
-    found = figures(trim.sample_report(SCALES))
+def test_sample_reports_its_own_sweep_at_the_chosen_code():
+    found = figures(trim.sample_report(SCALES, 8))
     assert found["trim_code"] == 8
+    assert found["fs_standin_v"] == 1.00435
     assert abs(found["sweep_error_pct"] - 0.435) < 1e-9
     assert abs(found["largest_step_pct"] - 4.687) < 1e-3
 
 
 def test_sample_prints_no_real_load_figure():
-    names = figures(trim.sample_report(SCALES))
+    names = figures(trim.sample_report(SCALES, 8))
     assert "full_scale_v" not in names
     assert "fs_error_pct" not in names
     assert "standin_difference_pct" not in names
-
-
-def test_nearest_code_either_side_of_one_volt():
-    assert trim.nearest([0.97, 1.02, 1.06]) == 1
-    assert trim.nearest([0.97, 1.04, 1.08]) == 0

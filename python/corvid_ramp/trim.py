@@ -84,11 +84,6 @@ def loaded_scale(corner, code):
     return rampfit.full_scale(slope)
 
 
-def nearest(scales):
-    """The code whose full scale lies nearest 1 V."""
-    return min(range(len(scales)), key=lambda code: error_pct(scales[code]))
-
-
 def sweep_report(scales):
     """Lines that one sweep gives on its own: every code, step and reach."""
     lines = [f"fs_code{index} = {value:.5f}" for index, value in enumerate(scales)]
@@ -100,9 +95,11 @@ def sweep_report(scales):
     return lines
 
 
-def sample_report(scales):
-    """A mismatch sample: its sweep alone, one die on the stand-in load."""
-    code = nearest(scales)
+def sample_report(scales, code):
+    """A mismatch sample: its sweep alone, one die on the stand-in load.
+
+    code is the sweep's own choice, the code nearest 1 V.
+    """
     return sweep_report(scales) + [f"trim_code = {code}",
                                    f"fs_standin_v = {scales[code]:.5f}",
                                    f"sweep_error_pct = {error_pct(scales[code]):.4f}"]
@@ -114,7 +111,7 @@ def main():
     if corner.seed is not None:
         print("mismatch sample: the real-load decks would draw other devices, "
               "so only the sweep is reported", file=sys.stderr)
-        print("\n".join(sample_report(scales)))
+        print("\n".join(sample_report(scales, code)))
         return 0
 
     # The sweep's ramp is the schematic, so where it leaves the chosen code
