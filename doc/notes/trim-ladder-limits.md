@@ -24,7 +24,7 @@ Device mismatch moves both the untrimmed slope and the steps, and by far more th
 | 4 | +0.76% | 8 | +0.44% | 4.69% (3 to 4) |
 | 5 | +3.80% | 7 | -0.57% | 4.06% (7 to 8) |
 
-Every sample has a step above 4%, so the half-step residual of some dice can exceed 2% wherever their untrimmed slope falls. The untrimmed slope moves with a sigma of 3.5% over the five samples; the reference alone gives 1.9% (iramp_ua 5.35 to 5.68 over ten samples of `signoff sim signoff/corvid_ramp.toml startup --corner tt --samples 10`), and the DAC's unit mirrors the rest.
+Every sample has a step above 4%, so the half-step residual of some dice can exceed 2% wherever their untrimmed slope falls. The untrimmed slope moves with a sigma of 3.5% over the five samples; the reference alone gives 1.9% (iramp_ua 5.35 to 5.68 over ten samples of `signoff sim signoff/corvid_ramp.toml startup --corner tt --samples 10`), and the rest of the ramp, mostly the DAC's unit mirrors, about 3.0%.
 
 The same five samples at the two extreme crossings (`signoff sim crossings/crossings.toml trim --samples 5` at ff, bcs, 3.63 V, -40 C and at ss, wcs, 2.97 V, -40 C, schematic, commit a431ad7):
 
