@@ -15,3 +15,7 @@ The first merge of parallel transistors (`python/corvid_ramp/netlist.py`) wrote 
 - The record's opening still said that the trim and storage runs predated the bias_ref clamps; every run of the present record is of one commit (3e1f03f), and it says so.
 
 The record in `doc/records/crossings.md` was written again from the same runs after these changes (`make crossings`, which reused every run of commit 3e1f03f and ran the two conversion crossings that the choice now gives).
+
+## 4 The trim bench mixed dice under mismatch
+
+Under a mismatch seed the trim bench took its chosen code and error from the real-load decks (`benches/trim_load.sp`), which draw their devices in another order than the sweep deck, so its printed code and error were not one die's: sample 2 of `signoff sim signoff/corvid_ramp.toml trim --corner tt --samples 5` at commit a431ad7 gave 1.045 V at code 9 on the sweep and 0.998 V on the real load, a difference of 4.7% against 0.25% without mismatch. No row judges the trim bench's samples, so no check was passed by it. A sample now prints its own sweep only (every code, the largest step, the sweep's chosen code and its error on the stand-in load), checked by `tests/test_trim.py`; the same command at commit 414ab40 gave codes 8 to 10 and sweep errors of 0.709 to 1.547% for two samples.

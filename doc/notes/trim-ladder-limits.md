@@ -24,7 +24,7 @@ Device mismatch moves both the untrimmed slope and the steps, and by far more th
 | 4 | +0.76% | 8 | +0.44% | 4.69% (3 to 4) |
 | 5 | +3.80% | 7 | -0.57% | 4.06% (7 to 8) |
 
-Every sample has a step above 4%, so the half-step residual of some dice can exceed 2% wherever their untrimmed slope falls. The untrimmed slope moves with a sigma of 3.5% over the five samples; the reference alone gives 1.9% (iramp_ua 5.35 to 5.68 over ten samples of `signoff sim signoff/corvid_ramp.toml startup --corner tt --samples 10`), and the rest of the ramp, mostly the DAC's unit mirrors, about 3.0%.
+Every sample has a step above 4%, so the half-step residual of some dice can exceed 2% wherever their untrimmed slope falls. The untrimmed slope moves with a sigma of 3.5% over the five samples; the reference alone gives 1.9% (iramp_ua 5.35 to 5.68 over ten samples of `signoff sim signoff/corvid_ramp.toml startup --corner tt --samples 10`, schematic, commit a431ad7), and the rest of the ramp, mostly the DAC's unit mirrors, about 3.0%.
 
 The same five samples at the two extreme crossings (`signoff sim crossings/crossings.toml trim --samples 5` at ff, bcs, 3.63 V, -40 C and at ss, wcs, 2.97 V, -40 C, schematic, commit a431ad7):
 
@@ -41,7 +41,7 @@ Quadrupling the area of every DAC unit and of the reference's PMOS mirror units 
 
 ## 5 Trim one code low
 
-With `vramp0` held, one code down slows the ramp by one step s, and every code grows by the factor 1 + s about the ramp's start. At a full scale of F volts the sixteen levels (0.52 to 1.48 V) span 245.8 / F codes, and the lowest cell keeps at least 2 codes of clearance, so the top cell reads at least (2 + 245.8 / F)(1 + s) codes in that run and must stay under about 254. With s = 3.97% that needs F above 1.014, a full scale 1.4 to 2% high, which the trim search gives only by chance and the centring of 1.0 V at 127.5 never does (it leaves about 4.6 codes at each end, so the top cell reads about 260). With F = 1 the step would have to be under 2.5% with the lowest cell at 2 codes, and under 1.4% with the centring; 15 steps of 2.5% span 1.45, against the 1.714 that the crossings need. Re-centring `vramp0` for the lower code, as a calibration after a trim change would, does not save it either: 1.0 V then reads 127.5 and the top cell 127.5 + 122.9 / F', where F' is the lower code's full scale, that is 127.5 + 127.8 / F with F the chosen code's full scale. The top cell stays under about 254 codes only where F is above about 1.01, and at tt, where the trim bench gives F = 0.9943 V at code 8 (commit a431ad7), it reads 256.0. The row has been run on three designs and converted 15 of 16 in each run: the first ladder (steps of 3.6%, commit d0806d4), the redesigned reference and ladder (3.97%, commit 4906162) and the trim decks and search at vramp0 = 0.45 V (clean-clone runs of b66aee7 and a431ad7).
+With `vramp0` held, one code down slows the ramp by one step s, and every code grows by the factor 1 + s about the ramp's start. At a full scale of F volts the sixteen levels (0.52 to 1.48 V) span 245.8 / F codes, and the lowest cell keeps at least 2 codes of clearance, so the top cell reads at least (2 + 245.8 / F)(1 + s) codes in that run and must stay under about 254. With s = 3.97% that needs F above 1.014, a full scale 1.4 to 2% high, which the trim search gives only by chance and the centring of 1.0 V at 127.5 never does (it leaves about 4.6 codes at each end, so the top cell reads about 260). With F = 1 the step would have to be under 2.5% with the lowest cell at 2 codes, and under 1.4% with the centring; 15 steps of 2.5% span 1.45, against the 1.714 that the crossings need. Re-centring `vramp0` for the lower code, as a calibration after a trim change would, does not save it either: 1.0 V then reads 127.5 and the top cell 127.5 + 122.9 / F', where F' is the lower code's full scale, that is 127.5 + 127.8 / F with F the chosen code's full scale. The top cell stays under about 254 codes only where F is above about 1.01, and at tt, where the trim bench gives F = 0.9943 V at code 8 (extracted ramp on its real load, commit a431ad7), it reads 256.0. The row has been run on three designs and converted 15 of 16 in each run: the first ladder (steps of 3.6%, commit d0806d4), the redesigned reference and ladder (3.97%, commit 4906162) and the trim decks and search at vramp0 = 0.45 V (clean-clone runs of b66aee7 and a431ad7).
 
 ## 6 What would meet them
 

@@ -42,4 +42,4 @@ Mismatch alone now moves the untrimmed ramp by -2.9% to +5.1%. At the extreme cr
 
 ## 3 Where the spread comes from
 
-Ten samples of the reference alone (`signoff sim signoff/corvid_ramp.toml startup --corner tt --samples 10`, commit a431ad7) move `iramp` from 5.35 to 5.68 uA, a sigma of 1.9%. Five samples of the trim bench's sweep at tt (`signoff sim signoff/corvid_ramp.toml trim --corner tt --samples 5`, same commit) move the code-8 full scale with a sigma of 3.5%, so the rest of the ramp, mostly the DAC's unit mirrors, gives about 3.0% and the reference 1.9%. A copy with four times the unit area in the DAC and the reference's PMOS mirrors brought the sigma to 2.0% on the schematic; `doc/notes/trim-ladder-limits.md` section 4 gives why it was not taken, and section 3 what these samples do at the extreme crossings.
+Ten samples of the reference alone (`signoff sim signoff/corvid_ramp.toml startup --corner tt --samples 10`, schematic, commit a431ad7) move `iramp` from 5.35 to 5.68 uA, a sigma of 1.9%. Five samples of the trim bench's sweep at tt (`signoff sim signoff/corvid_ramp.toml trim --corner tt --samples 5`, same commit, schematic ramp on the stand-in load) move the code-8 full scale with a sigma of 3.5%, so the rest of the ramp, mostly the DAC's unit mirrors, gives about 3.0% and the reference 1.9%. A copy with four times the unit area in the DAC and the reference's PMOS mirrors brought the sigma to 2.0% on the schematic; `doc/notes/trim-ladder-limits.md` section 4 gives why it was not taken, and section 3 what these samples do at the extreme crossings.
