@@ -23,7 +23,8 @@ export CORVID_JOBS ?= 4
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: all rtl typical check test signoff sizing crossings corners mismatch layout layout-figure model \
-        datasheet clean records records-storage records-shifters records-iramp records-kick
+        datasheet clean records records-storage records-shifters records-iramp records-kick \
+        logic-bench logic-reset logic-flow
 
 all: rtl
 
@@ -134,10 +135,39 @@ crossings: rtl
 corners: rtl
 	$(PYTHON) -m corvid_ramp.crossed_corners corners
 
-# ------------------------------------------------------------------ not built yet
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# ------------------------------------------------------------------ logic bench and reset test
+logic-bench:
+	$(PYTHON) -m corvid_ramp.logic_bench
+
+logic-reset:
+	$(PYTHON) -m corvid_ramp.logic_reset
+
+# the kit's OpenROAD flow, in build/flow/
+logic-flow:
+	$(PYTHON) flow/flow.py
+
+# ------------------------------------------------------------------ real-number model records
+# The model bench at tt (its own transistor run included), sixteen offset
+# samples and the noise estimate, then the records that the model makes.
+MODEL_RUNS := build/model
+
+model: rtl $(GDS)
+	rm -rf $(MODEL_RUNS) && mkdir -p $(MODEL_RUNS)
+	git describe --always --dirty > $(MODEL_RUNS)/commit
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUNS)/model
+	signoff sim -j 2 $(CONFIG) comparator_offset --corner tt --samples 16 --out $(MODEL_RUNS)/offsets
+	signoff sim $(CONFIG) noise --corner tt --out $(MODEL_RUNS)/noise
+	$(PYTHON) -m corvid_ramp.model_records $(MODEL_RUNS)
+
+# ------------------------------------------------------------------ datasheet
+# made from the last sign-off runs of both configurations; COMMIT names the
+# tree that they ran on
+RUN      ?= build/signoff/corvid_ramp
+CORE_RUN ?= build/signoff/ramp_gen
+COMMIT   ?= $(shell git describe --always --dirty)
+
+datasheet:
+	$(PYTHON) -m corvid_ramp.datasheet --run $(RUN) --core $(CORE_RUN) --commit $(COMMIT)
 
 clean:
 	rm -rf build

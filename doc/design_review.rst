@@ -59,7 +59,10 @@ The first review produced the nine findings below.
        sixteen levels with the trim one code low. That rerun converts 15 of
        16 cells, because one step of the ladder (3.6%) moves the 1.48 V cell
        by 9.6 LSB. It stays open as a row in ``signoff/pending``. Gray and
-       ``fired`` pytests exist. The logic-bench cases are pending.
+       ``fired`` pytests exist. The logic bench (``logic_bench``, row
+       ``logic_bench``) checks 8'h00 with ``fired`` set for a comparator high
+       before the count and 8'h80 with ``fired`` low for one that never
+       rises.
    * - R4
      - The 1.0 V offset run is quantised too, and its rounding is common to
        all cells, so the plan's code-error sum reached 1.75 LSB. Kicks of 16
@@ -151,17 +154,22 @@ The second review added the two cases below.
      - The bit-to-bit spread at each capture register, capture-clock skew
        included, must stay under 0.15 ns (0.12 LSB), and is entered in the
        code-error budget.
-     - ``logic_flow`` must measure that spread on the routed netlist at the
-       slow and fast corners. Pending, because the flow is not built yet.
+     - ``logic_flow`` measures that spread on the routed netlist at the
+       slow and fast Liberty corners with a 5% derate, and the row
+       ``gray_skew`` holds it at 0.15 ns or less. Every Gray bit is rebuilt
+       as one identical buffered tree after placement, and bit 7 travels
+       inverted so the preset word is a plain clear
+       (``doc/notes/logic-flow.md``).
    * - S2
      - With a short ``en`` pulse the old sequencer held ``eoc`` for one clock
        only, so a slower receiver could miss it.
      - degrades use
      - ``eoc`` rises at the end of the count and stays high through idle
        until the next accepted rising edge of ``en``.
-     - Every full-channel run uses a 20 ns ``en`` pulse, and ``typical``
-       prints ``eoc_high_ns`` (a goal of the configuration). The case in the
-       logic bench is pending with that bench.
+     - The logic bench drives a 20 ns ``en`` pulse and checks that ``eoc``
+       rises at the end of the count, stays high through 2.5 us of idle and
+       falls only when the next ``en`` is accepted (row ``logic_bench``). It
+       replaced the run-length figure that ``typical`` printed.
 
 4 Findings of the third review
 ==============================

@@ -260,12 +260,6 @@ class ChannelRun(AnalogRun):
                  for cell in range(codes.CELLS)]
         self.codes, self.fired, self.eoc_time = codes.read_channel(digital, words)
         self.count_open = self.eoc_time - COUNTS * CLOCK_PERIOD
-        self.eoc_falls = [time for time in digital.edges("eoc", rising=False)
-                          if time > self.eoc_time]
-
-    def eoc_held(self):
-        """eoc stayed high from its rise to the end of the run."""
-        return not self.eoc_falls
 
 
 def params(levels, vramp0=0.41, trim=8, stop=600e-9):

@@ -52,8 +52,6 @@ def main():
     print(f"worst_cell = {worst_cell}")
     print(f"code_error_lsb = {abs(worst_error):.3f}")
     print(f"active_power_mw = {power * 1e3:.4f}")
-    print(f"eoc_high_ns = {(run.time[-1] - run.eoc_time) * 1e9:.2f}"
-          if run.eoc_held() else "eoc_high_ns = 0")
     for line in channel.cpu_report():
         print(line)
     return 0
