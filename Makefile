@@ -120,9 +120,14 @@ records-kick: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run even when the first fails
+# The drawn core's configuration runs beside the channel's, whose slow
+# corners leave cores idle near their end; its report follows the channel's.
 signoff: rtl $(GDS)
-	signoff run $(SIGNOFF_FLAGS) $(CONFIG); status=$$?; signoff run $(SIGNOFF_FLAGS) $(CORE) && exit $$status
+	mkdir -p build
+	signoff run $(SIGNOFF_FLAGS) $(CORE) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(SIGNOFF_FLAGS) $(CONFIG); status=$$?; \
+	wait $$core; core_status=$$?; cat build/signoff_core.log; \
+	test $$status -eq 0 && test $$core_status -eq 0
 
 check: test signoff
 
@@ -164,10 +169,12 @@ model: rtl $(GDS)
 # tree that they ran on
 RUN      ?= build/signoff/corvid_ramp
 CORE_RUN ?= build/signoff/ramp_gen
+CORE_GDS ?= $(GDS)
 COMMIT   ?= $(shell git describe --always --dirty)
 
 datasheet:
-	$(PYTHON) -m corvid_ramp.datasheet --run $(RUN) --core $(CORE_RUN) --commit $(COMMIT)
+	$(PYTHON) -m corvid_ramp.datasheet --run $(RUN) --core $(CORE_RUN) --gds $(CORE_GDS) \
+	    --commit $(COMMIT)
 
 clean:
 	rm -rf build

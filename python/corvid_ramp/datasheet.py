@@ -976,9 +976,11 @@ def main(argv=None):
     parser.add_argument("--run", default=os.path.join("build", "signoff", "corvid_ramp"))
     parser.add_argument("--core", default=os.path.join("build", "signoff", "ramp_gen"))
     parser.add_argument("--commit", required=True)
+    parser.add_argument("--gds", default=Inputs.gds,
+                        help="the drawn core that the ramp_gen run judged")
     arguments = parser.parse_args(argv)
     inputs = Inputs(os.path.abspath(arguments.run), os.path.abspath(arguments.core),
-                    arguments.commit)
+                    arguments.commit, gds=os.path.abspath(arguments.gds))
     try:
         publish(inputs)
     except DatasheetError as error:
