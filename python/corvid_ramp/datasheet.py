@@ -108,7 +108,7 @@ ROW_TITLES = {
     "logic_hold_fast": "Hold slack of the logic, fast corner",
     "ramp_deviation_stretch": "Ramp deviation",
     "code_noise_stretch": "Code noise, estimate from .noise",
-    "eoc_held": "eoc held after a 20 ns en pulse, to the end of the run",
+    "gray_skew": "Gray bus spread at one capture register, slow and fast",
     "trim_full_scale_hot_end": "Full-scale error at 125 C with the corner's code",
     "trim_full_scale_cold_end": "Full-scale error at -40 C with the corner's code",
     "trim_largest_step": "Largest trim step",

@@ -182,7 +182,7 @@ def main(argv):
     if len(argv) != 1:
         print(__doc__, file=sys.stderr)
         return 2
-    folder = argv[0]
+    folder = os.path.abspath(argv[0])
     with open(os.path.join(folder, "commit")) as handle:
         commit = handle.read().strip()
     parameters, printed = bench_setting(folder)

@@ -19,6 +19,7 @@ def build(folder, top, sources):
     for path in sources:
         if not os.path.isfile(path):
             raise SimulationError(f"{path}: missing")
+    folder = os.path.abspath(folder)
     work = os.path.join(folder, f"obj_{top}")
     os.makedirs(folder, exist_ok=True)
     log = os.path.join(folder, f"verilate_{top}.log")

@@ -20,17 +20,17 @@ corvid-ramp is a duty-cycled Wilkinson (single-slope) conversion channel for IHP
  sample ───► level_up ───► TG gates        trim[3:0] ───► level_up x4 ───► ramp_gen
 ```
 
-The leaves are hand-written SPICE subcircuits in `spice/`, the top `spice/corvid_ramp.spice` wires them with estimated wire loads, and the logic in `rtl/` runs inside ngspice through d_cosim (Verilator). The ramp core (`ramp_gen`) is drawn by `layout/ramp.py`, and every channel bench simulates its extraction (capacitance only).
+The leaves are hand-written SPICE subcircuits in `spice/`, the top `spice/corvid_ramp.spice` wires them with estimated wire loads, and the logic in `rtl/` runs inside ngspice through d_cosim (Verilator). The ramp core (`ramp_gen`) is drawn by `layout/ramp.py`, and every channel bench simulates its extraction (capacitance only). A real-number model of the analog blocks (`model/`) runs with the product's logic under Verilator, with its parameters taken from block runs at the corner, and the logic goes through the kit's OpenROAD flow (`flow/`).
 
 The reference is a beta multiplier with a wide pair (W/L 42, K 16) near the bottom of moderate inversion, where the ramp's temperature coefficient is close to zero, with cascodes that keep it off the supply and a charge kick from `en` for a fast start. The trim DAC has three cascoded mirror stages with one ratio per bit, about 1.04 per code over a span of 1.79, so that the untrimmed full scale of every crossing of process, passives, supply and temperature (0.574 to 0.984 V at code 0, from `make crossings`, schematic, circuits of commit 3e1f03f) falls within 2% of 1 V, at a code from 1 to 14 everywhere but at two fast crossings, which take code 0. The design notes in `doc/notes/` give the reasons and the failures met on the way.
 ## 2 Results
 
-The figures below come from one `.ci/run` (`make check`) on a clean clone of commit b66aee7, on 2026-12-21, alone on the machine. In every channel bench and in `wakeup`, `ramp_linearity` and `noise` the ramp core `ramp_gen` is its extraction (capacitance only), with its parallel units merged into one instance each (`python/corvid_ramp/netlist.py`), and the other blocks are transistor netlists; signoff's own table, which labels every row schematic, is kept in `doc/records/corners.md`. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs). `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN (19 of 28 items), every failure being on `signoff/pending`, and `signoff run signoff/ramp_gen.toml` ended SIGNOFF PASS.
+The figures below come from one `.ci/run` (`make check`) on a clean clone of commit 52aa945, on 2026-12-21, alone on the machine. In every channel bench and in `wakeup`, `ramp_linearity` and `noise` the ramp core `ramp_gen` is its extraction (capacitance only), with its parallel units merged into one instance each (`python/corvid_ramp/netlist.py`), and the other blocks are transistor netlists; signoff's own table, which labels every row schematic, is kept in `doc/records/corners.md`. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs). `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN (27 of 28 spec items, the one failure being on `signoff/pending`, and all three planted faults caught), and `signoff run signoff/ramp_gen.toml` ended SIGNOFF PASS. The datasheet, `doc/datasheet.md`, is made from the same run.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | wake-up, en to a settled ramp with all comparators biased (ns) | at most 200 | 119.1 | 156.5 | 164.8 | met, extracted ramp |
-| ramp deviation from its best-fit line, 0.5 to 1.5 V (mV) | at most 2 (stretch 1) | 0.264 | 0.713 | 0.130 | met, extracted ramp |
+| ramp deviation from its best-fit line, 0.5 to 1.5 V (mV) | at most 2 (stretch 1) | 0.273 | 0.712 | 0.130 | met, extracted ramp |
 | code error after offset calibration and channel fit (LSB) | at most 1.5 | 0.501 | 0.444 | 0.463 | met, extracted ramp |
 | code error with mismatch, seeds 1 to 3 at tt (LSB) | at most 1.5 | 0.549, 0.721, 0.682 | | | met, extracted ramp |
 | cells converted in the sixteen-level run | at least 16 | 16 | 16 | 16 | met, extracted ramp |
@@ -46,14 +46,20 @@ The figures below come from one `.ci/run` (`make check`) on a clean clone of com
 | ramp loop phase margin (deg) | at least 60 | 75.1 | 81.2 | 68.2 | met, extracted ramp |
 | reference start-up (ns) | at most 200 | 103.9 | 93.8 | 116.4 | met, schematic |
 | held step's residual from a line (LSB) | at most 0.1 | 0.014 | 0.018 | 0.014 | met, schematic |
-| eoc held after a 20 ns en pulse (ns to the end of the run) | at least 10 | 16.9 | | | met |
 | cells converted with the trim one code low | at least 16 | 15 | 15 | 15 | missed, open in `signoff/pending` |
 | code noise, an estimate from .noise (LSB rms) | stretch, at most 0.5 | 0.352 | 0.298 | 0.373 | met, extracted ramp |
 | ramp_gen alone, drawn and extracted: ramp deviation (mV) | at most 2 | 0.792 | 0.193 | 1.650 | met, extracted |
 | ramp_gen: KLayout DRC, LVS, Cint plates fault | zero errors, match, caught | | | | met (SIGNOFF PASS) |
-| model agreement, logic bench, reset test, logic flow | | | | | not built, open in `signoff/pending` |
+| model against transistors, sixteen-level run (LSB) | at most 1 | 0 | | | met, model and transistors with the extracted ramp |
+| logic bench around the model, failed checks of 48 | 0 | 0 | | | met, model with the product RTL |
+| output bits unknown after reset, Icarus | 0 | 0 | | | met, RTL |
+| logic routed: violations | 0 | 0 | | | met, routed |
+| logic setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.120 (slow), 0.636 (fast) | | | met, routed |
+| logic hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.131 (slow), 0.058 (fast) | | | met, routed |
+| Gray bus spread at one capture register, strobe included (ns) | at most 0.15 | 0.063 (slow), 0.028 (fast) | | | met, routed |
+| planted faults: start-up disabled, trim bit 3 mis-weighted, Gray bits swapped; Cint plates swapped | caught | | | | caught by `reference_startup`, `trim_largest_step`, `logic_bench`; LVS |
 
-The whole `.ci/run` took 1516 s of wall time and 9073 s of CPU (user and sys), against an aim of 30 minutes and 120 CPU-minutes: the wall time is met, the CPU time (151 minutes) is not. The conversion benches take 4245 s of it, `ramp_linearity` 1429 s and the trim runs 1499 s; `doc/notes/conversion-cost.md` gives the cuts made and what is left.
+The whole `.ci/run` took 1704 s of wall time and 10103 s of CPU (user and sys), against an aim of 30 minutes and 120 CPU-minutes: the wall time is met, the CPU time (168 minutes) is not. The conversion benches take about 3740 s of ngspice CPU and `ramp_linearity` about 1280 s. The model bench takes 443 s (174 s of it its own sixteen-level transistor run) and about 20 s of Verilator, and the OpenROAD flow 409 s. `doc/notes/conversion-cost.md` gives the cuts made and what is left.
 
 Outside CI, `make crossings` ran every block's shortest bench and the trim bench at the 32 crossings of process, passives, supply and temperature, and the channel at the two crossings with the largest untrimmed error (schematic, circuits of commit 3e1f03f, `doc/records/crossings.md`). Every row is met there except a spare trim code at the fast end: at ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within the 2% of the trim row), and the channel converts all sixteen levels at both (0.450 and 0.493 LSB). `doc/notes/trim-reach-slack.md` explains why the ladder's reach leaves so little margin. With device mismatch it is not enough: five samples of the trim sweep at tt move the untrimmed full scale with a sigma of 3.5% and each has a step above 4% (4.06 to 4.69%), and of the same five dice one lies outside the reach of the trim row at ff, bcs, 3.63 V, -40 C (+2.81% at code 0) and another at ss, wcs, 2.97 V, -40 C (-4.51% at code 15) (`signoff sim` of the trim bench with `--samples 5`, commit a431ad7, schematic ramp on the stand-in load). `doc/notes/trim-ladder-limits.md` works out why sixteen codes cannot hold the kit's passive spread with mismatch.
 
@@ -66,11 +72,13 @@ Runs too long for CI are make targets whose tables are committed with their gene
 | `doc/records/crossings.md` | `make crossings` | the shortest bench of every block and the trim bench at processes ss, ff, sf and fs, passives wcs and bcs, avdd 2.97 and 3.63 V (dvdd at its matching end), -40 and 125 C, and the channel converted at the two crossings with the largest untrimmed error, schematic |
 | `doc/records/corners.md` | `make corners` | signoff's table of the locked corners |
 | `doc/records/mismatch.md` | `make mismatch` | the conversion at ten mismatch seeds at tt: code error, offset spread and both clearances per seed |
+| `doc/records/model.md`, `doc/model_transfer.png` | `make model` | the real-number model at tt, with its parameters from the `model` bench and sixteen sampled comparator offsets: the calibration procedure step by step, the full transfer with DNL and INL after calibration, and the code noise from the .noise estimate as a fixed-seed Gaussian |
+| `doc/datasheet.md` and its figures | `make datasheet` | the datasheet, from the last sign-off runs of both configurations and the records above |
 | `doc/records/storage_step.md`, `level_shifters.md`, `iramp_probe.md`, `kick.md` | `make records` | the held step from the real shifter, the shifters at their sizing point and with dvdd absent, the iramp probe (R5), and the shift of a comparator's decision when the other 15 fire with it, schematic |
 
 ## 4 Setting up and running
 
-The project needs the tools of this machine kind on PATH: ngspice 45 with XSPICE and `vlnggen`, Verilator, KLayout with the kit's PCells, Magic, netgen, Python 3 with NumPy and gdstk, and `signoff`, the project's sign-off command. `signoff` is a required tool, and only a run whose last line reads SIGNOFF PASS is signed off. The PDK is taken from `$PDK_ROOT/ihp-sg13g2`.
+The project needs the tools of this machine kind on PATH: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys and OpenROAD with the kit's OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow), KLayout with the kit's PCells, Magic, netgen, Python 3 with NumPy, matplotlib and gdstk, and `signoff`, the project's sign-off command. `signoff` is a required tool, and only a run whose last line reads SIGNOFF PASS is signed off. The PDK is taken from `$PDK_ROOT/ihp-sg13g2`.
 
 The main job converts all 16 cells at one input level at the typical corner:
 
@@ -91,7 +99,7 @@ which is what `.ci/run` calls after installing its packages (`requirements.txt` 
 | `make` / `make rtl` | builds the logic for d_cosim into `build/rtl/` |
 | `make typical VIN=0.75` | trim search on the channel, `vramp0` centring and one conversion at VIN, tt |
 | `make test` | pytest of `python/corvid_ramp` and the layout arrays, after building the logic |
-| `make signoff` | draws the ramp core, then `signoff run` of both configurations |
+| `make signoff` | draws the ramp core, then `signoff run` of both configurations side by side |
 | `make check` | both of the above |
 | `make layout` | draws the ramp core into `build/layout/`, runs the kit's KLayout DRC on one thread, then `signoff run signoff/ramp_gen.toml` (DRC, LVS, extraction, the core alone) |
 | `make layout-figure` | redraws `doc/ramp_gen_layout.png` from the built GDS |
@@ -100,23 +108,28 @@ which is what `.ci/run` calls after installing its packages (`requirements.txt` 
 | `make mismatch` | ten mismatch seeds at tt into `doc/records/mismatch.md`; `MISMATCH_FLAGS=--schematic` keeps every block on the schematic |
 | `make records` | the storage, shifter, iramp-probe and kick tables |
 | `make sizing` | sweeps the gm/ID tables into `sizing/` |
-| `make model`, `make datasheet` | not built yet, and fail with a message |
+| `make model` | the model bench at tt with its own transistor run, sixteen offset samples and the noise estimate, then the model's records into `doc/records/model.md` (about 10 minutes) |
+| `make datasheet` | `doc/datasheet.md` and its figures from the runs in `RUN` and `CORE_RUN` (default `build/signoff/`), naming `COMMIT` |
+| `make logic-bench`, `make logic-reset` | the self-checking logic bench around the model (Verilator) and the reset test (Icarus) |
+| `make logic-flow` | the logic through the kit's OpenROAD flow in `build/flow/`, with its slack and Gray-skew figures |
 
 ## 5 Layout of the repository
 
 | folder | content |
 |---|---|
 | `spice/` | the five leaves and the top |
-| `benches/` | ngspice decks; `channel.sp` is the full-channel deck that the command benches fill in |
+| `benches/` | ngspice decks, of which `channel.sp` is the full-channel deck that the command benches fill in, and the SystemVerilog logic bench and reset test |
 | `rtl/` | sequencer, Gray counter and captures, and the d_cosim wrapper |
+| `model/` | the real-number model of the analog blocks, the channel model with the product logic, and its conversion runner |
+| `flow/` | the OpenROAD flow script of the logic, its configuration, constraints and timing scripts |
 | `python/corvid_ramp/` | measurement (ramp fit, code extraction, Gray decode, offset pick, calibration, ladder), the command benches, the record generators and the sizing sweep |
 | `tests/` | pytest cases; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `signoff/` | the two configurations, their locked limits and `pending`, the list of what is not met or not built |
 | `crossings/`, `records/` | configurations of the recorded runs, outside CI (`crossings.toml` is generated) |
 | `layout/` | the drawn ramp core (`ramp.py`, gdstk), the kit PCell generator it calls and the picture script |
 | `sizing/` | gm/ID table and plot of the sg13_hv devices, made by `make sizing` |
-| `doc/` | design review table, notes on design failures, records and the layout picture |
+| `doc/` | datasheet, design review table, notes on design failures, records and the pictures |
 
 ## 6 Open items
 
-Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The real-number model, the logic bench, the reset test, the logic flow and the datasheet target are not built yet, so the run ends SIGNOFF OPEN at best. The list also holds the rows of the trim ladder that the crossings and mismatch leave with no margin (the step of bit 3 at the cold crossings, 4.05% at most; no spare code at two fast crossings; the spread from mismatch, which puts two of five dice outside the trim row's reach at the extreme crossings), the run with the trim one code low, and the CI time. Each has been tried three times or shown out of reach by its arithmetic (`doc/notes/trim-ladder-limits.md`, `doc/notes/conversion-cost.md`); they stay listed, with their best figures, until the rest of the specification is built.
+Everything not met is listed in `signoff/pending`, which CI prints. Every part of the specification is built. The list holds the rows of the trim ladder that the crossings and mismatch leave with no margin (the step of bit 3 at the cold crossings, 4.05% at most; no spare code at two fast crossings; the spread from mismatch, which puts two of five dice outside the trim row's reach at the extreme crossings), the run with the trim one code low, and the CI time. Each has three recorded attempts (`doc/notes/trim-ladder-limits.md`, `doc/notes/conversion-cost.md`) and stays listed with its best figure.

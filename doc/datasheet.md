@@ -2,7 +2,7 @@
 
 # corvid-ramp datasheet
 
-This datasheet is made from the signoff run of commit 9e84949-dirty, whose verdict was OPEN, and from the records that each section names.
+This datasheet is made from the signoff run of commit 52aa945, whose verdict was OPEN, and from the records that each section names.
 
 ## 1 Description
 
@@ -50,7 +50,7 @@ The pins of the top cell corvid_ramp are listed below by function, with the netl
 
 ## 3 Operating conditions
 
-The channel is specified over the conditions below. The sign-off corners hold the extremes together: slow_cold is ss with wcs passives at the low supplies and -40 C, and fast_hot is ff with bcs passives at the high supplies and 125 C. The vramp0 values are from the signoff run of commit 9e84949-dirty.
+The channel is specified over the conditions below. The sign-off corners hold the extremes together: slow_cold is ss with wcs passives at the low supplies and -40 C, and fast_hot is ff with bcs passives at the high supplies and 125 C. The vramp0 values are from the signoff run of commit 52aa945.
 
 | parameter | range | typical | note |
 |---|---|---|---|
@@ -64,12 +64,12 @@ The channel is specified over the conditions below. The sign-off corners hold th
 
 ## 4 Electrical characteristics
 
-The figures below are from the signoff run of commit 9e84949-dirty (`signoff run signoff/corvid_ramp.toml`). Typical is tt, and each min and max names the corner, condition or mismatch sample where it was found. The limits are the specification's, and a stretch row gates nothing. The source column says whether a figure comes from the model, the schematic or the extracted ramp core (ramp_gen's capacitance-only extraction, every other block on its schematic).
+The figures below are from the signoff run of commit 52aa945 (`signoff run signoff/corvid_ramp.toml`). Typical is tt, and each min and max names the corner, condition or mismatch sample where it was found. The limits are the specification's, and a stretch row gates nothing. The source column says whether a figure comes from the model, the schematic or the extracted ramp core (ramp_gen's capacitance-only extraction, every other block on its schematic).
 
 | parameter | limit | min | typ | max | unit | status | source |
 |---|---|---|---|---|---|---|---|
 | Wake-up time, en to a settled ramp with every comparator biased | at most 200 | 119.1 (tt) | 119.1 | 164.8 (fast_hot) | ns | met | extracted |
-| Ramp deviation from its best-fit line, 0.5 to 1.5 V | at most 2 | 0.13 (fast_hot) | 0.264 | 0.713 (slow_cold) | mV | met | extracted |
+| Ramp deviation from its best-fit line, 0.5 to 1.5 V | at most 2 | 0.13 (fast_hot) | 0.273 | 0.712 (slow_cold) | mV | met | extracted |
 | Code error after offset calibration and channel fit | at most 1.5 | 0.444 (slow_cold) | 0.501 | 0.501 (tt) | LSB | met | extracted |
 | Code error with device mismatch | at most 1.5 | 0.549 (tt, sample 1) | 0.6507 (mean of 3 samples) | 0.721 (tt, sample 2) | LSB | met | extracted |
 | Comparator offset sigma before calibration | at most 5 | 3.114 (tt, sigma of 30 samples) | 3.114 (tt, sigma of 30 samples) | 3.114 (tt, sigma of 30 samples) | mV | met | schematic |
@@ -83,20 +83,20 @@ The figures below are from the signoff run of commit 9e84949-dirty (`signoff run
 | Cells converted in the sixteen-level run | at least 16 | 16 (tt) | 16 | 16 (tt) |  | met | extracted |
 | Ramp loop phase margin | at least 60 | 68.17 (fast_hot) | 75.1 | 81.2 (slow_cold) | deg | met | extracted |
 | Reference start-up time | at most 200 | 93.82 (slow_cold) | 103.9 | 116.4 (fast_hot) | ns | met | schematic |
-| Failed checks of the logic bench | at most 0 | not run | not run | not run |  | not measured | model |
-| Output bits unknown after reset | at most 0 | not run | not run | not run |  | not measured | RTL |
-| Routing violations of the logic | at most 0 | not run | not run | not run |  | not measured | routed |
-| Setup slack of the logic, slow corner | at least 0 | not run | not run | not run | ns | not measured | routed |
-| Hold slack of the logic, slow corner | at least 0 | not run | not run | not run | ns | not measured | routed |
-| Setup slack of the logic, fast corner | at least 0 | not run | not run | not run | ns | not measured | routed |
-| Hold slack of the logic, fast corner | at least 0 | not run | not run | not run | ns | not measured | routed |
-| Ramp deviation | stretch, at most 1 | 0.13 (fast_hot) | 0.264 | 0.713 (slow_cold) | mV | met (stretch) | extracted |
+| Failed checks of the logic bench | at most 0 | 0 (tt) | 0 | 0 (tt) |  | met | model |
+| Output bits unknown after reset | at most 0 | 0 (tt) | 0 | 0 (tt) |  | met | RTL |
+| Routing violations of the logic | at most 0 | 0 (tt) | 0 | 0 (tt) |  | met | routed |
+| Setup slack of the logic, slow corner | at least 0 | 0.1198 (tt) | 0.1198 | 0.1198 (tt) | ns | met | routed |
+| Hold slack of the logic, slow corner | at least 0 | 0.1312 (tt) | 0.1312 | 0.1312 (tt) | ns | met | routed |
+| Setup slack of the logic, fast corner | at least 0 | 0.6363 (tt) | 0.6363 | 0.6363 (tt) | ns | met | routed |
+| Hold slack of the logic, fast corner | at least 0 | 0.0584 (tt) | 0.0584 | 0.0584 (tt) | ns | met | routed |
+| Ramp deviation | stretch, at most 1 | 0.13 (fast_hot) | 0.273 | 0.712 (slow_cold) | mV | met (stretch) | extracted |
 | Code noise, estimate from .noise | stretch, at most 0.5 | 0.2983 (slow_cold) | 0.3523 | 0.3727 (fast_hot) | LSB | met (stretch) | extracted |
-| eoc held after a 20 ns en pulse, to the end of the run | at least 10 | 16.87 (tt) | 16.87 | 16.87 (tt) | ns | met | extracted |
 | Full-scale error at 125 C with the corner's code | at most 2 | 0.4595 (tt, 125 C) | 0.4595 (tt, 125 C) | 1.492 (slow_cold, 125 C) | % | met | extracted |
 | Full-scale error at -40 C with the corner's code | at most 2 | 0.4949 (tt, -40 C) | 0.4949 (tt, -40 C) | 1.932 (fast_hot, -40 C) | % | met | extracted |
 | Largest trim step | at most 4 | 3.973 (slow_cold) | 3.974 | 3.979 (fast_hot) | % | met | schematic |
 | Cells converted with the trim one code low | at least 16 | 15 (tt) | 15 | 15 (tt) |  | missed | extracted |
+| Gray bus spread at one capture register, slow and fast | at most 0.15 | 0.0632 (tt) | 0.0632 | 0.0632 (tt) | ns | met | routed |
 | Held step residual from a line | at most 0.1 | 0.01389 (tt) | 0.01389 | 0.01786 (slow_cold) | LSB | met | schematic |
 
 The source of each bench is given below with its reason.
@@ -133,13 +133,13 @@ The sequencer steps through the phases below on clk, whose period is 1.25 ns, af
 | count | 256 | 320 | Gray counter 0 to 255, captures armed |
 | done | variable | until en falls | eoc high, captures disarmed, then analog powered down |
 
-One conversion takes 560 ns from the synchronised en to eoc. The figure shows the ramp of the sixteen-level run of the `conversion` bench at tt and the instant at which each cell's fired bit rose (signoff run of commit 9e84949-dirty, extracted).
+One conversion takes 560 ns from the synchronised en to eoc. The figure shows the ramp of the sixteen-level run of the `conversion` bench at tt and the instant at which each cell's fired bit rose (signoff run of commit 52aa945, extracted).
 
 ![one conversion at tt](conversion.png)
 
 ## 6 Slope trim
 
-The full scale of the ramp over 256 counts at every trim code is given below for each corner. It is from the stand-in sweep of the `trim` bench, with ramp_gen on its schematic and the comparators replaced by their input load (schematic, signoff run of commit 9e84949-dirty).
+The full scale of the ramp over 256 counts at every trim code is given below for each corner. It is from the stand-in sweep of the `trim` bench, with ramp_gen on its schematic and the comparators replaced by their input load (schematic, signoff run of commit 52aa945).
 
 | code | tt (V) | slow_cold (V) | fast_hot (V) |
 |---|---|---|---|
@@ -174,7 +174,7 @@ Over the 32 crossings of process, passives, supply and temperature the untrimmed
 
 ## 7 Calibration
 
-Calibration is offline and per corner. The steps below are run at the corner of use, and their results are those of the real-number model at tt with sixteen sampled comparator offsets (model, `make model`, uncommitted tree).
+Calibration is offline and per corner. The steps below are run at the corner of use, and their results are those of the real-number model at tt with sixteen sampled comparator offsets (model, `make model`, commit 52aa945).
 
 | step | action | result |
 |---|---|---|
@@ -186,7 +186,7 @@ Calibration is offline and per corner. The steps below are run at the corner of 
 
 ## 8 Power-down and wake-up
 
-With en low every analog branch is cut. The powered-down avdd current is 0.0475 uA at fast_hot against a limit of at most 1 uA (extracted, signoff run of commit 9e84949-dirty). Wake-up is counted from en rising to the later of two events, the ramp within 1 mV of its settled reset level and vbp_cmp within 5 mV of its final value, which biases every comparator. The times at each corner are below (extracted, signoff run of commit 9e84949-dirty).
+With en low every analog branch is cut. The powered-down avdd current is 0.0475 uA at fast_hot against a limit of at most 1 uA (extracted, signoff run of commit 52aa945). Wake-up is counted from en rising to the later of two events, the ramp within 1 mV of its settled reset level and vbp_cmp within 5 mV of its final value, which biases every comparator. The times at each corner are below (extracted, signoff run of commit 52aa945).
 
 | corner | ramp settled (ns) | comparators biased (ns) | wake-up (ns) |
 |---|---|---|---|
@@ -200,7 +200,7 @@ The figure shows the wake-up run at tt, whose reset phase is held long enough fo
 
 ## 9 Layout of the ramp core
 
-ramp_gen is drawn by layout/ramp.py with the kit's PCells. Its bounding box is 99.3 um by 270.6 um, 26871 um2 (build/layout/ramp_gen.gds). The checks of `signoff run signoff/ramp_gen.toml` on commit 9e84949-dirty (verdict PASS) are below, with the ramp's deviation from its best-fit line when the extracted core is simulated alone at each corner's trim code (extracted).
+ramp_gen is drawn by layout/ramp.py with the kit's PCells. Its bounding box is 99.3 um by 270.6 um, 26871 um2 (/tmp/ci2/build/layout/ramp_gen.gds). The checks of `signoff run signoff/ramp_gen.toml` on commit 52aa945 (verdict PASS) are below, with the ramp's deviation from its best-fit line when the extracted core is simulated alone at each corner's trim code (extracted).
 
 | check or figure | result |
 |---|---|
@@ -222,21 +222,10 @@ The items below are not met or not built yet, each with the first sentence of it
 
 | item | reason |
 |---|---|
-| row `logic_bench` | The self-checking logic bench around the model is not built yet; it must drive a 20 ns en pulse and check that eoc stays high until the next accepted en. |
-| row `logic_reset` | The reset test of the logic in Icarus is not built yet. |
-| row `logic_route` | The OpenROAD flow script of the logic is not built yet. |
-| row `logic_setup_slow` | The OpenROAD flow script of the logic is not built yet. |
-| row `logic_hold_slow` | The OpenROAD flow script of the logic is not built yet. |
-| row `logic_setup_fast` | The OpenROAD flow script of the logic is not built yet. |
-| row `logic_hold_fast` | The OpenROAD flow script of the logic is not built yet. |
 | row `cells_converted_trim_low` | 15 of 16 at every locked corner (clean-clone runs of b66aee7 and a431ad7, extracted ramp): the 1.48 V cell never fires. |
-| `logic_flow` | OpenROAD flow of the logic; besides slack and routing it must measure the Gray bit-to-bit spread at each capture register, capture clock included, on the routed netlist at slow and fast and fail above 0.15 ns. |
-| `gray_skew_row` | Own row for that Gray spread, to come with the flow that measures it. |
-| `datasheet` | Make datasheet, labelling each figure model, schematic or extracted; make datasheet fails until then. |
 | `trim_step_crossings` | The simulated step of bit 3 (code 7 to 8) reaches 4.053% at ff, wcs, 3.63 V, -40 C and 4.035% at sf, wcs, 3.63 V, -40 C (make crossings, doc/records/crossings.md), against 3.97 to 3.99% at the locked corners; with mismatch the largest step is 4.06 to 4.69% in all five samples at tt. |
 | `trim_spare_code_crossings` | At ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within trim_full_scale), so no spare code is left at the fast end there (make crossings with the trim decks at vramp0 = 0.45 V); the untrimmed spread over the crossings (ratio 1.714) leaves 0.4% of the ladder's window (1.721) unused. |
 | `trim_reach_mismatch` | Mismatch moves the untrimmed ramp with a sigma of 3.5% at tt (five samples of signoff sim trim --samples 5; the reference alone 1.9%). |
-| `fault_gray_swap` | A Gray encoder with two bits exchanged; comes with the logic bench. |
-| `ci_time` | The whole .ci/run took 1516 s and 151 CPU-minutes on a clean clone of b66aee7, against 30 minutes and 120 CPU-minutes: the wall time is met, the CPU time is not. |
+| `ci_time` | The whole .ci/run took 1704 s and 168 CPU-minutes on a clean clone of 52aa945, against 30 minutes and 120 CPU-minutes: the wall time is met, the CPU time is not. |
 
-In the signoff run of commit 9e84949-dirty the row `cells_converted_trim_low` was missed, and the rows `logic_bench`, `logic_reset`, `logic_route`, `logic_setup_slow`, `logic_hold_slow`, `logic_setup_fast` and `logic_hold_fast` were not measured.
+In the signoff run of commit 52aa945 the row `cells_converted_trim_low` was missed.

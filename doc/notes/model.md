@@ -30,7 +30,7 @@ The model then takes the trim code nearest 1 V, and sets vramp0 where every cell
 
 ## 3 Figures
 
-The figures below are from the `signoff run signoff/corvid_ramp.toml` of the uncommitted tree over commit 9e84949 at tt, with ramp_gen extracted.
+The figures below are from the `.ci/run` of a clean clone of commit 52aa945 (its `signoff run signoff/corvid_ramp.toml`), at tt, with ramp_gen extracted.
 
 | figure | value |
 |---|---|
@@ -42,7 +42,7 @@ The figures below are from the `signoff run signoff/corvid_ramp.toml` of the unc
 | model codes | 4 20 37 53 70 86 103 119 136 152 169 185 202 218 235 251 |
 | transistor codes | the same |
 | agreement | 0 LSB |
-| CPU of the bench | 432 s of ngspice (183 s of it the sixteen-level run) and about 20 s of Verilator |
+| CPU of the bench | 443 s of ngspice (174 s of it the sixteen-level run) and about 20 s of Verilator |
 
 `make model` uses the same parameters for the records that are too long for CI: the calibration procedure, the full transfer with DNL and INL after calibration, and the code noise. They are in `doc/records/model.md`.
 

@@ -4,7 +4,7 @@
 
 ## 1 Runs
 
-Every figure below is from the model (model/corvid_analog.sv with the product's rtl/corvid_logic.sv, Verilator), made by `make model` from runs of commit uncommitted. Its parameters are those of the `model` bench at tt (ramp_gen extracted, the other blocks on the schematic), whose model agreed with the transistors within 0 LSB on the sixteen-level run. Each cell's comparator offset is moved by one of sixteen mismatch samples of `comparator_offset` at tt (schematic, sigma 1.88 mV), taken about their mean.
+Every figure below is from the model (model/corvid_analog.sv with the product's rtl/corvid_logic.sv, Verilator), made by `make model` from runs of commit 52aa945. Its parameters are those of the `model` bench at tt (ramp_gen extracted, the other blocks on the schematic), whose model agreed with the transistors within 0 LSB on the sixteen-level run. Each cell's comparator offset is moved by one of sixteen mismatch samples of `comparator_offset` at tt (schematic, sigma 1.88 mV), taken about their mean.
 
 ## 2 Calibration procedure
 
@@ -147,5 +147,21 @@ The parameters from the block runs of the `model` bench are listed below.
 | held_shift_v_8 | 0.0203064 |
 | held_shift_v_9 | 0.0204257 |
 | held_shift_v_10 | 0.020539 |
+
+## 6 Summary
+
+The main figures of this record are collected below, one a row.
+
+| figure | value | unit |
+|---|---|---|
+| agreement_lsb | 0 | LSB |
+| trim_code | 8 | |
+| full_scale_v | 0.9943 | V |
+| vramp0_v | 0.44672 | V |
+| code_error_lsb | 0.636 | LSB |
+| worst_dnl_lsb | 0.057 | LSB |
+| worst_inl_lsb | 0.423 | LSB |
+| code_noise_rms_lsb | 0.457 | LSB |
+| offset_sigma_mv | 1.884 | mV |
 
 The transfer and INL of every cell are plotted in doc/model_transfer.png.
