@@ -17,16 +17,12 @@ module logic_bench;
     localparam int  MOST_CYCLES = 8000;
     localparam real TOLERANCE   = 1e-3;
 
-    // ------------------------------------------------------------ design values of the model
+    // ------------------------------------------------------------ setting of the model
+    // The expected codes are worked out from the model's own parameters, its
+    // design values here. Under them each level puts its comparator edge in
+    // the middle of count 6 + 15 * cell, half a count from either boundary.
     localparam real VRAMP0      = 0.45;
     localparam int  TRIM        = 8;
-    localparam real SLOPE       = 3.125e-3;    // V/ns at trim code 8
-    localparam real LAG         = 5.0;
-    localparam real DELAY       = 2.0;
-    localparam real OFFSET      = 0.0;
-
-    // Each level puts its comparator edge in the middle of count 6 + 15 * cell
-    // under the design values, half a count from either boundary.
     localparam real LEVELS [CELLS] = '{0.5785, 0.6371, 0.6957, 0.7543, 0.8129, 0.8715, 0.9301, 0.9887,
                                        1.0473, 1.1059, 1.1645, 1.2230, 1.2816, 1.3402, 1.3988, 1.4574};
 
@@ -68,7 +64,11 @@ module logic_bench;
 
     assign cmp_logic = (cmp_model & ~override_mask) | (override_value & override_mask);
 
-    corvid_logic #(.CELLS(CELLS)) logic_core (
+    corvid_logic #(
+        .CELLS         (CELLS),
+        .SETTLE_CYCLES (SETTLE),
+        .RUNUP_CYCLES  (RUNUP)
+    ) logic_core (
         .clk      (clk),
         .rst_n    (rst_n),
         .en       (en),
@@ -162,26 +162,29 @@ module logic_bench;
     endfunction
 
     function automatic real ramp_level(real since);
-        return VRAMP0 + SLOPE * (since - LAG * (1.0 - $exp(-since / LAG)));
+        real lag = analog.lag_ns;
+        return VRAMP0 + analog.start_offset_v
+               + analog.slope_v_per_ns[TRIM] * (since - lag * (1.0 - $exp(-since / lag)));
     endfunction
 
     // Comparator edge from the ramp equation by bisection, in counts from the
     // opening of the count 32 clocks after ramp_rst falls
-    function automatic real edge_in_counts(real level);
+    function automatic real edge_in_counts(int index, real level);
+        real held = level + analog.held_step(level);
         real low  = 0.0;
         real high = 1000.0;
         real middle;
         for (int step = 0; step < 60; step++) begin
             middle = (low + high) / 2;
-            if (ramp_level(middle) >= level + OFFSET) high = middle;
+            if (ramp_level(middle) >= held + analog.offset_v[index]) high = middle;
             else low = middle;
         end
-        return (high + DELAY - RUNUP * PERIOD) / PERIOD;
+        return (high + analog.decision_delay(held) - RUNUP * PERIOD) / PERIOD;
     endfunction
 
     // -1 when the edge falls outside the count
-    function automatic int expected_code(real level);
-        real crossing = edge_in_counts(level);
+    function automatic int expected_code(int index, real level);
+        real crossing = edge_in_counts(index, level);
         if (crossing < 0.0 || crossing >= COUNTS) return -1;
         return int'($floor(crossing));
     endfunction
@@ -261,9 +264,9 @@ module logic_bench;
     function automatic void check_levels(string name);
         string wrong = "";
         for (int index = 0; index < CELLS; index++)
-            if (!near(read_code(index), expected_code(LEVELS[index])))
+            if (!near(read_code(index), expected_code(index, LEVELS[index])))
                 wrong = {wrong, $sformatf(" cell %0d read %0d expected %0d",
-                                          index, read_code(index), expected_code(LEVELS[index]))};
+                                          index, read_code(index), expected_code(index, LEVELS[index]))};
         check({name, " codes"}, wrong == "", {"codes off by more than one:", wrong});
         check({name, " fired"}, fired == '1, $sformatf("fired = %04h", fired));
     endfunction
@@ -292,9 +295,9 @@ module logic_bench;
         trigger(20.0);
         await_eoc(rises);
         for (int index = 0; index < CELLS; index++) begin
-            expected = expected_code(LEVELS[index]);
+            expected = expected_code(index, LEVELS[index]);
             $display("cell %2d  level %.4f V  edge at count %7.3f  expected %3d  read %3d  word %02h",
-                     index, LEVELS[index], edge_in_counts(LEVELS[index]), expected,
+                     index, LEVELS[index], edge_in_counts(index, LEVELS[index]), expected,
                      read_code(index), word(index));
             check($sformatf("a cell %0d code", index), near(read_code(index), expected),
                   $sformatf("read %0d (word %02h), expected %0d", read_code(index), word(index), expected));
@@ -397,7 +400,7 @@ module logic_bench;
         check("g code", read_code(GLITCH_CELL) == GLITCH_COUNT,
               $sformatf("read %0d, first edge in count %0d", read_code(GLITCH_CELL), GLITCH_COUNT));
         check("g fired", fired[GLITCH_CELL], "fired low");
-        expected = expected_code(LEVELS[TWIN_CELL]);
+        expected = expected_code(TWIN_CELL, LEVELS[TWIN_CELL]);
         check("h model pair", word(TWIN_CELL) == word(TWIN_CELL + 1) && fired[TWIN_CELL + 1],
               $sformatf("words %02h and %02h at one level", word(TWIN_CELL), word(TWIN_CELL + 1)));
         check("h model pair code", near(read_code(TWIN_CELL), expected),

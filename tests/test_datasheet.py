@@ -2,6 +2,7 @@
 # test_datasheet.py : datasheet generator on a crafted run folder
 # ==============================================================================
 import hashlib
+import math
 import os
 import re
 import shutil
@@ -15,6 +16,44 @@ from corvid_ramp import datasheet
 CASE = os.path.join(CASES, "datasheet")
 
 
+# ------------------------------------------------------------------ crafted traces
+# The traces of the crafted run are written here rather than committed: the
+# conversion ramp rests at 0.447 V, rises at 3.125 mV/ns from 250 ns and fires
+# cell i at 283.36 + 20.48 i ns; the wake-up settles with a 25 ns time
+# constant from en at 20 ns.
+def wrdata(path, names, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [" " + " ".join(names)]
+    lines += [" " + " ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_traces(run):
+    levels = run / "spec" / "conversion" / "tt" / "levels"
+    times = [step * 10e-9 for step in range(66)]
+    wrdata(levels / "analog.txt", ["time", "v(xdut.ramp)"],
+           [(time, 0.447 + 3.125e6 * max(time - 250e-9, 0)) for time in times])
+    symbols = ["!"] + [chr(ord('"') + cell) for cell in range(16)]
+    vcd = ["$timescale 1 fs $end", "$var wire 1 ! eoc $end"]
+    vcd += [f"$var wire 1 {symbols[cell + 1]} f{cell} $end" for cell in range(16)]
+    vcd += ["$enddefinitions $end", "$dumpvars"] + [f"0{symbol}" for symbol in symbols] + ["$end"]
+    for cell in range(16):
+        vcd += [f"#{283360000 + 20480000 * cell}", f"1{symbols[cell + 1]}"]
+    vcd += ["#610000000", "1!"]
+    (levels / "digital.vcd").write_text("\n".join(vcd) + "\n")
+
+    names = ["time", "v(xdut.ramp)", "v(xdut.vbp_cmp)", "v(xdut.rst)", "v(xdut.pwr)",
+             "v(xdut.cmp0)", "v(xdut.cell0)", "i(vavdd)"]
+    rows = []
+    for step in range(71):
+        time = step * 10e-9
+        settled = 1 - math.exp(-(time - 20e-9) / 25e-9) if time > 20e-9 else 0.0
+        powered = 3.3 if time > 20e-9 else 0.0
+        rows.append((time, 0.41 * settled, 3.3 - 0.9 * settled, 3.3, powered, 0.0, 1.0,
+                     -1e-4 * settled))
+    wrdata(run / "spec" / "wakeup" / "tt" / "wakeup" / "analog.txt", names, rows)
+
+
 @pytest.fixture
 def inputs(tmp_path):
     """Inputs of the crafted case, copied so that a test may damage them."""
@@ -25,6 +64,7 @@ def inputs(tmp_path):
 
     case = tmp_path / "case"
     shutil.copytree(CASE, case)
+    write_traces(case / "run")
 
     # drawn core and its picture
     library = gdstk.Library()

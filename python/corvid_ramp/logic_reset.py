@@ -5,12 +5,11 @@
 benches/logic_reset.sv, compiled by iverilog and run by vvp.
 """
 import os
-import re
 import shutil
 import subprocess
 import sys
 
-from .channel import ROOT, SimulationError
+from .channel import ROOT, SimulationError, parse_figures
 from .verilated import RTL
 
 BENCH = os.path.join(ROOT, "benches", "logic_reset.sv")
@@ -19,8 +18,7 @@ TOOLS = ("iverilog", "vvp")
 # pwr_en, ramp_rst, eoc, 16 fired bits and 16 codes of 8 bits
 OUTPUT_BITS = 3 + 16 + 16 * 8
 
-FIGURE = re.compile(r"(output_bits|unknown_in_reset|unknown_after_release|unknown_outputs)"
-                    r" = (\S+)")
+FIGURES = ["output_bits", "unknown_in_reset", "unknown_after_release", "unknown_outputs"]
 
 
 def simulate(folder, sources=(RTL, BENCH), tools=TOOLS, environ=None):
@@ -62,21 +60,16 @@ def parse(text):
     Every figure must be printed exactly once with a whole number, so a run
     that stopped before its survey or printed a garbled count fails.
     """
+    try:
+        found = parse_figures(text, "reset test", FIGURES)
+    except SimulationError as problem:
+        raise SimulationError(f"reset test stopped early or printed a garbled figure: "
+                              f"{problem}") from None
     values = {}
-    for line in text.splitlines():
-        match = FIGURE.fullmatch(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        if name in values:
-            raise SimulationError(f"reset test prints {name} twice")
-        if not value.isdigit():
-            raise SimulationError(f"reset test prints {name} = {value}")
-        values[name] = int(value)
-    missing = {"output_bits", "unknown_in_reset", "unknown_after_release",
-               "unknown_outputs"} - values.keys()
-    if missing:
-        raise SimulationError(f"reset test stopped early: no {', '.join(sorted(missing))}")
+    for name in FIGURES:
+        if not found[name].is_integer() or found[name] < 0:
+            raise SimulationError(f"reset test prints {name} = {found[name]}")
+        values[name] = int(found[name])
     if values["output_bits"] != OUTPUT_BITS:
         raise SimulationError(f"reset test surveyed {values['output_bits']} output bits, "
                               f"expected {OUTPUT_BITS}")

@@ -18,7 +18,7 @@ import sys
 
 import numpy as np
 
-from . import channel, codes, rampfit, trim, verilated
+from . import channel, codes, conversion, rampfit, trim, verilated
 from .waves import WaveError, read_wrdata
 
 RAMP_DECK = os.path.join(channel.ROOT, "benches", "model_ramp.sp")
@@ -27,10 +27,11 @@ DELAY_DECK = os.path.join(channel.ROOT, "benches", "comparator_delay.sp")
 STORAGE_DECK = os.path.join(channel.ROOT, "benches", "storage.sp")
 RUNNER = os.path.join(channel.ROOT, "model", "model_run.sv")
 
-LEVELS = 0.52 + 0.064 * np.arange(codes.CELLS)
-SEARCH_VRAMP0 = 0.45
-CENTRE_LEVEL = 1.0
-CENTRE_CODE = 127.5
+# the setting of the conversion bench, so the model is judged where the channel is used
+LEVELS = conversion.LEVELS
+SEARCH_VRAMP0 = conversion.SEARCH_VRAMP0
+CENTRE_LEVEL = conversion.SEARCH_LEVEL
+CENTRE_CODE = conversion.CENTRE_CODE
 # ramp_rst leaves the logic at this time in benches/model_ramp.sp
 RELEASE_EDGE = 210e-9
 # the ramp of benches/comparator_delay.sp, 0.41 to 1.6 V in 380.8 ns
@@ -50,9 +51,9 @@ def level_of(tag):
 # ------------------------------------------------------------------ block runs
 def ramp_run(corner, code, vramp0=SEARCH_VRAMP0):
     """Start offset, lag and slope of the ramp at one code on its real load."""
-    folder = channel.simulate(corner, f"ramp_code{code}",
-                              {"trim_code": str(code), "vramp0_level": f"{vramp0:.6f}"},
-                              RAMP_DECK, logic=None)
+    params = {"trim_code": str(code), "vramp0_level": f"{vramp0:.6f}"}
+    params.update({f"vin{cell}_level": f"{level:.6f}" for cell, level in enumerate(LEVELS)})
+    folder = channel.simulate(corner, f"ramp_code{code}", params, RAMP_DECK, logic=None)
     wave = read_wrdata(os.path.join(folder, "ramp.txt"), ["time", "v(ramp)"], until=600e-9)
     return ramp_figures(wave["time"], wave["v(ramp)"], vramp0)
 

@@ -32,18 +32,13 @@ CHUNKS = 4
 
 
 # ------------------------------------------------------------------ inputs
-def read_log_figures(path, names):
-    """"name = value" figures of a command or deck log."""
-    return channel.read_figures(path, names)
-
-
 def bench_setting(folder):
     """Parameter file and printed figures of the model bench's run."""
     run = os.path.join(folder, "model", "spec", "model", "tt")
     parameters = os.path.join(run, "model_parameters.txt")
     if not os.path.isfile(parameters):
         raise WaveError(f"{parameters}: missing, run the model bench first")
-    printed = read_log_figures(os.path.join(run, "command.log"),
+    printed = channel.read_figures(os.path.join(run, "command.log"),
                                ["trim_code", "vramp0_v", "full_scale_v", "agreement_lsb",
                                 "offset_mv"])
     return parameters, printed
@@ -55,7 +50,7 @@ def sample_offsets(folder):
     for path in glob.glob(os.path.join(folder, "offsets", "spec", "comparator_offset",
                                        "tt_sample_*", "run.log")):
         number = int(re.search(r"tt_sample_(\d+)", path).group(1))
-        found[number] = read_log_figures(path, ["offset_mv"])["offset_mv"]
+        found[number] = channel.read_figures(path, ["offset_mv"])["offset_mv"]
     if sorted(found) != list(range(1, codes.CELLS + 1)):
         raise WaveError(f"offset samples {sorted(found)}, expected 1 to {codes.CELLS}")
     return np.array([found[number] for number in range(1, codes.CELLS + 1)]) * 1e-3
@@ -63,7 +58,7 @@ def sample_offsets(folder):
 
 def noise_figures(folder):
     path = os.path.join(folder, "noise", "spec", "noise", "tt", "command.log")
-    return read_log_figures(path, ["cell_noise_mv", "comparator_noise_mv", "ramp_ota_noise_mv",
+    return channel.read_figures(path, ["cell_noise_mv", "comparator_noise_mv", "ramp_ota_noise_mv",
                                    "ramp_dac_noise_mv", "code_noise_mv"])
 
 
@@ -194,9 +189,10 @@ def main(argv):
 
     work = os.path.join(folder, "records")
     binary = verilated.build(work, "model_run", [model.RUNNER, *verilated.MODEL])
+    static_values = drawn(values, samples)
     static_path = os.path.join(work, "static_parameters.txt")
-    model.write_parameters(static_path, drawn(values, samples))
-    noisy_values = drawn(values, samples)
+    model.write_parameters(static_path, static_values)
+    noisy_values = dict(static_values)
     noisy_values.update({
         "noise_v": 1e-3 * float(np.hypot(noise["cell_noise_mv"], noise["comparator_noise_mv"])),
         "ramp_noise_v": 1e-3 * float(np.hypot(noise["ramp_ota_noise_mv"],

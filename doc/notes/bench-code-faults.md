@@ -19,3 +19,11 @@ The record in `doc/records/crossings.md` was written again from the same runs af
 ## 4 The trim bench mixed dice under mismatch
 
 Under a mismatch seed the trim bench took its chosen code and error from the real-load decks (`benches/trim_load.sp`), which draw their devices in another order than the sweep deck, so its printed code and error were not one die's: sample 2 of `signoff sim signoff/corvid_ramp.toml trim --corner tt --samples 5` at commit a431ad7 gave 1.045 V at code 9 on the sweep and 0.998 V on the real load, a difference of 4.7% against 0.25% without mismatch. No row judges the trim bench's samples, so no check was passed by it. A sample now prints its own sweep only (every code, the largest step, the sweep's chosen code and its error on the stand-in load), checked by `tests/test_trim.py`; the same command at commit 414ab40 gave codes 8 to 10 and sweep errors of 0.709 to 1.547% for two samples.
+
+## 5 The model records built Verilator in a relative folder
+
+`make model` passes `build/model` to `python/corvid_ramp/model_records.py`, and the Verilator build then ran with that folder as its working directory and the same relative path as its output folder, so Verilator could not write its files and the records stopped after the three block runs (`make model` at commit 52aa945). `verilated.build()` and the records now make every folder absolute before they use it, and the records were written from the same runs.
+
+## 6 The logic bench kept its own copy of the model's values
+
+The logic bench computed its expected codes from its own constants for the slope, lag, delay and offset, so a change of the model's design values would have made the bench judge the model against numbers it no longer had. It now reads them from the model instance and sets the logic's settle and run-up lengths from its own constants, which its timing checks use.

@@ -8,7 +8,7 @@ Every case is a check that can fail. A failed check prints a line that starts wi
 
 ### 1.1 Expected codes
 
-The bench solves the ramp equation of the model by bisection for the time at which the ramp passes the cell level plus the offset (the upward trip of the model's comparator), adds the decision delay, and counts from the opening of the count 32 clocks after `ramp_rst` falls. The design values of the model that enter this are given below.
+The bench solves the ramp equation of the model by bisection for the time at which the ramp passes the cell level plus the offset (the upward trip of the model's comparator), adds the decision delay, and counts from the opening of the count 32 clocks after `ramp_rst` falls. The ramp, lag, held step, offset and delay are read from the model instance itself, so the expected codes follow its parameters. The bench keeps only its setting (vramp0 and the trim code) and the levels. The design values of the model that enter this are given below.
 
 | quantity | value |
 |---|---|
@@ -18,7 +18,7 @@ The bench solves the ramp equation of the model by bisection for the time at whi
 | decision delay | 2 ns |
 | comparator offset, held step, noise | 0 |
 
-The sixteen levels (0.5785 to 1.4574 V) place each comparator edge in the middle of count 6 + 15 i for cell i, between 0.488 and 0.512 of a count from its start, so the allowance of one count either way is never needed on a correct logic. A probe of the model's comparator outputs in a scratch copy of the bench put the edges within 0.004 of a count (5 ps, the model's time step) of these positions. The bench takes the design values from its own constants, not from the model, so a change of the model's design values must be made in both.
+The sixteen levels (0.5785 to 1.4574 V) place each comparator edge in the middle of count 6 + 15 i for cell i, between 0.488 and 0.512 of a count from its start, so the allowance of one count either way is never needed on a correct logic. A probe of the model's comparator outputs in a scratch copy of the bench put the edges within 0.004 of a count (5 ps, the model's time step) of these positions. A change of the model's design values moves the edges within their counts, and the levels are then no longer in the middle of one.
 
 ### 1.2 Cases
 
@@ -49,7 +49,7 @@ The reset test (`benches/logic_reset.sv`) runs `rtl/corvid_logic.sv` alone in Ic
 
 ## 3 Results
 
-The figures below are from the uncommitted tree on commit 9e84949, with a private configuration that includes the locked limits and adds the two command benches.
+The figures below are from the uncommitted tree on commit 9e84949, with a private configuration that includes the locked limits and adds the two command benches, before the logic was restructured for the flow (`doc/notes/logic-flow.md`). On the restructured logic the `.ci/run` of a clean clone of commit 52aa945 gave the same figures.
 
 | bench | command | figures | wall (s) | CPU (s) |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The Verilator build takes about 46 s of the logic bench, almost all of it in the
 
 ## 4 Planted fault
 
-`tests/faults/gray_swap.patch` writes the Gray encoder of the counter out bit by bit with bits 5 and 4 exchanged. Every count whose Gray word has those two bits unequal is then captured as a wrong word. Applied to a copy of the tree, the logic bench printed `failures = 13`: nine cells of case a, the conversion after the reset in case d, case g and both code checks of case h. `signoff run` of the private configuration with the fault entry, `--only faults`, reported `caught by spec:logic_bench: 13 (at most 0) at tt` (106 s of wall time). The clean tree gives `failures = 0`.
+`tests/faults/gray_swap.patch` writes the Gray encoder of the counter out bit by bit with bits 5 and 4 exchanged. Every count whose Gray word has those two bits unequal is then captured as a wrong word. Applied to a copy of the tree, the logic bench printed `failures = 13`: nine cells of case a, the conversion after the reset in case d, case g and both code checks of case h. `signoff run` of the private configuration with the fault entry, `--only faults`, reported `caught by spec:logic_bench: 13 (at most 0) at tt` (106 s of wall time). The clean tree gives `failures = 0`. On the restructured logic the patch, made again against it, gives the same 13 failures (bench run by hand on a patched copy of the tree after commit 6dd4bb4, with the expected codes read from the model).
 
 ## 5 Other faults run through the bench
 
