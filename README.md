@@ -59,7 +59,7 @@ The figures below come from one `.ci/run` (`make check`) on a clean clone of com
 | Gray bus spread at one capture register, strobe included (ns) | at most 0.15 | 0.063 (slow), 0.028 (fast) | | | met, routed |
 | planted faults: start-up disabled, trim bit 3 mis-weighted, Gray bits swapped; Cint plates swapped | caught | | | | caught by `reference_startup`, `trim_largest_step`, `logic_bench`; LVS |
 
-The whole `.ci/run` took 1704 s of wall time and 10103 s of CPU (user and sys), against an aim of 30 minutes and 120 CPU-minutes: the wall time is met, the CPU time (168 minutes) is not. A second clean-clone run, of 0ea54fa (records and documents only, the same figures), took 1884 s and 11003 s, so the wall time sits at the aim. The conversion benches take about 3740 s of ngspice CPU and `ramp_linearity` about 1280 s. The model bench takes 443 s (174 s of it its own sixteen-level transistor run) and about 20 s of Verilator, and the OpenROAD flow 409 s. `doc/notes/conversion-cost.md` gives the cuts made and what is left.
+The whole `.ci/run` took 1704 s of wall time and 10103 s of CPU (user and sys), against an aim of 30 minutes and 120 CPU-minutes: the wall time is met, the CPU time (168 minutes) is not. Two later clean-clone runs with the same figures took 1884 s and 11003 s (0ea54fa, records and documents only) and 2029 s and 11429 s (fe4bf38, bench and test mends), so the wall time is met in one run of three and missed in two, and the CPU time is missed in all. The conversion benches take about 3740 s of ngspice CPU and `ramp_linearity` about 1280 s. The model bench takes 443 s (174 s of it its own sixteen-level transistor run) and about 20 s of Verilator, and the OpenROAD flow 409 s. `doc/notes/conversion-cost.md` gives the cuts made and what is left.
 
 Outside CI, `make crossings` ran every block's shortest bench and the trim bench at the 32 crossings of process, passives, supply and temperature, and the channel at the two crossings with the largest untrimmed error (schematic, circuits of commit 3e1f03f, `doc/records/crossings.md`). Every row is met there except a spare trim code at the fast end: at ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within the 2% of the trim row), and the channel converts all sixteen levels at both (0.450 and 0.493 LSB). `doc/notes/trim-reach-slack.md` explains why the ladder's reach leaves so little margin. With device mismatch it is not enough: five samples of the trim sweep at tt move the untrimmed full scale with a sigma of 3.5% and each has a step above 4% (4.06 to 4.69%), and of the same five dice one lies outside the reach of the trim row at ff, bcs, 3.63 V, -40 C (+2.81% at code 0) and another at ss, wcs, 2.97 V, -40 C (-4.51% at code 15) (`signoff sim` of the trim bench with `--samples 5`, commit a431ad7, schematic ramp on the stand-in load). `doc/notes/trim-ladder-limits.md` works out why sixteen codes cannot hold the kit's passive spread with mismatch.
 
