@@ -3,13 +3,16 @@
 // =============================================================================
 `timescale 1ns / 1ps
 
-module logic_bench;
+// The clock period and the count come from python/corvid_ramp/channel.py
+// through logic_bench.py (-G); a build without them stops at time 0. The
+// settle and run-up lengths are the product logic's own defaults, read from
+// logic_core.
+module logic_bench #(
+    parameter real PERIOD = 0.0,    // ns
+    parameter int  COUNTS = 0
+);
 
     localparam int  CELLS       = 16;
-    localparam real PERIOD      = 1.25;
-    localparam int  SETTLE      = 160;
-    localparam int  RUNUP       = 32;
-    localparam int  COUNTS      = 256;
     localparam int  START       = 2;       // en synchroniser
     localparam int  IDLE_CYCLES = 2000;    // 2.5 us
     localparam int  WAIT_CYCLES = 600;
@@ -51,6 +54,7 @@ module logic_bench;
     logic [CELLS*8-1:0] code;
 
     initial begin
+        if (PERIOD <= 0.0) $fatal(1, "logic_bench: PERIOD must be given (-G), from channel.py");
         clk = 1'b0;
         forever #(PERIOD / 2) clk = ~clk;
     end
@@ -64,11 +68,7 @@ module logic_bench;
 
     assign cmp_logic = (cmp_model & ~override_mask) | (override_value & override_mask);
 
-    corvid_logic #(
-        .CELLS         (CELLS),
-        .SETTLE_CYCLES (SETTLE),
-        .RUNUP_CYCLES  (RUNUP)
-    ) logic_core (
+    corvid_logic #(.CELLS(CELLS)) logic_core (
         .clk      (clk),
         .rst_n    (rst_n),
         .en       (en),
@@ -79,6 +79,10 @@ module logic_bench;
         .fired    (fired),
         .code     (code)
     );
+
+    // the product logic's own settle and run-up lengths
+    int settle_cycles = logic_core.SETTLE_CYCLES;
+    int runup_cycles  = logic_core.RUNUP_CYCLES;
 
     // ------------------------------------------------------------ check ledger
     int checks   = 0;
@@ -179,7 +183,7 @@ module logic_bench;
             if (ramp_level(middle) >= held + analog.offset_v[index]) high = middle;
             else low = middle;
         end
-        return (high + analog.decision_delay(held) - RUNUP * PERIOD) / PERIOD;
+        return (high + analog.decision_delay(held) - runup_cycles * PERIOD) / PERIOD;
     endfunction
 
     // -1 when the edge falls outside the count
@@ -238,7 +242,7 @@ module logic_bench;
     endtask
 
     function automatic real count_open_ns();
-        return release_ns + RUNUP * PERIOD;
+        return release_ns + runup_cycles * PERIOD;
     endfunction
 
     task automatic at_count(real counts);
@@ -251,14 +255,15 @@ module logic_bench;
               $sformatf("pwr_en rose %.3f ns after the first clock edge of en, expected %.3f",
                         power_rise_ns - first_edge_ns, START * PERIOD));
         check({name, " release"}, ramp_releases == releases + 1
-              && same_time(release_ns, power_rise_ns + SETTLE * PERIOD),
+              && same_time(release_ns, power_rise_ns + settle_cycles * PERIOD),
               $sformatf("ramp_rst fell %0d times, %.3f ns after pwr_en rose, expected once at %.3f",
-                        ramp_releases - releases, release_ns - power_rise_ns, SETTLE * PERIOD));
+                        ramp_releases - releases, release_ns - power_rise_ns, settle_cycles * PERIOD));
         check({name, " eoc"}, eoc_rises == rises + 1
-              && same_time(eoc_rise_ns, power_rise_ns + (SETTLE + RUNUP + COUNTS) * PERIOD),
+              && same_time(eoc_rise_ns,
+                           power_rise_ns + (settle_cycles + runup_cycles + COUNTS) * PERIOD),
               $sformatf("eoc rose %0d times, %.3f ns after pwr_en rose, expected once at %.3f",
                         eoc_rises - rises, eoc_rise_ns - power_rise_ns,
-                        (SETTLE + RUNUP + COUNTS) * PERIOD));
+                        (settle_cycles + runup_cycles + COUNTS) * PERIOD));
     endfunction
 
     function automatic void check_levels(string name);
@@ -280,6 +285,7 @@ module logic_bench;
     logic [CELLS-1:0]   first_fired;
 
     initial begin
+        if (COUNTS <= 0) $fatal(1, "logic_bench: COUNTS must be given (-G), from channel.py");
         rst_n          = 1'b0;
         en             = 1'b0;
         trim           = 4'(TRIM);
@@ -363,7 +369,8 @@ module logic_bench;
         await_eoc(rises);
         check_levels("d after reset");
         check("d after reset eoc", eoc_rises == rises + 1
-              && same_time(eoc_rise_ns, power_rise_ns + (SETTLE + RUNUP + COUNTS) * PERIOD),
+              && same_time(eoc_rise_ns,
+                           power_rise_ns + (settle_cycles + runup_cycles + COUNTS) * PERIOD),
               $sformatf("eoc rose %.3f ns after pwr_en", eoc_rise_ns - power_rise_ns));
         idle(100);
 

@@ -3,10 +3,13 @@
 // =============================================================================
 `timescale 1ns / 1ps
 
-module logic_reset;
+// The clock period comes from python/corvid_ramp/channel.py through the
+// script that builds this bench; a build without it stops at time 0.
+module logic_reset #(
+    parameter real PERIOD = 0.0    // ns
+);
 
     localparam int  CELLS       = 16;
-    localparam real HALF_PERIOD = 0.625;
     localparam int  OUTPUT_BITS = 3 + CELLS + CELLS * 8;
 
     logic               clk;
@@ -20,8 +23,9 @@ module logic_reset;
     logic [CELLS*8-1:0] code;
 
     initial begin
+        if (PERIOD <= 0.0) $fatal(1, "logic_reset: PERIOD must be given, from channel.py");
         clk = 1'b0;
-        forever #(HALF_PERIOD) clk = ~clk;
+        forever #(PERIOD / 2) clk = ~clk;
     end
 
     corvid_logic #(.CELLS(CELLS)) logic_core (

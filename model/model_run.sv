@@ -3,10 +3,13 @@
 // =============================================================================
 `timescale 1ns / 1ps
 
-module model_run;
+// The clock period comes from python/corvid_ramp/channel.py through the
+// script that builds this bench; a build without it stops at time 0.
+module model_run #(
+    parameter real PERIOD = 0.0    // ns
+);
 
     localparam int  CELLS       = 16;
-    localparam real HALF_PERIOD = 0.625;
     // settle, run-up, count and the synchroniser, with room to spare
     localparam int  MOST_CYCLES = 600;
 
@@ -19,8 +22,9 @@ module model_run;
     logic [CELLS*8-1:0] code;
 
     initial begin
+        if (PERIOD <= 0.0) $fatal(1, "model_run: PERIOD must be given, from channel.py");
         clk = 1'b0;
-        forever #(HALF_PERIOD) clk = ~clk;
+        forever #(PERIOD / 2) clk = ~clk;
     end
 
     corvid_model #(.CELLS(CELLS)) model (

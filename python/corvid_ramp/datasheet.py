@@ -417,9 +417,9 @@ def sentence_list(names):
     return quoted[0] if len(quoted) == 1 else ", ".join(quoted[:-1]) + " and " + quoted[-1]
 
 
-def shown(path):
-    """A path as the project names it, from its root where it lies inside."""
-    inside = os.path.relpath(path, ROOT)
+def shown(path, root=ROOT):
+    """A path as the project names it, from its root (or a clone's) where it lies inside."""
+    inside = os.path.relpath(path, root)
     return path if inside.startswith("..") else inside
 
 
@@ -753,6 +753,8 @@ def core_size(inputs, report):
 def layout_section(inputs, corners):
     report = read_report(inputs.core)
     width, height = core_size(inputs, report)
+    # the core run lies in <clone>/build/signoff/ramp_gen
+    clone = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(inputs.core))))
     words = {"pass": "passed", "fail": "failed", "error": "could not run", "open": "open"}
     states = {}
     for name in ("drc", "lvs", "pex", "faults"):
@@ -775,7 +777,7 @@ def layout_section(inputs, corners):
               for name in corners]
     return (f"## 9 Layout of the ramp core\n\nramp_gen is drawn by layout/ramp.py with the kit's "
             f"PCells. Its bounding box is {width:.1f} um by {height:.1f} um, "
-            f"{width * height:.0f} um2 ({shown(inputs.gds)}). The checks of "
+            f"{width * height:.0f} um2 ({shown(inputs.gds, clone)} of that run). The checks of "
             f"`signoff run signoff/ramp_gen.toml` on commit {inputs.commit} (verdict "
             f"{report['verdict']}) are below, with the ramp's deviation from its best-fit line "
             "when the extracted core is simulated alone at each corner's trim code "

@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from . import verilated
+from . import channel, verilated
 from .channel import ROOT, SimulationError
 
 BENCH = os.path.join(ROOT, "benches", "logic_bench.sv")
@@ -49,7 +49,8 @@ def main():
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR")
                              or os.path.join(ROOT, "build", "logic_bench"))
     try:
-        binary = verilated.build(folder, TOP, [*verilated.MODEL, BENCH])
+        binary = verilated.build(folder, TOP, [*verilated.MODEL, BENCH],
+                                 {**verilated.PERIOD, "COUNTS": channel.COUNTS})
         checks, failures, failed = parse(verilated.run(binary, [], folder, TOP))
     except SimulationError as problem:
         print(f"logic_bench: {problem}", file=sys.stderr)

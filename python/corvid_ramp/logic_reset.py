@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 from .channel import ROOT, SimulationError, parse_figures
-from .verilated import RTL
+from .verilated import PERIOD, RTL, overrides
 
 BENCH = os.path.join(ROOT, "benches", "logic_reset.sv")
 TOP = "logic_reset"
@@ -36,7 +36,8 @@ def simulate(folder, sources=(RTL, BENCH), tools=TOOLS, environ=None):
     if os.path.exists(image):
         os.remove(image)
 
-    built = subprocess.run([compiler, "-g2012", "-s", TOP, "-o", image, *sources], cwd=folder,
+    built = subprocess.run([compiler, "-g2012", "-s", TOP, "-o", image,
+                            *overrides(PERIOD, f"-P{TOP}."), *sources], cwd=folder,
                            capture_output=True, text=True, env=environ)
     with open(os.path.join(folder, "iverilog.log"), "w") as handle:
         handle.write(built.stdout + built.stderr)

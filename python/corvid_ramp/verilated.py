@@ -5,14 +5,21 @@ import os
 import shutil
 import subprocess
 
-from .channel import ROOT, SimulationError
+from .channel import CLOCK_PERIOD, ROOT, SimulationError
 
 RTL = os.path.join(ROOT, "rtl", "corvid_logic.sv")
 MODEL = [os.path.join(ROOT, "model", "corvid_analog.sv"),
          os.path.join(ROOT, "model", "corvid_model.sv"), RTL]
+# every bench top takes the clock period, in ns, from channel.py
+PERIOD = {"PERIOD": CLOCK_PERIOD * 1e9}
 
 
-def build(folder, top, sources):
+def overrides(parameters, flag):
+    """Command-line overrides of a top's parameters, as -G (Verilator) or -P<top>. (Icarus)."""
+    return [f"{flag}{name}={value:g}" for name, value in parameters.items()]
+
+
+def build(folder, top, sources, parameters=PERIOD):
     """Binary of the SystemVerilog top, compiled on one thread in folder/obj_<top>."""
     if shutil.which("verilator") is None:
         raise SimulationError("verilator is not on PATH")
@@ -24,7 +31,7 @@ def build(folder, top, sources):
     os.makedirs(folder, exist_ok=True)
     log = os.path.join(folder, f"verilate_{top}.log")
     command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", top,
-               "-Mdir", work, *sources]
+               "-Mdir", work, *overrides(parameters, "-G"), *sources]
     with open(log, "w") as handle:
         status = subprocess.run(command, cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode

@@ -1,7 +1,10 @@
 // =============================================================================
 // reset_silent.sv : reset bench that ends without its figures
 // =============================================================================
-module logic_reset;
+// takes the clock period as the bench does
+module logic_reset #(
+    parameter real PERIOD = 0.0
+);
 
     initial begin
         #10;

@@ -26,4 +26,10 @@ Under a mismatch seed the trim bench took its chosen code and error from the rea
 
 ## 6 The logic bench kept its own copy of the model's values
 
-The logic bench computed its expected codes from its own constants for the slope, lag, delay and offset, so a change of the model's design values would have made the bench judge the model against numbers it no longer had. It now reads them from the model instance and sets the logic's settle and run-up lengths from its own constants, which its timing checks use.
+The logic bench computed its expected codes from its own constants for the slope, lag, delay and offset, so a change of the model's design values would have made the bench judge the model against numbers it no longer had. It now reads them from the model instance; its settle and run-up lengths come from the logic itself since section 7.
+
+## 7 Three SystemVerilog benches retyped the clock period
+
+`benches/logic_bench.sv`, `benches/logic_reset.sv` and `model/model_run.sv` each wrote the 1.25 ns clock period as a constant of their own, and the logic bench also its count of 256 and the logic's settle and run-up lengths, which it passed into `corvid_logic` instead of taking the product's. A change of the period in `python/corvid_ramp/channel.py` would have left the three benches running at the old one. The period (and the logic bench's count) is now a parameter of each bench's top, given from `channel.py` by the script that builds it (`-G` for Verilator, `-P` for Icarus); a bench built without it stops at time 0. The logic bench instantiates `corvid_logic` with its own settle and run-up lengths and reads them from the instance. `signoff sim signoff/corvid_ramp.toml logic_bench`, `logic_reset` and `model --corner tt` gave the same figures after the change (0 of 48, 0, 0 LSB), and the Gray-swap patch still gives 13 failures.
+
+The datasheet named the drawn core's GDS by its path in the temporary clone of the run (`/tmp/ci2/build/layout/ramp_gen.gds`); it now names it from the root of that clone.
