@@ -25,7 +25,7 @@ The leaves are hand-written SPICE subcircuits in `spice/`, the top `spice/corvid
 The reference is a beta multiplier with a wide pair (W/L 42, K 16) near the bottom of moderate inversion, where the ramp's temperature coefficient is close to zero, with cascodes that keep it off the supply and a charge kick from `en` for a fast start. The trim DAC has three cascoded mirror stages with one ratio per bit, about 1.04 per code over a span of 1.79, so that the untrimmed full scale of every crossing of process, passives, supply and temperature (0.574 to 0.984 V at code 0, from `make crossings`, schematic, circuits of commit 3e1f03f) falls within 2% of 1 V, at a code from 1 to 14 everywhere but at two fast crossings, which take code 0. The design notes in `doc/notes/` give the reasons and the failures met on the way.
 ## 2 Results
 
-The figures below come from one `.ci/run` (`make check`) on a clean clone of commit 52aa945, on 2026-12-21, alone on the machine. In every channel bench and in `wakeup`, `ramp_linearity` and `noise` the ramp core `ramp_gen` is its extraction (capacitance only), with its parallel units merged into one instance each (`python/corvid_ramp/netlist.py`), and the other blocks are transistor netlists; signoff's own table, which labels every row schematic, is kept in `doc/records/corners.md`. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs). `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN (27 of 28 spec items, the one failure being on `signoff/pending`, and all three planted faults caught), and `signoff run signoff/ramp_gen.toml` ended SIGNOFF PASS. The datasheet, `doc/datasheet.md`, is made from the same run.
+The figures below come from one `.ci/run` (`make check`) on a clean clone of commit 4571511, on 2026-12-21, alone on the machine; the earlier runs of 52aa945, 0ea54fa and fe4bf38, of the same circuits and benches, gave the same figures. In every channel bench and in `wakeup`, `ramp_linearity` and `noise` the ramp core `ramp_gen` is its extraction (capacitance only), with its parallel units merged into one instance each (`python/corvid_ramp/netlist.py`), and the other blocks are transistor netlists; signoff's own table, which labels every row schematic, is kept in `doc/records/corners.md`. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs). `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN (27 of 28 spec items, the one failure being on `signoff/pending`, and all three planted faults caught), and `signoff run signoff/ramp_gen.toml` ended SIGNOFF PASS. The datasheet, `doc/datasheet.md`, is made from the same run.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The figures below come from one `.ci/run` (`make check`) on a clean clone of com
 | Gray bus spread at one capture register, strobe included (ns) | at most 0.15 | 0.063 (slow), 0.028 (fast) | | | met, routed |
 | planted faults: start-up disabled, trim bit 3 mis-weighted, Gray bits swapped; Cint plates swapped | caught | | | | caught by `reference_startup`, `trim_largest_step`, `logic_bench`; LVS |
 
-The whole `.ci/run` took 1704 s of wall time and 10103 s of CPU (user and sys), against an aim of 30 minutes and 120 CPU-minutes: the wall time is met, the CPU time (168 minutes) is not. Two later clean-clone runs with the same figures took 1884 s and 11003 s (0ea54fa, records and documents only) and 2029 s and 11429 s (fe4bf38, bench and test mends), so the wall time is met in one run of three and missed in two, and the CPU time is missed in all. The conversion benches take about 3740 s of ngspice CPU and `ramp_linearity` about 1280 s. The model bench takes 443 s (174 s of it its own sixteen-level transistor run) and about 20 s of Verilator, and the OpenROAD flow 409 s. `doc/notes/conversion-cost.md` gives the cuts made and what is left.
+The whole `.ci/run` took 1828 s of wall time and 10770 s of CPU (user and sys, 180 minutes), against an aim of 30 minutes and 120 CPU-minutes: both are missed. The earlier clean-clone runs with the same figures took 1704 s and 10103 s (52aa945), 1884 s and 11003 s (0ea54fa) and 2029 s and 11429 s (fe4bf38), so the wall time is met in one run of four and the CPU time in none. In the run of 4571511 the conversion benches took 4244 s of ngspice CPU, `ramp_linearity` 1442 s, the model bench 468 s (187 s of it its own sixteen-level transistor run) with a Verilator build of 43 s of wall time, and the OpenROAD flow 423 s (each bench's printed `channel_cpu_s` or `flow_cpu_s`). `doc/notes/conversion-cost.md` gives the cuts made and what is left.
 
 Outside CI, `make crossings` ran every block's shortest bench and the trim bench at the 32 crossings of process, passives, supply and temperature, and the channel at the two crossings with the largest untrimmed error (schematic, circuits of commit 3e1f03f, `doc/records/crossings.md`). Every row is met there except a spare trim code at the fast end: at ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within the 2% of the trim row), and the channel converts all sixteen levels at both (0.450 and 0.493 LSB). `doc/notes/trim-reach-slack.md` explains why the ladder's reach leaves so little margin. With device mismatch it is not enough: five samples of the trim sweep at tt move the untrimmed full scale with a sigma of 3.5% and each has a step above 4% (4.06 to 4.69%), and of the same five dice one lies outside the reach of the trim row at ff, bcs, 3.63 V, -40 C (+2.81% at code 0) and another at ss, wcs, 2.97 V, -40 C (-4.51% at code 15) (`signoff sim` of the trim bench with `--samples 5`, commit a431ad7, schematic ramp on the stand-in load). `doc/notes/trim-ladder-limits.md` works out why sixteen codes cannot hold the kit's passive spread with mismatch.
 

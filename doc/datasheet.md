@@ -2,7 +2,7 @@
 
 # corvid-ramp datasheet
 
-This datasheet is made from the signoff run of commit 52aa945, whose verdict was OPEN, and from the records that each section names.
+This datasheet is made from the signoff run of commit 4571511, whose verdict was OPEN, and from the records that each section names.
 
 ## 1 Description
 
@@ -50,7 +50,7 @@ The pins of the top cell corvid_ramp are listed below by function, with the netl
 
 ## 3 Operating conditions
 
-The channel is specified over the conditions below. The sign-off corners hold the extremes together: slow_cold is ss with wcs passives at the low supplies and -40 C, and fast_hot is ff with bcs passives at the high supplies and 125 C. The vramp0 values are from the signoff run of commit 52aa945.
+The channel is specified over the conditions below. The sign-off corners hold the extremes together: slow_cold is ss with wcs passives at the low supplies and -40 C, and fast_hot is ff with bcs passives at the high supplies and 125 C. The vramp0 values are from the signoff run of commit 4571511.
 
 | parameter | range | typical | note |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The channel is specified over the conditions below. The sign-off corners hold th
 
 ## 4 Electrical characteristics
 
-The figures below are from the signoff run of commit 52aa945 (`signoff run signoff/corvid_ramp.toml`). Typical is tt, and each min and max names the corner, condition or mismatch sample where it was found. The limits are the specification's, and a stretch row gates nothing. The source column says whether a figure comes from the model, the schematic or the extracted ramp core (ramp_gen's capacitance-only extraction, every other block on its schematic).
+The figures below are from the signoff run of commit 4571511 (`signoff run signoff/corvid_ramp.toml`). Typical is tt, and each min and max names the corner, condition or mismatch sample where it was found. The limits are the specification's, and a stretch row gates nothing. The source column says whether a figure comes from the model, the schematic or the extracted ramp core (ramp_gen's capacitance-only extraction, every other block on its schematic).
 
 | parameter | limit | min | typ | max | unit | status | source |
 |---|---|---|---|---|---|---|---|
@@ -133,13 +133,13 @@ The sequencer steps through the phases below on clk, whose period is 1.25 ns, af
 | count | 256 | 320 | Gray counter 0 to 255, captures armed |
 | done | variable | until en falls | eoc high, captures disarmed, then analog powered down |
 
-One conversion takes 560 ns from the synchronised en to eoc. The figure shows the ramp of the sixteen-level run of the `conversion` bench at tt and the instant at which each cell's fired bit rose (signoff run of commit 52aa945, extracted).
+One conversion takes 560 ns from the synchronised en to eoc. The figure shows the ramp of the sixteen-level run of the `conversion` bench at tt and the instant at which each cell's fired bit rose (signoff run of commit 4571511, extracted).
 
 ![one conversion at tt](conversion.png)
 
 ## 6 Slope trim
 
-The full scale of the ramp over 256 counts at every trim code is given below for each corner. It is from the stand-in sweep of the `trim` bench, with ramp_gen on its schematic and the comparators replaced by their input load (schematic, signoff run of commit 52aa945).
+The full scale of the ramp over 256 counts at every trim code is given below for each corner. It is from the stand-in sweep of the `trim` bench, with ramp_gen on its schematic and the comparators replaced by their input load (schematic, signoff run of commit 4571511).
 
 | code | tt (V) | slow_cold (V) | fast_hot (V) |
 |---|---|---|---|
@@ -186,7 +186,7 @@ Calibration is offline and per corner. The steps below are run at the corner of 
 
 ## 8 Power-down and wake-up
 
-With en low every analog branch is cut. The powered-down avdd current is 0.0475 uA at fast_hot against a limit of at most 1 uA (extracted, signoff run of commit 52aa945). Wake-up is counted from en rising to the later of two events, the ramp within 1 mV of its settled reset level and vbp_cmp within 5 mV of its final value, which biases every comparator. The times at each corner are below (extracted, signoff run of commit 52aa945).
+With en low every analog branch is cut. The powered-down avdd current is 0.0475 uA at fast_hot against a limit of at most 1 uA (extracted, signoff run of commit 4571511). Wake-up is counted from en rising to the later of two events, the ramp within 1 mV of its settled reset level and vbp_cmp within 5 mV of its final value, which biases every comparator. The times at each corner are below (extracted, signoff run of commit 4571511).
 
 | corner | ramp settled (ns) | comparators biased (ns) | wake-up (ns) |
 |---|---|---|---|
@@ -200,7 +200,7 @@ The figure shows the wake-up run at tt, whose reset phase is held long enough fo
 
 ## 9 Layout of the ramp core
 
-ramp_gen is drawn by layout/ramp.py with the kit's PCells. Its bounding box is 99.3 um by 270.6 um, 26871 um2 (/tmp/ci2/build/layout/ramp_gen.gds). The checks of `signoff run signoff/ramp_gen.toml` on commit 52aa945 (verdict PASS) are below, with the ramp's deviation from its best-fit line when the extracted core is simulated alone at each corner's trim code (extracted).
+ramp_gen is drawn by layout/ramp.py with the kit's PCells. Its bounding box is 99.3 um by 270.6 um, 26871 um2 (build/layout/ramp_gen.gds of that run). The checks of `signoff run signoff/ramp_gen.toml` on commit 4571511 (verdict PASS) are below, with the ramp's deviation from its best-fit line when the extracted core is simulated alone at each corner's trim code (extracted).
 
 | check or figure | result |
 |---|---|
@@ -226,6 +226,6 @@ The items below are not met or not built yet, each with the first sentence of it
 | `trim_step_crossings` | The simulated step of bit 3 (code 7 to 8) reaches 4.053% at ff, wcs, 3.63 V, -40 C and 4.035% at sf, wcs, 3.63 V, -40 C (make crossings, doc/records/crossings.md), against 3.97 to 3.99% at the locked corners; with mismatch the largest step is 4.06 to 4.69% in all five samples at tt. |
 | `trim_spare_code_crossings` | At ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within trim_full_scale), so no spare code is left at the fast end there (make crossings with the trim decks at vramp0 = 0.45 V); the untrimmed spread over the crossings (ratio 1.714) leaves 0.4% of the ladder's window (1.721) unused. |
 | `trim_reach_mismatch` | Mismatch moves the untrimmed ramp with a sigma of 3.5% at tt (five samples of signoff sim trim --samples 5; the reference alone 1.9%). |
-| `ci_time` | The whole .ci/run took 1704 s and 168 CPU-minutes on a clean clone of 52aa945, against 30 minutes and 120 CPU-minutes: the wall time is met, the CPU time is not. |
+| `ci_time` | The whole .ci/run took 1704 s and 168 CPU-minutes on a clean clone of 52aa945, 1884 s and 183 on one of 0ea54fa, 2029 s and 190 on one of fe4bf38 and 1828 s and 180 on one of 4571511 (the same figures, every run with more processes than cores), against 30 minutes and 120 CPU-minutes: the CPU time is missed, and the wall time is met in one of the four runs and missed in three. |
 
-In the signoff run of commit 52aa945 the row `cells_converted_trim_low` was missed.
+In the signoff run of commit 4571511 the row `cells_converted_trim_low` was missed.
