@@ -1,9 +1,11 @@
 channel : full-channel transient, sixteen cells
-* ==============================================================================
+* ******************************************************************************
+* channel.sp : full-channel transient, sixteen cells
+* ******************************************************************************
 * The runner in python/corvid_ramp/channel.py puts the corner header, the leaf
 * netlist, the logic model and the top in front of this deck and sets the
 * .param lines below.
-* ==============================================================================
+
 .param vramp0_level = 0.41
 .param trim_code    = 8
 .param t_stop       = 600n

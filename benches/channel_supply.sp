@@ -1,7 +1,7 @@
 channel_supply : avdd rising with dvdd present or held at 0
-* ==============================================================================
+* ******************************************************************************
 * channel_supply.sp : avdd current of the channel as avdd powers up
-* ==============================================================================
+* ******************************************************************************
 .param dvdd_level = 0
 .param t_rise     = 1u
 .param t_stop     = 2u

@@ -1,12 +1,13 @@
 comparator_delay : comparator delay over input common mode
 * ******************************************************************************
+* comparator_delay.sp : comparator delay over input common mode
+* ******************************************************************************
 * Five comparators share one ramp, each against its own held cell. The ramp
 * source is 1 kohm into 1.5 pF (the integrator output as seen through its
 * virtual ground, plus the eleven other comparator inputs and the wire), and
 * an identical network without comparators gives the undisturbed ramp.
 * Sample falls before en, as in the channel, and the cell shift runs from the
 * held level 5 ns after sample falls to the cell voltage at the decision.
-* ******************************************************************************
 
 * ------------------------------------------------------------------ supplies
 VAVDD  avdd  0 {vdd}

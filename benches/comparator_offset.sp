@@ -1,8 +1,9 @@
 comparator_offset : comparator input offset at 1.0 V common mode
 * ******************************************************************************
+* comparator_offset.sp : comparator input offset at 1.0 V common mode
+* ******************************************************************************
 * One sample per run. The ramp climbs at 0.1 mV/ns across the held cell, so
 * the delay adds about 3 mV to every sample alike and leaves the spread.
-* ******************************************************************************
 
 * ------------------------------------------------------------------ supplies
 VAVDD  avdd  0 {vdd}

@@ -1,7 +1,7 @@
 level_up : shifter delays and pull-down margin on the sample load
-* ==============================================================================
+* ******************************************************************************
 * level_up.sp : shifter delays and pull-down margin on the sample load
-* ==============================================================================
+* ******************************************************************************
 
 * ------------------------------------------------------------------ supplies
 VAVDD  avdd  0  {vdd}

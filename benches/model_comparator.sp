@@ -1,7 +1,7 @@
 model_comparator : static trip points of one comparator, up and down
-* ==============================================================================
+* ******************************************************************************
 * model_comparator.sp : comparator offset and hysteresis against its held cell
-* ==============================================================================
+* ******************************************************************************
 * inp climbs slowly across the held 1.0 V cell, which the held step and the
 * shift at power-up put near 1.02 V, and then falls until the output drops.
 * The offset is the upward trip less the cell, as in comparator_offset.sp; at

@@ -1,9 +1,10 @@
 model_ramp : the ramp at one trim code, released through its shifter
-* ==============================================================================
+* ******************************************************************************
 * model_ramp.sp : ramp start, lag and slope on the real load
-* ==============================================================================
+* ******************************************************************************
 * python/corvid_ramp/model.py puts the corner header and the leaf netlist in
 * front of this deck and sets the .param lines below.
+
 .param trim_code = 8
 .param t_stop    = 650n
 .param vramp0_level = 0.45

@@ -1,12 +1,13 @@
 noise : code noise of one conversion, estimate from .noise
 * ******************************************************************************
+* noise.sp : code noise of one conversion, estimate from .noise
+* ******************************************************************************
 * python/corvid_ramp/noise.py puts the corner header and the leaf netlist in
 * front of this deck and fills in the device lists marked with @.
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so the code noise is an estimate built from .noise analyses of
 * three separate networks, taken at their own operating points and added as a
 * root sum of squares.
-* ******************************************************************************
 
 * KLU breaks .noise
 .option sparse

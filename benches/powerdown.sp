@@ -1,9 +1,11 @@
 powerdown : avdd current of the channel and of each leaf with en low
-* ==============================================================================
+* ******************************************************************************
+* powerdown.sp : avdd current with en low, channel and each leaf
+* ******************************************************************************
 * Leakage is taken from a transient, because a failed operating point falls
 * back to a transient of its own and leaves the shifters' latches undecided.
 * The cells track, so that no held node floats at the operating point.
-* ==============================================================================
+
 .model corvid_logic_cosim d_cosim simulation="$ROOT/build/rtl/corvid_cosim.so" delay=10p
 .include $ROOT/spice/corvid_ramp.spice
 

@@ -1,9 +1,9 @@
+ramp_alone : drawn ramp core alone, deviation at the trimmed code
+* ******************************************************************************
 * ramp_alone.sp : drawn ramp core alone, deviation at the trimmed code
-****************************************************************************
+* ******************************************************************************
 
-*---------------------------------------------------------------------------
-* Supplies and controls
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ supplies and controls
 .param b0 = 0
 .param b1 = 0
 .param b2 = 0
@@ -33,9 +33,7 @@ Rtrim3 trim3_s trim3   1k
 Vstart vramp0_s 0      0.41
 Rstart vramp0_s vramp0 1k
 
-*---------------------------------------------------------------------------
-* Reference currents from kit devices
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ reference currents from kit devices
 * The output branches of bias_ref, cascoded units with their cut switches
 * and clamps, fed by a 5 uA bench source with 20 Mohm across it in place of
 * the beta-multiplier core. The current is the same at every corner, so the
@@ -60,14 +58,10 @@ XKNB   nb      en_b    0        0     sg13_hv_nmos w=1u  l=0.6u ng=1
 XKOTA  vbp_ota en      avdd     avdd  sg13_hv_pmos w=1u  l=0.5u ng=1
 XKCMP  vbp_cmp en      avdd     avdd  sg13_hv_pmos w=1u  l=0.5u ng=1
 
-*---------------------------------------------------------------------------
-* Ramp core
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ ramp core
 XRAMP  avdd 0 en en_b rst rst_b vramp0 iramp vbp_ota trim0 trim1 trim2 trim3 ramp ramp_gen
 
-*---------------------------------------------------------------------------
-* Loads
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ loads
 * Each comparator is drawn up to its diode loads: tail, input pair and diodes
 * as in the comparator, with its cell held at one of the sixteen levels, so
 * every pair switches as the ramp passes. Left out are the current comparison,
@@ -122,9 +116,7 @@ XC15   avdd 0 vbp_cmp ramp cell15 cmp_input
 * ramp wiring along the 16 columns, as estimated in the channel top
 Cwire  ramp    0       0.2p
 
-*---------------------------------------------------------------------------
-* Trim search and deviation
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ trim search and deviation
 * Every code is run in this one deck, so all see the same mismatch draw. The
 * full scale rises with the code, so a binary search finds the lowest code
 * that reaches 1 V and the code below it is run too. A failed measurement
@@ -193,9 +185,7 @@ while pass < 6
   let pass = pass + 1
 end
 
-*---------------------------------------------------------------------------
-* Report
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ report
 let error = abs(fs - 1) + 10*(1 - done)
 let best = vecmin(error)
 let chosen = 0

@@ -1,9 +1,9 @@
+stability : ramp OTA loop gain, reset and integrating
+* ******************************************************************************
 * stability.sp : ramp OTA loop gain, reset and integrating
-****************************************************************************
+* ******************************************************************************
 
-*---------------------------------------------------------------------------
-* Supplies and controls
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ supplies and controls
 VDD    avdd    0       {vdd}
 Ven    en_s    0       {vdd}
 Venb   en_b_s  0       0
@@ -16,9 +16,7 @@ Vlow   low_s   0       0
 Rhigh  high_s  high    1k
 Rlow   low_s   low     1k
 
-*---------------------------------------------------------------------------
-* Follower: reset switch closed, DAC parked on the ramp
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ follower: reset switch closed, DAC parked on the ramp
 Vrstf  rst_f_s 0       {vdd}
 Rrstf  rst_f_s rst_f   500
 Rrstbf low     rst_b_f 500
@@ -35,9 +33,7 @@ Cwiref ramp_f  0       0.2p
 XTAILF tails_f vbp_cmp_f avdd  avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=16
 Rtailf tails_f 0       60k
 
-*---------------------------------------------------------------------------
-* Integrator: reset switch open, ramp held at 1.0 V
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ integrator: reset switch open, ramp held at 1.0 V
 * The integrator has no DC operating point of its own. The reset switch is
 * therefore held in weak inversion by a slow servo that parks the ramp at
 * 1.0 V, and the DAC is fed 50 nA so that the switch's transconductance
@@ -59,9 +55,7 @@ Cwirei ramp_i  0       0.2p
 XTAILI tails_i vbp_cmp_i avdd  avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=16
 Rtaili tails_i 0       60k
 
-*---------------------------------------------------------------------------
-* Operating point
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ operating point
 * At ss, 3.63 V, -40 C (wcs and bcs) gmin and source stepping failed at the
 * reference's ng, and the transient fallback left the servo where it started,
 * so the integrator was not held. 1 Tohm from every node to ground lets the
@@ -70,9 +64,7 @@ Rtaili tails_i 0       60k
 * the locked corners read the same with it to 0.01 deg.
 .option rshunt=1e12
 
-*---------------------------------------------------------------------------
-* Loop gain
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ loop gain
 * The loop closes inside ramp_gen, so its gain is taken from the closed-loop
 * response at the inverting input, T = H / (1 - H) with H = v(inv) / v(vramp0).
 .control

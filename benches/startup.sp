@@ -1,5 +1,6 @@
+startup : bias_ref start-up from en and from avdd
 * ******************************************************************************
-* startup : bias_ref start-up from en and from avdd
+* startup.sp : bias_ref start-up from en and from avdd
 * ******************************************************************************
 
 * ------------------------------------------------------------------ stimulus

@@ -1,7 +1,7 @@
 storage : held step of sixteen cells sampled through level_up
-* ==============================================================================
+* ******************************************************************************
 * storage.sp : held step, droop and tracking of the storage cells
-* ==============================================================================
+* ******************************************************************************
 
 * ------------------------------------------------------------------ supplies
 VAVDD  avdd  0 {vdd}

@@ -1,9 +1,9 @@
+trim : ramp full scale at every trim code
+* ******************************************************************************
 * trim.sp : ramp full scale at every trim code
-****************************************************************************
+* ******************************************************************************
 
-*---------------------------------------------------------------------------
-* Supplies and controls
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ supplies and controls
 .param b0 = 0
 .param b1 = 0
 .param b2 = 0
@@ -37,15 +37,11 @@ Rtrim3 trim3_s trim3   1k
 Vstart vramp0_s 0      0.45
 Rstart vramp0_s vramp0 1k
 
-*---------------------------------------------------------------------------
-* Reference and ramp
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ reference and ramp
 XREF   avdd 0 en en_b iramp vbp_ota vbp_cmp bias_ref
 XRAMP  avdd 0 en en_b rst rst_b vramp0 iramp vbp_ota trim0 trim1 trim2 trim3 ramp ramp_gen
 
-*---------------------------------------------------------------------------
-* Loads
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ loads
 * 16 comparator input gates with their channels held inverted, the largest
 * capacitance they can show. Real comparators with their held cells make this
 * sweep take 14 minutes at tt instead of under half a minute, so the stand-in
@@ -58,9 +54,7 @@ XTAILS tails   vbp_cmp avdd    avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=16
 Rtails tails   0       60k
 Cbias  vbp_cmp 0       0.3p
 
-*---------------------------------------------------------------------------
-* Sweep of the 16 codes
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ sweep of the 16 codes
 * Every full scale starts at -1, which no ramp can give, and the report
 * prints no figure while one is left. Code 0 at the slow crossings needs
 * 1.1 us to reach 1.5 V.
@@ -108,9 +102,7 @@ while code < 16
   let code = code + 1
 end
 
-*---------------------------------------------------------------------------
-* Report
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ report
 * the figures below follow this line; the measures above repeat their names
 echo "sweep report"
 setplot const

@@ -1,8 +1,10 @@
 trim_load : the ramp at one trim code, loaded by its comparators and cells
-* ==============================================================================
+* ******************************************************************************
+* trim_load.sp : one trim code, ramp loaded by comparators and cells
+* ******************************************************************************
 * python/corvid_ramp/trim.py puts the corner header and the leaf netlist in
 * front of this deck and sets the .param lines below.
-* ==============================================================================
+
 .param trim_code = 8
 .param t_stop    = 650n
 .param vin0_level = 0.520

@@ -1,5 +1,5 @@
 * ******************************************************************************
-* bias_ref : beta-multiplier reference with start-up and clamps
+* bias_ref.spice : beta-multiplier reference with start-up and clamps
 * ******************************************************************************
 .subckt bias_ref avdd vss en en_b iramp vbp_ota vbp_cmp
 

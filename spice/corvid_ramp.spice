@@ -1,6 +1,6 @@
-* ==============================================================================
+* ******************************************************************************
 * corvid_ramp.spice : top of the conversion channel, leaves and logic
-* ==============================================================================
+* ******************************************************************************
 * The logic runs in d_cosim, so a bench must define the model
 * corvid_logic_cosim (build/rtl/corvid_cosim.so) before this file is read.
 * Digital ports (clk, eoc, f*, c*b*) are event nodes.

@@ -1,5 +1,5 @@
 * ******************************************************************************
-* level_up : 1.2 V to 3.3 V cross-coupled level shifter
+* level_up.spice : 1.2 V to 3.3 V cross-coupled level shifter
 * ******************************************************************************
 .subckt level_up avdd dvdd vss in out out_b
 

@@ -1,11 +1,9 @@
-****************************************************************************
+* ******************************************************************************
 * ramp_gen.spice : ramp integrator with geometric trim DAC
-****************************************************************************
+* ******************************************************************************
 .subckt ramp_gen avdd vss en en_b rst rst_b vramp0 iramp vbp_ota trim_hv0 trim_hv1 trim_hv2 trim_hv3 ramp
 
-*---------------------------------------------------------------------------
-* Bias lines
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ bias lines
 XMB1  bias_n     vbp_ota   avdd       avdd sg13_hv_pmos w=4u     l=2u   ng=1   $ unit, 5 uA
 XMB2  bias_n     bias_n    vss        vss  sg13_hv_nmos w=2u     l=1u   ng=1   $ sink unit, gm/ID 8.5
 XMB3  bias_ncas  vbp_ota   avdd       avdd sg13_hv_pmos w=4u     l=2u   ng=1   $ unit, 5 uA
@@ -13,9 +11,7 @@ XMB4  bias_ncas  bias_ncas vss        vss  sg13_hv_nmos w=0.5u   l=1.5u ng=1   $
 XMB5  bias_pcas  bias_n    vss        vss  sg13_hv_nmos w=2u     l=1u   ng=1   $ sink unit, 5 uA
 XMB6  bias_pcas  bias_pcas avdd       avdd sg13_hv_pmos w=1u     l=1u   ng=1   $ VSG 1.25 V, mirror keeps 0.3 V
 
-*---------------------------------------------------------------------------
-* First stage
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ first stage
 XM0   tail       vbp_ota   avdd       avdd sg13_hv_pmos w=16u    l=2u   ng=4   $ four units, 20 uA
 XM1   fold_left  inv       tail       tail sg13_hv_pmos w=20u    l=0.5u ng=4   $ gm/ID 12 at 10 uA
 XM2   fold_right vramp0    tail       tail sg13_hv_pmos w=20u    l=0.5u ng=4   $ gm/ID 12 at 10 uA
@@ -28,9 +24,7 @@ XM8   top_right  mirror    avdd       avdd sg13_hv_pmos w=6u     l=0.5u ng=2   $
 XM9   mirror     bias_pcas top_left   avdd sg13_hv_pmos w=6u     l=0.5u ng=2   $ as XM7
 XM10  stage1     bias_pcas top_right  avdd sg13_hv_pmos w=6u     l=0.5u ng=2   $ as XM7
 
-*---------------------------------------------------------------------------
-* Second stage and compensation
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ second stage and compensation
 XM11  ramp       stage1    avdd       avdd sg13_hv_pmos w=32u    l=0.5u ng=8   $ gm/ID 9 at 45 uA, 0.4 mS
 XM12  ramp       bias_n    vss        vss  sg13_hv_nmos w=18u    l=1u   ng=9   $ nine sink units, 45 uA
 XCC   comp       ramp                      cap_cmim     w=20u    l=20u         $ 0.6 pF, 30 MHz crossover
@@ -38,16 +32,12 @@ XCC   comp       ramp                      cap_cmim     w=20u    l=20u         $
 * output pole and buys the phase margin lost at fast_hot.
 XRZ   stage1     comp      vss             rppd         w=1u     l=24u         $ 6.3 kohm
 
-*---------------------------------------------------------------------------
-* Integrator and reset
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ integrator and reset
 * The bottom plate goes to ramp, where its substrate capacitance is driven.
 XCINT inv        ramp                      cap_cmim     w=36.45u l=36.45u      $ 2.0 pF
 XSR   ramp       rst       inv        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ carries no DC, small charge
 
-*---------------------------------------------------------------------------
-* Trim DAC
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ trim DAC
 * Each bit scales the current by a ratio of its own, so the 16 slopes are
 * spaced geometrically, at just under 1.04 per code:
 * (49 + 2 b0)/49 x (37 + 3 b1)/37 x (29 + 5 b2)/29 x 62/(62 - 17 b3).
@@ -83,18 +73,14 @@ XSE2  fine1_on   en        vss        vss  sg13_hv_nmos w=12u    l=0.6u ng=3   $
 XME2  dac_out    dac_low   fine1      vss  sg13_hv_nmos w=6u     l=2u   ng=3   $ bit 1, three units
 XSE1  fine1      trim_hv1  vss        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ switch, 0.3 uA
 
-*---------------------------------------------------------------------------
-* DAC steering
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ DAC steering
 * In reset the DAC sinks from ramp, which the follower holds at the voltage
 * of inv. The reset switch then carries no DC current and dac_out does not
 * move when the ramp starts.
 XSRUN dac_out    rst_b     inv        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ minimum for 3.3 V gate
 XSPRK dac_out    rst       ramp       vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ minimum for 3.3 V gate
 
-*---------------------------------------------------------------------------
-* Power-down clamps
-*---------------------------------------------------------------------------
+* ------------------------------------------------------------------ power-down clamps
 XKP1  mirror     en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
 XKP2  stage1     en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
 XKP3  bias_pcas  en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
