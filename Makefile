@@ -68,7 +68,7 @@ typical: rtl
 # The table is written even when a seed fails, and make then fails with signoff.
 mismatch: rtl
 	mkdir -p doc/records
-	commit=$$(git rev-parse --short HEAD); \
+	commit=$$(git describe --always --dirty); \
 	signoff sim $(CONFIG) conversion --corner tt --samples $(SEEDS) -j $(CORES) $(MISMATCH_FLAGS) \
 	    --out build/mismatch; \
 	status=$$?; \

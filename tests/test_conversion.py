@@ -6,7 +6,7 @@ import types
 import numpy as np
 import pytest
 
-from corvid_ramp import channel, conversion, ladder
+from corvid_ramp import channel, conversion, ladder, limits
 from corvid_ramp.typical import ideal_code
 
 RATIOS = [1.037 ** code for code in range(16)]
@@ -102,7 +102,7 @@ def test_nominal_search_starts_at_the_swept_code(monkeypatch):
 
     corner = types.SimpleNamespace(jobs=2, netlist=None, seed=None)
     monkeypatch.setattr(conversion, "_search_run", fake_run)
-    monkeypatch.setattr(conversion.trim, "sweep", lambda corner, schematic, name: (swept, 13))
+    monkeypatch.setattr(conversion.trim, "sweep", lambda corner, name: (swept, 13))
     setting = conversion.trim_search(corner)
     assert ran == [13]
     assert setting.trim == 13
@@ -142,8 +142,14 @@ def test_setting_centres_from_its_own_run():
     assert setting.vramp0 == pytest.approx(conversion.SEARCH_VRAMP0 + 4 * 0.98 / 256)
 
 
-def test_middle_code_is_the_nominal_one():
-    assert ladder.MIDDLE_CODE == 8
+def test_middle_code_is_the_centre_of_the_netlist_ladder():
+    ratios = ladder.designed_ratios()
+
+    def reach(code):
+        return min(1 - ratios[0] / ratios[code], ratios[-1] / ratios[code] - 1)
+
+    assert max(range(ladder.CODES), key=reach) == ladder.MIDDLE_CODE
+    assert 100 * reach(ladder.MIDDLE_CODE) >= limits.row("trim_reach").low
 
 
 # ------------------------------------------------------------------ ramp dip

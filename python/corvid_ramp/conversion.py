@@ -145,7 +145,7 @@ def _search_run(corner, code):
 
 def swept_start(corner):
     """First code and ratios from the stand-in sweep with the corner's own ramp."""
-    scales, code = trim.sweep(corner, schematic=False, name="search_sweep")
+    scales, code = trim.sweep(corner, name="search_sweep")
     print(f"search_sweep_code = {code}")
     return code, scales
 

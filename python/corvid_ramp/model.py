@@ -249,7 +249,7 @@ def main():
         return verilated.build(corner.folder, "model_run", [RUNNER, *verilated.MODEL])
 
     sweep, comparator, storage, binary = channel.run_all(corner, [
-        (trim.sweep, (corner, False, "sweep")),
+        (trim.sweep, (corner, "sweep")),
         (comparator_runs, (corner,)),
         (storage_run, (corner,)),
         (build, ())])

@@ -3,19 +3,20 @@
 # ==============================================================================
 """Command bench `trim` at one corner.
 
-The ladder is swept code by code on the stand-in load of benches/trim.sp,
-with ramp_gen as its schematic, which picks the code nearest 1 V. That code is
-then run with the netlist signoff gives (the extracted ramp once it is
-drawn) in benches/trim_load.sp, where the ramp carries its sixteen comparators
-and held cells at the sixteen levels, each firing as the ramp passes it, so
-the full scale of the figure comes from the ramp on its real load. The bench prints the sweep's difference from it at that code.
+The ladder is swept code by code on the stand-in load of benches/trim.sp with
+the ramp netlist that signoff gives (the extraction in the channel's
+configuration, the schematic in the crossings), which picks the code nearest
+1 V. That code is then run in benches/trim_load.sp, where the same ramp carries
+its sixteen comparators and held cells at the sixteen levels, each firing as
+the ramp passes it, so the full scale of the figure comes from the ramp on its
+real load. The bench prints the sweep's difference from it at that code, which
+is the stand-in load's alone, and names the ramp netlist that every figure used.
 
 Under a mismatch seed the two decks draw their devices in another order, so
 the real-load runs would be other dice than the sweep. A sample therefore
 prints only what its own sweep gives: every code's full scale, the largest
 step, the nearest code and its error on the stand-in load.
 """
-import copy
 import os
 import re
 import sys
@@ -25,39 +26,26 @@ from .waves import read_wrdata
 
 SWEEP_DECK = os.path.join(channel.ROOT, "benches", "trim.sp")
 LOAD_DECK = os.path.join(channel.ROOT, "benches", "trim_load.sp")
-SCHEMATIC = os.path.join(channel.ROOT, "spice", "ramp_gen.spice")
 CODES = 16
 NEIGHBOUR_CHECK_PCT = 1.5
 REPORT = "sweep report\n"
 
 
 
-def schematic_corner(corner):
-    """The corner with ramp_gen taken from its schematic in the leaf netlist."""
+def ramp_netlist(corner):
+    """How the corner's leaf netlist holds ramp_gen: extracted or schematic."""
     with open(corner.netlist) as handle:
         leaves = handle.read()
-    block = re.compile(r"^\.subckt\s+ramp_gen\s.*?^\.ends\b[^\n]*\n", re.MULTILINE | re.DOTALL | re.I)
-    leaves, count = block.subn("", leaves)
-    if count != 1:
-        raise channel.SimulationError(f"{corner.netlist}: ramp_gen found {count} times")
-    with open(SCHEMATIC) as handle:
-        leaves += "\n" + handle.read()
-    path = os.path.join(corner.folder, "sweep_cells.spice")
-    with open(path, "w") as handle:
-        handle.write(leaves)
-    swept = copy.copy(corner)
-    swept.netlist = path
-    return swept
+    found = re.search(r"^\.subckt\s+ramp_gen\s", leaves, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise channel.SimulationError(f"{corner.netlist}: no ramp_gen")
+    heading = leaves[:found.start()].rstrip().rsplit("\n", 1)[-1]
+    return "extracted" if "extracted" in heading.lower() else "schematic"
 
 
-def sweep(corner, schematic=True, name="sweep"):
-    """Full scale of every code on the stand-in load, and the chosen code.
-
-    The ramp is its schematic unless schematic is false, when it is the
-    netlist that the corner holds.
-    """
-    swept = schematic_corner(corner) if schematic else corner
-    folder = channel.simulate(swept, name, {}, SWEEP_DECK, logic=None)
+def sweep(corner, name="sweep"):
+    """Full scale of every code on the stand-in load, and the chosen code."""
+    folder = channel.simulate(corner, name, {}, SWEEP_DECK, logic=None)
     path = os.path.join(folder, "run.log")
     with open(path) as handle:
         _, marker, report = handle.read().partition(REPORT)
@@ -107,6 +95,7 @@ def sample_report(scales, code):
 
 def main():
     corner = channel.Corner()
+    print(f"ramp_gen netlist of every figure: {ramp_netlist(corner)}")
     scales, code = sweep(corner)
     if corner.seed is not None:
         print("mismatch sample: the real-load decks would draw other devices, "
@@ -114,8 +103,8 @@ def main():
         print("\n".join(sample_report(scales, code)))
         return 0
 
-    # The sweep's ramp is the schematic, so where it leaves the chosen code
-    # far from 1 V the neighbour on the other side is run on the real load too.
+    # The stand-in load moves the full scale a little, so where the sweep
+    # leaves the chosen code far from 1 V the neighbour runs on the real load too.
     loaded = loaded_scale(corner, code)
     neighbour = code + 1 if loaded < 1 else code - 1
     if error_pct(loaded) > NEIGHBOUR_CHECK_PCT and 0 <= neighbour < CODES:

@@ -1,0 +1,53 @@
+# ==============================================================================
+# test_crossed_corners.py : rows that the crossings record judges
+# ==============================================================================
+import os
+
+from corvid_ramp import crossed_corners, limits
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "crossings")
+
+
+def test_every_row_of_the_trim_bench_is_judged():
+    judged = {name for name, *_ in crossed_corners.judged_rows()[0]}
+    trim_rows = {row.name for row in limits.rows().values()
+                 if row.figure.startswith("trim.") and not row.at}
+    assert {"trim_largest_step", "trim_reach", "trim_full_scale"} <= trim_rows
+    assert trim_rows <= judged
+
+
+def test_configuration_carries_the_limits_of_the_specification():
+    text = crossed_corners.config_text()
+    step = limits.row("trim_largest_step")
+    assert f'name = "trim_largest_step"\nfigure = "{step.figure}"\nmax = {step.high:g}' in text
+    reach = limits.row("trim_reach")
+    assert f'name = "trim_reach"\nfigure = "{reach.figure}"\nmin = {reach.low:g}' in text
+
+
+def _sim_folder(tmp_path, table):
+    os.makedirs(tmp_path / "spec")
+    with open(os.path.join(CASES, table)) as source:
+        (tmp_path / "spec" / "table.md").write_text(source.read())
+    return str(tmp_path)
+
+
+def test_a_sim_without_its_table_is_missed(tmp_path):
+    assert crossed_corners.table_misses(str(tmp_path)) == ["no table"]
+
+
+def test_a_step_above_its_limit_is_recorded_as_missed(tmp_path):
+    misses = crossed_corners.table_misses(_sim_folder(tmp_path, "table_step_missed.md"))
+    assert misses == ["trim_largest_step (missed by 0.054)"]
+
+    values = {"untrimmed_error_pct": "-0.3", "trim_code": "3", "fs_error_pct": "1.2012",
+              "largest_step_pct": "4.054", "reach_pct": "26.1",
+              "standin_difference_pct": "0.25"}
+    point = ("trim", "ff_wcs", 3.63, 1.32, True)
+    lines, failures = crossed_corners.record_lines([(point, 1, {-40.0: values, 125.0: values},
+                                                     misses)])
+    assert failures == 1
+    assert any(line.startswith("| ff_wcs | 3.63 | -40 |") and "trim_largest_step" in line
+               for line in lines)
+    summary = [line for line in lines if line.startswith("| trim_largest_step |")]
+    assert summary == ["| trim_largest_step | at most 4 % | 2 | 1 | 1 | 4.054 "
+                       "| ff_wcs, 3.63 V, -40 C |"]
