@@ -12,6 +12,8 @@ KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 SIGNOFF_FLAGS ?=
 VIN     ?= 0.75
 LOGIC   := build/rtl/corvid_cosim.so
+# the design's shared numbers as .param lines, for decks that signoff runs alone
+NUMBERS := build/design.spice
 # the wake-up bench holds the ramp in reset for 1.5 us to see it settle
 LONG    := build/rtl/corvid_cosim_long.so
 RTL     := rtl/corvid_cosim.v rtl/corvid_logic.sv
@@ -28,8 +30,11 @@ export PYTHONPATH := $(CURDIR)/python
 
 all: rtl
 
+$(NUMBERS): python/corvid_ramp/design.py
+	$(PYTHON) -m corvid_ramp.design spice
+
 # ------------------------------------------------------------------ logic for d_cosim
-rtl: $(LOGIC) $(LONG)
+rtl: $(LOGIC) $(LONG) $(NUMBERS)
 
 $(LOGIC): $(RTL)
 	rm -rf build/rtl/short && mkdir -p build/rtl/short
@@ -50,7 +55,7 @@ $(GDS): layout/ramp.py layout/kit_cells.py
 	$(PYTHON) layout/ramp.py
 
 # Density is left out because the core is a block, not a finished tile.
-layout: $(GDS)
+layout: $(GDS) $(NUMBERS)
 	rm -rf build/layout/drc
 	$(PYTHON) $(KIT_DRC) --path=$(GDS) --topcell=ramp_gen --mp=1 --density_thr=1 --no_density \
 	    --run_dir=build/layout/drc

@@ -1,7 +1,9 @@
 # ==============================================================================
 # constraint.sdc : clocks, ports and crossings of the conversion logic
 # ==============================================================================
-set clk_period 1.25
+# flow/flow.py passes the clock period and the cell count from the design's numbers
+set clk_period $::env(CORVID_CLOCK_PERIOD_NS)
+set cells      $::env(CORVID_CELLS)
 
 # ------------------------------------------------------------------ clocks
 create_clock -name clk -period $clk_period [get_ports clk]
@@ -13,7 +15,7 @@ set_clock_uncertainty 0.03 [get_clocks clk]
 # Its period bounds a comparator that fires again within one count, the
 # fastest that the hit register must still hold off.
 set strobes {}
-for {set cell 0} {$cell < 16} {incr cell} {
+for {set cell 0} {$cell < $cells} {incr cell} {
     create_clock -name strobe$cell -period $clk_period [get_ports "cmp\[$cell\]"]
     lappend strobes strobe$cell
 }

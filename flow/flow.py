@@ -21,6 +21,9 @@ import time
 from collections import Counter
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+from corvid_ramp import design  # noqa: E402
+
 FLOW = os.path.join(ROOT, "flow")
 CONFIG = os.path.join(FLOW, "config.mk")
 CONSTRAINTS = os.path.join(FLOW, "constraint.sdc")
@@ -32,8 +35,8 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-CAPTURES = 16
-BITS = 8
+CAPTURES = design.CELLS
+BITS = design.BITS
 TOOLS = ("make", "yosys", "openroad")
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 
@@ -111,6 +114,12 @@ class Run:
         return os.path.join(self.logs, name)
 
 
+def design_environ():
+    """The numbers that constraint.sdc reads from the environment."""
+    return {"CORVID_CLOCK_PERIOD_NS": f"{design.CLOCK_PERIOD * 1e9:g}",
+            "CORVID_CELLS": str(design.CELLS)}
+
+
 def run_flow(run, tools, home):
     """Every stage of the stock flow, from synthesis to the final report."""
     os.makedirs(run.folder, exist_ok=True)
@@ -120,7 +129,7 @@ def run_flow(run, tools, home):
     command = [tools["make"], "-f", os.path.join(home, "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={run.folder}",
                f"OPENROAD_EXE={tools['openroad']}", f"YOSYS_EXE={tools['yosys']}"]
-    environ = dict(os.environ, TMPDIR="/tmp")
+    environ = dict(os.environ, TMPDIR="/tmp", **design_environ())
     log_path = os.path.join(run.folder, "make.log")
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=run.folder, stdout=log, stderr=subprocess.STDOUT,
@@ -164,6 +173,7 @@ def run_timing(run, tools, home, corner):
                    TIMING_PARASITICS=run.result("6_final.spef"),
                    TIMING_LIBERTY=liberty,
                    TIMING_CONSTRAINTS=CONSTRAINTS,
+                   **design_environ(),
                    TIMING_REPORT=os.path.join(run.folder, f"timing_{corner}.rpt"))
     output = os.path.join(run.folder, f"timing_{corner}.txt")
     with open(output, "w") as handle:

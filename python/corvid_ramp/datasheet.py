@@ -22,7 +22,7 @@ import tomllib
 
 import numpy as np
 
-from . import channel, codes, ladder, typical, wakeup
+from . import channel, codes, design, ladder, typical, wakeup
 from .waves import Vcd, WaveError, read_wrdata
 
 ROOT = channel.ROOT
@@ -572,13 +572,12 @@ def characteristics(inputs, rows):
 
 # ------------------------------------------------------------------ 5
 def logic_parameters(path):
-    text = read_text(path)
     found = {}
     for name in ("SETTLE_CYCLES", "RUNUP_CYCLES"):
-        match = re.search(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", text)
-        if not match:
-            raise DatasheetError(f"{path}: no parameter {name}")
-        found[name] = int(match.group(1))
+        try:
+            found[name] = design.logic_parameter(name, path)
+        except (OSError, ValueError) as problem:
+            raise DatasheetError(str(problem)) from None
     return found
 
 

@@ -18,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import calibration, channel, codes, model, verilated
+from . import calibration, channel, codes, design, model, verilated
 from .waves import WaveError
 
 RECORD = os.path.join(channel.ROOT, "doc", "records", "model.md")
@@ -286,8 +286,9 @@ def record_lines(commit, printed, samples, noise, trim, vramp0, lsb, offsets, le
         "## 3 Transfer after calibration",
         "",
         f"Every cell was converted at levels from {SWEEP_LOW} to {SWEEP_HIGH} V in steps of "
-        f"1/{SWEEP_STEPS} of a 3.906 mV LSB, with the calibration of section 2. DNL and INL "
-        "are taken from the level at which each code is first read, over codes 2 to 254, "
+        f"1/{SWEEP_STEPS} of a {1e3 * design.LSB_VOLTS:.3f} mV LSB, with the calibration of "
+        "section 2. DNL and INL are taken from the level at which each code is first read, "
+        f"over codes 2 to {codes.FULL_SCALE - 1}, "
         "and are in LSB of the fitted channel gain. The resolution of the sweep is "
         f"{1 / SWEEP_STEPS:.3f} LSB.",
         "",

@@ -3,6 +3,7 @@
 # ==============================================================================
 import numpy as np
 
+from . import design
 from .waves import WaveError
 
 
@@ -58,6 +59,6 @@ def deviation_at(time, ramp, level, slope, intercept):
     return deviation
 
 
-def full_scale(slope, counts=256, period=1.25e-9):
+def full_scale(slope):
     """Ramp travel over the count window, in volts."""
-    return slope * counts * period
+    return slope * design.COUNT_WINDOW

@@ -6,8 +6,10 @@ import os
 import re
 import sys
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-LSB_MV = 1000.0 / 256
+from . import design
+
+ROOT = design.ROOT
+LSB_MV = 1000.0 * design.LSB_VOLTS
 
 
 class RecordError(RuntimeError):
@@ -86,7 +88,7 @@ def storage(out_folders):
     lines += ["The straight-line fit of the step and the shifter's release are given below. "
               "A negative skew means that `smp_b` rises before `smp` falls.", ""]
     names = ["slope of the step (mV/V)", "spread of the step (mV)",
-             "largest residual from the line (LSB of 3.906 mV)", "release skew (ns)",
+             f"largest residual from the line (LSB of {LSB_MV:.3f} mV)", "release skew (ns)",
              "droop over 590 ns (mV)", "tracking of a 1 V step to 0.1 mV (ns)"]
     rows = [[name, *(f"{runs[corner]['summary'][index]:.4g}" for corner in corners)]
             for index, name in enumerate(names)]
