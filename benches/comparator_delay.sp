@@ -13,8 +13,18 @@ comparator_delay : comparator delay over input common mode
 VAVDD  avdd  0 {vdd}
 VDVDD  dvdd  0 {dvdd}
 
+* ------------------------------------------------------------------ timing
+* Cells hold from 60 ns and the analog wakes at 70 ns. The ramp climbs from
+* ramp_start to ramp_end, and a trip counts only from ramp_start. Every
+* output must be low from quiet_from, once vbp_cmp is back from its start-up
+* dip, to ramp_start, while the ramp sits 90 mV below the lowest cell.
+.param quiet_from = 150n
+.param ramp_start = 200n
+.param ramp_end   = 580.8n
+.csparam quiet_from = {quiet_from}
+.csparam ramp_start = {ramp_start}
+
 * ------------------------------------------------------------------ controls
-* Cells hold from 60 ns, the analog wakes at 70 ns, the ramp starts at 200 ns.
 VSMP   smp_src   0 pwl(0 {vdd} 60n {vdd} 60.3n 0)
 VSMPB  smpb_src  0 pwl(0 0 60n 0 60.3n {vdd})
 VEN    en_src    0 pwl(0 0 70n 0 70.3n {vdd})
@@ -31,7 +41,7 @@ CVBPO  vbp_ota 0 0.2p
 CVBPC  vbp_cmp 0 0.55p
 
 * ------------------------------------------------------------------ ramp
-VRAMP  ramp_src 0 pwl(0 0.41 200n 0.41 580.8n 1.6)
+VRAMP  ramp_src 0 pwl(0 0.41 {ramp_start} 0.41 {ramp_end} 1.6)
 RRAMP  ramp_src ramp     1k
 CRAMP  ramp     0        1.5p
 RREF   ramp_src ramp_ref 1k
@@ -80,8 +90,32 @@ tran 20p 600n 0 0.1n
 let half = v(dvdd)[0]/2
 let dev = v(ramp)-v(ramp_ref)
 
+* low before the ramp, then one trip each inside it
+meas tran out1_before_ramp max v(out1) from=$&quiet_from to=$&ramp_start
+meas tran out2_before_ramp max v(out2) from=$&quiet_from to=$&ramp_start
+meas tran out3_before_ramp max v(out3) from=$&quiet_from to=$&ramp_start
+meas tran out4_before_ramp max v(out4) from=$&quiet_from to=$&ramp_start
+meas tran out5_before_ramp max v(out5) from=$&quiet_from to=$&ramp_start
+if max(max(max(out1_before_ramp, out2_before_ramp), max(out3_before_ramp, out4_before_ramp)), out5_before_ramp) > half
+  echo "comparator_delay: an output is high before the ramp starts"
+  quit 1
+end
+let to1 = 0
+let to2 = 0
+let to3 = 0
+let to4 = 0
+let to5 = 0
+meas tran to1 when v(out1)=$&half rise=1 from=$&ramp_start
+meas tran to2 when v(out2)=$&half rise=1 from=$&ramp_start
+meas tran to3 when v(out3)=$&half rise=1 from=$&ramp_start
+meas tran to4 when v(out4)=$&half rise=1 from=$&ramp_start
+meas tran to5 when v(out5)=$&half rise=1 from=$&ramp_start
+if min(min(min(to1, to2), min(to3, to4)), to5) < ramp_start
+  echo "comparator_delay: an output did not rise while the ramp climbed"
+  quit 1
+end
+
 meas tran tc1 when v(ramp)=v(cell1) cross=1
-meas tran to1 when v(out1)=$&half rise=1
 let delay1 = to1-tc1
 let before = tc1-20e-9
 let after = tc1+20e-9
@@ -91,7 +125,6 @@ meas tran low1 min dev from=$&before to=$&after
 let kick1 = max(high1-base1, base1-low1)
 
 meas tran tc2 when v(ramp)=v(cell2) cross=1
-meas tran to2 when v(out2)=$&half rise=1
 let delay2 = to2-tc2
 let before = tc2-20e-9
 let after = tc2+20e-9
@@ -101,7 +134,6 @@ meas tran low2 min dev from=$&before to=$&after
 let kick2 = max(high2-base2, base2-low2)
 
 meas tran tc3 when v(ramp)=v(cell3) cross=1
-meas tran to3 when v(out3)=$&half rise=1
 let delay3 = to3-tc3
 let before = tc3-20e-9
 let after = tc3+20e-9
@@ -111,7 +143,6 @@ meas tran low3 min dev from=$&before to=$&after
 let kick3 = max(high3-base3, base3-low3)
 
 meas tran tc4 when v(ramp)=v(cell4) cross=1
-meas tran to4 when v(out4)=$&half rise=1
 let delay4 = to4-tc4
 let before = tc4-20e-9
 let after = tc4+20e-9
@@ -121,7 +152,6 @@ meas tran low4 min dev from=$&before to=$&after
 let kick4 = max(high4-base4, base4-low4)
 
 meas tran tc5 when v(ramp)=v(cell5) cross=1
-meas tran to5 when v(out5)=$&half rise=1
 let delay5 = to5-tc5
 let before = tc5-20e-9
 let after = tc5+20e-9

@@ -9,8 +9,13 @@ VDVDD  dvdd  0  {dvdd}
 
 * ------------------------------------------------------------------ stimulus
 * 200 ps edges into a kit buffer, as the logic drives pwr_en and ramp_rst,
-* high from 10 ns to 60 ns
-VSRC   src   0  pwl(0 0 10n 0 10.2n {dvdd} 60n {dvdd} 60.2n 0)
+* high from in_rise to in_fall. Each delay is counted from its own input
+* edge, so an output edge at power-up cannot be taken for it.
+.param in_rise = 10n
+.param in_fall = 60n
+.csparam in_rise = {in_rise}
+.csparam in_fall = {in_fall}
+VSRC   src   0  pwl(0 0 {in_rise} 0 {in_rise + 0.2n} {dvdd} {in_fall} {dvdd} {in_fall + 0.2n} 0)
 RSRC   src   a  200
 XBUF   in    a  dvdd  0  sg13g2_buf_1
 
@@ -85,10 +90,10 @@ let half_in  = vdig/2
 let half_out = vana/2
 
 * delays both ways
-meas tran trise    trig v(in) val=$&half_in rise=1 targ v(out)   val=$&half_out rise=1
-meas tran tfall    trig v(in) val=$&half_in fall=1 targ v(out)   val=$&half_out fall=1
-meas tran trise_b  trig v(in) val=$&half_in rise=1 targ v(out_b) val=$&half_out fall=1
-meas tran tfall_b  trig v(in) val=$&half_in fall=1 targ v(out_b) val=$&half_out rise=1
+meas tran trise    trig v(in) val=$&half_in rise=1 td=$&in_rise targ v(out)   val=$&half_out rise=1 td=$&in_rise
+meas tran tfall    trig v(in) val=$&half_in fall=1 td=$&in_fall targ v(out)   val=$&half_out fall=1 td=$&in_fall
+meas tran trise_b  trig v(in) val=$&half_in rise=1 td=$&in_rise targ v(out_b) val=$&half_out fall=1 td=$&in_rise
+meas tran tfall_b  trig v(in) val=$&half_in fall=1 td=$&in_fall targ v(out_b) val=$&half_out rise=1 td=$&in_fall
 let rise_ns   = trise*1e9
 let fall_ns   = tfall*1e9
 let rise_b_ns = trise_b*1e9

@@ -24,7 +24,8 @@ VRAMP  ramp    0 0.41
 
 * ------------------------------------------------------------------ inputs
 * Cells 0 to 10 hold 0.5 to 1.5 V in 0.1 V steps, cell 11 tracks a 1 V step
-* at 50 ns, and cells 12 to 15 sit at mid-range.
+* at 50 ns and must hold through a 1 V fall of its input at 500 ns, and cells
+* 12 to 15 sit at mid-range.
 VIN0   vin0_src  0 0.5
 VIN1   vin1_src  0 0.6
 VIN2   vin2_src  0 0.7
@@ -36,7 +37,7 @@ VIN7   vin7_src  0 1.2
 VIN8   vin8_src  0 1.3
 VIN9   vin9_src  0 1.4
 VIN10  vin10_src 0 1.5
-VIN11  vin11_src 0 pwl(0 0.5 50n 0.5 50.3n 1.5)
+VIN11  vin11_src 0 pwl(0 0.5 50n 0.5 50.3n 1.5 500n 1.5 500.3n 0.5)
 VIN12  vin12_src 0 1.0
 RIN0   vin0_src  vin0  1k
 RIN1   vin1_src  vin1  1k
@@ -106,7 +107,10 @@ let smp_b_rise_ns = (smp_b_rise-200.1e-9)*1e9
 let release_skew_ns = smp_b_rise_ns-smp_fall_ns
 
 * ------------------------------------------------------------------ held step
-* Read 20 ns after the edge, once the shifter outputs have settled.
+* Read 20 ns after the edge, once the shifter outputs have settled. A cell
+* more than 20 mV (ten times the largest step) from its input did not track,
+* and one that follows its input after the edge did not hold, so the run stops
+* before the straight-line fit can read either as a small residual.
 meas tran held0   find v(cell0)  at=220n
 meas tran held1   find v(cell1)  at=220n
 meas tran held2   find v(cell2)  at=220n
@@ -143,6 +147,17 @@ let steps_mv[9]  = step_mv_1p4
 let steps_mv[10] = step_mv_1p5
 let levels = vector(11)*0.1+0.5
 let steps  = steps_mv*1e-3
+if vecmax(abs(steps_mv)) > 20
+  echo "storage: a held level is more than 20 mV from its input"
+  quit 1
+end
+meas tran held11 find v(cell11) at=490n
+meas tran kept11 find v(cell11) at=600n
+let hold_mv = abs(kept11-held11)*1e3
+if hold_mv > 20
+  echo "storage: cell11 followed its input after sample fell"
+  quit 1
+end
 
 * ------------------------------------------------------------------ straight-line residual
 let level_mean = mean(levels)

@@ -20,10 +20,82 @@ EN_TIME = 20.1e-9
 # moved by under 2 uV from 500 to 600 ns to the last 100 ns, so 0.7 us ends
 # the run well after both have settled.
 STOP = 0.7e-6
+TAIL = 100e-9
 RAMP_BAND = 1e-3
 BIAS_BAND = 5e-3
 TRIM = 15
 VRAMP0 = 0.41
+
+# refusal limits
+LOGIC_HIGH = 0.5
+RAMP_OFFSET_LIMIT = 20e-3
+# With under 0.5 V of gate drive an hv PMOS tail carries below 25 nA even at
+# ff, against its 10 uA, so the comparators would be off.
+BIAS_DROP = 0.5
+
+
+def judge(time, powered, reset, ramp, vbp_cmp, vdd, en_time, vramp0):
+    """Wake-up figures of one run, as a dict.
+
+    Raises SimulationError for a run in which the channel was not powered down
+    before en, did not stay powered and in reset after it, or whose ramp or
+    comparator bias did not come up.
+    """
+    time = np.asarray(time, dtype=float)
+    traces = {"pwr": powered, "rst": reset, "ramp": ramp, "vbp_cmp": vbp_cmp}
+    traces = {name: np.asarray(values, dtype=float) for name, values in traces.items()}
+    for name, values in traces.items():
+        if values.shape != time.shape:
+            raise channel.SimulationError(f"{name} has {values.size} samples, time has {time.size}")
+        if not np.all(np.isfinite(values)):
+            raise channel.SimulationError(f"{name} samples are not all finite")
+    before = time < en_time
+    after = time >= en_time
+    tail = time >= time[-1] - TAIL
+    if not before.any() or after.sum() < 2:
+        raise channel.SimulationError(f"the run does not span en at {en_time * 1e9:.1f} ns")
+
+    # controls, against the corner's avdd
+    high = LOGIC_HIGH * vdd
+    if traces["pwr"][before].max() >= high:
+        raise channel.SimulationError(f"pwr is above {high:.3f} V before en, so the channel "
+                                      "was not powered down")
+    for name in ("pwr", "rst"):
+        values = traces[name][after]
+        above = np.nonzero(values >= high)[0]
+        if above.size == 0:
+            raise channel.SimulationError(f"{name} never reached {high:.3f} V after en "
+                                          f"(largest {values.max():.3f} V)")
+        dropped = np.nonzero(values[above[0]:] < high)[0]
+        if dropped.size:
+            at = time[after][above[0] + dropped[0]]
+            raise channel.SimulationError(f"{name} fell below {high:.3f} V at {at * 1e9:.1f} ns, "
+                                          "before the end of the held reset phase")
+
+    # settled levels
+    ramp_final = float(traces["ramp"][tail].mean())
+    bias_final = float(traces["vbp_cmp"][tail].mean())
+    ramp_offset = ramp_final - vramp0
+    if abs(ramp_offset) > RAMP_OFFSET_LIMIT:
+        raise channel.SimulationError(f"the ramp settled at {ramp_final:.4f} V, "
+                                      f"{ramp_offset * 1e3:+.1f} mV from vramp0 = {vramp0} V")
+    if vdd - bias_final < BIAS_DROP:
+        raise channel.SimulationError(f"vbp_cmp settled at {bias_final:.4f} V, within "
+                                      f"{BIAS_DROP} V of avdd, so the comparators are not biased")
+
+    # wake times; a signal already settled at en was never powered down
+    ramp_ready = settling.settle_time(time, traces["ramp"], en_time, ramp_final, RAMP_BAND)
+    bias_ready = settling.settle_time(time, traces["vbp_cmp"], en_time, bias_final, BIAS_BAND)
+    for name, ready in (("ramp", ramp_ready), ("vbp_cmp", bias_ready)):
+        if ready <= en_time:
+            raise channel.SimulationError(f"{name} was at its settled level already at en")
+
+    return {"ramp_reset_v": ramp_final,
+            "ramp_offset_mv": ramp_offset * 1e3,
+            "vbp_cmp_v": bias_final,
+            "wake_ramp_ns": (ramp_ready - en_time) * 1e9,
+            "wake_comparators_ns": (bias_ready - en_time) * 1e9,
+            "wake_ns": (max(ramp_ready, bias_ready) - en_time) * 1e9}
 
 
 def main():
@@ -32,24 +104,16 @@ def main():
                               channel.params([1.0] * codes.CELLS, VRAMP0, TRIM, STOP),
                               logic=channel.LONG_SETTLE)
     run = channel.AnalogRun(folder, STOP)
-    tail = run.time >= STOP - 100e-9
-    held = (run.reset[tail] > 0.5 * run.reset.max()) & (run.powered[tail] > 0.5 * run.powered.max())
-    if not held.all():
-        raise channel.SimulationError("the channel was not powered and in reset at the end "
-                                      "of the wake-up run")
-    ramp_final = float(run.ramp[tail].mean())
-    bias_final = float(run.vbp_cmp[tail].mean())
-
-    ramp_ready = settling.settle_time(run.time, run.ramp, EN_TIME, ramp_final, RAMP_BAND)
-    bias_ready = settling.settle_time(run.time, run.vbp_cmp, EN_TIME, bias_final, BIAS_BAND)
+    found = judge(run.time, run.powered, run.reset, run.ramp, run.vbp_cmp,
+                  corner.vdd, EN_TIME, VRAMP0)
 
     print(f"trim_code = {TRIM}")
-    print(f"ramp_reset_v = {ramp_final:.5f}")
-    print(f"ramp_offset_mv = {(ramp_final - VRAMP0) * 1e3:.3f}")
-    print(f"vbp_cmp_v = {bias_final:.4f}")
-    print(f"wake_ramp_ns = {(ramp_ready - EN_TIME) * 1e9:.2f}")
-    print(f"wake_comparators_ns = {(bias_ready - EN_TIME) * 1e9:.2f}")
-    print(f"wake_ns = {(max(ramp_ready, bias_ready) - EN_TIME) * 1e9:.2f}")
+    print(f"ramp_reset_v = {found['ramp_reset_v']:.5f}")
+    print(f"ramp_offset_mv = {found['ramp_offset_mv']:.3f}")
+    print(f"vbp_cmp_v = {found['vbp_cmp_v']:.4f}")
+    print(f"wake_ramp_ns = {found['wake_ramp_ns']:.2f}")
+    print(f"wake_comparators_ns = {found['wake_comparators_ns']:.2f}")
+    print(f"wake_ns = {found['wake_ns']:.2f}")
     return 0
 
 
