@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from corvid_ramp import channel
+from corvid_ramp import channel, linearity, noise
 from corvid_ramp.waves import WaveError
 
 COLUMNS = ["time", "v(xdut.ramp)", "v(xdut.vbp_cmp)", "v(xdut.rst)", "v(xdut.pwr)",
@@ -85,11 +85,68 @@ def test_supply_mean_keeps_to_its_window(tmp_path):
     assert run.mean_supply(200e-9, 400e-9) == pytest.approx(2e-3, rel=0.01)
 
 
+def test_supply_mean_refuses_a_flat_supply(tmp_path):
+    # a dead channel would pass the active power row with 0 mW
+    time = np.linspace(0, 600e-9, 1201)
+    run = _analog(tmp_path, time, np.zeros_like(time))
+    with pytest.raises(WaveError, match="avdd delivers"):
+        run.mean_supply(100e-9, 400e-9)
+
+
 def test_supply_mean_refuses_an_empty_window(tmp_path):
     time = np.linspace(0, 600e-9, 61)
     run = _analog(tmp_path, time, np.full_like(time, -1e-3))
     with pytest.raises(WaveError):
         run.mean_supply(100e-9, 120e-9)
+
+
+# ------------------------------------------------------------------ comparator 0 firing
+def _comparator(folder, time, output):
+    rows = [[t, 0.41, 2.0, 0.0, 3.3, value, 1.0, -1e-3] for t, value in zip(time, output)]
+    text = " ".join(COLUMNS) + "\n" + "".join(
+        " ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
+    (folder / "analog.txt").write_text(text)
+    return channel.AnalogRun(str(folder), time[-1])
+
+
+def test_firing_skips_a_glitch_before_the_count(tmp_path):
+    # a power-up glitch at 30 ns, the decision at 400 ns
+    time = np.linspace(0, 600e-9, 6001)
+    output = np.where((time > 30e-9) & (time < 32e-9), 1.2, 0.0)
+    output = np.where(time > 400e-9, 1.2, output)
+    run = _comparator(tmp_path, time, output)
+    assert run.first_fire(0.6, 263e-9) == pytest.approx(400e-9, abs=0.2e-9)
+
+
+def test_firing_refuses_a_comparator_high_when_the_count_opens(tmp_path):
+    time = np.linspace(0, 600e-9, 6001)
+    run = _comparator(tmp_path, time, np.where(time > 100e-9, 1.2, 0.0))
+    with pytest.raises(WaveError, match="high at"):
+        run.first_fire(0.6, 263e-9)
+
+
+def test_firing_refuses_a_comparator_that_never_rises(tmp_path):
+    time = np.linspace(0, 600e-9, 6001)
+    run = _comparator(tmp_path, time, np.zeros_like(time))
+    with pytest.raises(WaveError, match="never rose"):
+        run.first_fire(0.6, 263e-9)
+
+
+# ------------------------------------------------------------------ ramp linearity
+def test_levels_run_with_an_unfired_cell_is_refused():
+    read = np.array([5 + 16 * cell for cell in range(15)] + [255])
+    fired = [True] * 15 + [False]
+    assert linearity.missed_cells(read, fired) == [15]
+    assert linearity.missed_cells(read[:15].tolist() + [250], [True] * 16) == []
+
+
+# ------------------------------------------------------------------ noise
+def test_noise_part_at_zero_is_refused():
+    found = {name: 0.1 for name in noise.FIGURES}
+    assert noise.checked(found) is found
+    found["comparator_noise_mv"] = 0.0
+    with pytest.raises(channel.SimulationError, match="comparator_noise_mv"):
+        noise.checked(found)
 
 
 # ------------------------------------------------------------------ corner

@@ -226,21 +226,33 @@ class AnalogRun:
         inside = (self.time >= start) & (self.time <= stop)
         if inside.sum() < 10:
             raise WaveError(f"only {inside.sum()} samples between {start:.4g} and {stop:.4g} s")
-        return float(np.trapezoid(self.supply[inside], self.time[inside])
+        mean = float(np.trapezoid(self.supply[inside], self.time[inside])
                      / (self.time[inside][-1] - self.time[inside][0]))
-
+        if not mean > 0:
+            raise WaveError(f"{self.folder}: avdd delivers {mean:.4g} A between "
+                            f"{start:.4g} and {stop:.4g} s")
+        return mean
 
     def first_delay(self, threshold):
         """Decision delay of comparator 0 after the ramp passes its cell."""
         return crossing.decision_delay(self.time, self.ramp, self.first_cell,
                                        self.first_comparator, threshold)
 
-    def first_fire(self, threshold):
-        """Time at which comparator 0's output first rises through threshold."""
-        above = np.nonzero(self.first_comparator >= threshold)[0]
-        if above.size == 0 or above[0] == 0:
-            raise WaveError(f"{self.folder}: comparator 0 never rose through {threshold} V")
-        index = above[0]
+    def first_fire(self, threshold, after):
+        """Time at which comparator 0's output first rises through threshold after a time.
+
+        The output must be low at that time, so that a glitch at power-up or a
+        comparator already high when the count opens is never taken for its
+        decision.
+        """
+        if np.interp(after, self.time, self.first_comparator) >= threshold:
+            raise WaveError(f"{self.folder}: comparator 0 is high at {after:.4g} s")
+        above = self.first_comparator >= threshold
+        rises = np.nonzero(above[1:] & ~above[:-1] & (self.time[1:] >= after))[0] + 1
+        if rises.size == 0:
+            raise WaveError(f"{self.folder}: comparator 0 never rose through {threshold} V "
+                            f"after {after:.4g} s")
+        index = rises[0]
         return float(np.interp(threshold, self.first_comparator[index - 1:index + 1],
                                self.time[index - 1:index + 1]))
 

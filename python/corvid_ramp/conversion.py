@@ -18,7 +18,8 @@ import numpy as np
 from . import calibration, channel, codes, ladder, rampfit, trim
 from .waves import WaveError
 
-LEVELS = 0.52 + 0.064 * np.arange(codes.CELLS)
+LOWEST_LEVEL = 0.52
+LEVELS = LOWEST_LEVEL + 0.064 * np.arange(codes.CELLS)
 CENTRE_CODE = 127.5
 SEARCH_LEVEL = 1.0
 # the search starts near the centred value (0.444 to 0.455 V at the locked
@@ -270,9 +271,10 @@ def kick_check(corner, together, alone, lsb):
     """Shift of cell 0's decision when the other 15 fire with it, and the ramp dip."""
     threshold = corner.threshold
     slope, _, _ = rampfit.fit(together.time, together.ramp)
-    shift = (together.first_fire(threshold) - alone.first_fire(threshold)) * slope / lsb
+    fire = together.first_fire(threshold, together.count_open)
+    shift = (fire - alone.first_fire(threshold, alone.count_open)) * slope / lsb
     print(f"kick_shift_lsb = {shift:.3f}")
-    dip = ramp_dip(together, alone, together.first_fire(threshold))
+    dip = ramp_dip(together, alone, fire)
     print(f"ramp_dip_mv = {dip * 1e3:.3f}")
 
 

@@ -9,18 +9,29 @@ fires during the ramp it loads and the ramp starts where it does in use.
 """
 import sys
 
-from . import channel, conversion, rampfit, settling
+import numpy as np
 
-RUNUP = 32 * channel.CLOCK_PERIOD
+from . import channel, codes, conversion, design, rampfit, settling
+
+
+def missed_cells(read, fired):
+    """Cells of the levels run that did not convert, and so never loaded the ramp."""
+    return np.nonzero(~codes.converted(read, fired))[0].tolist()
 
 
 def main():
     corner = channel.Corner()
+    runup = design.logic_parameter("RUNUP_CYCLES") * design.CLOCK_PERIOD
     setting = conversion.trim_search(corner)
     run = channel.convert(corner, "levels", conversion.LEVELS, setting.vramp0, setting.trim)
+    missed = missed_cells(run.codes, run.fired)
+    if missed:
+        print(f"levels run refused: cells {missed} did not convert, so the ramp was not "
+              "loaded by sixteen decisions", file=sys.stderr)
+        return 1
     slope, intercept, deviation = rampfit.fit(run.time, run.ramp)
     at_start = rampfit.deviation_at(run.time, run.ramp, 0.5, slope, intercept)
-    release = run.count_open - RUNUP
+    release = run.count_open - runup
     tau, _, _, _ = settling.start_lag(run.time, run.ramp, release)
 
     for line in setting.report():

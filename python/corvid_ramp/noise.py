@@ -71,6 +71,18 @@ def deck(text):
     return body, len(dac), len(reference)
 
 
+def checked(found):
+    """The noise figures, refused unless every one is positive.
+
+    The deck tests only the total, so a part that a failed .noise left at 0
+    would still add up to a total that passes.
+    """
+    empty = [name for name in FIGURES if not found[name] > 0]
+    if empty:
+        raise channel.SimulationError(f"noise figures not positive: {', '.join(empty)}")
+    return found
+
+
 def main():
     corner = channel.Corner()
     with open(corner.netlist) as handle:
@@ -79,7 +91,7 @@ def main():
     with open(template, "w") as handle:
         handle.write(body)
     folder = channel.simulate(corner, "noise", {}, template, logic=None)
-    found = channel.figures(folder, FIGURES)
+    found = checked(channel.figures(folder, FIGURES))
     print("code noise is an estimate from .noise analyses, not from a transient")
     print(f"dac_devices = {dac}")
     print(f"reference_devices = {reference}")
