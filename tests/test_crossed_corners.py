@@ -51,3 +51,16 @@ def test_a_step_above_its_limit_is_recorded_as_missed(tmp_path):
     summary = [line for line in lines if line.startswith("| trim_largest_step |")]
     assert summary == ["| trim_largest_step | at most 4 % | 2 | 1 | 1 | 4.054 "
                        "| ff_wcs, 3.63 V, -40 C |"]
+
+
+def test_figures_are_read_with_the_one_parser(tmp_path):
+    run = tmp_path / "spec" / "startup" / "ss_wcs_temp_-40"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("trip = 1e-7 targ= 2e-7\nstart_ns = 93.8\niramp_ua = 4.83\n"
+                                 "other = word\n")
+    twice = tmp_path / "spec" / "startup" / "ss_wcs_temp_125"
+    twice.mkdir(parents=True)
+    (twice / "run.log").write_text("start_ns = 93.8\nstart_ns = 95.1\niramp_ua = 4.83\n")
+    found = crossed_corners.read_folder(str(tmp_path), "startup")
+    assert found[-40.0] == {"start_ns": "93.8", "iramp_ua": "4.83"}
+    assert found[125.0] == {}

@@ -80,21 +80,28 @@ def _run_log(out, bench, point, text, name="run.log"):
 
 def test_figures_read_from_log(tmp_path):
     _run_log(str(tmp_path), "storage", "tt", "noise\nstep_residual_lsb = 0.0139\ntrack_ns = 34.4\n")
-    found = records_tables.figures(str(tmp_path), "storage", "tt")
+    found = records_tables.figures(str(tmp_path), "storage", "tt",
+                                   ["step_residual_lsb", "track_ns"])
     assert found == {"step_residual_lsb": 0.0139, "track_ns": 34.4}
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    _run_log(str(tmp_path), "storage", "tt", "track_ns = 34.4\ntrack_ns = 35.0\n")
+    with pytest.raises(records_tables.RecordError, match="printed twice"):
+        records_tables.figures(str(tmp_path), "storage", "tt", ["track_ns"])
 
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(records_tables.RecordError):
-        records_tables.figures(str(tmp_path), "storage", "tt")
+        records_tables.figures(str(tmp_path), "storage", "tt", ["track_ns"])
 
 
 def test_missing_figure_fails(tmp_path):
     _run_log(str(tmp_path), "iramp_probe", "tt", "trim_code = 8\niramp_spread_pct = \n",
              name="command.log")
-    found = records_tables.figures(str(tmp_path), "iramp_probe", "tt")
-    with pytest.raises(records_tables.RecordError):
-        records_tables.pick(found, ["trim_code", "iramp_spread_pct"], "tt")
+    with pytest.raises(records_tables.RecordError, match="no iramp_spread_pct"):
+        records_tables.figures(str(tmp_path), "iramp_probe", "tt",
+                               ["trim_code", "iramp_spread_pct"])
 
 
 def test_table_not_written_without_runs(tmp_path):

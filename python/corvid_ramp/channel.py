@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import codes, crossing, netlist
+from . import codes, crossing, design, netlist
 from .waves import Vcd, WaveError, read_wrdata
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -18,9 +18,7 @@ LOGIC = os.path.join(ROOT, "build", "rtl", "corvid_cosim.so")
 LONG_SETTLE = os.path.join(ROOT, "build", "rtl", "corvid_cosim_long.so")
 TOP = os.path.join(ROOT, "spice", "corvid_ramp.spice")
 
-CLOCK_PERIOD = 1.25e-9
-COUNTS = 256
-LSB_VOLTS = 1.0 / COUNTS
+CLOCK_PERIOD, COUNTS, LSB_VOLTS = design.CLOCK_PERIOD, design.COUNTS, design.LSB_VOLTS
 MOST_JOBS = 4
 
 # ngspice lines that void a run; the last two mark the transient fallback of a
@@ -126,7 +124,12 @@ def read_figures(path, names=()):
         return parse_figures(handle.read(), path, names)
 
 
-def parse_figures(text, path, names=()):
+def parse_figures(text, path, names=(), only=False):
+    """The "name = value" lines of a text, as a dict.
+
+    With only, lines of other names than those in names are passed over, as
+    in an ngspice log whose measures print lines of the same form.
+    """
     if text and not text.endswith("\n"):
         raise SimulationError(f"{path}: last line is cut")
     found = {}
@@ -135,6 +138,8 @@ def parse_figures(text, path, names=()):
         if not match:
             continue
         name, value = match.groups()
+        if only and name not in names:
+            continue
         if name in found:
             raise SimulationError(f"{path}: {name} printed twice")
         try:

@@ -3,11 +3,8 @@
 # ==============================================================================
 import numpy as np
 
+from .design import BITS, CELLS, FULL_SCALE
 from .waves import WaveError
-
-CELLS = 16
-BITS = 8
-FULL_SCALE = 255
 
 
 def gray_to_binary(gray):

@@ -164,7 +164,12 @@ def finished(out, command, expected, bench):
 
 
 def read_folder(out, bench):
-    """Figures that each run of a bench printed, by temperature."""
+    """Figures that each run of a bench printed, by temperature.
+
+    A run whose log cannot be read (cut, a figure twice, not a number) gives
+    no figures, so the record lists it as failed.
+    """
+    names = next(figures for name, *_, figures in BENCHES + [CONVERSION] if name == bench)
     found = {}
     runs = os.path.join(ROOT, out, "spec", bench)
     if not os.path.isdir(runs):
@@ -178,12 +183,20 @@ def read_folder(out, bench):
             path = os.path.join(runs, run, log)
             if os.path.isfile(path):
                 with open(path, errors="replace") as handle:
-                    for line in handle:
-                        match = FIGURE.match(line)
-                        if match:
-                            values[match.group(1)] = match.group(2)
-        found[float(temp.group(1))] = values
+                    try:
+                        values.update(parse_figures(handle.read(), path, row_figures(bench, names),
+                                                    only=True))
+                    except SimulationError as problem:
+                        print(f"crossings: {problem}", file=sys.stderr)
+        found[float(temp.group(1))] = {name: f"{value:g}" for name, value in values.items()}
     return found
+
+
+def row_figures(bench, names):
+    """The figures of a bench that the record shows or a row judges."""
+    judged = [figure.split(".")[1] for _, figure, *_ in judged_rows()[0]
+              if figure.split(".")[0] == bench]
+    return list(dict.fromkeys(names + judged))
 
 
 def table_misses(out):
@@ -227,7 +240,6 @@ def run_conversion(case):
     return ("conversion", corner, vdd, dvdd, True), *finished(out, command, 1, "conversion")
 
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def main(argv):

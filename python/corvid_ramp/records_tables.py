@@ -7,6 +7,7 @@ import re
 import sys
 
 from . import design
+from .channel import SimulationError, parse_figures
 
 ROOT = design.ROOT
 LSB_MV = 1000.0 * design.LSB_VOLTS
@@ -16,8 +17,8 @@ class RecordError(RuntimeError):
     """A recorded run that is missing or printed too little."""
 
 
-def figures(out, bench, point):
-    """The "name = value" lines of one bench run under a signoff sim --out folder."""
+def figures(out, bench, point, names):
+    """The named "name = value" lines of one bench run under a signoff sim --out folder."""
     folder = os.path.join(out, "spec", bench, point)
     for log in ("command.log", "run.log"):
         path = os.path.join(folder, log)
@@ -25,13 +26,12 @@ def figures(out, bench, point):
             break
     else:
         raise RecordError(f"{folder}: no command.log or run.log")
-    found = {}
     with open(path) as handle:
-        for line in handle:
-            match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match:
-                found[match.group(1)] = float(match.group(2))
-    return found
+        text = handle.read()
+    try:
+        return parse_figures(text, path, names, only=True)
+    except SimulationError as problem:
+        raise RecordError(str(problem)) from None
 
 
 def pick(found, names, where):
@@ -70,12 +70,11 @@ def storage(out_folders):
     runs = {}
     for corner in corners:
         where = os.path.join(out_folders["storage"], corner)
-        found = figures(out_folders["storage"], "storage", corner)
-        runs[corner] = dict(zip(
-            ["steps", "summary"],
-            [pick(found, [f"step_mv_{level}" for level in levels], where),
-             pick(found, ["step_slope_mv_per_v", "step_spread_mv", "step_residual_lsb",
-                          "release_skew_ns", "droop_mv", "track_ns"], where)]))
+        steps = [f"step_mv_{level}" for level in levels]
+        summary = ["step_slope_mv_per_v", "step_spread_mv", "step_residual_lsb",
+                   "release_skew_ns", "droop_mv", "track_ns"]
+        found = figures(out_folders["storage"], "storage", corner, steps + summary)
+        runs[corner] = {"steps": pick(found, steps, where), "summary": pick(found, summary, where)}
     lines = banner("records-storage", "signoff sim signoff/corvid_ramp.toml storage at each corner",
                    "Held step of the storage cells")
     lines += [f"All figures are schematic, from commit {commit(out_folders['commit'])}. "
@@ -107,7 +106,7 @@ def shifters(out_folders):
     for key, point, label in points:
         where = os.path.join(out_folders[key], point)
         rise, fall, rise_b, fall_b, static, margin_rise, margin_fall = pick(
-            figures(out_folders[key], "level_up", point), names, where)
+            figures(out_folders[key], "level_up", point, names), names, where)
         rows.append([label, f"{rise:.3f}", f"{fall:.3f}", f"{rise_b:.3f}", f"{fall_b:.3f}",
                      f"{static * 1e3:.3f}", "yes" if margin_rise == 1 else "no",
                      "yes" if margin_fall == 1 else "no"])
@@ -132,7 +131,9 @@ def shifters(out_folders):
     rows = []
     for corner in corners:
         where = os.path.join(out_folders["dvdd_absent"], corner)
-        found = figures(out_folders["dvdd_absent"], "dvdd_absent", corner)
+        names = [f"{name}_{suffix}" for suffix, _ in runs
+                 for name in ("idle_ua", "pwr_v", "pwr_b_v", "absent_v")]
+        found = figures(out_folders["dvdd_absent"], "dvdd_absent", corner, names)
         for suffix, label in runs:
             current, pwr, pwr_b, absent = pick(
                 found, [f"{name}_{suffix}" for name in ("idle_ua", "pwr_v", "pwr_b_v", "absent_v")],
@@ -162,7 +163,7 @@ def iramp(out_folders):
     for corner in corners:
         where = os.path.join(out_folders["iramp_probe"], corner)
         trim, vramp0, cells, mean, spread = pick(
-            figures(out_folders["iramp_probe"], "iramp_probe", corner), names, where)
+            figures(out_folders["iramp_probe"], "iramp_probe", corner, names), names, where)
         rows.append([corner, f"{int(trim)}", f"{vramp0:.4f}", f"{int(cells)}", f"{mean:.4f}",
                      f"{spread:.4f}", "yes" if spread < 0.1 else "no"])
     lines = banner("records-iramp",
@@ -182,7 +183,8 @@ def iramp(out_folders):
 def kick(out_folders):
     names = ["trim_code", "vramp0_v", "kick_shift_lsb", "ramp_dip_mv"]
     where = os.path.join(out_folders["kick"], "tt")
-    trim, vramp0, shift, dip = pick(figures(out_folders["kick"], "kick", "tt"), names, where)
+    trim, vramp0, shift, dip = pick(figures(out_folders["kick"], "kick", "tt", names), names,
+                                    where)
     lines = banner("records-kick", "signoff sim records/records.toml kick --corner tt",
                    "Kick of the other comparators on cell 0")
     lines += [f"All figures are schematic (records/records.toml gives ramp_gen no layout), from "
