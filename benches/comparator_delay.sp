@@ -21,6 +21,8 @@ VDVDD  dvdd  0 {dvdd}
 .param quiet_from = 150n
 .param ramp_start = 200n
 .param ramp_end   = 580.8n
+.param ramp_low   = 0.41
+.param ramp_high  = 1.6
 .csparam quiet_from = {quiet_from}
 .csparam ramp_start = {ramp_start}
 
@@ -41,7 +43,7 @@ CVBPO  vbp_ota 0 0.2p
 CVBPC  vbp_cmp 0 0.55p
 
 * ------------------------------------------------------------------ ramp
-VRAMP  ramp_src 0 pwl(0 0.41 {ramp_start} 0.41 {ramp_end} 1.6)
+VRAMP  ramp_src 0 pwl(0 {ramp_low} {ramp_start} {ramp_low} {ramp_end} {ramp_high})
 RRAMP  ramp_src ramp     1k
 CRAMP  ramp     0        1.5p
 RREF   ramp_src ramp_ref 1k

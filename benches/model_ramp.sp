@@ -27,17 +27,18 @@ model_ramp : the ramp at one trim code, released through its shifter
 
 * ------------------------------------------------------------------ supplies and controls
 * en and sample come from avdd-level sources with real edges. ramp_rst leaves
-* the logic at 210 ns, as a clock edge of the channel does, and reaches the
+* the logic at trel, as a clock edge of the channel does, and reaches the
 * reset switch through the output cell and level shifter of the top; the
 * 10 ps of the d_cosim output delay are kept, so the lag is counted from the
 * logic edge.
+.param trel = 210n
 VAVDD  avdd    0       {vdd}
 VDVDD  dvdd    0       {dvdd}
 Ven    en_s    0       PWL(0 0 10n 0 10.5n {vdd})
 Venb   en_b_s  0       PWL(0 {vdd} 10n {vdd} 10.5n 0)
 Ren    en_s    en      500
 Renb   en_b_s  en_b    500
-VRSTL  ramp_rst_a 0    PWL(0 {dvdd} 210.01n {dvdd} 210.06n 0)
+VRSTL  ramp_rst_a 0    PWL(0 {dvdd} {trel + 0.01n} {dvdd} {trel + 0.06n} 0)
 XBRST  ramp_rst_l ramp_rst_a dvdd 0 sg13g2_buf_1
 XLRST  avdd dvdd 0 ramp_rst_l rst rst_b level_up
 Vsmp   smp_s   0       PWL(0 {vdd} 5n {vdd} 5.5n 0)

@@ -23,6 +23,7 @@ noise : code noise of one conversion, estimate from .noise
 * point is found, so that its operating point comes from direct iteration
 * and the nodeset below holds.
 .param powered = 0
+.csparam lsb_volts = {lsb_volts}
 VAVDD  avdd     0  {vdd}
 VDVDD  dvdd     0  {dvdd}
 VEN    en_s     0  {vdd}
@@ -298,7 +299,7 @@ set ota_v = "$&ota_v"
 setplot const
 
 * ------------------------------------------------------------------ report
-let lsb = 1/256
+let lsb = lsb_volts
 let cell_mv = 1000*$cell_v
 let comparator_mv = 1000*$comparator_v
 let ota_mv = 1000*$ota_v

@@ -10,6 +10,8 @@ ramp_alone : drawn ramp core alone, deviation at the trimmed code
 .param b3 = 0
 .param ton  = 10n
 .param trel = 210n
+.csparam count_window = {count_window}
+.csparam trel = {trel}
 
 VDD    avdd    0       {vdd}
 Ven    en_s    0       PWL(0 0 {ton} 0 {ton + 0.5n} {vdd})
@@ -57,22 +59,33 @@ XKPG   pg      en      avdd     avdd  sg13_hv_pmos w=1u  l=0.5u ng=1
 XKNB   nb      en_b    0        0     sg13_hv_nmos w=1u  l=0.6u ng=1
 XKOTA  vbp_ota en      avdd     avdd  sg13_hv_pmos w=1u  l=0.5u ng=1
 XKCMP  vbp_cmp en      avdd     avdd  sg13_hv_pmos w=1u  l=0.5u ng=1
+XKP4   p4      en      avdd     avdd  sg13_hv_pmos w=0.5u l=0.5u ng=1
+XKP5   p5      en      avdd     avdd  sg13_hv_pmos w=0.5u l=0.5u ng=1
+XKP10  p10     en      avdd     avdd  sg13_hv_pmos w=0.5u l=0.5u ng=1
 
 * ------------------------------------------------------------------ ramp core
 XRAMP  avdd 0 en en_b rst rst_b vramp0 iramp vbp_ota trim0 trim1 trim2 trim3 ramp ramp_gen
 
 * ------------------------------------------------------------------ loads
-* Each comparator is drawn up to its diode loads: tail, input pair and diodes
-* as in the comparator, with its cell held at one of the sixteen levels, so
-* every pair switches as the ramp passes. Left out are the current comparison,
-* gain stage and shifter, which reach the ramp only through the gate-drain
-* overlap of the ramp-side device onto its low-impedance diode node.
-.subckt cmp_input avdd vss vbp_cmp inp inn
+* Each comparator is drawn up to its diode loads: tail, input pair, diodes
+* and their power-down clamps as in the comparator, with its cell held at one
+* of the sixteen levels, so every pair switches as the ramp passes. Left out
+* are the current comparison, gain stage and shifter, which reach the ramp
+* only through the gate-drain overlap of the ramp-side device onto its
+* low-impedance diode node.
+.subckt cmp_input avdd vss en_b vbp_cmp inp inn
 XMT    tail   vbp_cmp avdd   avdd   sg13_hv_pmos w=8u    l=2u    ng=2
 XM1    n1     inp     tail   avdd   sg13_hv_pmos w=24u   l=0.75u ng=4
 XM2    n2     inn     tail   avdd   sg13_hv_pmos w=24u   l=0.75u ng=4
 XMD1   n1     n1      vss    vss    sg13_hv_nmos w=1.5u  l=3u    ng=1
 XMD2   n2     n2      vss    vss    sg13_hv_nmos w=1.5u  l=3u    ng=1
+
+* XCT holds the tail at vss while powered down, as in the comparator. Left to
+* leakage between the off tail device and the pair, the sixteen tails kept
+* the operating point at slow_cold from converging by gmin stepping.
+XCT    tail   en_b    vss    vss    sg13_hv_nmos w=0.3u  l=0.6u  ng=1
+XCN1   n1     en_b    vss    vss    sg13_hv_nmos w=0.3u  l=0.6u  ng=1
+XCN2   n2     en_b    vss    vss    sg13_hv_nmos w=0.3u  l=0.6u  ng=1
 .ends cmp_input
 
 * the sixteen levels, 0.52 to 1.48 V, from a ladder between two sources
@@ -96,22 +109,22 @@ Rstep15 cell14 cell15  1k
 Vhigh  high_s  0       1.48
 Rhigh  high_s  cell15  10
 
-XC0    avdd 0 vbp_cmp ramp cell0  cmp_input
-XC1    avdd 0 vbp_cmp ramp cell1  cmp_input
-XC2    avdd 0 vbp_cmp ramp cell2  cmp_input
-XC3    avdd 0 vbp_cmp ramp cell3  cmp_input
-XC4    avdd 0 vbp_cmp ramp cell4  cmp_input
-XC5    avdd 0 vbp_cmp ramp cell5  cmp_input
-XC6    avdd 0 vbp_cmp ramp cell6  cmp_input
-XC7    avdd 0 vbp_cmp ramp cell7  cmp_input
-XC8    avdd 0 vbp_cmp ramp cell8  cmp_input
-XC9    avdd 0 vbp_cmp ramp cell9  cmp_input
-XC10   avdd 0 vbp_cmp ramp cell10 cmp_input
-XC11   avdd 0 vbp_cmp ramp cell11 cmp_input
-XC12   avdd 0 vbp_cmp ramp cell12 cmp_input
-XC13   avdd 0 vbp_cmp ramp cell13 cmp_input
-XC14   avdd 0 vbp_cmp ramp cell14 cmp_input
-XC15   avdd 0 vbp_cmp ramp cell15 cmp_input
+XC0    avdd 0 en_b vbp_cmp ramp cell0  cmp_input
+XC1    avdd 0 en_b vbp_cmp ramp cell1  cmp_input
+XC2    avdd 0 en_b vbp_cmp ramp cell2  cmp_input
+XC3    avdd 0 en_b vbp_cmp ramp cell3  cmp_input
+XC4    avdd 0 en_b vbp_cmp ramp cell4  cmp_input
+XC5    avdd 0 en_b vbp_cmp ramp cell5  cmp_input
+XC6    avdd 0 en_b vbp_cmp ramp cell6  cmp_input
+XC7    avdd 0 en_b vbp_cmp ramp cell7  cmp_input
+XC8    avdd 0 en_b vbp_cmp ramp cell8  cmp_input
+XC9    avdd 0 en_b vbp_cmp ramp cell9  cmp_input
+XC10   avdd 0 en_b vbp_cmp ramp cell10 cmp_input
+XC11   avdd 0 en_b vbp_cmp ramp cell11 cmp_input
+XC12   avdd 0 en_b vbp_cmp ramp cell12 cmp_input
+XC13   avdd 0 en_b vbp_cmp ramp cell13 cmp_input
+XC14   avdd 0 en_b vbp_cmp ramp cell14 cmp_input
+XC15   avdd 0 en_b vbp_cmp ramp cell15 cmp_input
 
 * ramp wiring along the 16 columns, as estimated in the channel top
 Cwire  ramp    0       0.2p
@@ -119,13 +132,15 @@ Cwire  ramp    0       0.2p
 * ------------------------------------------------------------------ trim search and deviation
 * Every code is run in this one deck, so all see the same mismatch draw. The
 * full scale rises with the code, so a binary search finds the lowest code
-* that reaches 1 V and the code below it is run too. A failed measurement
-* leaves its vector undefined and stops the run before anything is printed.
+* that reaches 1 V and the code below it is run too. A failed measure does
+* not stop ngspice, so every figure starts at -1 and a run that leaves one
+* there quits with an error before anything is printed. The ramp is measured
+* from the reset release on, so the start-up of the follower is never taken.
 .control
 set num_threads=1
 save ramp
-let fs = vector(16)*0
-let deviation = vector(16)*0
+let fs = vector(16)*0 - 1
+let deviation = vector(16)*0 - 1
 let done = vector(16)*0
 let low = 0
 let high = 15
@@ -154,14 +169,19 @@ while pass < 6
     alterparam b3 = $&bit3
     reset
     tran 0.5n 900n 0 1n
-    meas tran t_low  when v(ramp)=0.5 rise=1
-    meas tran t_high when v(ramp)=1.5 rise=1
-    let fs[code] = 256*1.25e-9/(t_high - t_low)
+    meas tran t_low  when v(ramp)=0.5 rise=1 from=$&trel
+    meas tran t_high when v(ramp)=1.5 rise=1 from=$&trel
+    let fs[code] = count_window/(t_high - t_low)
+    if fs[code] <= 0
+      echo "ramp_alone: code $&code gave no ramp from 0.5 to 1.5 V after the release, so no figure is given"
+      quit 1
+    end
     set start = $&t_low
+    set finish = $&t_high
 
     * least-squares line over 0.5 to 1.5 V on a 0.5 ns grid
     linearize ramp
-    let inside = (v(ramp) ge 0.5) and (v(ramp) le 1.5)
+    let inside = (v(ramp) ge 0.5) and (v(ramp) le 1.5) and (time ge $start) and (time le $finish)
     let share = mean(inside)
     let tc = time - $start
     let mt = mean(inside*tc)/share
@@ -170,6 +190,10 @@ while pass < 6
     let stv = mean(inside*(tc - mt)*(v(ramp) - mv))/share
     let residual = inside*(v(ramp) - mv - (stv/stt)*(tc - mt))
     let deviation[code] = 1000*max(vecmax(residual), -vecmin(residual))
+    if deviation[code] < 0
+      echo "ramp_alone: code $&code left no line fit, so no figure is given"
+      quit 1
+    end
     let done[code] = 1
     let full = fs[code]
     echo "code $&code full scale $&full V"

@@ -74,11 +74,15 @@ op
 let hold_error = abs(v(ramp_i) - 1.0)
 let held = v(ramp_i)
 if hold_error > 0.05
-  echo "integrator not held, ramp_i = $&held V, nothing measured"
-  quit
+  echo "stability: integrator not held, ramp_i = $&held V, nothing measured"
+  quit 1
 end
 
+* A failed measure does not stop ngspice and leaves the value set here.
 ac dec 50 10k 3g
+let fu_f = -1
+let fu_i = -1
+let bw_i = -1
 let h_f = v(xrampf.inv)/v(vramp0_f)
 let h_i = v(xrampi.inv)/v(vramp0_i)
 let t_f = h_f/(1 - h_f)
@@ -93,6 +97,10 @@ meas ac fu_i when gain_i=0 fall=1
 meas ac ph_f find phase_f at=fu_f
 meas ac ph_i find phase_i at=fu_i
 meas ac bw_i when closed_i=0.7071 fall=1
+if fu_f <= 0 or fu_i <= 0 or bw_i <= 0
+  echo "stability: a loop gain never falls through 0 dB, so no margin is given"
+  quit 1
+end
 
 let pm_f = 180 + ph_f
 let pm_i = 180 + ph_i

@@ -52,6 +52,10 @@ meas tran vota    find v(vbp_ota) at=1.1u
 meas tran vcmp    find v(vbp_cmp) at=1.1u
 let late      = (abs(i(Vprobe)/itail - 1) gt 0.05)*time
 let tail_ns   = (vecmax(late) - 100.5e-9)*1e9
+if -itail < 1e-6
+  echo "comparator tail never started after en, so cmp_tail_ns is not given"
+  quit 1
+end
 echo "cmp_tail_ns = $&tail_ns"
 let late      = (abs(i(Viramp)/ifinal - 1) gt 0.05)*time
 let start_en  = (vecmax(late) - 100.5e-9)*1e9

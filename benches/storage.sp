@@ -91,6 +91,9 @@ XC13   avdd dvdd 0 en en_b vbp_cmp ramp cell13 out13 comparator
 XC14   avdd dvdd 0 en en_b vbp_cmp ramp cell14 out14 comparator
 XC15   avdd dvdd 0 en en_b vbp_cmp ramp cell15 out15 comparator
 
+* the LSB of build/design.spice
+.csparam lsb_volts = {lsb_volts}
+
 .control
 set num_threads=1
 option reltol=1e-6 vntol=1e-8
@@ -164,7 +167,7 @@ let level_mean = mean(levels)
 let step_mean  = mean(steps)
 let slope      = mean((levels-level_mean)*(steps-step_mean))/mean((levels-level_mean)^2)
 let residual   = steps-step_mean-slope*(levels-level_mean)
-let step_residual_lsb = vecmax(abs(residual))/3.90625e-3
+let step_residual_lsb = vecmax(abs(residual))/lsb_volts
 let step_spread_mv    = (vecmax(steps)-vecmin(steps))*1e3
 let step_slope_mv_per_v = slope*1e3
 

@@ -10,6 +10,8 @@ trim : ramp full scale at every trim code
 .param b3 = 0
 .param ton  = 10n
 .param trel = 210n
+.csparam count_window = {count_window}
+.csparam trel = {trel}
 
 VDD    avdd    0       {vdd}
 Ven    en_s    0       PWL(0 0 {ton} 0 {ton + 0.5n} {vdd})
@@ -57,7 +59,8 @@ Cbias  vbp_cmp 0       0.3p
 * ------------------------------------------------------------------ sweep of the 16 codes
 * Every full scale starts at -1, which no ramp can give, and the report
 * prints no figure while one is left. Code 0 at the slow crossings needs
-* 1.1 us to reach 1.5 V.
+* 1.1 us to reach 1.5 V. The ramp is measured from the reset release on,
+* because the follower overshoots to about 0.475 V while it starts up.
 .control
 set num_threads=1
 save ramp
@@ -76,17 +79,18 @@ while code < 16
   alterparam b3 = $&bit3
   reset
   tran 0.5n $&tstop 0 1n
-  meas tran t_low  when v(ramp)=0.5 rise=1
-  meas tran t_high when v(ramp)=1.5 rise=1
+  meas tran t_low  when v(ramp)=0.5 rise=1 from=$&trel
+  meas tran t_high when v(ramp)=1.5 rise=1 from=$&trel
   let slope = 1/(t_high - t_low)
-  let fs[code] = 256*1.25e-9*slope
-  let next = 210e-9 + 1.25/slope + 60e-9
+  let fs[code] = count_window*slope
+  let next = trel + 1.25/slope + 60e-9
   set start = $&t_low
+  set finish = $&t_high
   set next = $&next
 
   * least-squares line over 0.5 to 1.5 V on a 0.5 ns grid
   linearize ramp
-  let inside = (v(ramp) ge 0.5) and (v(ramp) le 1.5)
+  let inside = (v(ramp) ge 0.5) and (v(ramp) le 1.5) and (time ge $start) and (time le $finish)
   let share = mean(inside)
   let tc = time - $start
   let mt = mean(inside*tc)/share

@@ -26,13 +26,15 @@ trim_load : the ramp at one trim code, loaded by its comparators and cells
 
 * ------------------------------------------------------------------ supplies and controls
 * The logic and the level shifters do not load the ramp, so en, rst, sample
-* and the trim bits come from avdd-level sources with real edges.
+* and the trim bits come from avdd-level sources with real edges. The reset
+* falls at trel, which python/corvid_ramp/trim.py reads as the release.
+.param trel = 210n
 VAVDD  avdd    0       {vdd}
 VDVDD  dvdd    0       {dvdd}
 Ven    en_s    0       PWL(0 0 10n 0 10.5n {vdd})
 Venb   en_b_s  0       PWL(0 {vdd} 10n {vdd} 10.5n 0)
-Vrst   rst_s   0       PWL(0 {vdd} 210n {vdd} 210.5n 0)
-Vrstb  rst_b_s 0       PWL(0 0 210n 0 210.5n {vdd})
+Vrst   rst_s   0       PWL(0 {vdd} {trel} {vdd} {trel + 0.5n} 0)
+Vrstb  rst_b_s 0       PWL(0 0 {trel} 0 {trel + 0.5n} {vdd})
 Vsmp   smp_s   0       PWL(0 {vdd} 5n {vdd} 5.5n 0)
 Vsmpb  smp_b_s 0       PWL(0 0 5n 0 5.5n {vdd})
 Ren    en_s    en      500

@@ -10,17 +10,10 @@ import tempfile
 
 import gdstk
 
-# ------------------------------------------------------------------ DAC unit counts
-FIRST_DIODE = 49   # XMA0, 1u/2u units
-FIRST_BASE = 49    # XMA1
-FIRST_BIT0 = 2     # XMA2
-MIDDLE_DIODE = 45  # XMD0, 1u/1u units
-MIDDLE_BIT3 = 17   # XMD3, leaves the diode
-MIDDLE_BASE = 29   # XMD1
-MIDDLE_BIT2 = 5    # XMD2
-LAST_DIODE = 20    # XME0, 2u/2u units
-LAST_BASE = 37     # XME1
-LAST_BIT1 = 3      # XME2
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
+from corvid_ramp import ladder  # noqa: E402
+
+# ------------------------------------------------------------------ DAC arrays
 FIRST_ROWS = 5     # rows of each array, odd so that odd counts can centre
 MIDDLE_ROWS = 3
 LAST_ROWS = 3
@@ -49,76 +42,58 @@ CHANNEL_MIN = 4.0    # keeps wells of different nets and nBuLay apart
 TAP_CLEARANCE = 1.0  # gate bar to tap strip
 
 # ------------------------------------------------------------------ devices
-# name: (type, finger width, length, units, fingers per unit, drain, gate, source)
-DEVICES = {
-    "XMB1": ("p", 4.0, 2.0, 1, 1, "bias_n", "vbp_ota", "avdd"),
-    "XMB2": ("n", 2.0, 1.0, 1, 1, "bias_n", "bias_n", "vss"),
-    "XMB3": ("p", 4.0, 2.0, 1, 1, "bias_ncas", "vbp_ota", "avdd"),
-    "XMB4": ("n", 0.5, 1.5, 1, 1, "bias_ncas", "bias_ncas", "vss"),
-    "XMB5": ("n", 2.0, 1.0, 1, 1, "bias_pcas", "bias_n", "vss"),
-    "XMB6": ("p", 1.0, 1.0, 1, 1, "bias_pcas", "bias_pcas", "avdd"),
-    "XM0": ("p", 4.0, 2.0, 4, 1, "tail", "vbp_ota", "avdd"),
-    "XM1": ("p", 5.0, 0.5, 4, 1, "fold_left", "inv", "tail"),
-    "XM2": ("p", 5.0, 0.5, 4, 1, "fold_right", "vramp0", "tail"),
-    "XM3": ("n", 2.0, 1.0, 4, 1, "fold_left", "bias_n", "vss"),
-    "XM4": ("n", 2.0, 1.0, 4, 1, "fold_right", "bias_n", "vss"),
-    "XM5": ("n", 2.0, 0.6, 2, 1, "mirror", "bias_ncas", "fold_left"),
-    "XM6": ("n", 2.0, 0.6, 2, 1, "stage1", "bias_ncas", "fold_right"),
-    "XM7": ("p", 3.0, 0.5, 2, 1, "top_left", "mirror", "avdd"),
-    "XM8": ("p", 3.0, 0.5, 2, 1, "top_right", "mirror", "avdd"),
-    "XM9": ("p", 3.0, 0.5, 2, 1, "mirror", "bias_pcas", "top_left"),
-    "XM10": ("p", 3.0, 0.5, 2, 1, "stage1", "bias_pcas", "top_right"),
-    "XM11": ("p", 4.0, 0.5, 1, 8, "ramp", "stage1", "avdd"),
-    "XM12": ("n", 2.0, 1.0, 9, 1, "ramp", "bias_n", "vss"),
-    "XSR": ("n", 1.0, 0.6, 1, 1, "ramp", "rst", "inv"),
-    "XSRUN": ("n", 1.0, 0.6, 1, 1, "dac_out", "rst_b", "inv"),
-    "XSPRK": ("n", 1.0, 0.6, 1, 1, "dac_out", "rst", "ramp"),
-    "XKP1": ("p", 0.5, 0.5, 1, 1, "mirror", "en", "avdd"),
-    "XKP2": ("p", 0.5, 0.5, 1, 1, "stage1", "en", "avdd"),
-    "XKP3": ("p", 0.5, 0.5, 1, 1, "bias_pcas", "en", "avdd"),
-    "XKP4": ("p", 0.5, 0.5, 1, 1, "d_dio", "en", "avdd"),
-    "XKP5": ("p", 0.5, 0.5, 1, 1, "top_left", "en", "avdd"),
-    "XKP6": ("p", 0.5, 0.5, 1, 1, "top_right", "en", "avdd"),
-    "XKN1": ("n", 0.5, 0.6, 1, 1, "bias_n", "en_b", "vss"),
-    "XKN2": ("n", 0.5, 0.6, 1, 1, "bias_ncas", "en_b", "vss"),
-    "XKN3": ("n", 0.5, 0.6, 1, 1, "iramp", "en_b", "vss"),
-    "XKN4": ("n", 0.5, 0.6, 1, 1, "dac_low", "en_b", "vss"),
-    "XKN5": ("n", 0.5, 0.6, 1, 1, "ramp", "en_b", "vss"),
-    "XKP7": ("p", 0.5, 0.5, 1, 1, "dac_mid", "en", "avdd"),
-    "XKN6": ("n", 0.5, 0.6, 1, 1, "a_dio", "en_b", "vss"),
-    # trim DAC
-    "XMA0": ("n", 1.0, 2.0, FIRST_DIODE, 1, "a_dio", "a_dio", "vss"),
-    "XMA0C": ("n", 5.0, 1.0, 2, 1, "iramp", "iramp", "a_dio"),
-    "XMA1": ("n", 1.0, 2.0, FIRST_BASE, 1, "a_out", "a_dio", "fine0_on"),
-    "XSA1": ("n", 5.0, 0.6, 1, 5, "fine0_on", "en", "vss"),
-    "XMA2": ("n", 1.0, 2.0, FIRST_BIT0, 1, "a_out", "a_dio", "fine0"),
-    "XSA0": ("n", 1.0, 0.6, 1, 1, "fine0", "trim_hv0", "vss"),
-    "XMAC": ("n", 5.0, 1.0, 2, 1, "dac_mid", "iramp", "a_out"),
-    "XMD0": ("p", 1.0, 1.0, MIDDLE_DIODE, 1, "d_dio", "d_dio", "avdd"),
-    "XMD3": ("p", 1.0, 1.0, MIDDLE_BIT3, 1, "d_dio", "d_dio", "coarse3"),
-    "XSD3": ("p", 5.0, 0.5, 1, 8, "coarse3", "trim_hv3", "avdd"),
-    "XSD5": ("p", 0.5, 0.5, 1, 1, "coarse3", "trim3_b", "d_dio"),
-    "XIP3": ("p", 0.5, 0.5, 1, 1, "trim3_b", "trim_hv3", "avdd"),
-    "XIN3": ("n", 0.5, 0.6, 1, 1, "trim3_b", "trim_hv3", "vss"),
-    "XMD0C": ("p", 5.0, 0.5, 2, 1, "dac_mid", "dac_mid", "d_dio"),
-    "XMD1": ("p", 1.0, 1.0, MIDDLE_BASE, 1, "d_out", "d_dio", "avdd"),
-    "XMDC": ("p", 5.0, 0.5, 1, 1, "dac_low", "dac_mid", "d_out"),
-    "XMD2": ("p", 1.0, 1.0, MIDDLE_BIT2, 1, "coarse2", "d_dio", "avdd"),
-    "XMDC2": ("p", 1.0, 0.5, 1, 1, "coarse2_c", "dac_mid", "coarse2"),
-    "XSD2": ("n", 1.0, 0.6, 1, 1, "coarse2_c", "trim_hv2", "dac_low"),
-    "XME0": ("n", 2.0, 2.0, LAST_DIODE, 1, "dac_low", "dac_low", "vss"),
-    "XME1": ("n", 2.0, 2.0, LAST_BASE, 1, "dac_out", "dac_low", "fine1_on"),
-    "XSE2": ("n", 4.0, 0.6, 1, 3, "fine1_on", "en", "vss"),
-    "XME2": ("n", 2.0, 2.0, LAST_BIT1, 1, "dac_out", "dac_low", "fine1"),
-    "XSE1": ("n", 1.0, 0.6, 1, 1, "fine1", "trim_hv1", "vss"),
-}
+# Sizes, unit counts and nets come from the schematic, spice/ramp_gen.spice.
+# Each finger of a device is drawn as a unit of its own, to be spread in its
+# array, except in these devices, drawn as one device of many fingers: the
+# output stage, whose units need no matching, and the wide switches.
+ONE_DEVICE = ("XM11", "XSA1", "XSD3", "XSE2")
+BODIES = {}
+
+
+def read_schematic(path=ladder.NETLIST):
+    """Layout table of the schematic: devices, capacitors and the resistor.
+
+    A device is (type, finger width, length, units, fingers per unit, drain,
+    gate, source), lengths in um; a capacitor is (name, side, top net,
+    bottom net); the resistor is (name, width, length, first net, second net).
+    """
+    devices, capacitors, resistors = {}, [], []
+    for name, nodes, model, values in ladder.read_instances(path):
+        if model in ladder.MOS:
+            kind = "p" if model == "sg13_hv_pmos" else "n"
+            drain, gate, source, body = nodes
+            BODIES[name] = body
+            fingers = int(ladder.number(values.get("ng", "1")))
+            if ladder.number(values.get("m", "1")) != 1:
+                raise ladder.LadderError(f"{name}: m is not drawn, give fingers instead")
+            width = round(ladder.number(values["w"]) / fingers * 1e6, 4)
+            length = round(ladder.number(values["l"]) * 1e6, 4)
+            units, per_unit = (1, fingers) if name in ONE_DEVICE else (fingers, 1)
+            devices[name] = (kind, width, length, units, per_unit, drain, gate, source)
+        elif model == "cap_cmim":
+            side = round(ladder.number(values["w"]) * 1e6, 4)
+            if round(ladder.number(values["l"]) * 1e6, 4) != side:
+                raise ladder.LadderError(f"{name}: only square capacitors are drawn")
+            capacitors.append((name, side, nodes[0], nodes[1]))
+        elif model == "rppd":
+            resistors.append((name, round(ladder.number(values["w"]) * 1e6, 4),
+                              round(ladder.number(values["l"]) * 1e6, 4), nodes[0], nodes[1]))
+        else:
+            raise ladder.LadderError(f"{name}: model {model} is not drawn")
+    if len(resistors) != 1:
+        raise ladder.LadderError(f"{len(resistors)} resistors in the schematic, the layout draws one")
+    return devices, sorted(capacitors, key=lambda cap: -cap[1]), resistors[0]
+
+
+DEVICES, CAPACITORS, RESISTOR = read_schematic()
+
+
+def units(name):
+    return DEVICES[name][3]
+
 
 PORTS = ["avdd", "vss", "en", "en_b", "rst", "rst_b", "vramp0", "iramp", "vbp_ota",
          "trim_hv0", "trim_hv1", "trim_hv2", "trim_hv3", "ramp"]
-
-# plate nets of the MIM capacitors (top plate first, as in the schematic)
-CAPACITORS = [("XCINT", 36.45, "inv", "ramp"), ("XCC", 20.0, "comp", "ramp")]
-RESISTOR = ("XRZ", 1.0, 24.0, "stage1", "comp")
 
 DUMMY = "dummy"
 
@@ -278,7 +253,7 @@ def build_rows():
     ordered so that the folding and mirror nodes join neighbouring rows."""
     rows = []
 
-    first_mirror = centroid_array([("XMA0", FIRST_DIODE), ("XMA1", FIRST_BASE), ("XMA2", FIRST_BIT0)],
+    first_mirror = centroid_array([(name, units(name)) for name in ("XMA0", "XMA1", "XMA2")],
                                   FIRST_ROWS)
     for part in first_mirror:
         rows.append(("n", "vss", [DUMMY] + part + [DUMMY]))
@@ -286,12 +261,11 @@ def build_rows():
     rows.append(("n", "vss", [DUMMY] + interleave(("XMA0C", "XMAC"), 2) + [DUMMY]
                  + ["XSA1", "XSA0", "XSE2", "XSE1", "XSD2", "XIN3", "XKN3", "XKN4", "XKN6"]))
 
-    last_mirror = centroid_array([("XME0", LAST_DIODE), ("XME1", LAST_BASE), ("XME2", LAST_BIT1)], LAST_ROWS)
+    last_mirror = centroid_array([(name, units(name)) for name in ("XME0", "XME1", "XME2")], LAST_ROWS)
     for part in last_mirror:
         rows.append(("n", "vss", [DUMMY] + part + [DUMMY]))
 
-    middle_mirror = centroid_array([("XMD0", MIDDLE_DIODE), ("XMD3", MIDDLE_BIT3), ("XMD1", MIDDLE_BASE),
-                                    ("XMD2", MIDDLE_BIT2)], MIDDLE_ROWS)
+    middle_mirror = centroid_array([(name, units(name)) for name in ("XMD0", "XMD3", "XMD1", "XMD2")], MIDDLE_ROWS)
     for part in middle_mirror:
         rows.append(("p", "avdd", [DUMMY] + part + [DUMMY]))
 
@@ -314,7 +288,25 @@ def build_rows():
                  + ["XM11"]))
 
     rows.append(("p", "avdd", [DUMMY, "XM0", "XM0", "XMB1", "XMB3", "XM0", "XM0", DUMMY]))
+    check_rows(rows)
     return rows
+
+
+def check_rows(rows):
+    """Every device of the schematic placed once per unit, on a row whose tap is its body."""
+    placed = {}
+    for kind, tap, slots in rows:
+        for slot in slots:
+            if slot == DUMMY:
+                continue
+            if DEVICES[slot][0] != kind or BODIES[slot] != tap:
+                raise ladder.LadderError(f"{slot}: on a {kind} row tapped to {tap}, "
+                                         f"its body is {BODIES[slot]}")
+            placed[slot] = placed.get(slot, 0) + 1
+    for name in DEVICES:
+        if placed.get(name, 0) != units(name):
+            raise ladder.LadderError(f"{name}: {placed.get(name, 0)} units placed, "
+                                     f"the schematic has {units(name)}")
 
 
 def dummy_like(row, index):

@@ -4,10 +4,10 @@
 import numpy as np
 import pytest
 
-from corvid_ramp import calibration
+from corvid_ramp import calibration, design
 
-LSB = 1.0 / 256
-LEVELS = 0.52 + 0.064 * np.arange(16)
+LSB = design.LSB_VOLTS
+LEVELS = np.asarray(design.LEVELS)
 
 
 def _convert(levels, true_offsets, common):

@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from corvid_ramp import codes
+from corvid_ramp import codes, design
 from corvid_ramp.waves import Vcd, WaveError
 
 
@@ -19,16 +19,16 @@ def test_gray_sequence_decodes_to_known_codes():
 
 
 def test_gray_counter_moves_one_bit_a_step():
-    words = [codes.binary_to_gray(count) for count in range(256)]
-    assert sorted(words) == list(range(256))
+    words = [codes.binary_to_gray(count) for count in range(design.COUNTS)]
+    assert sorted(words) == list(range(design.COUNTS))
     for before, after in zip(words, words[1:]):
         assert bin(before ^ after).count("1") == 1
-    assert [codes.gray_to_binary(word) for word in words] == list(range(256))
+    assert [codes.gray_to_binary(word) for word in words] == list(range(design.COUNTS))
 
 
 def test_gray_word_out_of_range_is_refused():
     with pytest.raises(ValueError):
-        codes.gray_to_binary(256)
+        codes.gray_to_binary(design.COUNTS)
 
 
 # ------------------------------------------------------------------ channel dump

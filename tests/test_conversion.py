@@ -6,7 +6,7 @@ import types
 import numpy as np
 import pytest
 
-from corvid_ramp import channel, conversion, ladder, limits
+from corvid_ramp import channel, conversion, design, ladder, limits
 from corvid_ramp.typical import ideal_code
 
 RATIOS = [1.037 ** code for code in range(16)]
@@ -110,7 +110,7 @@ def test_nominal_search_starts_at_the_swept_code(monkeypatch):
 
 # ------------------------------------------------------------------ centring
 def test_centring_raises_vramp0_for_a_late_channel():
-    lsb = 1.0 / 256
+    lsb = design.LSB_VOLTS
     assert conversion.centred_vramp0(0.44, 131.5, lsb) == pytest.approx(0.44 + 4 * lsb)
     assert conversion.centred_vramp0(0.44, 123.5, lsb) == pytest.approx(0.44 - 4 * lsb)
     assert conversion.centred_vramp0(0.44, 127.5, 2 * lsb) == pytest.approx(0.44)
@@ -139,7 +139,7 @@ def test_setting_centres_from_its_own_run():
     chosen = types.SimpleNamespace(code=7, full_scale=0.98, run=run)
     setting = conversion.Setting({7: chosen}, chosen)
     assert setting.trim == 7
-    assert setting.vramp0 == pytest.approx(conversion.SEARCH_VRAMP0 + 4 * 0.98 / 256)
+    assert setting.vramp0 == pytest.approx(conversion.SEARCH_VRAMP0 + 4 * 0.98 * design.LSB_VOLTS)
 
 
 def test_middle_code_is_the_centre_of_the_netlist_ladder():
@@ -218,7 +218,7 @@ def test_offset_run_refuses_a_cell_at_an_end(monkeypatch):
 
 
 def _levels(miss=None):
-    codes = np.floor((conversion.LEVELS - 0.5) * 256).astype(int) + 2
+    codes = np.floor((conversion.LEVELS - design.INPUT_LOW) * design.COUNTS).astype(int) + 2
     fired = np.ones(16, dtype=bool)
     if miss is not None:
         codes[miss] = 255

@@ -7,6 +7,8 @@ import subprocess
 
 import pytest
 
+from corvid_ramp import design
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases", "offset")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -55,7 +57,7 @@ def run_deck(folder, bench, cells):
               f".lib {MODELS}/cornerCAP.lib cap_typ",
               ".param vdd=3.3",
               ".param dvdd=1.2",
-              f".include {STDCELLS}"]
+              f".include {STDCELLS}"] + design.spice_params()
     for number, cell in enumerate(cells):
         if cell.startswith(".subckt"):
             path = folder / f"stand_in{number}.spice"
@@ -160,3 +162,20 @@ def test_shifter_delays_skip_a_power_up_edge(tmp_path):
     assert code == 0, output[-2000:]
     for name in ("rise_ns", "fall_ns"):
         assert 0.3 < figures[name] < 3, name
+
+
+# ------------------------------------------------------------------ reference start-up
+# iramp and vbp_ota follow en at once; vbp_cmp stays at avdd, so no tail starts
+CMP_BIAS_DEAD = """.subckt bias_ref avdd vss en en_b iramp vbp_ota vbp_cmp
+BIRAMP avdd  iramp I = 5u * u(V(en, vss) - 1.5)
+BOTA   vbp_ota vss V = V(avdd, vss) - 1.2 * u(V(en, vss) - 1.5)
+RCMP   vbp_cmp avdd 1k
+.ends bias_ref
+"""
+
+
+def test_startup_refuses_a_comparator_tail_that_never_starts(tmp_path):
+    code, output, figures = run_deck(tmp_path, "startup", [CMP_BIAS_DEAD])
+    assert code != 0
+    assert "comparator tail never started" in output
+    assert "cmp_tail_ns" not in figures

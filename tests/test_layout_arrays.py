@@ -19,12 +19,42 @@ def centroid(grid, name):
             sum(p[1] for p in places) / len(places) - (rows - 1) / 2)
 
 
+def counts(*names):
+    return [(name, ramp.units(name)) for name in names]
+
+
 ARRAYS = [
-    ([("XMA0", ramp.FIRST_DIODE), ("XMA1", ramp.FIRST_BASE), ("XMA2", ramp.FIRST_BIT0)], ramp.FIRST_ROWS),
-    ([("XMD0", ramp.MIDDLE_DIODE), ("XMD3", ramp.MIDDLE_BIT3), ("XMD1", ramp.MIDDLE_BASE),
-      ("XMD2", ramp.MIDDLE_BIT2)], ramp.MIDDLE_ROWS),
-    ([("XME0", ramp.LAST_DIODE), ("XME1", ramp.LAST_BASE), ("XME2", ramp.LAST_BIT1)], ramp.LAST_ROWS),
+    (counts("XMA0", "XMA1", "XMA2"), ramp.FIRST_ROWS),
+    (counts("XMD0", "XMD3", "XMD1", "XMD2"), ramp.MIDDLE_ROWS),
+    (counts("XME0", "XME1", "XME2"), ramp.LAST_ROWS),
 ]
+
+
+def test_unit_counts_are_the_schematic_fingers():
+    devices = ramp.ladder.read_devices()
+    for name in ("XMA0", "XMD3", "XME1"):
+        assert ramp.units(name) == devices[name].units
+
+
+def test_a_unit_the_rows_do_not_place_is_refused(monkeypatch):
+    kind, width, length, units, per_unit, *nets = ramp.DEVICES["XM0"]
+    monkeypatch.setitem(ramp.DEVICES, "XM0", (kind, width, length, units + 1, per_unit, *nets))
+    with pytest.raises(ramp.ladder.LadderError, match="XM0"):
+        ramp.build_rows()
+
+
+def test_a_device_on_a_row_of_another_body_is_refused(monkeypatch):
+    monkeypatch.setitem(ramp.BODIES, "XM1", "avdd")
+    with pytest.raises(ramp.ladder.LadderError, match="XM1"):
+        ramp.build_rows()
+
+
+def test_a_rectangular_capacitor_is_refused(tmp_path):
+    netlist = tmp_path / "ramp_gen.spice"
+    netlist.write_text(".subckt ramp_gen a b\nXC a b cap_cmim w=20u l=10u\n"
+                       "XR a b rppd w=1u l=2u\n.ends\n")
+    with pytest.raises(ramp.ladder.LadderError, match="square"):
+        ramp.read_schematic(str(netlist))
 
 
 @pytest.mark.parametrize("counts, rows", ARRAYS)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from corvid_ramp import codes, model, model_records, verilated
+from corvid_ramp import codes, design, model, model_records, verilated
 from corvid_ramp.waves import WaveError
 
 PERIOD_NS = 1.25
@@ -138,8 +138,8 @@ def test_cut_model_output_fails():
 
 # ------------------------------------------------------------------ records
 def test_ideal_quantiser_has_no_dnl_or_inl():
-    sweep = np.arange(0.49, 1.51, 1 / 256 / 16)
-    gain, intercept = 256.0, -128.0
+    sweep = np.arange(0.49, 1.51, design.LSB_VOLTS / 16)
+    gain, intercept = design.COUNTS, -design.COUNTS * design.INPUT_LOW
     table = np.clip(np.floor(gain * sweep + intercept + 0.5), 0, 255).astype(int)
     table = np.repeat(table[:, None], 2, axis=1)
     edges = model_records.transitions(sweep, table)
@@ -150,8 +150,8 @@ def test_ideal_quantiser_has_no_dnl_or_inl():
 
 
 def test_offset_and_bow_show_in_inl():
-    sweep = np.arange(0.49, 1.51, 1 / 256 / 16)
-    gain, intercept = 256.0, -128.0
+    sweep = np.arange(0.49, 1.51, design.LSB_VOLTS / 16)
+    gain, intercept = design.COUNTS, -design.COUNTS * design.INPUT_LOW
     bow = 2.0 * (1 - ((sweep - 1.0) / 0.5) ** 2)
     straight = np.floor(gain * sweep + intercept + 0.5)
     table = np.stack([np.clip(straight + 3, 0, 255), np.clip(np.floor(gain * sweep + intercept
@@ -218,7 +218,7 @@ def test_model_offset_moves_codes_by_its_size(model_binary, tmp_path):
     binary, _ = model_binary
     plain, shifted = str(tmp_path / "plain.txt"), str(tmp_path / "shifted.txt")
     ideal_parameters(plain)
-    ideal_parameters(shifted, offset=10 / 256)
+    ideal_parameters(shifted, offset=10 * design.LSB_VOLTS)
     levels = 0.6 + 0.05 * np.arange(codes.CELLS)
     base = model.Model(binary, plain, str(tmp_path)).convert([(8, 0.40, levels)])[0][0]
     moved = model.Model(binary, shifted, str(tmp_path)).convert([(8, 0.40, levels)])[0][0]

@@ -20,7 +20,7 @@ def _bowed(bow, points=4000):
 
 def test_straight_ramp_has_no_deviation():
     time, ramp = _bowed(0.0)
-    slope, _, deviation = rampfit.fit(time, ramp)
+    slope, _, deviation = rampfit.fit(time, ramp, 0.0)
     assert slope == pytest.approx(SLOPE, rel=1e-6)
     assert deviation < 1e-9
 
@@ -28,13 +28,13 @@ def test_straight_ramp_has_no_deviation():
 def test_known_bow_is_measured():
     # a bow of b above the end-point line sits 2b/3 and b/3 from the best line
     time, ramp = _bowed(3e-3)
-    _, _, deviation = rampfit.fit(time, ramp)
+    _, _, deviation = rampfit.fit(time, ramp, 0.0)
     assert deviation == pytest.approx(2e-3, rel=0.03)
 
 
 def test_bow_sign_does_not_matter():
     time, ramp = _bowed(-3e-3)
-    _, _, deviation = rampfit.fit(time, ramp)
+    _, _, deviation = rampfit.fit(time, ramp, 0.0)
     assert deviation == pytest.approx(2e-3, rel=0.03)
 
 
@@ -45,13 +45,38 @@ def test_full_scale_of_nominal_slope_is_one_volt():
 def test_ramp_that_stops_short_fails():
     time, ramp = _bowed(0.0)
     with pytest.raises(WaveError):
-        rampfit.fit(time, np.minimum(ramp, 1.2))
+        rampfit.fit(time, np.minimum(ramp, 1.2), 0.0)
 
 
 def test_falling_ramp_fails():
     time, ramp = _bowed(0.0)
     with pytest.raises(WaveError):
-        rampfit.fit(time, 2.0 - ramp)
+        rampfit.fit(time, 2.0 - ramp, 0.0)
+
+
+def test_start_up_edge_before_release_is_not_the_ramp():
+    # a supply edge that rises through 0.5 to 1.5 V and falls back before the
+    # release at 20 ns, then the ramp from 0.41 V
+    time = np.linspace(0, 400e-9, 8000)
+    ramp = 0.41 + SLOPE * np.clip(time - 20e-9, 0, None)
+    edge = time < 10e-9
+    ramp[edge] = 0.41 + 1.2 * (1 - np.abs(time[edge] - 5e-9) / 5e-9)
+    slope, _, _ = rampfit.fit(time, ramp, 20e-9)
+    assert slope == pytest.approx(SLOPE, rel=1e-6)
+    with pytest.raises(WaveError):
+        rampfit.fit(time, ramp, 4e-9)
+
+
+def test_ramp_above_its_window_at_release_fails():
+    time, ramp = _bowed(0.0)
+    with pytest.raises(WaveError, match="when it is released"):
+        rampfit.fit(time, ramp, 100e-9)
+
+
+def test_release_outside_the_run_fails():
+    time, ramp = _bowed(0.0)
+    with pytest.raises(WaveError, match="outside the run"):
+        rampfit.fit(time, ramp, 1e-6)
 
 
 # ------------------------------------------------------------------ wrdata reader
@@ -115,16 +140,16 @@ def test_nan_ramp_gives_no_slope():
     ramp = ramp.copy()
     ramp[len(ramp) // 2] = np.nan
     with pytest.raises(WaveError):
-        rampfit.fit(time, ramp)
+        rampfit.fit(time, ramp, 0.0)
 
 
 def test_deviation_at_start_has_its_sign():
     # a ramp that lags its line by 1 mV at 0.5 V reads -1 mV there
     time, ramp = _bowed(0.0)
-    slope, intercept, _ = rampfit.fit(time, ramp)
+    slope, intercept, _ = rampfit.fit(time, ramp, 0.0)
     late = ramp - 1e-3 * (ramp < 0.52)
-    assert rampfit.deviation_at(time, late, 0.5, slope, intercept) == pytest.approx(
+    assert rampfit.deviation_at(time, late, 0.5, slope, intercept, 0.0) == pytest.approx(
         -1e-3, rel=0.05)
     early = ramp + 1e-3 * (ramp < 0.52)
-    assert rampfit.deviation_at(time, early, 0.5, slope, intercept) == pytest.approx(
+    assert rampfit.deviation_at(time, early, 0.5, slope, intercept, 0.0) == pytest.approx(
         1e-3, rel=0.05)

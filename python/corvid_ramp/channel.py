@@ -154,6 +154,23 @@ def parse_figures(text, path, names=(), only=False):
     return found
 
 
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+def deck_params(path, names):
+    """Numeric .param values of a deck, so that its reader takes them from the deck."""
+    with open(path) as handle:
+        text = handle.read()
+    found = {}
+    for name in names:
+        match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)([fpnumk]?)\s*$", text,
+                          re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"{path}: no numeric .param {name}")
+        found[name] = float(match.group(1)) * SPICE_SCALE[match.group(2).lower()]
+    return found
+
+
 # CPU seconds and accepted time points of every run of this process
 LEDGER = []
 _LEDGER_LOCK = threading.Lock()
@@ -225,6 +242,20 @@ class AnalogRun:
         self.first_comparator = analog["v(xdut.cmp0)"]
         self.first_cell = analog["v(xdut.cell0)"]
         self.supply = -analog["i(vavdd)"]
+
+    @property
+    def release(self):
+        """Time at which the ramp's reset falls, through half of its high level."""
+        high = float(self.reset.max())
+        if high < 1.0:
+            raise WaveError(f"{self.folder}: the ramp's reset never rose (peak {high:.3f} V)")
+        held = self.reset >= high / 2
+        falls = np.nonzero(held[:-1] & ~held[1:])[0]
+        if falls.size == 0:
+            raise WaveError(f"{self.folder}: the ramp's reset never fell")
+        index = falls[0]
+        return float(np.interp(high / 2, [self.reset[index + 1], self.reset[index]],
+                               [self.time[index + 1], self.time[index]]))
 
     def mean_supply(self, start, stop):
         """Mean avdd current between two times, by trapezoids on the run's own steps."""

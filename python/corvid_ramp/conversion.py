@@ -15,11 +15,11 @@ import sys
 
 import numpy as np
 
-from . import calibration, channel, codes, ladder, rampfit, trim
+from . import calibration, channel, codes, design, ladder, rampfit, trim
 from .waves import WaveError
 
-LOWEST_LEVEL = 0.52
-LEVELS = LOWEST_LEVEL + 0.064 * np.arange(codes.CELLS)
+LOWEST_LEVEL = design.LOWEST_LEVEL
+LEVELS = np.array(design.LEVELS)
 CENTRE_CODE = 127.5
 SEARCH_LEVEL = 1.0
 # the search starts near the centred value (0.444 to 0.455 V at the locked
@@ -47,12 +47,12 @@ class SearchRun:
         self.run = run
         self.code = code
         try:
-            slope, _, _ = rampfit.fit(run.time, run.ramp)
+            slope, _, _ = rampfit.fit(run.time, run.ramp, run.release)
             self.full_scale = rampfit.full_scale(slope)
         except WaveError:
             self.full_scale = None
         if self.full_scale is None:
-            slope, _, _ = rampfit.fit(run.time, run.ramp, high=ROUGH_HIGH)
+            slope, _, _ = rampfit.fit(run.time, run.ramp, run.release, high=ROUGH_HIGH)
         self.rough_full_scale = rampfit.full_scale(slope)
 
 
@@ -270,7 +270,7 @@ def levels_report(run, offsets):
 def kick_check(corner, together, alone, lsb):
     """Shift of cell 0's decision when the other 15 fire with it, and the ramp dip."""
     threshold = corner.threshold
-    slope, _, _ = rampfit.fit(together.time, together.ramp)
+    slope, _, _ = rampfit.fit(together.time, together.ramp, together.release)
     fire = together.first_fire(threshold, together.count_open)
     shift = (fire - alone.first_fire(threshold, alone.count_open)) * slope / lsb
     print(f"kick_shift_lsb = {shift:.3f}")

@@ -29,6 +29,12 @@ INPUT_LOW = 0.5
 INPUT_HIGH = 1.5
 LSB_VOLTS = (INPUT_HIGH - INPUT_LOW) / COUNTS
 
+# ------------------------------------------------------------------ sixteen-level run
+# distinct levels from 0.52 to 1.48 V, one for each cell
+LOWEST_LEVEL = 0.52
+LEVEL_STEP = 0.064
+LEVELS = tuple(round(LOWEST_LEVEL + LEVEL_STEP * cell, 6) for cell in range(CELLS))
+
 
 def logic_parameter(name, path=LOGIC):
     """An integer parameter of corvid_logic, as the RTL declares it."""

@@ -62,8 +62,8 @@ def _number(text):
 
 
 # ------------------------------------------------------------------ netlist
-def read_devices(path=NETLIST, subcircuit=SUBCIRCUIT):
-    """The MOS devices of one subcircuit, by instance name."""
+def read_instances(path=NETLIST, subcircuit=SUBCIRCUIT):
+    """Every subcircuit instance of one subcircuit, as (name, nodes, model, values)."""
     if not os.path.isfile(path):
         raise LadderError(f"{path}: missing")
     lines = []
@@ -74,7 +74,7 @@ def read_devices(path=NETLIST, subcircuit=SUBCIRCUIT):
                 lines[-1] += " " + line[1:]
             elif line.strip() and not line.lstrip().startswith("*"):
                 lines.append(line.strip())
-    devices = {}
+    instances = []
     inside = False
     for line in lines:
         words = line.split()
@@ -89,13 +89,27 @@ def read_devices(path=NETLIST, subcircuit=SUBCIRCUIT):
         if not inside or not keyword.startswith("x"):
             continue
         plain = [word for word in words[1:] if "=" not in word]
-        if len(plain) != 5 or plain[4] not in MOS:
-            continue
         values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        devices[words[0]] = Device(words[0], plain[:4], plain[4], values)
+        instances.append((words[0], plain[:-1], plain[-1], values))
+    if not instances:
+        raise LadderError(f"{path}: no instances in subcircuit {subcircuit}")
+    return instances
+
+
+def read_devices(path=NETLIST, subcircuit=SUBCIRCUIT):
+    """The MOS devices of one subcircuit, by instance name."""
+    devices = {}
+    for name, nodes, model, values in read_instances(path, subcircuit):
+        if model in MOS and len(nodes) == 4:
+            devices[name] = Device(name, nodes, model, values)
     if not devices:
         raise LadderError(f"{path}: no MOS devices in subcircuit {subcircuit}")
     return devices
+
+
+def number(text):
+    """A SPICE value such as 36.45u, as a float."""
+    return _number(text)
 
 
 def _is_helper(device):

@@ -29,9 +29,9 @@ def main():
         print(f"levels run refused: cells {missed} did not convert, so the ramp was not "
               "loaded by sixteen decisions", file=sys.stderr)
         return 1
-    slope, intercept, deviation = rampfit.fit(run.time, run.ramp)
-    at_start = rampfit.deviation_at(run.time, run.ramp, 0.5, slope, intercept)
     release = run.count_open - runup
+    slope, intercept, deviation = rampfit.fit(run.time, run.ramp, release)
+    at_start = rampfit.deviation_at(run.time, run.ramp, 0.5, slope, intercept, release)
     tau, _, _, _ = settling.start_lag(run.time, run.ramp, release)
 
     for line in setting.report():

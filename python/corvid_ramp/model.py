@@ -33,9 +33,11 @@ SEARCH_VRAMP0 = conversion.SEARCH_VRAMP0
 CENTRE_LEVEL = conversion.SEARCH_LEVEL
 CENTRE_CODE = conversion.CENTRE_CODE
 # ramp_rst leaves the logic at this time in benches/model_ramp.sp
-RELEASE_EDGE = 210e-9
-# the ramp of benches/comparator_delay.sp, 0.41 to 1.6 V in 380.8 ns
-DELAY_DECK_SLOPE = (1.6 - 0.41) / 380.8e-9
+RELEASE_EDGE = channel.deck_params(RAMP_DECK, ["trel"])["trel"]
+# the ramp of benches/comparator_delay.sp
+_DELAY_RAMP = channel.deck_params(DELAY_DECK, ["ramp_low", "ramp_high", "ramp_start", "ramp_end"])
+DELAY_DECK_SLOPE = ((_DELAY_RAMP["ramp_high"] - _DELAY_RAMP["ramp_low"])
+                    / (_DELAY_RAMP["ramp_end"] - _DELAY_RAMP["ramp_start"]))
 DELAY_TAGS = ["0p50", "0p75", "1p00", "1p25", "1p50"]
 SHIFT_TAGS = ["0p50", "1p00", "1p50"]
 STEP_TAGS = ["0p5", "0p6", "0p7", "0p8", "0p9", "1p0", "1p1", "1p2", "1p3", "1p4", "1p5"]
@@ -73,7 +75,7 @@ def ramp_figures(time, ramp, vramp0, release=RELEASE_EDGE):
     if np.ptp(ramp[before]) > 1e-3:
         raise WaveError(f"ramp moves {np.ptp(ramp[before]) * 1e3:.2f} mV before the release")
     start = float(ramp[before].mean())
-    slope, intercept, _ = rampfit.fit(time, ramp)
+    slope, intercept, _ = rampfit.fit(time, ramp, release)
     lag = (start - intercept) / slope - release
     if not 0 < lag < 40e-9:
         raise WaveError(f"ramp lag {lag * 1e9:.2f} ns is outside 0 to 40 ns")

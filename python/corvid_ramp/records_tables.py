@@ -171,7 +171,7 @@ def iramp(out_folders):
                    "iramp during the sixteen-level run")
     lines += [f"All figures are schematic, from commit {commit(out_folders['commit'])}. "
               "A copy of the top made by the bench places a 0 V source between the `iramp` output of bias_ref and the "
-              "DAC input of ramp_gen. The channel converts the sixteen levels 0.52 + 0.064 k V "
+              f"DAC input of ramp_gen. The channel converts the sixteen levels {design.LOWEST_LEVEL:g} + {design.LEVEL_STEP:g} k V "
               "with the trim code of the channel's own trim search and `vramp0` centred, and the spread is the "
               "largest minus the smallest probe current over the count window, divided by its "
               "mean. The design target is a spread under 0.1%.", ""]

@@ -21,7 +21,7 @@ import os
 import re
 import sys
 
-from . import channel, rampfit
+from . import channel, design, rampfit
 from .waves import read_wrdata
 
 SWEEP_DECK = os.path.join(channel.ROOT, "benches", "trim.sp")
@@ -29,6 +29,8 @@ LOAD_DECK = os.path.join(channel.ROOT, "benches", "trim_load.sp")
 CODES = 16
 NEIGHBOUR_CHECK_PCT = 1.5
 REPORT = "sweep report\n"
+# the reset of benches/trim_load.sp falls at this time
+LOAD_RELEASE = channel.deck_params(LOAD_DECK, ["trel"])["trel"]
 
 
 
@@ -65,10 +67,11 @@ def error_pct(full_scale):
 
 def loaded_scale(corner, code):
     """Full scale of one code with the ramp on its real load."""
-    folder = channel.simulate(corner, f"load_code{code}", {"trim_code": str(code)}, LOAD_DECK,
-                              logic=None)
+    params = {"trim_code": str(code)}
+    params.update({f"vin{cell}_level": f"{level:.6f}" for cell, level in enumerate(design.LEVELS)})
+    folder = channel.simulate(corner, f"load_code{code}", params, LOAD_DECK, logic=None)
     ramp = read_wrdata(os.path.join(folder, "ramp.txt"), ["time", "v(ramp)"])
-    slope, _, _ = rampfit.fit(ramp["time"], ramp["v(ramp)"])
+    slope, _, _ = rampfit.fit(ramp["time"], ramp["v(ramp)"], LOAD_RELEASE)
     return rampfit.full_scale(slope)
 
 
