@@ -64,3 +64,15 @@ def test_figures_are_read_with_the_one_parser(tmp_path):
     found = crossed_corners.read_folder(str(tmp_path), "startup")
     assert found[-40.0] == {"start_ns": "93.8", "iramp_ua": "4.83"}
     assert found[125.0] == {}
+
+
+def test_crossings_simulate_with_the_channel_settings():
+    # the decks read the count window and LSB from the [spice] include
+    text = crossed_corners.config_text()
+    assert 'include = ["build/design.spice"]' in text
+    assert 'options = "method=gear reltol=1e-4"' in text
+
+
+def test_committed_crossings_configuration_is_the_generated_one():
+    with open(os.path.join(crossed_corners.ROOT, crossed_corners.CONFIG)) as handle:
+        assert handle.read() == crossed_corners.config_text() + "\n"

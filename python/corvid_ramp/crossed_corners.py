@@ -19,6 +19,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from . import ladder, limits
@@ -85,6 +86,15 @@ def corner_name(process, passives):
     return f"{process}_{passives}"
 
 
+def spice_lines():
+    """The [spice] settings of the channel's configuration, so the crossings simulate alike."""
+    with open(os.path.join(ROOT, MAIN_CONFIG), "rb") as handle:
+        spice = tomllib.load(handle).get("spice", {})
+    if not spice:
+        raise SimulationError(f"{MAIN_CONFIG}: no [spice] table")
+    return [f"{key} = {json.dumps(value)}" for key, value in spice.items()]
+
+
 def config_text():
     lines = ["# " + "=" * 78,
              "# crossings.toml : process and passives crossed, outside the locked corners",
@@ -94,7 +104,7 @@ def config_text():
              "[models]",
              'no_liberty = "the crossings run the block benches; no Liberty view is judged"', "",
              "[library]", f"cells = {list_text(CELLS)}", 'schematic = "spice/{cell}.spice"', "",
-             "[spice]", 'options = "method=gear reltol=1e-4"', ""]
+             "[spice]"] + spice_lines() + [""]
     for process in PROCESSES:
         for passives in PASSIVES:
             lines += ["[[corner]]", f'name = "{corner_name(process, passives)}"',
