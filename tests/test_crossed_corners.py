@@ -76,3 +76,29 @@ def test_crossings_simulate_with_the_channel_settings():
 def test_committed_crossings_configuration_is_the_generated_one():
     with open(os.path.join(crossed_corners.ROOT, crossed_corners.CONFIG)) as handle:
         assert handle.read() == crossed_corners.config_text() + "\n"
+
+
+def test_conversion_at_code_0_is_read_without_its_trim_low_figure(tmp_path):
+    # at code 0 there is no code below, so the bench prints no trim-low figure
+    run = tmp_path / "spec" / "conversion" / "ff_bcs_dvdd_1.32_temp_-40.0_vdd_3.63"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("trim_code = 0\ncells_converted = 16\nclearance_low_lsb = 3\n"
+                                     "clearance_high_lsb = 2\ncode_error_lsb = 0.45\n")
+    found = crossed_corners.read_folder(str(tmp_path), "conversion")
+    assert found[-40.0]["code_error_lsb"] == "0.45"
+    assert "cells_converted_trim_low" not in found[-40.0]
+    point = ("conversion", "ff_bcs", 3.63)
+    lines, failures = crossed_corners.record_lines(
+        [(point, 1, found, ["cells_converted_trim_low (not measured)"])])
+    row = [line for line in lines if line.startswith("| ff_bcs | 3.63 | -40 |")]
+    assert row and "not printed" in row[0] and "failed" not in row[0]
+    assert failures == 1
+
+
+def test_conversion_without_its_code_error_is_failed(tmp_path):
+    run = tmp_path / "spec" / "conversion" / "ff_bcs_dvdd_1.32_temp_-40.0_vdd_3.63"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("trim_code = 0\ncells_converted = 16\n")
+    found = crossed_corners.read_folder(str(tmp_path), "conversion")
+    lines, _ = crossed_corners.record_lines([(("conversion", "ff_bcs", 3.63), 1, found, [])])
+    assert any("failed (exit 1" in line for line in lines)

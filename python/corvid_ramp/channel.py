@@ -124,11 +124,12 @@ def read_figures(path, names=()):
         return parse_figures(handle.read(), path, names)
 
 
-def parse_figures(text, path, names=(), only=False):
+def parse_figures(text, path, names=(), only=False, optional=()):
     """The "name = value" lines of a text, as a dict.
 
-    With only, lines of other names than those in names are passed over, as
-    in an ngspice log whose measures print lines of the same form.
+    With only, lines of other names than those in names and optional are
+    passed over, as in an ngspice log whose measures print lines of the same
+    form. A name in names must be printed; one in optional may be absent.
     """
     if text and not text.endswith("\n"):
         raise SimulationError(f"{path}: last line is cut")
@@ -138,7 +139,7 @@ def parse_figures(text, path, names=(), only=False):
         if not match:
             continue
         name, value = match.groups()
-        if only and name not in names:
+        if only and name not in names and name not in optional:
             continue
         if name in found:
             raise SimulationError(f"{path}: {name} printed twice")

@@ -63,6 +63,11 @@ CONVERSION = ("conversion", "channel", "env PYTHONPATH=python python3 -m corvid_
                      "clearance_low_lsb", "clearance_high_lsb"])
 
 
+# figures that a bench leaves out where they have no meaning, with the reason
+OPTIONAL = {"conversion": {"cells_converted_trim_low":
+                           "not printed where the chosen code is 0, which has no code below it"}}
+
+
 def judged_rows():
     """The specification's rows that the crossings judge, and those they leave out.
 
@@ -193,9 +198,11 @@ def read_folder(out, bench):
             path = os.path.join(runs, run, log)
             if os.path.isfile(path):
                 with open(path, errors="replace") as handle:
+                    optional = list(OPTIONAL.get(bench, {}))
+                    required = [name for name in row_figures(bench, names) if name not in optional]
                     try:
-                        values.update(parse_figures(handle.read(), path, row_figures(bench, names),
-                                                    only=True))
+                        values.update(parse_figures(handle.read(), path, required, only=True,
+                                                    optional=optional))
                     except SimulationError as problem:
                         print(f"crossings: {problem}", file=sys.stderr)
         found[float(temp.group(1))] = {name: f"{value:g}" for name, value in values.items()}
@@ -369,13 +376,18 @@ def record_lines(results):
         if bench == "conversion":
             lines += ["The channel was converted at the two crossings where the trim bench "
                       "found the code-8 full scale farthest from 1 V.", ""]
+        lines += [f"{name} is {reason}." for name, reason in OPTIONAL.get(bench, {}).items()]
+        if OPTIONAL.get(bench):
+            lines.append("")
         lines += ["| corner | avdd (V) | temp (C) | " + " | ".join(names) + " | rows missed |",
                   "|---|---|---|" + "---|" * len(names) + "---|"]
         for point, code, found, missed in results:
             if point[0] != bench:
                 continue
+            optional = OPTIONAL.get(bench, {})
             complete = len(found) == expected and all(
-                all(name in values for name in names) for values in found.values())
+                all(name in values for name in names if name not in optional)
+                for values in found.values())
             if not complete:
                 failures += 1
                 lines.append(f"| {point[1]} | {point[2]} | all | failed (exit {code}, "
@@ -388,7 +400,8 @@ def record_lines(results):
                 failures += 1
             for temp in sorted(found):
                 values = found[temp]
-                shown = [values.get(name, "missing") for name in names]
+                shown = [values.get(name, "not printed" if name in optional else "missing")
+                         for name in names]
                 lines.append(f"| {point[1]} | {point[2]} | {temp:g} | " + " | ".join(shown)
                              + f" | {'; '.join(missed) or 'none'} |")
         lines.append("")
