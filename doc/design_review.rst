@@ -405,3 +405,144 @@ signoff/corvid_ramp.toml conversion --corner tt --samples 2`` at commit
        ladder's limits are open in ``signoff/pending``; no ladder of 16
        codes holds them against the kit's passive spread and mismatch.
      - ``tests/test_trim.py``; ``doc/notes/trim-ladder-limits.md``.
+
+6 Findings of the review of the bench guards
+============================================
+
+The fourth review fed the project's benches and readers inputs that no
+design should pass (traces of a channel that never woke, cells that never
+fired, edges outside a measure's window) and read the records against the
+limits. Its eight findings are below. Every bench and reader was then read
+once for the same kind of hole; what was found is listed in
+``doc/notes/bench-code-faults.md``, section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W5
+     - Fed traces with pwr and rst high at 25 ns, the ramp flat at 0 V and
+       vbp_cmp flat at avdd, the wake-up reader printed wake_ns = 0.00 and
+       exited 0: the controls were compared with half their own maximum,
+       and the ramp's offset from vramp0 (-410 mV) was printed, not judged.
+     - passes a channel that never woke
+     - pwr must rise through 0.5 x avdd after en and be low before it (rst
+       is held high while idle); the ramp must end within 20 mV of vramp0;
+       vbp_cmp must leave avdd by 0.5 V; a signal already settled before en
+       is refused.
+     - ``tests/test_wakeup.py`` (the dead channel, controls stuck low or at
+       their own half, the ramp 25 mV off, vbp_cmp left at avdd).
+   * - W6
+     - The typical bench printed no fired bit. An unfired cell reads 255 and
+       passed the 4 LSB code-error row from VIN = 1.481 V; a comparator high
+       when armed reads 0 and passed up to 0.5156 V. At 1.5 V it printed
+       typical_conversion = 0 LSB with no cell converted.
+     - passes a dead comparator near either end
+     - Every fired bit is printed. An unfired cell below ideal code 255, a
+       cell read as 0 above ideal 0 and an unfired cell off the preset word
+       are refused and named; an input beyond either end is reported as
+       over range, and with no cell converted no code error is given.
+     - ``tests/test_typical.py``; ``make typical`` at 0.5, 1.0 and 1.5 V
+       (runs listed in section 6.1).
+   * - W7
+     - ``benches/comparator_offset.sp`` took ``rise=1`` of the output, so a
+       rise at power-up while the ramp was flat would read as a trip, and a
+       sample of such trips would collapse the offset sigma.
+     - can pass offset_sigma on a fault
+     - The trip is taken only between the ramp's start and end; a sample
+       whose output is high before the ramp starts, or rises only before
+       it, is refused. ``comparator_delay`` takes the same window.
+     - ``tests/test_deck_guards.py`` with the stand-in comparators of
+       ``tests/cases/offset/``.
+   * - W8
+     - The crossings record judged neither trim_largest_step nor trim_reach:
+       it showed largest steps of 4.003 to 4.054% at ff_wcs, sf_wcs and
+       fs_wcs, -40 C, with "rows missed: none".
+     - hides a missed row over the stated range
+     - The record judges every row of each bench it runs against the limits
+       in ``signoff/``, and a run folder is used again only at the same
+       commit of the circuits, benches and their Python.
+     - ``tests/test_crossed_corners.py``; the rerun record (section 6.2).
+   * - W9
+     - trim_reach and trim_largest_step came from the schematic ramp while
+       every other row ran on the extraction, and the bench named neither;
+       standin_difference_pct mixed the two differences.
+     - figures of another netlist than stated
+     - The sweep runs on the netlist that signoff gives (the extraction in
+       ``signoff run``) and prints which. At tt on the extraction: largest
+       step 3.966%, reach 26.68%, stand-in difference -0.008%.
+     - ``tests/test_trim.py``; ``signoff sim signoff/corvid_ramp.toml trim
+       --corner tt`` at commit c7a28cd.
+   * - W10
+     - The middle-code test asserted a constant; ``make mismatch`` stamped
+       its commit without a dirty flag; the mismatch record predated the
+       present trim search.
+     - record of another design
+     - The test finds the code whose ladder reaches furthest both ways in
+       the netlist; the stamp is ``git describe --always --dirty``; the
+       record was run again (section 6.2).
+     - ``test_middle_code_is_the_centre_of_the_netlist_ladder``;
+       ``doc/records/mismatch.md``.
+   * - W11
+     - The active power was taken with every cell at 0.75 V (1.78 mW); at
+       1.5 V, where no comparator decides, it was 1.23 mW, so the power
+       depends on where the cells lie.
+     - figure at a kind input
+     - The typical bench runs a second conversion with every cell at
+       0.52 V, where every comparator decides in the first clocks, and
+       active_power_mw is the larger of the two: 1.8811 mW at tt, against
+       1.7767 mW at 0.75 V. A comparator draws 11.1 uA before its decision
+       and 24.0 uA after (XMPA 11.3 uA, XML 1.5 uA).
+     - ``tests/test_typical.py``;
+       ``doc/notes/comparator-current-after-decision.md``.
+   * - W12
+     - In the clean-clone run of 9e84949 the operating point of
+       ``ramp_alone`` at slow_cold converged only by the transient fallback.
+     - a node of the bench left to leakage
+     - The sixteen comparator input stand-ins had no power-down clamps, so
+       their tails floated while en was low. The stand-ins now carry the
+       clamps of the blocks they copy; no run of the bench falls back.
+     - ``tests/test_ramp_decks.py``;
+       ``doc/notes/ramp-alone-operating-point.md``.
+
+6.1 Typical runs at the ends of the range
+-----------------------------------------
+
+``make typical`` (``signoff sim signoff/corvid_ramp.toml typical --corner
+tt``, circuits and benches of commit c7a28cd, extracted ramp) at three
+inputs gave the lines below. The row typical_conversion is judged only at
+the 0.75 V of ``signoff run``; at 0.5 and 1.5 V signoff lists it as not
+measured, because no code error is printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 15 40 25
+
+   * - VIN (V)
+     - ideal code
+     - cells fired
+     - what the bench says
+     - active_power_mw (typical, worst)
+   * - 0.5
+     - 0
+     - 16
+     - ``over_range: low, every cell reads 0``; no code error is given
+     - 1.8811 (1.8635, 1.8811)
+   * - 1.0
+     - 128
+     - 16
+     - ``cells_converted = 16``, ``code_error_lsb = 1.000``
+     - 1.8811 (1.5996, 1.8811)
+   * - 1.5
+     - 255
+     - 0
+     - ``over_range: high, every cell reads 255``; no code error is given
+     - 1.8811 (1.2349, 1.8811)
+
+In each run the second conversion, every cell at 0.52 V, read code 4 in all
+sixteen cells with every cell fired.

@@ -1,6 +1,9 @@
 # ==============================================================================
-# test_channel.py : run log figures, supply mean and corner settings
+# test_channel.py : run log figures, supply mean, corner settings, shared runs
 # ==============================================================================
+import os
+import types
+
 import numpy as np
 import pytest
 
@@ -202,3 +205,94 @@ def test_fallback_of_a_failed_operating_point_voids_a_run():
     assert channel.FAILURES.search("Error: singular matrix:  check node xdut.xramp.comp")
     assert not channel.FAILURES.search("Warning: Dynamic gmin stepping failed")
     assert not channel.FAILURES.search("Note: Dynamic gmin stepping completed")
+
+
+# ------------------------------------------------------------------ runs shared in one sign-off run
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice: counts its runs and writes a log and an output file
+echo run >> "$FAKE_COUNT"
+[ -n "$FAKE_FAIL" ] && { echo "Error: fake failure"; exit 1; }
+echo "figure = 1.5"
+echo "output of $(pwd)" > analog.txt
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    count = tmp_path / "count"
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_COUNT", str(count))
+    monkeypatch.delenv("FAKE_FAIL", raising=False)
+    return lambda: len(count.read_text().split()) if count.exists() else 0
+
+
+def _bench(tmp_path, bench, netlist_text="R1 a 0 1k\n", header_text="* corner\n.temp 27\n",
+           under="run/spec"):
+    folder = tmp_path / under / bench / "tt"
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text(header_text)
+    netlist = folder / "cells.spice"
+    netlist.write_text(f"* The cells of bench {bench}\n" + netlist_text)
+    return types.SimpleNamespace(folder=str(folder), header=str(header), netlist=str(netlist))
+
+
+def _template(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title line\n.param level = 0\n.control\nrun\n.endc\n.end\n")
+    return str(template)
+
+
+def test_identical_run_of_another_bench_is_taken_from_the_store(tmp_path, fake_ngspice):
+    template = _template(tmp_path)
+    first = channel.simulate(_bench(tmp_path, "conversion"), "levels", {}, template, logic=None)
+    second = channel.simulate(_bench(tmp_path, "ramp_linearity"), "levels", {}, template,
+                              logic=None)
+    assert fake_ngspice() == 1
+    assert "figure = 1.5" in open(os.path.join(second, "run.log")).read()
+    assert open(os.path.join(second, "analog.txt")).read() == f"output of {first}\n"
+    assert open(os.path.join(second, "taken_from")).read().strip() == first
+
+
+def test_other_leaves_parameters_or_corner_are_simulated(tmp_path, fake_ngspice):
+    template = _template(tmp_path)
+    channel.simulate(_bench(tmp_path, "a"), "levels", {}, template, logic=None)
+    channel.simulate(_bench(tmp_path, "b", netlist_text="R1 a 0 2k\n"), "levels", {}, template,
+                     logic=None)
+    channel.simulate(_bench(tmp_path, "c"), "levels", {"level": 1}, template, logic=None)
+    channel.simulate(_bench(tmp_path, "d", header_text="* corner\n.temp 125\n"), "levels", {},
+                     template, logic=None)
+    assert fake_ngspice() == 4
+
+
+def test_runs_outside_a_sign_off_run_are_never_shared(tmp_path, fake_ngspice):
+    template = _template(tmp_path)
+    channel.simulate(_bench(tmp_path, "a", under="loose"), "levels", {}, template, logic=None)
+    channel.simulate(_bench(tmp_path, "b", under="loose"), "levels", {}, template, logic=None)
+    assert fake_ngspice() == 2
+
+
+def test_failed_run_is_not_stored(tmp_path, fake_ngspice, monkeypatch):
+    template = _template(tmp_path)
+    monkeypatch.setenv("FAKE_FAIL", "1")
+    with pytest.raises(channel.SimulationError, match="fake failure"):
+        channel.simulate(_bench(tmp_path, "a"), "levels", {}, template, logic=None)
+    monkeypatch.delenv("FAKE_FAIL")
+    channel.simulate(_bench(tmp_path, "b"), "levels", {}, template, logic=None)
+    assert fake_ngspice() == 2
+
+
+def test_taken_runs_are_counted_apart():
+    channel.LEDGER[:] = [("search", 30.0, False), ("levels", 0.0, True)]
+    try:
+        lines = channel.cpu_report()
+    finally:
+        channel.LEDGER.clear()
+    assert "cpu_s_search = 30.0" in lines
+    assert "taken_levels = 1" in lines
+    assert "channel_runs = 1" in lines and "channel_runs_taken = 1" in lines

@@ -1,8 +1,11 @@
 # ==============================================================================
 # channel.py : full-channel transients under a sign-off corner
 # ==============================================================================
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -172,33 +175,117 @@ def deck_params(path, names):
     return found
 
 
-# CPU seconds and accepted time points of every run of this process
+# CPU seconds of every run of this process, and whether it was simulated here
 LEDGER = []
 _LEDGER_LOCK = threading.Lock()
 
+# Benches of one sign-off run make some identical runs (the trim search and
+# the sixteen levels of the conversion, ramp_linearity and typical benches).
+# Such a run is simulated once, by the first bench to ask, and the others wait
+# for it and take its output files. The store lives in the folder of that one
+# sign-off run (the parent of its spec/ folder), which signoff empties when it
+# starts, so no result outlives the run whose netlists made it.
+STORE = "run-store"
+KEPT = ("run.sp", ".spiceinit")
 
-def simulate(corner, name, params, template=TEMPLATE, logic=LOGIC):
-    """Run one deck in its own folder below the bench folder; return the folder."""
-    folder = os.path.join(corner.folder, name)
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w") as handle:
-        handle.write(compose(corner, params, template, logic))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(_spiceinit(corner))
+
+def _run_root(folder):
+    """The sign-off run's folder above folder, or None outside a sign-off run."""
+    path = os.path.abspath(folder)
+    while True:
+        parent = os.path.dirname(path)
+        if parent == path:
+            return None
+        if os.path.basename(path) == "spec":
+            return parent
+        path = parent
+
+
+def _significant(text):
+    """Text less its comment lines, which differ between benches."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
+def run_key(deck_text, spiceinit_text):
+    """Digest of what a run simulates: the deck, each file it includes and the logic it loads."""
+    digest = hashlib.sha256(_significant(spiceinit_text).encode())
+    for line in deck_text.splitlines():
+        found = re.match(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", line, re.IGNORECASE)
+        loaded = re.search(r'simulation="([^"]+)"', line)
+        if found:
+            with open(found.group(1)) as handle:
+                line = ".include " + hashlib.sha256(_significant(handle.read()).encode()).hexdigest()
+        elif loaded:
+            with open(loaded.group(1), "rb") as handle:
+                line = line.replace(loaded.group(1), hashlib.sha256(handle.read()).hexdigest())
+        elif line.lstrip().startswith("*"):
+            continue
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def _ngspice(folder):
     log = os.path.join(folder, "run.log")
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        code = os.waitstatus_to_exitcode(status)
     with open(log) as handle:
         problems = [line for line in handle if FAILURES.search(line)]
-    if process.returncode != 0 or problems:
-        detail = "".join(problems[:5]).strip() or f"exit code {process.returncode}"
-        raise SimulationError(f"{deck}: {detail}")
+    if code != 0 or problems:
+        detail = "".join(problems[:5]).strip() or f"exit code {code}"
+        raise SimulationError(f"{os.path.join(folder, 'run.sp')}: {detail}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(corner, name, params, template=TEMPLATE, logic=LOGIC):
+    """Run one deck in its own folder below the bench folder; return the folder.
+
+    Inside a sign-off run, a deck that another bench of the run has already
+    simulated with the same included files is not simulated again: its output
+    files are copied from the run's store.
+    """
+    folder = os.path.join(corner.folder, name)
+    os.makedirs(folder, exist_ok=True)
+    text = compose(corner, params, template, logic)
+    spiceinit = _spiceinit(corner)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit)
+    root = _run_root(corner.folder)
+    if root is None:
+        seconds = _ngspice(folder)
+        with _LEDGER_LOCK:
+            LEDGER.append((name, seconds, False))
+        return folder
+    store = os.path.join(root, STORE, run_key(text, spiceinit))
+    os.makedirs(store, exist_ok=True)
+    with open(os.path.join(store, "lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = os.path.join(store, "done")
+        if os.path.isfile(done):
+            for entry in os.listdir(os.path.join(store, "files")):
+                shutil.copy2(os.path.join(store, "files", entry), folder)
+            with open(done) as handle:
+                source = handle.read().strip()
+            with open(os.path.join(folder, "taken_from"), "w") as handle:
+                handle.write(source + "\n")
+            with _LEDGER_LOCK:
+                LEDGER.append((name, 0.0, True))
+            return folder
+        seconds = _ngspice(folder)
+        files = os.path.join(store, "files")
+        os.makedirs(files, exist_ok=True)
+        for entry in os.listdir(folder):
+            path = os.path.join(folder, entry)
+            if entry not in KEPT and os.path.isfile(path):
+                shutil.copy2(path, files)
+        with open(done, "w") as handle:
+            handle.write(folder + "\n")
     with _LEDGER_LOCK:
-        LEDGER.append((name, usage.ru_utime + usage.ru_stime))
+        LEDGER.append((name, seconds, False))
     return folder
 
 
@@ -327,10 +414,16 @@ def convert(corner, name, levels, vramp0=0.41, trim=8, stop=600e-9):
 
 
 def cpu_report():
-    """Lines giving the number of channel runs and their CPU seconds."""
+    """Lines giving the number of channel runs and their CPU seconds.
+
+    A run taken from the sign-off run's store costs this bench nothing and is
+    counted apart.
+    """
     with _LEDGER_LOCK:
         entries = list(LEDGER)
-    lines = [f"cpu_s_{name} = {seconds:.1f}" for name, seconds in entries]
-    lines.append(f"channel_runs = {len(entries)}")
-    lines.append(f"channel_cpu_s = {sum(seconds for _, seconds in entries):.1f}")
+    lines = [f"cpu_s_{name} = {seconds:.1f}" for name, seconds, taken in entries if not taken]
+    lines += [f"taken_{name} = 1" for name, seconds, taken in entries if taken]
+    lines.append(f"channel_runs = {sum(1 for entry in entries if not entry[2])}")
+    lines.append(f"channel_runs_taken = {sum(1 for entry in entries if entry[2])}")
+    lines.append(f"channel_cpu_s = {sum(seconds for _, seconds, _ in entries):.1f}")
     return lines

@@ -1,4 +1,4 @@
-# Faults of the bench and record code met while cutting CI time
+# Faults of the bench and record code
 
 ## 1 The merge reordered the instances
 
@@ -33,3 +33,29 @@ The logic bench computed its expected codes from its own constants for the slope
 `benches/logic_bench.sv`, `benches/logic_reset.sv` and `model/model_run.sv` each wrote the 1.25 ns clock period as a constant of their own, and the logic bench also its count of 256 and the logic's settle and run-up lengths, which it passed into `corvid_logic` instead of taking the product's. A change of the period in `python/corvid_ramp/channel.py` would have left the three benches running at the old one. The period (and the logic bench's count) is now a parameter of each bench's top, given from `channel.py` by the script that builds it (`-G` for Verilator, `-P` for Icarus); a bench built without it stops at time 0. The logic bench instantiates `corvid_logic` with its own settle and run-up lengths and reads them from the instance. `signoff sim signoff/corvid_ramp.toml logic_bench`, `logic_reset` and `model --corner tt` gave the same figures after the change (0 of 48, 0, 0 LSB), and the Gray-swap patch still gives 13 failures.
 
 The datasheet named the drawn core's GDS by its path in the temporary clone of the run (`/tmp/ci2/build/layout/ramp_gen.gds`); it now names it from the root of that clone.
+
+## 8 Benches that passed a run that did nothing
+
+Every bench and reader was read once for a figure of 0 from a flat trace, a code from an unfired cell and a measure taken outside its window. Each hole found is listed below with its mend and the test that feeds it the failing input. The figures of the present design at tt were the same before and after each mend, except where a line says otherwise.
+
+| bench or reader | hole | mend | test |
+|---|---|---|---|
+| `wakeup` (`python/corvid_ramp/wakeup.py`) | pwr and rst were compared with half their own maximum, so controls stuck near 0 V passed; the ramp's distance from vramp0 was printed and not judged; a vbp_cmp flat at avdd passed. Traces with the channel dead gave wake_ns = 0.00 and exit 0. | pwr must reach 0.5 x avdd after en and be low before it (rst is held high while idle); the ramp must end within 20 mV of vramp0; vbp_cmp must leave avdd by 0.5 V; a signal already settled before en is refused | `tests/test_wakeup.py` |
+| `typical` (`python/corvid_ramp/typical.py`) | no fired bit was printed or judged: an unfired cell read 255 and a comparator high when armed read 0, and both passed the code-error row near the ends | every fired bit is printed; an unfired cell below ideal 255, a cell read 0 above ideal 0 and an unfired cell off the preset word are refused, each named; an input beyond either end is reported as over range and gives no code error | `tests/test_typical.py` |
+| `comparator_offset` (`benches/comparator_offset.sp`) | `trip when v(out)=half rise=1` took any rising edge, a power-up edge too | the trip is taken only between the ramp's start and end; a sample whose output is high before the ramp starts, or rises only before it, is refused | `tests/test_deck_guards.py` with `tests/cases/offset/` |
+| `comparator_delay` (`benches/comparator_delay.sp`) | the same rising-edge measure | the same window and refusals | `tests/test_deck_guards.py` |
+| `storage` (`benches/storage.sp`) | a cell that never tracked, or never held, still gave a held step | a held level more than 20 mV from its input stop (a cell that never tracked), or cell 11 following its input after the hold, is refused | `tests/test_deck_guards.py` |
+| `level_up` (`benches/level_up.sp`) | the shifter's delays took the first edge of the run, a power-up glitch too | delays are taken at the input's own edges | `tests/test_deck_guards.py` |
+| `startup` (`benches/startup.sp`) | a comparator tail that never started gave a settle time from a division by its near-zero final current | a tail current under 1 uA after en is refused | `tests/test_deck_guards.py` |
+| `ramp_alone`, `trim` sweep (`benches/ramp_alone.sp`, `benches/trim.sp`) | the 0.5 V and 1.5 V crossings were taken from time 0, so a start-up edge of the ramp could stand for the ramp; a flat ramp gave a full scale from undefined crossings | crossings are taken after the release; a code with no ramp from 0.5 to 1.5 V after the release is refused | `tests/test_ramp_decks.py` with `tests/cases/ramp_alone/` |
+| `stability` (`benches/stability.sp`) | a refusal printed its reason and exited 0 | it exits 1 | `tests/test_ramp_decks.py` |
+| ramp fit (`python/corvid_ramp/rampfit.py`) | the fit window began at the first sample at 0.5 V, from time 0 | the window begins at the release, found from the reset's falling edge; a ramp already at 0.5 V at the release is refused | `tests/test_ramp.py` |
+| `ramp_linearity` (`python/corvid_ramp/linearity.py`) | a levels run with an unfired cell still gave a slope | it is refused | `tests/test_channel.py` |
+| supply mean (`python/corvid_ramp/channel.py`) | a mean supply current of 0 or below gave a power of 0 | it is refused | `tests/test_channel.py` |
+| first firing (`python/corvid_ramp/channel.py`) | a glitch before the count was taken as the decision | the first rise after the count opens is taken; a comparator high when the count opens, or never rising, is refused | `tests/test_channel.py` |
+| `noise` (`python/corvid_ramp/noise.py`) | a part of 0 (a block left out of the run) summed into the code noise | a part that is not positive is refused | `tests/test_channel.py` |
+| crossings record (`python/corvid_ramp/crossed_corners.py`) | trim_largest_step and trim_reach were printed and not judged; a run folder was used again when only the Python of a bench had changed | every row of each bench it runs is judged against the limits in `signoff/`; a folder is used again only at the same commit of `spice`, `benches`, `python/corvid_ramp`, `rtl`, `crossings` and `signoff` | `tests/test_crossed_corners.py` |
+| crossings configuration (`crossings/crossings.toml`) | the committed file had not been generated again after the rows it judges changed, and it did not carry the channel configuration's `[spice]` settings, so once the decks read `build/design.spice` every trim crossing stopped on an undefined parameter (first `make crossings` at commit c7a28cd) | the generator copies the `[spice]` table of `signoff/corvid_ramp.toml`; the committed file is the generated one | `tests/test_crossed_corners.py` |
+| `trim` rows | the sweep ran on the schematic ramp while every other bench ran on the extraction, and named neither | the sweep runs on the netlist that signoff gives, extracted in `signoff run`, and prints which | `tests/test_trim.py` |
+
+Two figures were read and left as they are. `storage` prints droop_mv = 0 at tt: the cells hold for 590 ns, and the leakage moves them by less than the printed resolution (held0 and late0 agree to seven digits); no row judges it. `startup` prints cmp_tail_ns from a 5% band around the final tail current; it now refuses a tail that never started, and no row judges it either.
