@@ -3,7 +3,7 @@
 
 # Crossed corners
 
-Every figure below is schematic, from `signoff sim crossings/crossings.toml` with the circuits and decks of commit 3e1f03f (record written at e877e4a), one run for each bench, process and passive corner and supply (dvdd at its matching end, 1.08 V with 2.97 V and 1.32 V with 3.63 V), at -40 and 125 C. The limits are the specification's, and a trim code of 0 or 15 counts as a miss because it leaves no spare step. A run that stopped or printed too little is listed as failed; a run that printed every figure and missed a row lists the row. Every run of this record was made with the circuits and decks of that commit.
+Every figure below is schematic, from `signoff sim crossings/crossings.toml` with the circuits, decks and benches of commit 4a55433 (record written at 4a55433), one run for each bench, process and passive corner and supply (dvdd at its matching end, 1.08 V with 2.97 V and 1.32 V with 3.63 V), at -40 and 125 C. The limits are the specification's, and a trim code of 0 or 15 counts as a miss because it leaves no spare step. A run that stopped or printed too little is listed as failed; a run that printed every figure and missed a row lists the row. Every run of this record was made with the circuits, decks and benches of that commit.
 
 ## startup (bias_ref)
 
@@ -81,40 +81,40 @@ Every figure below is schematic, from `signoff sim crossings/crossings.toml` wit
 
 ## trim (ramp_gen)
 
-| corner | avdd (V) | temp (C) | untrimmed_error_pct | trim_code | fs_error_pct | largest_step_pct | standin_difference_pct | rows missed |
-|---|---|---|---|---|---|---|---|---|
-| ss_wcs | 2.97 | -40 | -21.711 | 14 | 1.1730 | 3.973 | -0.049 | none |
-| ss_wcs | 2.97 | 125 | -21.637 | 14 | 1.2437 | 3.984 | -0.015 | none |
-| ss_wcs | 3.63 | -40 | -21.387 | 14 | 0.7410 | 3.985 | -0.052 | none |
-| ss_wcs | 3.63 | 125 | -21.179 | 14 | 0.6042 | 3.972 | -0.041 | none |
-| ss_bcs | 2.97 | -40 | 32.320 | 1 | 0.9520 | 3.967 | -0.006 | none |
-| ss_bcs | 2.97 | 125 | 29.157 | 1 | 1.2607 | 4.000 | 0.013 | none |
-| ss_bcs | 3.63 | -40 | 32.955 | 1 | 1.3833 | 3.966 | -0.007 | none |
-| ss_bcs | 3.63 | 125 | 30.116 | 1 | 0.6246 | 3.988 | 0.011 | none |
-| ff_wcs | 2.97 | -40 | -20.756 | 14 | 0.0517 | 4.022 | -0.049 | none |
-| ff_wcs | 2.97 | 125 | -20.892 | 14 | 0.2426 | 3.973 | -0.030 | none |
-| ff_wcs | 3.63 | -40 | -20.422 | 14 | 0.4981 | 4.054 | -0.051 | none |
-| ff_wcs | 3.63 | 125 | -20.451 | 14 | 0.3697 | 3.988 | -0.052 | none |
-| ff_bcs | 2.97 | -40 | 33.609 | 1 | 1.8291 | 3.967 | -0.007 | none |
-| ff_bcs | 2.97 | 125 | 30.370 | 1 | 0.4403 | 3.990 | 0.007 | none |
-| ff_bcs | 3.63 | -40 | 34.250 | 0 | 1.6427 | 3.996 | -0.007 | trim_spare_code (missed on the schematic) |
-| ff_bcs | 3.63 | 125 | 31.266 | 1 | 0.1532 | 3.979 | 0.002 | trim_spare_code (missed on the schematic) |
-| sf_wcs | 2.97 | -40 | -21.465 | 14 | 0.8574 | 4.003 | -0.046 | none |
-| sf_wcs | 2.97 | 125 | -21.465 | 14 | 1.0116 | 3.981 | -0.019 | none |
-| sf_wcs | 3.63 | -40 | -21.149 | 14 | 0.4341 | 4.035 | -0.050 | none |
-| sf_wcs | 3.63 | 125 | -21.017 | 14 | 0.3828 | 3.969 | -0.046 | none |
-| sf_bcs | 2.97 | -40 | 32.663 | 1 | 1.1390 | 3.967 | -0.006 | none |
-| sf_bcs | 2.97 | 125 | 29.449 | 1 | 1.0934 | 3.999 | 0.013 | none |
-| sf_bcs | 3.63 | -40 | 33.274 | 1 | 1.5453 | 3.977 | -0.007 | none |
-| sf_bcs | 3.63 | 125 | 30.379 | 1 | 0.4755 | 3.987 | 0.006 | none |
-| fs_wcs | 2.97 | -40 | -21.040 | 14 | 0.3150 | 3.984 | -0.050 | none |
-| fs_wcs | 2.97 | 125 | -21.081 | 14 | 0.4983 | 3.976 | -0.029 | none |
-| fs_wcs | 3.63 | -40 | -20.708 | 14 | 0.1299 | 4.011 | -0.054 | none |
-| fs_wcs | 3.63 | 125 | -20.640 | 14 | 0.1155 | 3.975 | -0.052 | none |
-| fs_bcs | 2.97 | -40 | 33.204 | 1 | 1.5795 | 3.967 | -0.006 | none |
-| fs_bcs | 2.97 | 125 | 30.042 | 1 | 0.6591 | 3.993 | 0.008 | none |
-| fs_bcs | 3.63 | -40 | 33.849 | 0 | 1.8785 | 3.974 | -0.007 | trim_spare_code (missed on the schematic) |
-| fs_bcs | 3.63 | 125 | 30.951 | 1 | 0.0580 | 3.982 | 0.004 | trim_spare_code (missed on the schematic) |
+| corner | avdd (V) | temp (C) | untrimmed_error_pct | trim_code | fs_error_pct | largest_step_pct | reach_pct | standin_difference_pct | rows missed |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_wcs | 2.97 | -40 | -21.711 | 14 | 1.1734 | 3.973 | 26.714 | -0.049 | none |
+| ss_wcs | 2.97 | 125 | -21.637 | 14 | 1.2438 | 3.984 | 26.593 | -0.014 | none |
+| ss_wcs | 3.63 | -40 | -21.387 | 14 | 0.741 | 3.985 | 26.748 | -0.052 | none |
+| ss_wcs | 3.63 | 125 | -21.178 | 14 | 0.6042 | 3.972 | 26.652 | -0.041 | none |
+| ss_bcs | 2.97 | -40 | 32.321 | 1 | 0.952 | 3.967 | 26.615 | -0.006 | trim_largest_step (missed on the schematic) |
+| ss_bcs | 2.97 | 125 | 29.158 | 1 | 1.2607 | 4.001 | 26.431 | 0.013 | trim_largest_step (missed on the schematic) |
+| ss_bcs | 3.63 | -40 | 32.956 | 1 | 1.3833 | 3.966 | 26.658 | -0.007 | none |
+| ss_bcs | 3.63 | 125 | 30.116 | 1 | 0.6246 | 3.988 | 26.513 | 0.011 | none |
+| ff_wcs | 2.97 | -40 | -20.756 | 14 | 0.0516 | 4.022 | 26.783 | -0.048 | trim_largest_step (missed on the schematic) |
+| ff_wcs | 2.97 | 125 | -20.892 | 14 | 0.2426 | 3.973 | 26.657 | -0.029 | trim_largest_step (missed on the schematic) |
+| ff_wcs | 3.63 | -40 | -20.422 | 14 | 0.4981 | 4.054 | 26.823 | -0.051 | trim_largest_step (missed on the schematic) |
+| ff_wcs | 3.63 | 125 | -20.451 | 14 | 0.3697 | 3.988 | 26.714 | -0.052 | trim_largest_step (missed on the schematic) |
+| ff_bcs | 2.97 | -40 | 33.609 | 1 | 1.8291 | 3.967 | 26.692 | -0.007 | none |
+| ff_bcs | 2.97 | 125 | 30.37 | 1 | 0.4403 | 3.991 | 26.52 | 0.007 | none |
+| ff_bcs | 3.63 | -40 | 34.25 | 0 | 1.6427 | 3.996 | 26.741 | -0.007 | trim_spare_code (missed on the schematic) |
+| ff_bcs | 3.63 | 125 | 31.266 | 1 | 0.1532 | 3.979 | 26.597 | 0.002 | trim_spare_code (missed on the schematic) |
+| sf_wcs | 2.97 | -40 | -21.465 | 14 | 0.8574 | 4.003 | 26.758 | -0.046 | trim_largest_step (missed on the schematic) |
+| sf_wcs | 2.97 | 125 | -21.465 | 14 | 1.0116 | 3.981 | 26.62 | -0.018 | trim_largest_step (missed on the schematic) |
+| sf_wcs | 3.63 | -40 | -21.149 | 14 | 0.4341 | 4.035 | 26.796 | -0.05 | trim_largest_step (missed on the schematic) |
+| sf_wcs | 3.63 | 125 | -21.016 | 14 | 0.3828 | 3.969 | 26.678 | -0.046 | trim_largest_step (missed on the schematic) |
+| sf_bcs | 2.97 | -40 | 32.663 | 1 | 1.139 | 3.967 | 26.668 | -0.006 | none |
+| sf_bcs | 2.97 | 125 | 29.449 | 1 | 1.0934 | 3.999 | 26.473 | 0.013 | none |
+| sf_bcs | 3.63 | -40 | 33.274 | 1 | 1.5453 | 3.977 | 26.715 | -0.007 | none |
+| sf_bcs | 3.63 | 125 | 30.379 | 1 | 0.4755 | 3.987 | 26.554 | 0.006 | none |
+| fs_wcs | 2.97 | -40 | -21.04 | 14 | 0.315 | 3.984 | 26.747 | -0.049 | none |
+| fs_wcs | 2.97 | 125 | -21.081 | 14 | 0.4983 | 3.976 | 26.648 | -0.029 | none |
+| fs_wcs | 3.63 | -40 | -20.708 | 14 | 0.1299 | 4.011 | 26.786 | -0.054 | trim_largest_step (missed on the schematic) |
+| fs_wcs | 3.63 | 125 | -20.64 | 14 | 0.1155 | 3.975 | 26.706 | -0.051 | trim_largest_step (missed on the schematic) |
+| fs_bcs | 2.97 | -40 | 33.204 | 1 | 1.5795 | 3.967 | 26.65 | -0.006 | none |
+| fs_bcs | 2.97 | 125 | 30.042 | 1 | 0.6591 | 3.993 | 26.495 | 0.008 | none |
+| fs_bcs | 3.63 | -40 | 33.849 | 0 | 1.8785 | 3.974 | 26.697 | -0.007 | trim_spare_code (missed on the schematic) |
+| fs_bcs | 3.63 | 125 | 30.951 | 1 | 0.058 | 3.982 | 26.574 | 0.004 | trim_spare_code (missed on the schematic) |
 
 ## comparator_delay (comparator)
 
@@ -231,8 +231,30 @@ Every figure below is schematic, from `signoff sim crossings/crossings.toml` wit
 
 The channel was converted at the two crossings where the trim bench found the code-8 full scale farthest from 1 V.
 
-| corner | avdd (V) | temp (C) | trim_code | code_error_lsb | cells_converted | clearance_low_lsb | clearance_high_lsb | rows missed |
-|---|---|---|---|---|---|---|---|---|
-| ff_bcs | 3.63 | -40 | 0 | 0.450 | 16 | 3 | 2 | none |
-| fs_bcs | 3.63 | -40 | 0 | 0.493 | 16 | 2 | 2 | none |
+cells_converted_trim_low is not printed where the chosen code is 0, which has no code below it.
+
+| corner | avdd (V) | temp (C) | trim_code | code_error_lsb | cells_converted | cells_converted_trim_low | clearance_low_lsb | clearance_high_lsb | rows missed |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_bcs | 3.63 | -40 | 0 | 0.45 | 16 | not printed | 3 | 2 | cells_converted_trim_low (not measured) |
+| fs_bcs | 3.63 | -40 | 0 | 0.493 | 16 | not printed | 2 | 2 | cells_converted_trim_low (not measured) |
+
+## Rows
+
+Every row of the specification whose figure a bench of this record prints. A sim is one process, passive corner and supply at both temperatures; it counts as missed where signoff's own table of that sim shows the row not met. The worst figure is taken over every point.
+
+| row | limit | points | sims | sims missed | worst | at |
+|---|---|---|---|---|---|---|
+| code_error | at most 1.5 LSB | 2 | 2 | 0 | 0.493 | fs_bcs, 3.63 V, -40 C |
+| trim_full_scale | at most 2 % | 32 | 16 | 0 | 1.8785 | fs_bcs, 3.63 V, -40 C |
+| trim_reach | at least 15 % | 32 | 16 | 0 | 26.431 | ss_bcs, 2.97 V, 125 C |
+| comparator_delay_spread | at most 0.4 ns | 32 | 16 | 0 | 0.2072 | sf_wcs, 3.63 V, 125 C |
+| cells_converted | at least 16  | 2 | 2 | 0 | 16 | ff_bcs, 3.63 V, -40 C |
+| ramp_stability | at least 60 deg | 32 | 16 | 0 | 72.631 | sf_bcs, 2.97 V, 125 C |
+| reference_startup | at most 200 ns | 32 | 16 | 0 | 131.105 | ss_wcs, 3.63 V, 125 C |
+| trim_largest_step | at most 4 % | 32 | 16 | 6 | 4.054 | ff_wcs, 3.63 V, -40 C |
+| cells_converted_trim_low | at least 16  | 2 | 2 | 2 | none printed |  |
+| held_step_residual | at most 0.1 LSB | 32 | 16 | 0 | 0.0235904 | ss_bcs, 2.97 V, -40 C |
+| trim_spare_code | 1 to 14  | 32 | 16 | 2 | 0 | ff_bcs, 3.63 V, -40 C |
+
+Not judged here: code_error_mismatch (mismatch samples), trim_full_scale_hot_end (one temperature end), trim_full_scale_cold_end (one temperature end).
 

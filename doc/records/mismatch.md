@@ -2,20 +2,20 @@
 
 # Conversion with device mismatch at tt
 
-Each row is one mismatch seed of the `conversion` bench at tt (every block on the schematic), run
-by `make mismatch` at commit 3fea9c6. Every seed has its own trim search, vramp0
+Each row is one mismatch seed of the `conversion` bench at tt (ramp_gen extracted and the other blocks on the schematic), run
+by `make mismatch` at commit 4a55433. Every seed has its own trim search, vramp0
 centring, offset calibration and channel gain fit. A blank figure was not
 printed, and the last column gives the line that stopped the sample.
 
 | seed | trim code | vramp0 (V) | search runs | offset spread (LSB) | cells converted | clearance low (LSB) | clearance high (LSB) | code error (LSB) | converted, trim one low | stopped by |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 8 | 0.4305 | 2 | 1.500 | 16 | 8 | 7 | 0.707 |  |  |
-| 2 | 8 | 0.4439 | 1 | 3.000 | 16 | 4 | 4 | 0.294 |  |  |
-| 3 | 7 | 0.4420 | 2 | 3.000 | 16 | 5 | 5 | 0.426 |  |  |
-| 4 | 9 | 0.4338 | 2 | 3.000 | 16 | 5 | 6 | 0.570 |  |  |
-| 5 | 8 | 0.4417 | 1 | 3.000 | 16 | 4 | 5 | 0.595 |  |  |
-| 6 | 9 | 0.4442 | 2 | 2.500 | 16 | 5 | 6 | 0.557 |  |  |
-| 7 | 8 | 0.4595 | 1 | 3.000 | 16 | 2 | 3 | 0.607 |  |  |
-| 8 | 9 | 0.4437 | 2 | 3.000 | 16 | 5 | 4 | 0.711 |  |  |
-| 9 | 8 | 0.4480 | 1 | 2.500 | 16 | 3 | 3 | 0.585 |  |  |
-| 10 | 9 | 0.4318 | 2 | 3.500 | 16 | 7 | 6 | 0.582 |  |  |
+| 1 | 7 | 0.4414 | 2 | 3.000 | 16 | 5 | 5 | 0.549 |  |  |
+| 2 | 7 | 0.4340 | 2 | 2.500 | 16 | 3 | 2 | 0.721 |  |  |
+| 3 | 9 | 0.4567 | 2 | 4.000 | 16 | 3 | 2 | 0.682 |  |  |
+| 4 | 9 | 0.4246 | 2 | 2.000 | 16 | 5 | 6 | 0.510 |  |  |
+| 5 | 9 | 0.4529 | 2 | 2.000 | 16 | 3 | 3 | 0.478 |  |  |
+| 6 | 8 | 0.4265 | 1 | 2.000 | 16 | 5 | 6 | 0.406 |  |  |
+| 7 | 8 | 0.4407 | 1 | 1.500 | 16 | 5 | 4 | 0.701 |  |  |
+| 8 | 9 | 0.4311 | 2 | 3.500 | 16 | 6 | 6 | 0.850 |  |  |
+| 9 | 8 | 0.4290 | 1 | 2.000 | 16 | 5 | 6 | 0.685 |  |  |
+| 10 | 8 | 0.4548 | 1 | 3.000 | 16 | 3 | 5 | 0.562 |  |  |
