@@ -1,7 +1,9 @@
 # ==============================================================================
-# conftest.py : test paths and the logic-only dump
+# conftest.py : test paths, deck runs and the logic-only dump
 # ==============================================================================
 import os
+import re
+import shutil
 import subprocess
 import sys
 
@@ -12,6 +14,18 @@ CASES = os.path.join(ROOT, "tests", "cases")
 LOGIC = os.path.join(ROOT, "build", "rtl", "corvid_cosim.so")
 
 sys.path.insert(0, os.path.join(ROOT, "python"))
+
+
+def run_ngspice(folder, deck="run.sp"):
+    """ngspice on a deck in folder: exit code, output and its "name = number" lines."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)
+               if re.fullmatch(r"[-+0-9.eE]+", value)}
+    return result.returncode, output, figures
 
 
 @pytest.fixture(scope="session")

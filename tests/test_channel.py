@@ -62,8 +62,12 @@ def test_missing_log_fails(tmp_path):
 
 
 # ------------------------------------------------------------------ supply mean
-def _analog(folder, time, current):
-    rows = [[t, 0.41, 2.0, 0.0, 3.3, 0.0, 1.0, i] for t, i in zip(time, current)]
+def _analog(folder, time, current, comparator=None):
+    """An analog.txt of the channel deck: the given avdd current and comparator 0 output."""
+    if comparator is None:
+        comparator = np.zeros_like(time)
+    rows = [[t, 0.41, 2.0, 0.0, 3.3, value, 1.0, i]
+            for t, value, i in zip(time, comparator, current)]
     text = " ".join(COLUMNS) + "\n" + "".join(
         " ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
     (folder / "analog.txt").write_text(text)
@@ -105,11 +109,7 @@ def test_supply_mean_refuses_an_empty_window(tmp_path):
 
 # ------------------------------------------------------------------ comparator 0 firing
 def _comparator(folder, time, output):
-    rows = [[t, 0.41, 2.0, 0.0, 3.3, value, 1.0, -1e-3] for t, value in zip(time, output)]
-    text = " ".join(COLUMNS) + "\n" + "".join(
-        " ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
-    (folder / "analog.txt").write_text(text)
-    return channel.AnalogRun(str(folder), time[-1])
+    return _analog(folder, time, np.full_like(time, -1e-3), output)
 
 
 def test_firing_skips_a_glitch_before_the_count(tmp_path):

@@ -3,9 +3,9 @@
 # ==============================================================================
 import os
 import re
-import subprocess
 
 import pytest
+from conftest import run_ngspice
 
 from corvid_ramp import design
 
@@ -71,30 +71,26 @@ def run_deck(folder, bench, cells):
         "set num_threads=1\nset ng_nomodcheck\n"
         + "".join(f"osdi {OSDI}/{name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi",
                                                         "r3_cmc.osdi", "mosvar.osdi")))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)
-               if re.fullmatch(r"[-+0-9.eE]+", value)}
-    return result.returncode, output, figures
+    return run_ngspice(folder)
 
 
-# ------------------------------------------------------------------ comparator offset
-def test_offset_output_high_before_the_ramp_is_refused(tmp_path):
-    code, output, figures = run_deck(tmp_path, "comparator_offset",
-                                     ["bias_ref", "storage_cell", STUCK_HIGH])
+# ------------------------------------------------------------------ comparator offset and delay
+# a comparator high before the ramp, and one that rises only before it
+REFUSALS = [
+    ("comparator_offset", STUCK_HIGH, "out is high before the ramp starts", "offset_mv"),
+    ("comparator_offset", EARLY_PULSE, "out did not rise while the ramp climbed", "offset_mv"),
+    ("comparator_delay", STUCK_HIGH, "an output is high before the ramp starts", "spread_ns"),
+    ("comparator_delay", EARLY_PULSE, "an output did not rise while the ramp climbed",
+     "spread_ns"),
+]
+
+
+@pytest.mark.parametrize("bench, stand_in, message, figure", REFUSALS)
+def test_comparator_edge_outside_the_ramp_is_refused(tmp_path, bench, stand_in, message, figure):
+    code, output, figures = run_deck(tmp_path, bench, ["bias_ref", "storage_cell", stand_in])
     assert code != 0
-    assert "out is high before the ramp starts" in output
-    assert "offset_mv" not in figures
-
-
-def test_offset_rise_before_the_ramp_only_is_refused(tmp_path):
-    code, output, figures = run_deck(tmp_path, "comparator_offset",
-                                     ["bias_ref", "storage_cell", EARLY_PULSE])
-    assert code != 0
-    assert "out did not rise while the ramp climbed" in output
-    assert "offset_mv" not in figures
+    assert message in output
+    assert figure not in figures
 
 
 def test_offset_of_ideal_comparator_is_near_zero(tmp_path):
@@ -114,22 +110,6 @@ def test_offset_of_comparator_at_tt_is_taken_inside_the_ramp(tmp_path):
 
 
 # ------------------------------------------------------------------ comparator delay
-def test_delay_output_high_before_the_ramp_is_refused(tmp_path):
-    code, output, figures = run_deck(tmp_path, "comparator_delay",
-                                     ["bias_ref", "storage_cell", STUCK_HIGH])
-    assert code != 0
-    assert "an output is high before the ramp starts" in output
-    assert "spread_ns" not in figures
-
-
-def test_delay_rise_before_the_ramp_only_is_refused(tmp_path):
-    code, output, figures = run_deck(tmp_path, "comparator_delay",
-                                     ["bias_ref", "storage_cell", EARLY_PULSE])
-    assert code != 0
-    assert "an output did not rise while the ramp climbed" in output
-    assert "spread_ns" not in figures
-
-
 def test_delay_of_ideal_comparators_is_the_ramp_lag(tmp_path):
     code, output, figures = run_deck(tmp_path, "comparator_delay",
                                      ["bias_ref", "storage_cell", IDEAL])
@@ -139,19 +119,14 @@ def test_delay_of_ideal_comparators_is_the_ramp_lag(tmp_path):
 
 
 # ------------------------------------------------------------------ storage
-def test_cell_that_never_tracks_is_refused(tmp_path):
-    code, output, figures = run_deck(tmp_path, "storage",
-                                     ["level_up", NEVER_TRACKS, IDEAL])
+@pytest.mark.parametrize("stand_in, message", [
+    (NEVER_TRACKS, "more than 20 mV from its input"),
+    (NEVER_HOLDS, "cell11 followed its input"),
+], ids=["never_tracks", "never_holds"])
+def test_cell_that_does_not_sample_is_refused(tmp_path, stand_in, message):
+    code, output, figures = run_deck(tmp_path, "storage", ["level_up", stand_in, IDEAL])
     assert code != 0
-    assert "more than 20 mV from its input" in output
-    assert "step_residual_lsb" not in figures
-
-
-def test_cell_that_never_holds_is_refused(tmp_path):
-    code, output, figures = run_deck(tmp_path, "storage",
-                                     ["level_up", NEVER_HOLDS, IDEAL])
-    assert code != 0
-    assert "cell11 followed its input" in output
+    assert message in output
     assert "step_residual_lsb" not in figures
 
 

@@ -3,10 +3,9 @@
 # ==============================================================================
 import os
 import re
-import shutil
-import subprocess
 
 import pytest
+from conftest import run_ngspice
 
 from corvid_ramp import design
 
@@ -23,17 +22,9 @@ RAILS = {"avdd": "avdd", "vss": "vss", "0": "vss"}
 
 # ------------------------------------------------------------------ control section on a crafted ramp
 def run(folder, text):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
     title, _, body = text.partition("\n")
     (folder / "run.sp").write_text("\n".join([title] + design.spice_params() + [body]))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)
-               if re.fullmatch(r"[-+0-9.eE]+", value)}
-    return result.returncode, output, figures
+    return run_ngspice(folder)
 
 
 def run_control(folder, bench, case):
@@ -60,11 +51,25 @@ def run_bench(folder, bench, case):
     return run(folder, "\n".join([title] + header + [body]))
 
 
-def test_ramp_alone_refuses_a_flat_ramp(tmp_path):
-    code, output, figures = run_control(tmp_path, "ramp_alone", "flat_ramp.sp")
+# a ramp that never leaves its start level, and stability loops that cannot be judged
+REFUSALS = [
+    (run_control, "ramp_alone", "flat_ramp.sp",
+     "gave no ramp from 0.5 to 1.5 V after the release", "deviation_mv"),
+    (run_control, "trim", "flat_ramp.sp", "a code left no full scale", "trim_code"),
+    (run_bench, "stability", "stability_not_held.spice", "integrator not held",
+     "phase_margin_deg"),
+    (run_bench, "stability", "stability_no_gain.spice", "a loop gain never falls through 0 dB",
+     "phase_margin_deg"),
+]
+
+
+@pytest.mark.parametrize("runner, bench, case, message, figure", REFUSALS)
+def test_ramp_deck_refuses_a_run_that_did_nothing(tmp_path, runner, bench, case, message,
+                                                   figure):
+    code, output, figures = runner(tmp_path, bench, case)
     assert code != 0
-    assert "gave no ramp from 0.5 to 1.5 V after the release" in output
-    assert "deviation_mv" not in figures
+    assert message in output
+    assert figure not in figures
 
 
 def test_ramp_alone_skips_the_startup_pulse(tmp_path):
@@ -75,13 +80,6 @@ def test_ramp_alone_skips_the_startup_pulse(tmp_path):
     assert figures["deviation_mv"] < 0.05
 
 
-def test_trim_sweep_refuses_a_flat_ramp(tmp_path):
-    code, output, figures = run_control(tmp_path, "trim", "flat_ramp.sp")
-    assert code != 0
-    assert "a code left no full scale" in output
-    assert "trim_code" not in figures
-
-
 def test_trim_sweep_skips_the_startup_pulse(tmp_path):
     code, output, figures = run_control(tmp_path, "trim", "startup_edge.sp")
     assert code == 0, output[-2000:]
@@ -89,20 +87,6 @@ def test_trim_sweep_skips_the_startup_pulse(tmp_path):
         assert figures[f"fs_code{step}"] == pytest.approx(0.8 * 1.04 ** step, rel=2e-3)
     assert figures["trim_code"] == 6
     assert figures["deviation_mv"] < 0.05
-
-
-def test_stability_refuses_an_integrator_not_held(tmp_path):
-    code, output, figures = run_bench(tmp_path, "stability", "stability_not_held.spice")
-    assert code != 0
-    assert "integrator not held" in output
-    assert "phase_margin_deg" not in figures
-
-
-def test_stability_refuses_a_loop_without_gain(tmp_path):
-    code, output, figures = run_bench(tmp_path, "stability", "stability_no_gain.spice")
-    assert code != 0
-    assert "a loop gain never falls through 0 dB" in output
-    assert "phase_margin_deg" not in figures
 
 
 # ------------------------------------------------------------------ power-down clamps of the stand-ins
