@@ -546,3 +546,25 @@ measured, because no code error is printed.
 
 In each run the second conversion, every cell at 0.52 V, read code 4 in all
 sixteen cells with every cell fired.
+
+6.2 Records run again
+---------------------
+
+``make crossings`` at commit 4a55433 (``doc/records/crossings.md``,
+schematic) judged every row of the benches it runs. trim_largest_step is
+missed at six of the sixteen sims: 4.054, 4.035, 4.022, 4.011 and 4.003% at
+ff, wcs, sf, wcs and fs, wcs, all at -40 C (the step of bit 3, code 7 to 8),
+and 4.001% at ss, bcs, 2.97 V, 125 C (code 13 to 14). trim_spare_code is
+missed at ff, bcs and fs, bcs, 3.63 V, -40 C, where code 0 is chosen (1.64%
+and 1.88% from 1 V). trim_reach is met everywhere (26.43% at the least), and
+so are trim_full_scale (1.88% at the most), the start-up, stability, delay
+spread and held-step rows; the channel converts all sixteen levels at the
+two crossings with the largest untrimmed error (0.450 and 0.493 LSB), where
+cells_converted_trim_low is not measured because code 0 has no code below
+it. The misses stand in ``signoff/pending`` (trim_step_crossings,
+trim_spare_code_crossings).
+
+``make mismatch`` at commit 4a55433 (``doc/records/mismatch.md``, ramp_gen
+extracted) converted all sixteen levels at each of ten seeds at tt, with
+code errors of 0.406 to 0.850 LSB, low-end clearances of 3 to 6 LSB and
+high-end clearances of 2 to 6 LSB.
