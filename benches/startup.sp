@@ -54,9 +54,9 @@ let late      = (abs(i(Vprobe)/itail - 1) gt 0.05)*time
 let tail_ns   = (vecmax(late) - 100.5e-9)*1e9
 if -itail < 1e-6
   echo "comparator tail never started after en, so cmp_tail_ns is not given"
-  quit 1
+else
+  echo "cmp_tail_ns = $&tail_ns"
 end
-echo "cmp_tail_ns = $&tail_ns"
 let late      = (abs(i(Viramp)/ifinal - 1) gt 0.05)*time
 let start_en  = (vecmax(late) - 100.5e-9)*1e9
 if ifinal < 1e-6

@@ -149,8 +149,9 @@ RCMP   vbp_cmp avdd 1k
 """
 
 
-def test_startup_refuses_a_comparator_tail_that_never_starts(tmp_path):
+def test_startup_gives_no_tail_time_for_a_tail_that_never_starts(tmp_path):
+    # the deck goes on, so that the reference's own start-up is still judged
     code, output, figures = run_deck(tmp_path, "startup", [CMP_BIAS_DEAD])
-    assert code != 0
     assert "comparator tail never started" in output
     assert "cmp_tail_ns" not in figures
+    assert "start_en_ns" in figures

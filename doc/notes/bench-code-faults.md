@@ -46,7 +46,7 @@ Every bench and reader was read once for a figure of 0 from a flat trace, a code
 | `comparator_delay` (`benches/comparator_delay.sp`) | the same rising-edge measure | the same window and refusals | `tests/test_deck_guards.py` |
 | `storage` (`benches/storage.sp`) | a cell that never tracked, or never held, still gave a held step | a held level more than 20 mV from its input stop (a cell that never tracked), or cell 11 following its input after the hold, is refused | `tests/test_deck_guards.py` |
 | `level_up` (`benches/level_up.sp`) | the shifter's delays took the first edge of the run, a power-up glitch too | delays are taken at the input's own edges | `tests/test_deck_guards.py` |
-| `startup` (`benches/startup.sp`) | a comparator tail that never started gave a settle time from a division by its near-zero final current | a tail current under 1 uA after en is refused | `tests/test_deck_guards.py` |
+| `startup` (`benches/startup.sp`) | a comparator tail that never started gave a settle time from a division by its near-zero final current | with a tail current under 1 uA after en, no cmp_tail_ns is printed and the reason is; the deck goes on, so the reference's start_ns is still printed and judged (a first cut that stopped the deck there left the planted start-up fault with no figure, and signoff's fault check failed in the clean-clone run of fc2f116) | `tests/test_deck_guards.py` |
 | `ramp_alone`, `trim` sweep (`benches/ramp_alone.sp`, `benches/trim.sp`) | the 0.5 V and 1.5 V crossings were taken from time 0, so a start-up edge of the ramp could stand for the ramp; a flat ramp gave a full scale from undefined crossings | crossings are taken after the release; a code with no ramp from 0.5 to 1.5 V after the release is refused | `tests/test_ramp_decks.py` with `tests/cases/ramp_alone/` |
 | `stability` (`benches/stability.sp`) | a refusal printed its reason and exited 0 | it exits 1 | `tests/test_ramp_decks.py` |
 | ramp fit (`python/corvid_ramp/rampfit.py`) | the fit window began at the first sample at 0.5 V, from time 0 | the window begins at the release, found from the reset's falling edge; a ramp already at 0.5 V at the release is refused | `tests/test_ramp.py` |
@@ -58,4 +58,6 @@ Every bench and reader was read once for a figure of 0 from a flat trace, a code
 | crossings configuration (`crossings/crossings.toml`) | the committed file had not been generated again after the rows it judges changed, and it did not carry the channel configuration's `[spice]` settings, so once the decks read `build/design.spice` every trim crossing stopped on an undefined parameter (first `make crossings` at commit c7a28cd) | the generator copies the `[spice]` table of `signoff/corvid_ramp.toml`; the committed file is the generated one | `tests/test_crossed_corners.py` |
 | `trim` rows | the sweep ran on the schematic ramp while every other bench ran on the extraction, and named neither | the sweep runs on the netlist that signoff gives, extracted in `signoff run`, and prints which | `tests/test_trim.py` |
 
-Two figures were read and left as they are. `storage` prints droop_mv = 0 at tt: the cells hold for 590 ns, and the leakage moves them by less than the printed resolution (held0 and late0 agree to seven digits); no row judges it. `startup` prints cmp_tail_ns from a 5% band around the final tail current; it now refuses a tail that never started, and no row judges it either.
+Two figures were read and left as they are. `storage` prints droop_mv = 0 at tt: the cells hold for 590 ns, and the leakage moves them by less than the printed resolution (held0 and late0 agree to seven digits); no row judges it. `startup` prints cmp_tail_ns from a 5% band around the final tail current; it now gives none for a tail that never started, and no row judges it either.
+
+The planted fault `tests/faults/cint_plates_swapped.patch` exchanged the nets of Cint in the layout's own table of capacitors. Since `layout/ramp.py` reads its devices, capacitors and resistor from `spice/ramp_gen.spice`, that table is gone, and in the clean-clone run of fc2f116 the patch could not be applied, so signoff's fault check of `signoff/ramp_gen.toml` failed. The patch now exchanges the plates where the drawing places Cint, and leaves the schematic as it is; `signoff run signoff/ramp_gen.toml` then caught it by LVS (SIGNOFF PASS, run at the uncommitted tree over fc2f116). `tests/faults/trim_bit3_weight.patch` now patches the schematic alone, which the drawn core follows.
