@@ -10,7 +10,6 @@ GDS     := build/layout/ramp_gen.gds
 KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 # extra flags for signoff run, such as -j 2 on a shared machine
 SIGNOFF_FLAGS ?=
-VIN     ?= 0.75
 LOGIC   := build/rtl/corvid_cosim.so
 # the design's shared numbers as .param lines, for decks that signoff runs alone
 NUMBERS := build/design.spice
@@ -68,7 +67,7 @@ layout-figure: $(GDS)
 
 # ------------------------------------------------------------------ benches
 typical: rtl
-	VIN=$(VIN) signoff sim $(CONFIG) typical --corner tt
+	$(if $(VIN),VIN=$(VIN)) signoff sim $(CONFIG) typical --corner tt
 
 # The table is written even when a seed fails, and make then fails with signoff.
 mismatch: rtl

@@ -111,7 +111,7 @@ def test_crafted_run_is_rendered(inputs):
     assert "| fast_hot only |" in rows["Powered-down avdd current"]
     assert "| not run | not run | not run |" in rows["Failed checks of the logic bench"]
     assert rows["Failed checks of the logic bench"].endswith("| not measured | model |")
-    assert rows["Largest trim step"].endswith("| met | schematic |")
+    assert rows["Largest trim step"].endswith("| met | extracted |")
     assert rows["Full-scale error at the chosen trim code"].endswith("| met | extracted |")
     assert rows["Code noise, estimate from .noise"].endswith("| met (stretch) | extracted |")
     assert "0.45 (tt, 125 C)" in rows["Full-scale error at 125 C with the corner's code"]

@@ -74,9 +74,10 @@ SOURCES = {
     "logic_reset":       ("RTL",       "rtl/corvid_logic.sv alone in Icarus, no analog block"),
     "logic_flow":        ("routed",    "the logic's routed netlist from the kit's OpenROAD flow"),
 }
-# trim.py sweeps benches/trim.sp with ramp_gen taken from its schematic
-SWEEP_SOURCE = ("schematic", "the stand-in sweep of benches/trim.sp, which trim.py runs with "
-                             "ramp_gen from its schematic")
+# trim.py sweeps benches/trim.sp with the ramp_gen netlist that signoff gives,
+# its extraction in a sign-off run, and prints which
+SWEEP_SOURCE = ("extracted", "the stand-in sweep of benches/trim.sp, which trim.py runs with "
+                             "the ramp_gen that signoff gives, its extraction in signoff run")
 FIGURE_SOURCES = {
     "trim.largest_step_pct": SWEEP_SOURCE,
     "trim.reach_pct": SWEEP_SOURCE,
@@ -89,13 +90,15 @@ ROW_TITLES = {
     "code_error": "Code error after offset calibration and channel fit",
     "code_error_mismatch": "Code error with device mismatch",
     "offset_sigma": "Comparator offset sigma before calibration",
-    "active_power": "Active power on avdd over the count",
+    "active_power": "Active power on avdd over the count, at the worse of every cell at "
+                    f"{typical.DEFAULT_VIN:g} V and every cell at {typical.WORST_LEVEL:g} V",
     "powerdown_current": "Powered-down avdd current",
     "model_agreement": "Model against transistors, sixteen-level run",
     "trim_full_scale": "Full-scale error at the chosen trim code",
     "trim_reach": "Trim reach from code 8",
     "comparator_delay_spread": "Comparator delay spread over 0.5 to 1.5 V",
-    "typical_conversion": "Typical conversion, every cell at 0.75 V, before calibration",
+    "typical_conversion": f"Typical conversion, every cell at {typical.DEFAULT_VIN:g} V, "
+                          "before calibration",
     "cells_converted": "Cells converted in the sixteen-level run",
     "ramp_stability": "Ramp loop phase margin",
     "reference_startup": "Reference start-up time",
@@ -645,13 +648,13 @@ def trim_section(inputs, found):
     low, high, count, commit = crossings_spread(inputs.crossings_record)
     return (f"## 6 Slope trim\n\nThe full scale of the ramp over {channel.COUNTS} counts at every "
             "trim code is given below for each corner. It is from the stand-in sweep of the "
-            "`trim` bench, with ramp_gen on its schematic and the comparators replaced by their "
-            f"input load (schematic, {run_name(inputs.commit)}).\n\n"
+            "`trim` bench, with ramp_gen from its extraction and the comparators replaced by their "
+            f"input load (extracted, {run_name(inputs.commit)}).\n\n"
             + table(["code"] + [f"{name} (V)" for name in corners], ladder_rows)
             + "\n\nThe code chosen at each corner and its full-scale error are below. The error is "
             "taken with the extracted ramp_gen on its real load of sixteen comparators and held "
             f"cells (extracted). The untrimmed error at code {ladder.MIDDLE_CODE}, the largest "
-            "step and the reach are from the stand-in sweep (schematic).\n\n"
+            "step and the reach are from the stand-in sweep (extracted).\n\n"
             + table(["corner", "code", "full scale (V)", "error (%)", "untrimmed error (%)",
                      "largest step (%)", "reach (%)"], chosen)
             + f"\n\nOver the {count} crossings of process, passives, supply and temperature the "

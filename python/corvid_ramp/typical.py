@@ -1,7 +1,7 @@
 # ==============================================================================
 # typical.py : one conversion of all cells at VIN, before calibration
 # ==============================================================================
-"""Command bench `typical`: every cell at VIN (environment, default 0.75 V).
+"""Command bench `typical`: every cell at VIN (environment, default DEFAULT_VIN).
 
 The channel is set up as in use at the corner: the trim code from the search
 on the channel deck and vramp0 centred so that a 1.0 V cell reads 127.5. No
@@ -18,6 +18,8 @@ import numpy as np
 from . import channel, codes, conversion, design
 
 INPUT_LOW, INPUT_HIGH = design.INPUT_LOW, design.INPUT_HIGH
+# the input of the typical-conversion row, where VIN is not given
+DEFAULT_VIN = 0.75
 # a comparator draws about 13 uA more after its decision, so the power is
 # largest where every one decides in the first clocks of the count
 WORST_LEVEL = conversion.LOWEST_LEVEL
@@ -129,7 +131,7 @@ def worst_input_fault(read, fired):
 
 # ------------------------------------------------------------------ bench
 def main():
-    vin = float(os.environ.get("VIN", "0.75"))
+    vin = float(os.environ.get("VIN", DEFAULT_VIN))
     try:
         ideal = ideal_code(vin)
     except ValueError as problem:
