@@ -619,7 +619,7 @@ TRIM_NAMES = [f"fs_code{code}" for code in range(ladder.CODES)] + [
 def crossings_spread(path):
     """Least and greatest untrimmed error of the crossings, their count and commit."""
     text = read_text(path)
-    commit = re.search(r"circuits and decks of commit (\w+)", text)
+    commit = re.search(r"circuits, decks and benches of commit (\w+)", text)
     if not commit:
         raise DatasheetError(f"{path}: no commit named")
     tables = markdown_tables(section(text, "trim (ramp_gen)", path), path)

@@ -2,7 +2,7 @@
 
 # corvid-ramp datasheet
 
-This datasheet is made from the signoff run of commit 4571511, whose verdict was OPEN, and from the records that each section names.
+This datasheet is made from the signoff run of commit 62da496, whose verdict was OPEN, and from the records that each section names.
 
 ## 1 Description
 
@@ -50,7 +50,7 @@ The pins of the top cell corvid_ramp are listed below by function, with the netl
 
 ## 3 Operating conditions
 
-The channel is specified over the conditions below. The sign-off corners hold the extremes together: slow_cold is ss with wcs passives at the low supplies and -40 C, and fast_hot is ff with bcs passives at the high supplies and 125 C. The vramp0 values are from the signoff run of commit 4571511.
+The channel is specified over the conditions below. The sign-off corners hold the extremes together: slow_cold is ss with wcs passives at the low supplies and -40 C, and fast_hot is ff with bcs passives at the high supplies and 125 C. The vramp0 values are from the signoff run of commit 62da496.
 
 | parameter | range | typical | note |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The channel is specified over the conditions below. The sign-off corners hold th
 
 ## 4 Electrical characteristics
 
-The figures below are from the signoff run of commit 4571511 (`signoff run signoff/corvid_ramp.toml`). Typical is tt, and each min and max names the corner, condition or mismatch sample where it was found. The limits are the specification's, and a stretch row gates nothing. The source column says whether a figure comes from the model, the schematic or the extracted ramp core (ramp_gen's capacitance-only extraction, every other block on its schematic).
+The figures below are from the signoff run of commit 62da496 (`signoff run signoff/corvid_ramp.toml`). Typical is tt, and each min and max names the corner, condition or mismatch sample where it was found. The limits are the specification's, and a stretch row gates nothing. The source column says whether a figure comes from the model, the schematic or the extracted ramp core (ramp_gen's capacitance-only extraction, every other block on its schematic).
 
 | parameter | limit | min | typ | max | unit | status | source |
 |---|---|---|---|---|---|---|---|
@@ -73,11 +73,11 @@ The figures below are from the signoff run of commit 4571511 (`signoff run signo
 | Code error after offset calibration and channel fit | at most 1.5 | 0.444 (slow_cold) | 0.501 | 0.501 (tt) | LSB | met | extracted |
 | Code error with device mismatch | at most 1.5 | 0.549 (tt, sample 1) | 0.6507 (mean of 3 samples) | 0.721 (tt, sample 2) | LSB | met | extracted |
 | Comparator offset sigma before calibration | at most 5 | 3.114 (tt, sigma of 30 samples) | 3.114 (tt, sigma of 30 samples) | 3.114 (tt, sigma of 30 samples) | mV | met | schematic |
-| Active power on avdd over the count | at most 2.8 | 1.777 (tt) | 1.777 | 1.777 (tt) | mW | met | extracted |
+| Active power on avdd over the count, at the worse of every cell at 0.75 V and every cell at 0.52 V | at most 2.8 | 1.881 (tt) | 1.881 | 1.881 (tt) | mW | met | extracted |
 | Powered-down avdd current | at most 1 | 0.04754 (fast_hot) | fast_hot only | 0.04754 (fast_hot) | uA | met | extracted |
 | Model against transistors, sixteen-level run | at most 1 | 0 (tt) | 0 | 0 (tt) | LSB | met | model |
 | Full-scale error at the chosen trim code | at most 2 | 0.1431 (fast_hot) | 0.5696 | 1.431 (slow_cold) | % | met | extracted |
-| Trim reach from code 8 | at least 15 | 26.6 (fast_hot) | 26.67 | 26.71 (slow_cold) | % | met | schematic |
+| Trim reach from code 8 | at least 15 | 26.61 (fast_hot) | 26.68 | 26.72 (slow_cold) | % | met | extracted |
 | Comparator delay spread over 0.5 to 1.5 V | at most 0.4 | 0.0207 (slow_cold) | 0.0405 | 0.0948 (fast_hot) | ns | met | schematic |
 | Typical conversion, every cell at 0.75 V, before calibration | at most 4 | 1 (tt) | 1 | 1 (tt) | LSB | met | extracted |
 | Cells converted in the sixteen-level run | at least 16 | 16 (tt) | 16 | 16 (tt) |  | met | extracted |
@@ -94,7 +94,7 @@ The figures below are from the signoff run of commit 4571511 (`signoff run signo
 | Code noise, estimate from .noise | stretch, at most 0.5 | 0.2983 (slow_cold) | 0.3523 | 0.3727 (fast_hot) | LSB | met (stretch) | extracted |
 | Full-scale error at 125 C with the corner's code | at most 2 | 0.4595 (tt, 125 C) | 0.4595 (tt, 125 C) | 1.492 (slow_cold, 125 C) | % | met | extracted |
 | Full-scale error at -40 C with the corner's code | at most 2 | 0.4949 (tt, -40 C) | 0.4949 (tt, -40 C) | 1.932 (fast_hot, -40 C) | % | met | extracted |
-| Largest trim step | at most 4 | 3.973 (slow_cold) | 3.974 | 3.979 (fast_hot) | % | met | schematic |
+| Largest trim step | at most 4 | 3.966 (tt) | 3.966 | 3.977 (slow_cold) | % | met | extracted |
 | Cells converted with the trim one code low | at least 16 | 15 (tt) | 15 | 15 (tt) |  | missed | extracted |
 | Gray bus spread at one capture register, slow and fast | at most 0.15 | 0.0632 (tt) | 0.0632 | 0.0632 (tt) | ns | met | routed |
 | Held step residual from a line | at most 0.1 | 0.01389 (tt) | 0.01389 | 0.01786 (slow_cold) | LSB | met | schematic |
@@ -119,7 +119,7 @@ The source of each bench is given below with its reason.
 | `logic_flow` | routed | the logic's routed netlist from the kit's OpenROAD flow |
 | `noise` | extracted | benches/noise.sp instantiates ramp_gen |
 | `storage` | schematic | benches/storage.sp holds the storage cells and level_up |
-| `trim` sweep | schematic | largest_step_pct and reach_pct, from the stand-in sweep of benches/trim.sp, which trim.py runs with ramp_gen from its schematic |
+| `trim` sweep | extracted | largest_step_pct and reach_pct, from the stand-in sweep of benches/trim.sp, which trim.py runs with the ramp_gen that signoff gives, its extraction in signoff run |
 
 ## 5 Timing of one conversion
 
@@ -133,42 +133,42 @@ The sequencer steps through the phases below on clk, whose period is 1.25 ns, af
 | count | 256 | 320 | Gray counter 0 to 255, captures armed |
 | done | variable | until en falls | eoc high, captures disarmed, then analog powered down |
 
-One conversion takes 560 ns from the synchronised en to eoc. The figure shows the ramp of the sixteen-level run of the `conversion` bench at tt and the instant at which each cell's fired bit rose (signoff run of commit 4571511, extracted).
+One conversion takes 560 ns from the synchronised en to eoc. The figure shows the ramp of the sixteen-level run of the `conversion` bench at tt and the instant at which each cell's fired bit rose (signoff run of commit 62da496, extracted).
 
 ![one conversion at tt](conversion.png)
 
 ## 6 Slope trim
 
-The full scale of the ramp over 256 counts at every trim code is given below for each corner. It is from the stand-in sweep of the `trim` bench, with ramp_gen on its schematic and the comparators replaced by their input load (schematic, signoff run of commit 4571511).
+The full scale of the ramp over 256 counts at every trim code is given below for each corner. It is from the stand-in sweep of the `trim` bench, with ramp_gen from its extraction and the comparators replaced by their input load (extracted, signoff run of commit 62da496).
 
 | code | tt (V) | slow_cold (V) | fast_hot (V) |
 |---|---|---|---|
-| 0 | 0.7309 | 0.5737 | 0.9635 |
-| 1 | 0.7599 | 0.5965 | 1.0015 |
-| 2 | 0.7900 | 0.6201 | 1.0412 |
-| 3 | 0.8212 | 0.6447 | 1.0823 |
-| 4 | 0.8536 | 0.6703 | 1.1250 |
-| 5 | 0.8873 | 0.6969 | 1.1692 |
-| 6 | 0.9225 | 0.7245 | 1.2156 |
-| 7 | 0.9589 | 0.7531 | 1.2634 |
-| 8 | 0.9968 | 0.7829 | 1.3127 |
-| 9 | 1.0360 | 0.8138 | 1.3641 |
-| 10 | 1.0772 | 0.8460 | 1.4183 |
-| 11 | 1.1195 | 0.8794 | 1.4738 |
-| 12 | 1.1632 | 0.9142 | 1.5310 |
-| 13 | 1.2088 | 0.9502 | 1.5907 |
-| 14 | 1.2569 | 0.9878 | 1.6540 |
-| 15 | 1.3061 | 1.0267 | 1.7184 |
+| 0 | 0.7290 | 0.5722 | 0.9608 |
+| 1 | 0.7578 | 0.5950 | 0.9988 |
+| 2 | 0.7877 | 0.6184 | 1.0381 |
+| 3 | 0.8189 | 0.6430 | 1.0791 |
+| 4 | 0.8514 | 0.6686 | 1.1219 |
+| 5 | 0.8850 | 0.6951 | 1.1661 |
+| 6 | 0.9200 | 0.7226 | 1.2121 |
+| 7 | 0.9563 | 0.7512 | 1.2597 |
+| 8 | 0.9942 | 0.7809 | 1.3092 |
+| 9 | 1.0333 | 0.8117 | 1.3605 |
+| 10 | 1.0742 | 0.8439 | 1.4143 |
+| 11 | 1.1165 | 0.8772 | 1.4697 |
+| 12 | 1.1603 | 0.9119 | 1.5271 |
+| 13 | 1.2058 | 0.9478 | 1.5866 |
+| 14 | 1.2535 | 0.9853 | 1.6495 |
+| 15 | 1.3026 | 1.0241 | 1.7138 |
 
-The code chosen at each corner and its full-scale error are below. The error is taken with the extracted ramp_gen on its real load of sixteen comparators and held cells (extracted). The untrimmed error at code 8, the largest step and the reach are from the stand-in sweep (schematic).
+The code chosen at each corner and its full-scale error are below. The error is taken with the extracted ramp_gen on its real load of sixteen comparators and held cells (extracted). The untrimmed error at code 8, the largest step and the reach are from the stand-in sweep (extracted).
 
 | corner | code | full scale (V) | error (%) | untrimmed error (%) | largest step (%) | reach (%) |
 |---|---|---|---|---|---|---|
-| tt | 8 | 0.9943 | 0.57 | -0.32 | 3.97 | 26.7 |
-| slow_cold | 14 | 0.9857 | 1.43 | -21.71 | 3.97 | 26.7 |
-| fast_hot | 1 | 0.9986 | 0.14 | +31.27 | 3.98 | 26.6 |
+| tt | 8 | 0.9943 | 0.57 | -0.58 | 3.97 | 26.7 |
+| slow_cold | 14 | 0.9857 | 1.43 | -21.91 | 3.98 | 26.7 |
+| fast_hot | 1 | 0.9986 | 0.14 | +30.92 | 3.97 | 26.6 |
 
-Over the 32 crossings of process, passives, supply and temperature the untrimmed full scale lies from -21.71% (ss, wcs, 2.97 V, -40 C) to +34.25% (ff, bcs, 3.63 V, -40 C) of 1 V (`make crossings`, schematic, circuits of commit 3e1f03f), against the 15% that the specification expects before trim. The excess comes from the kit's passive corners of cap_cmim and rsil, with the reference's drift over temperature added to them. The figure shows the full scale at every code with the 2% window around 1 V.
+Over the 32 crossings of process, passives, supply and temperature the untrimmed full scale lies from -21.71% (ss, wcs, 2.97 V, -40 C) to +34.25% (ff, bcs, 3.63 V, -40 C) of 1 V (`make crossings`, schematic, circuits of commit 4a55433), against the 15% that the specification expects before trim. The excess comes from the kit's passive corners of cap_cmim and rsil, with the reference's drift over temperature added to them. The figure shows the full scale at every code with the 2% window around 1 V.
 
 ![trim ladder](trim_ladder.png)
 
@@ -186,7 +186,7 @@ Calibration is offline and per corner. The steps below are run at the corner of 
 
 ## 8 Power-down and wake-up
 
-With en low every analog branch is cut. The powered-down avdd current is 0.0475 uA at fast_hot against a limit of at most 1 uA (extracted, signoff run of commit 4571511). Wake-up is counted from en rising to the later of two events, the ramp within 1 mV of its settled reset level and vbp_cmp within 5 mV of its final value, which biases every comparator. The times at each corner are below (extracted, signoff run of commit 4571511).
+With en low every analog branch is cut. The powered-down avdd current is 0.0475 uA at fast_hot against a limit of at most 1 uA (extracted, signoff run of commit 62da496). Wake-up is counted from en rising to the later of two events, the ramp within 1 mV of its settled reset level and vbp_cmp within 5 mV of its final value, which biases every comparator. The times at each corner are below (extracted, signoff run of commit 62da496).
 
 | corner | ramp settled (ns) | comparators biased (ns) | wake-up (ns) |
 |---|---|---|---|
@@ -200,7 +200,7 @@ The figure shows the wake-up run at tt, whose reset phase is held long enough fo
 
 ## 9 Layout of the ramp core
 
-ramp_gen is drawn by layout/ramp.py with the kit's PCells. Its bounding box is 99.3 um by 270.6 um, 26871 um2 (build/layout/ramp_gen.gds of that run). The checks of `signoff run signoff/ramp_gen.toml` on commit 4571511 (verdict PASS) are below, with the ramp's deviation from its best-fit line when the extracted core is simulated alone at each corner's trim code (extracted).
+ramp_gen is drawn by layout/ramp.py with the kit's PCells. Its bounding box is 99.3 um by 270.6 um, 26871 um2 (build/layout/ramp_gen.gds of that run). The checks of `signoff run signoff/ramp_gen.toml` on commit 62da496 (verdict PASS) are below, with the ramp's deviation from its best-fit line when the extracted core is simulated alone at each corner's trim code (extracted).
 
 | check or figure | result |
 |---|---|
@@ -208,9 +208,9 @@ ramp_gen is drawn by layout/ramp.py with the kit's PCells. Its bounding box is 9
 | netgen LVS against the schematic | passed |
 | Magic extraction, capacitance only | passed |
 | planted fault, Cint plates swapped | caught |
-| ramp deviation alone at tt (mV) | 0.792 |
-| ramp deviation alone at slow_cold (mV) | 0.193 |
-| ramp deviation alone at fast_hot (mV) | 1.650 |
+| ramp deviation alone at tt (mV) | 0.800 |
+| ramp deviation alone at slow_cold (mV) | 0.204 |
+| ramp deviation alone at fast_hot (mV) | 1.599 |
 
 The drawn core is shown below (generated by make layout-figure (layout/figure.py) from build/layout/ramp_gen.gds, commit d4ae422).
 
@@ -223,9 +223,8 @@ The items below are not met or not built yet, each with the first sentence of it
 | item | reason |
 |---|---|
 | row `cells_converted_trim_low` | 15 of 16 at every locked corner (clean-clone runs of b66aee7 and a431ad7, extracted ramp): the 1.48 V cell never fires. |
-| `trim_step_crossings` | The simulated step of bit 3 (code 7 to 8) reaches 4.053% at ff, wcs, 3.63 V, -40 C and 4.035% at sf, wcs, 3.63 V, -40 C (make crossings, doc/records/crossings.md), against 3.97 to 3.99% at the locked corners; with mismatch the largest step is 4.06 to 4.69% in all five samples at tt. |
-| `trim_spare_code_crossings` | At ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within trim_full_scale), so no spare code is left at the fast end there (make crossings with the trim decks at vramp0 = 0.45 V); the untrimmed spread over the crossings (ratio 1.714) leaves 0.4% of the ladder's window (1.721) unused. |
+| `trim_step_crossings` | The simulated largest step exceeds 4% at six of the 16 crossing sims: 4.054% at ff, wcs, 3.63 V, -40 C, 4.035% at sf, wcs, 3.63 V, -40 C, 4.022% at ff, wcs, 2.97 V, -40 C, 4.011% at fs, wcs, 3.63 V, -40 C, 4.003% at sf, wcs, 2.97 V, -40 C and 4.001% at ss, bcs, 2.97 V, 125 C, the step of bit 3 (code 7 to 8) in the first five and the step from code 13 to 14 in the last (make crossings at commit 4a55433, doc/records/crossings.md, schematic), against 3.97 to 3.99% at the locked corners; with mismatch the largest step is 4.06 to 4.69% in all five samples at tt. |
+| `trim_spare_code_crossings` | At ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within trim_full_scale), so no spare code is left at the fast end there (make crossings at commit 4a55433, doc/records/crossings.md, with the trim decks at vramp0 = 0.45 V); the untrimmed spread over the crossings (ratio 1.714) leaves 0.4% of the ladder's window (1.721) unused. |
 | `trim_reach_mismatch` | Mismatch moves the untrimmed ramp with a sigma of 3.5% at tt (five samples of signoff sim trim --samples 5; the reference alone 1.9%). |
-| `ci_time` | The whole .ci/run took 1704 s and 168 CPU-minutes on a clean clone of 52aa945, 1884 s and 183 on one of 0ea54fa, 2029 s and 190 on one of fe4bf38 and 1828 s and 180 on one of 4571511 (the same figures, every run with more processes than cores), against 30 minutes and 120 CPU-minutes: the CPU time is missed, and the wall time is met in one of the four runs and missed in three. |
 
-In the signoff run of commit 4571511 the row `cells_converted_trim_low` was missed.
+In the signoff run of commit 62da496 the row `cells_converted_trim_low` was missed.

@@ -51,11 +51,15 @@ The CPU time of one run depends on what else the machine runs: the same merged s
 | 0ea54fa | 1884 | 11003 | records and documents only; every figure the same as at 52aa945 |
 | fe4bf38 | 2029 | 11429 | bench and test mends (traces written by the test, model parameters read by the logic bench); every figure the same as at 52aa945 |
 | 4571511 | 1828 | 10770 | text of the pending row only; every figure the same as at 52aa945 |
+| 059a4b0 | 909 | 4491 | bench guards of the review of 9e84949, the trim sweep on the extracted ramp, the typical bench's second run at 0.52 V, and runs shared between benches (section 5) |
+| 62da496 | 936 | 4852 | datasheet labels and the typical input's one home; every figure the same as at 059a4b0 |
 
 Each is `.ci/run` on a fresh clone with an empty HOME, alone on the 8-core machine, timed with `/usr/bin/time`. In the run of b66aee7 the conversion benches took 4245 s of CPU (three corners and three mismatch samples), `ramp_linearity` 1429 s, the seven trim runs 1499 s, `typical` 263 s, `wakeup` 301 s and `noise` 217 s. One sixteen-level run with the extracted ramp took 185 s of CPU at tt and 404 s at slow_cold there, against 128 s at tt when it ran alone, so about a third of the CPU time is the machine running eight simulations at once.
 
-The aim is 30 minutes and 120 CPU-minutes. At 52aa945 the wall time is met (28.4 minutes) and the CPU time, 168 minutes, is not. The next run, of 0ea54fa, changed only records and documents, gave the same figures and took 31.4 minutes and 183 CPU-minutes, so the wall time sits at the aim; the run of fe4bf38, again with the same figures, took 33.8 minutes and 190 CPU-minutes, so the wall time is missed in two runs of three, and the run of 4571511 took 30.5 minutes and 180 CPU-minutes (there the conversion benches printed 4244 s of ngspice CPU, `ramp_linearity` 1442 s, the model bench 468 s and the flow 423 s): signoff and the benches run more ngspice processes than there are cores, and both times move from run to run. In that run the model bench took 443 s of ngspice CPU (174 s of it its own sixteen-level transistor run) and about 20 s of Verilator, and the flow 409 s. At b66aee7 the wall time was 25.3 minutes and the CPU time 151 minutes. What is left is mostly runs that the rows ask for: each conversion bench needs a search run, a second offset run, the sixteen levels and, at the nominal corners, the run one trim code low, and `ramp_linearity` repeats the search and the sixteen levels because benches share no results.
+The aim is 30 minutes and 120 CPU-minutes. At 52aa945 the wall time is met (28.4 minutes) and the CPU time, 168 minutes, is not. The next run, of 0ea54fa, changed only records and documents, gave the same figures and took 31.4 minutes and 183 CPU-minutes, so the wall time sits at the aim; the run of fe4bf38, again with the same figures, took 33.8 minutes and 190 CPU-minutes, so the wall time is missed in two runs of three, and the run of 4571511 took 30.5 minutes and 180 CPU-minutes (there the conversion benches printed 4244 s of ngspice CPU, `ramp_linearity` 1442 s, the model bench 468 s and the flow 423 s): signoff and the benches run more ngspice processes than there are cores, and both times move from run to run. In that run the model bench took 443 s of ngspice CPU (174 s of it its own sixteen-level transistor run) and about 20 s of Verilator, and the flow 409 s. At b66aee7 the wall time was 25.3 minutes and the CPU time 151 minutes. What is left is mostly runs that the rows ask for: each conversion bench needs a search run, a second offset run, the sixteen levels and, at the nominal corners, the run one trim code low, and `ramp_linearity` repeats the search and the sixteen levels because benches share no results. With the runs shared between benches (section 5), both are met at 059a4b0 and at 62da496.
 
 ## 5 Runs shared between benches
 
 The conversion, `ramp_linearity` and `typical` benches each ran the trim search at their corner, and `ramp_linearity` ran the same sixteen-level deck as the conversion bench: at tt their `search_sweep`, `search_code8` and `levels` decks were the same text, with the same header and leaf netlist (compared line by line, less the paths of the bench folders, in a `ramp_linearity` run and the nominal sample of a `conversion` run at tt, both `signoff sim` on the circuits and decks of commit c7a28cd). Inside one sign-off run, `channel.simulate` now keys each deck by a digest of its text, of every file it includes (less comment lines, which name the bench) and of the logic it loads. The first bench to ask simulates it while holding a lock on the key; a bench that asks for the same key waits for the lock and then copies the output files, and its folder gets a file `taken_from` naming the folder that simulated them. A run that failed is not kept, so the next bench simulates it again. The store is the folder `run-store` beside `spec/` in the sign-off run's own folder, which signoff empties when a run starts, so no result outlives the netlists that made it; outside a sign-off run (no `spec/` folder above the bench) nothing is shared. A taken run adds no CPU seconds to the bench's ledger and is printed as `taken_NAME = 1`, with `channel_runs_taken`. `tests/test_channel.py` checks, with a stand-in for ngspice, that an identical run of another bench is taken, that another leaf netlist, parameter or corner header is simulated, that nothing is shared outside a sign-off run and that a failed run is not kept.
+
+In the clean-clone run of 62da496 the conversion, `ramp_linearity`, `typical` and model benches printed 46 channel runs, of which 12 were taken from the store: at tt `ramp_linearity` took all three of its runs (search sweep, search at code 8, sixteen levels) and `typical` two of its four, and at slow_cold `ramp_linearity` took two of three. The conversion benches printed 2095 s of ngspice CPU against 4244 s in the run of 4571511, and `ramp_linearity` 327 s against 1442 s; part of the cut in the conversion benches is that a taken run costs its bench nothing, and part is the machine running fewer simulations at once. Which bench simulates a shared run and which takes it depends on which asks first: at fast_hot the conversion bench took three runs from `ramp_linearity`, at tt none. The whole `.ci/run` took 936 s of wall time and 4852 s of CPU (the figures of section 4), and every figure of the README's results table was the same as in the run of 4571511, at the precision given there, but the three that the benches of this change measure differently (active power at the worse input, 1.8811 mW; the trim sweep on the extracted ramp; ramp_alone with its clamped stand-ins).

@@ -2,7 +2,7 @@
 
 # Crossed corners
 
-Every figure below is schematic, with the circuits and decks of commit 3e1f03f.
+Every figure below is schematic, from `signoff sim crossings/crossings.toml` with the circuits, decks and benches of commit 3e1f03f (record written at 3e1f03f).
 
 ## trim (ramp_gen)
 
