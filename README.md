@@ -38,7 +38,7 @@ The leaves are hand-written SPICE subcircuits in `spice/`, the top `spice/corvid
 The reference is a beta multiplier with a wide pair (W/L 42, K 16) near the bottom of moderate inversion, where the ramp's temperature coefficient is close to zero, with cascodes that keep it off the supply and a charge kick from `en` for a fast start. The trim DAC has three cascoded mirror stages with one ratio per bit, about 1.04 per code over a span of 1.79, so that the untrimmed full scale of every crossing of process, passives, supply and temperature (0.574 to 0.984 V at code 0, from `make crossings`, schematic, circuits of commit 4a55433) falls within 2% of 1 V, at a code from 1 to 14 everywhere but at two fast crossings, which take code 0. The design notes in `doc/notes/` give the reasons and the failures met on the way.
 ## 2 Results
 
-The figures below come from one `.ci/run` (`make check`) on a clean clone of commit 62da496, on 2026-12-22, alone on the machine; the run of 059a4b0 before it, of the same circuits and benches, gave the same figures. In every channel bench and in `wakeup`, `ramp_linearity` and `noise` the ramp core `ramp_gen` is its extraction (capacitance only), with its parallel units merged into one instance each (`python/corvid_ramp/netlist.py`), and the other blocks are transistor netlists; signoff's own table, which labels every row schematic, is kept in `doc/records/corners.md`. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs). `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN (27 of 28 spec items, the one failure being on `signoff/pending`, and all three planted faults caught), and `signoff run signoff/ramp_gen.toml` ended SIGNOFF PASS. The datasheet, `doc/datasheet.md`, is made from the same run.
+The figures below come from one `.ci/run` (`make check`) on a clean clone of commit 62da496, on 2026-12-22, alone on the machine; the runs of 059a4b0 before it and of 206c0e6 after it (README, datasheet, cost note and the datasheet's reader of the crossings record changed), of the same circuits and benches, gave the same figures. In every channel bench and in `wakeup`, `ramp_linearity` and `noise` the ramp core `ramp_gen` is its extraction (capacitance only), with its parallel units merged into one instance each (`python/corvid_ramp/netlist.py`), and the other blocks are transistor netlists; signoff's own table, which labels every row schematic, is kept in `doc/records/corners.md`. The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 2.97 V, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 3.63 V, 1.32 V, 125 C, passives bcs). `signoff run signoff/corvid_ramp.toml` ended SIGNOFF OPEN (27 of 28 spec items, the one failure being on `signoff/pending`, and all three planted faults caught), and `signoff run signoff/ramp_gen.toml` ended SIGNOFF PASS. The datasheet, `doc/datasheet.md`, is made from the same run.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The figures below come from one `.ci/run` (`make check`) on a clean clone of com
 | Gray bus spread at one capture register, strobe included (ns) | at most 0.15 | 0.063 (slow), 0.028 (fast) | | | met, routed |
 | planted faults: start-up disabled, trim bit 3 mis-weighted, Gray bits swapped; Cint plates swapped | caught | | | | caught by `reference_startup`, `trim_largest_step`, `logic_bench`; LVS |
 
-The whole `.ci/run` took 936 s of wall time and 4852 s of CPU (user and sys, 81 minutes), within the 30 minutes on 8 cores and the aim of 120 CPU-minutes; the run of 059a4b0 before it took 909 s and 4491 s. Inside one sign-off run a channel deck that another bench has already simulated, with the same text, included files and logic, is taken from the run's store instead of being simulated again, so the trim searches and sixteen-level runs that the conversion, `ramp_linearity`, `typical` and model benches share run once (`doc/notes/conversion-cost.md` section 5). In the run of 62da496, 12 of the 46 channel runs that these benches printed were taken, the conversion benches printed 2095 s of ngspice CPU, `ramp_linearity` 327 s, the model bench 201 s and the OpenROAD flow 173 s (each bench's printed `channel_cpu_s` or `flow_cpu_s`).
+The whole `.ci/run` took 936 s of wall time and 4852 s of CPU (user and sys, 81 minutes), within the 30 minutes on 8 cores and the aim of 120 CPU-minutes; the run of 059a4b0 before it took 909 s and 4491 s, and the run of 206c0e6 after it 841 s and 4261 s. Inside one sign-off run a channel deck that another bench has already simulated, with the same text, included files and logic, is taken from the run's store instead of being simulated again, so the trim searches and sixteen-level runs that the conversion, `ramp_linearity`, `typical` and model benches share run once (`doc/notes/conversion-cost.md` section 5). In the run of 62da496, 12 of the 46 channel runs that these benches printed were taken, the conversion benches printed 2095 s of ngspice CPU, `ramp_linearity` 327 s, the model bench 201 s and the OpenROAD flow 173 s (each bench's printed `channel_cpu_s` or `flow_cpu_s`).
 
 The typical run at an input beyond either end of the range reports every cell as over range and prints no code error, so its row is not measured there: `make typical VIN=0.5` reads 0 in every cell with every comparator fired, and `VIN=1.5` reads 255 with none fired (`doc/design_review.rst` section 6.1).
 

@@ -53,10 +53,11 @@ The CPU time of one run depends on what else the machine runs: the same merged s
 | 4571511 | 1828 | 10770 | text of the pending row only; every figure the same as at 52aa945 |
 | 059a4b0 | 909 | 4491 | bench guards of the review of 9e84949, the trim sweep on the extracted ramp, the typical bench's second run at 0.52 V, and runs shared between benches (section 5) |
 | 62da496 | 936 | 4852 | datasheet labels and the typical input's one home; every figure the same as at 059a4b0 |
+| 206c0e6 | 841 | 4261 | README, datasheet and this note, and the datasheet's reader of the crossings record; every figure the same as at 059a4b0 |
 
 Each is `.ci/run` on a fresh clone with an empty HOME, alone on the 8-core machine, timed with `/usr/bin/time`. In the run of b66aee7 the conversion benches took 4245 s of CPU (three corners and three mismatch samples), `ramp_linearity` 1429 s, the seven trim runs 1499 s, `typical` 263 s, `wakeup` 301 s and `noise` 217 s. One sixteen-level run with the extracted ramp took 185 s of CPU at tt and 404 s at slow_cold there, against 128 s at tt when it ran alone, so about a third of the CPU time is the machine running eight simulations at once.
 
-The aim is 30 minutes and 120 CPU-minutes. At 52aa945 the wall time is met (28.4 minutes) and the CPU time, 168 minutes, is not. The next run, of 0ea54fa, changed only records and documents, gave the same figures and took 31.4 minutes and 183 CPU-minutes, so the wall time sits at the aim; the run of fe4bf38, again with the same figures, took 33.8 minutes and 190 CPU-minutes, so the wall time is missed in two runs of three, and the run of 4571511 took 30.5 minutes and 180 CPU-minutes (there the conversion benches printed 4244 s of ngspice CPU, `ramp_linearity` 1442 s, the model bench 468 s and the flow 423 s): signoff and the benches run more ngspice processes than there are cores, and both times move from run to run. In that run the model bench took 443 s of ngspice CPU (174 s of it its own sixteen-level transistor run) and about 20 s of Verilator, and the flow 409 s. At b66aee7 the wall time was 25.3 minutes and the CPU time 151 minutes. What is left is mostly runs that the rows ask for: each conversion bench needs a search run, a second offset run, the sixteen levels and, at the nominal corners, the run one trim code low, and `ramp_linearity` repeats the search and the sixteen levels because benches share no results. With the runs shared between benches (section 5), both are met at 059a4b0 and at 62da496.
+The aim is 30 minutes and 120 CPU-minutes. At 52aa945 the wall time is met (28.4 minutes) and the CPU time, 168 minutes, is not. The next run, of 0ea54fa, changed only records and documents, gave the same figures and took 31.4 minutes and 183 CPU-minutes, so the wall time sits at the aim; the run of fe4bf38, again with the same figures, took 33.8 minutes and 190 CPU-minutes, so the wall time is missed in two runs of three, and the run of 4571511 took 30.5 minutes and 180 CPU-minutes (there the conversion benches printed 4244 s of ngspice CPU, `ramp_linearity` 1442 s, the model bench 468 s and the flow 423 s): signoff and the benches run more ngspice processes than there are cores, and both times move from run to run. In that run the model bench took 443 s of ngspice CPU (174 s of it its own sixteen-level transistor run) and about 20 s of Verilator, and the flow 409 s. At b66aee7 the wall time was 25.3 minutes and the CPU time 151 minutes. What is left is mostly runs that the rows ask for: each conversion bench needs a search run, a second offset run, the sixteen levels and, at the nominal corners, the run one trim code low, and `ramp_linearity` repeats the search and the sixteen levels because benches share no results. With the runs shared between benches (section 5), both are met at 059a4b0, 62da496 and 206c0e6.
 
 ## 5 Runs shared between benches
 

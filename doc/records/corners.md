@@ -2,7 +2,7 @@
 
 # Locked corners
 
-The tables below are signoff's own, from `signoff run signoff/corvid_ramp.toml` on commit 52aa945. Its verdict: OPEN
+The tables below are signoff's own, from `signoff run signoff/corvid_ramp.toml` on commit 206c0e6. Its verdict: OPEN
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -11,11 +11,11 @@ The tables below are signoff's own, from `signoff run signoff/corvid_ramp.toml` 
 | sixteen distinct levels from 0.52 to 1.48 V, after per-cell offset calibration from a 1.0 V run and one channel gain fit; transistors | at most 1.5 | 0.501 | LSB | tt | 0.444 | 0.501 | met on the schematic |
 | the sixteen-level run with device mismatch, three fixed seeds, each sample with its own trim search, offset calibration and channel gain fit; transistors | at most 1.5 | 0.721 | LSB | tt sample 2 | 0.549 | 0.721 | met on the schematic |
 | comparator input offset before calibration, schematic Monte Carlo | at most 5 | 3.1135 | mV | tt, sigma of 30 samples | 3.1135 | 3.1135 | met on the schematic |
-| mean power from avdd over the count window of a conversion; transistors | at most 2.8 | 1.7767 | mW | tt | 1.7767 | 1.7767 | met on the schematic |
+| mean power from avdd over the count window of a conversion; transistors | at most 2.8 | 1.8811 | mW | tt | 1.8811 | 1.8811 | met on the schematic |
 | avdd current with en low, taken from a transient; transistors | at most 1 | 0.04754 | uA | fast_hot | 0.04754 | 0.04754 | met on the schematic |
 | largest difference between the real-number model's codes and the transistors' codes on the sixteen-level run | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | magnitude of the full-scale error from 1 V over 256 counts, at the trim code chosen for the corner | at most 2 | 1.4314 | % | slow_cold | 0.1431 | 1.4314 | met on the schematic |
-| smaller of the full-scale changes from the middle code to codes 0 and 15 | at least 15 | 26.598 | % | fast_hot | 26.598 | 26.713 | met on the schematic |
+| smaller of the full-scale changes from the middle code to codes 0 and 15 | at least 15 | 26.609 | % | fast_hot | 26.609 | 26.722 | met on the schematic |
 | largest minus smallest comparator delay for a 3.125 mV/ns ramp over input common mode 0.5 to 1.5 V | at most 0.4 | 0.0948 | ns | fast_hot | 0.0207 | 0.0948 | met on the schematic |
 | worst cell's distance from the ideal code of VIN = 0.75 V, before calibration | at most 4 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | cells of the sixteen-level run whose comparator fired inside the count window and whose code was latched before eoc | at least 16 | 16 |  | tt | 16 | 16 | met on the schematic |
@@ -32,7 +32,7 @@ The tables below are signoff's own, from `signoff run signoff/corvid_ramp.toml` 
 | code noise, an estimate from .noise | at most 0.5 | 0.37266 | LSB | fast_hot | 0.29829 | 0.37266 | met on the schematic (stretch) |
 | the trim full-scale error at the corner's process, passives and supply at 125 C, with the code chosen there | at most 2 | 1.4923 | % | slow_cold temp=125 | 0.4595 | 1.4923 | met on the schematic |
 | the trim full-scale error at the corner's process, passives and supply at -40 C, with the code chosen there | at most 2 | 1.932 | % | fast_hot temp=-40 | 0.4949 | 1.932 | met on the schematic |
-| largest rise of the full scale from one trim code to the next, swept on the stand-in load | at most 4 | 3.979 | % | fast_hot | 3.973 | 3.979 | met on the schematic |
+| largest rise of the full scale from one trim code to the next, swept on the stand-in load | at most 4 | 3.977 | % | slow_cold | 3.966 | 3.977 | met on the schematic |
 | cells converted when the sixteen-level run is repeated with the trim one code below the chosen one and vramp0 unchanged | at least 16 | 15 |  | tt | 15 | 15 | missed on the schematic |
 | largest spread of the Gray bus at one capture register of the routed logic, capture clock included: late data arrival of every bit, rising and falling, less the strobe arrival at the same register, at the slow and fast Liberty corners with the 5% derate | at most 0.15 | 0.0632 | ns | tt | 0.0632 | 0.0632 | met |
 | largest residual of the held step (held cell less vin, 0.5 to 1.5 V in 0.1 V steps) from its straight-line fit, cells sampled through level_up with its 16-cell load; LSB of 3.906 mV | at most 0.1 | 0.017864 | LSB | slow_cold | 0.013888 | 0.017864 | met on the schematic |
@@ -53,15 +53,15 @@ Every value judged, by row and place:
 | code_error_mismatch | tt sample 1 | 0.549 | LSB | schematic |
 | code_error_mismatch | tt sample 2 | 0.721 | LSB | schematic |
 | code_error_mismatch | tt sample 3 | 0.682 | LSB | schematic |
-| active_power | tt | 1.7767 | mW | schematic |
+| active_power | tt | 1.8811 | mW | schematic |
 | powerdown_current | fast_hot | 0.0475405 | uA | schematic |
 | model_agreement | tt | 0.0 | LSB | schematic |
 | trim_full_scale | tt | 0.5696 | % | schematic |
 | trim_full_scale | slow_cold | 1.4314 | % | schematic |
 | trim_full_scale | fast_hot | 0.1431 | % | schematic |
-| trim_reach | tt | 26.674 | % | schematic |
-| trim_reach | slow_cold | 26.713 | % | schematic |
-| trim_reach | fast_hot | 26.598 | % | schematic |
+| trim_reach | tt | 26.68 | % | schematic |
+| trim_reach | slow_cold | 26.722 | % | schematic |
+| trim_reach | fast_hot | 26.609 | % | schematic |
 | comparator_delay_spread | tt | 0.0405 | ns | schematic |
 | comparator_delay_spread | slow_cold | 0.0207 | ns | schematic |
 | comparator_delay_spread | fast_hot | 0.0948 | ns | schematic |
@@ -92,9 +92,9 @@ Every value judged, by row and place:
 | trim_full_scale_hot_end | slow_cold temp=125 | 1.4923 | % | schematic |
 | trim_full_scale_cold_end | tt temp=-40 | 0.4949 | % | schematic |
 | trim_full_scale_cold_end | fast_hot temp=-40 | 1.932 | % | schematic |
-| trim_largest_step | tt | 3.974 | % | schematic |
-| trim_largest_step | slow_cold | 3.973 | % | schematic |
-| trim_largest_step | fast_hot | 3.979 | % | schematic |
+| trim_largest_step | tt | 3.966 | % | schematic |
+| trim_largest_step | slow_cold | 3.977 | % | schematic |
+| trim_largest_step | fast_hot | 3.972 | % | schematic |
 | cells_converted_trim_low | tt | 15.0 |  | schematic |
 | cells_converted_trim_low | slow_cold | 15.0 |  | schematic |
 | cells_converted_trim_low | fast_hot | 15.0 |  | schematic |
