@@ -2,7 +2,7 @@
 
 corvid-ramp is a duty-cycled Wilkinson (single-slope) conversion channel for IHP SG13G2. It converts the 16 held cells of one sampled-waveform channel to 8 bits in 320 ns against one shared ramp, counted by an 800 MHz Gray counter, and wakes from power-down within 200 ns of its trigger. Every cell has its own comparator, whose first rising edge makes that cell's register take the Gray count. The analog runs on a 3.3 V supply with sg13_hv devices, and the logic on 1.2 V.
 
-In brief (clean-clone run of 62da496, section 2):
+Results in short (clean-clone run of 62da496, section 2):
 
 - the drawn ramp core signs off (`signoff/ramp_gen.toml`: SIGNOFF PASS); the channel (`signoff/corvid_ramp.toml`) ends SIGNOFF OPEN, every row met at the three locked corners but cells_converted_trim_low, which `signoff/pending` holds;
 - the active power at the worse input, every cell at 0.52 V, is 1.88 mW at tt against 2.8 mW; the wake-up takes at most 165 ns against 200 ns, and the code error after calibration is at most 0.50 LSB against 1.5 LSB, over the three corners;
