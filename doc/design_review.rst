@@ -496,7 +496,7 @@ once for the same kind of hole; what was found is listed in
      - The typical bench runs a second conversion with every cell at
        0.52 V, where every comparator decides in the first clocks, and
        active_power_mw is the larger of the two: 1.8811 mW at tt, against
-       1.7767 mW at 0.75 V. A comparator draws 11.1 uA before its decision
+       1.7767 mW at 0.75 V (clean-clone run of 62da496, extracted ramp). A comparator draws 11.1 uA before its decision
        and 24.0 uA after (XMPA 11.3 uA, XML 1.5 uA).
      - ``tests/test_typical.py``;
        ``doc/notes/comparator-current-after-decision.md``.

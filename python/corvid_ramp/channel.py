@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import codes, crossing, design, netlist
+from . import codes, crossing, design, ladder, netlist
 from .waves import Vcd, WaveError, read_wrdata
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -158,20 +158,17 @@ def parse_figures(text, path, names=(), only=False, optional=()):
     return found
 
 
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
-
-
 def deck_params(path, names):
     """Numeric .param values of a deck, so that its reader takes them from the deck."""
     with open(path) as handle:
         text = handle.read()
     found = {}
     for name in names:
-        match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)([fpnumk]?)\s*$", text,
+        match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+[fpnumk]?)\s*$", text,
                           re.MULTILINE | re.IGNORECASE)
         if not match:
             raise SimulationError(f"{path}: no numeric .param {name}")
-        found[name] = float(match.group(1)) * SPICE_SCALE[match.group(2).lower()]
+        found[name] = ladder.number(match.group(1))
     return found
 
 

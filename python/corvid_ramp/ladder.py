@@ -29,7 +29,7 @@ BITS = 4
 CODES = 1 << BITS
 MIDDLE_CODE = 8
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
 
 
 class LadderError(ValueError):
@@ -42,20 +42,21 @@ class Device:
         self.drain, self.gate, self.source, self.bulk = nodes
         self.model = model
         try:
-            self.width = _number(values["w"])
-            self.length = _number(values["l"])
+            self.width = number(values["w"])
+            self.length = number(values["l"])
         except KeyError as missing:
             raise LadderError(f"{name}: no {missing.args[0]}") from None
-        self.units = int(_number(values.get("ng", "1"))) * int(_number(values.get("m", "1")))
-        self.finger = round(self.width / int(_number(values.get("ng", "1"))) * 1e9)
+        self.units = int(number(values.get("ng", "1"))) * int(number(values.get("m", "1")))
+        self.finger = round(self.width / int(number(values.get("ng", "1"))) * 1e9)
 
     def other(self, node):
         """The channel terminal across from node."""
         return self.source if node == self.drain else self.drain
 
 
-def _number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.strip().lower())
+def number(text):
+    """A SPICE value such as 36.45u, as a float."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip().lower())
     if not match:
         raise LadderError(f"cannot read {text!r} as a number")
     return float(match.group(1)) * SCALE[match.group(2)]
@@ -105,11 +106,6 @@ def read_devices(path=NETLIST, subcircuit=SUBCIRCUIT):
     if not devices:
         raise LadderError(f"{path}: no MOS devices in subcircuit {subcircuit}")
     return devices
-
-
-def number(text):
-    """A SPICE value such as 36.45u, as a float."""
-    return _number(text)
 
 
 def _is_helper(device):

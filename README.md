@@ -5,8 +5,8 @@ corvid-ramp is a duty-cycled Wilkinson (single-slope) conversion channel for IHP
 Results in short (clean-clone run of 62da496, section 2):
 
 - the drawn ramp core signs off (`signoff/ramp_gen.toml`: SIGNOFF PASS); the channel (`signoff/corvid_ramp.toml`) ends SIGNOFF OPEN, every row met at the three locked corners but cells_converted_trim_low, which `signoff/pending` holds;
-- the active power at the worse input, every cell at 0.52 V, is 1.88 mW at tt against 2.8 mW; the wake-up takes at most 165 ns against 200 ns, and the code error after calibration is at most 0.50 LSB against 1.5 LSB, over the three corners;
-- open outside CI, in `signoff/pending`: the trim at the crossings (six sims with a step just above 4%, no spare code at two) and with device mismatch (the reach of the trim row).
+- with the extracted ramp core, the active power at the worse input, every cell at 0.52 V, is 1.88 mW at tt against 2.8 mW; the wake-up takes at most 165 ns against 200 ns, and the code error after calibration is at most 0.50 LSB against 1.5 LSB, over the three corners;
+- open outside CI, in `signoff/pending`: the trim at the crossings (six sims with a step just above 4%, no spare code at two; `make crossings` at 4a55433, schematic) and with device mismatch (the reach of the trim row; trim sweep of five mismatch samples at a431ad7, schematic ramp).
 
 Convert all 16 cells at one input at tt, and run every test and sign-off:
 
@@ -74,9 +74,9 @@ The figures below come from one `.ci/run` (`make check`) on a clean clone of com
 
 The whole `.ci/run` took 936 s of wall time and 4852 s of CPU (user and sys, 81 minutes), within the 30 minutes on 8 cores and the aim of 120 CPU-minutes; the run of 059a4b0 before it took 909 s and 4491 s, and the run of 206c0e6 after it 841 s and 4261 s. Inside one sign-off run a channel deck that another bench has already simulated, with the same text, included files and logic, is taken from the run's store instead of being simulated again, so the trim searches and sixteen-level runs that the conversion, `ramp_linearity`, `typical` and model benches share run once (`doc/notes/conversion-cost.md` section 5). In the run of 62da496, 12 of the 46 channel runs that these benches printed were taken, the conversion benches printed 2095 s of ngspice CPU, `ramp_linearity` 327 s, the model bench 201 s and the OpenROAD flow 173 s (each bench's printed `channel_cpu_s` or `flow_cpu_s`).
 
-The typical run at an input beyond either end of the range reports every cell as over range and prints no code error, so its row is not measured there: `make typical VIN=0.5` reads 0 in every cell with every comparator fired, and `VIN=1.5` reads 255 with none fired (`doc/design_review.rst` section 6.1).
+The typical run at an input beyond either end of the range reports every cell as over range and prints no code error, so its row is not measured there: `make typical VIN=0.5` reads 0 in every cell with every comparator fired, and `VIN=1.5` reads 255 with none fired (`signoff sim` at tt on the circuits and benches of commit c7a28cd, extracted ramp, `doc/design_review.rst` section 6.1).
 
-Outside CI, `make crossings` ran every block's shortest bench and the trim bench at the 32 crossings of process, passives, supply and temperature, and the channel at the two crossings with the largest untrimmed error (schematic, circuits of commit 4a55433, `doc/records/crossings.md`), and judged every row of those benches. Two rows are missed there, both open in `signoff/pending`. The largest trim step is above 4% at six of the sixteen sims (4.001 to 4.054%, the worst at ff, wcs, 3.63 V, -40 C, the step of bit 3), and at ff, bcs and fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within the 2% of the trim row), so no spare code is left at the fast end. Every other row is met at every crossing, and the channel converts all sixteen levels at both of its crossings (0.450 and 0.493 LSB). `make mismatch` at the same commit converted all sixteen levels at each of ten seeds at tt (code error 0.406 to 0.850 LSB, clearance at least 3 LSB at the low end and 2 LSB at the high end, `doc/records/mismatch.md`). `doc/notes/trim-reach-slack.md` explains why the ladder's reach leaves so little margin. With device mismatch it is not enough: five samples of the trim sweep at tt move the untrimmed full scale with a sigma of 3.5% and each has a step above 4% (4.06 to 4.69%), and of the same five dice one lies outside the reach of the trim row at ff, bcs, 3.63 V, -40 C (+2.81% at code 0) and another at ss, wcs, 2.97 V, -40 C (-4.51% at code 15) (`signoff sim` of the trim bench with `--samples 5`, commit a431ad7, schematic ramp on the stand-in load). `doc/notes/trim-ladder-limits.md` works out why sixteen codes cannot hold the kit's passive spread with mismatch.
+Outside CI, `make crossings` ran every block's shortest bench and the trim bench at the 32 crossings of process, passives, supply and temperature, and the channel at the two crossings with the largest untrimmed error (schematic, circuits of commit 4a55433, `doc/records/crossings.md`), and judged every row of those benches. Two rows are missed there, both open in `signoff/pending`. The largest trim step is above 4% at six of the sixteen sims (4.001 to 4.054%, the worst at ff, wcs, 3.63 V, -40 C, the step of bit 3), and at ff, bcs and fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within the 2% of the trim row), so no spare code is left at the fast end. Every other row is met at every crossing, and the channel converts all sixteen levels at both of its crossings (0.450 and 0.493 LSB). `make mismatch` at the same commit, with the extracted ramp, converted all sixteen levels at each of ten seeds at tt (code error 0.406 to 0.850 LSB, clearance at least 3 LSB at the low end and 2 LSB at the high end, `doc/records/mismatch.md`). `doc/notes/trim-reach-slack.md` explains why the ladder's reach leaves so little margin. With device mismatch it is not enough: five samples of the trim sweep at tt move the untrimmed full scale with a sigma of 3.5% and each has a step above 4% (4.06 to 4.69%), and of the same five dice one lies outside the reach of the trim row at ff, bcs, 3.63 V, -40 C (+2.81% at code 0) and another at ss, wcs, 2.97 V, -40 C (-4.51% at code 15) (`signoff sim` of the trim bench with `--samples 5`, commit a431ad7, schematic ramp on the stand-in load). `doc/notes/trim-ladder-limits.md` works out why sixteen codes cannot hold the kit's passive spread with mismatch.
 
 ## 3 Records outside CI
 

@@ -36,7 +36,7 @@ The datasheet named the drawn core's GDS by its path in the temporary clone of t
 
 ## 8 Benches that passed a run that did nothing
 
-Every bench and reader was read once for a figure of 0 from a flat trace, a code from an unfired cell and a measure taken outside its window. Each hole found is listed below with its mend and the test that feeds it the failing input. The figures of the present design at tt were the same before and after each mend, except where a line says otherwise.
+Every bench and reader was read once for a figure of 0 from a flat trace, a code from an unfired cell and a measure taken outside its window. Each hole found is listed below with its mend and the test that feeds it the failing input. In the clean-clone run of 62da496 (ramp_gen extracted in the channel benches, the other blocks on the schematic) every bench mended here gave the same figures as in the clean-clone run of 4571511, at the precision of the README's table, except the active power and the trim sweep, which now measure at the worse input and on the extracted ramp.
 
 | bench or reader | hole | mend | test |
 |---|---|---|---|
@@ -58,8 +58,12 @@ Every bench and reader was read once for a figure of 0 from a flat trace, a code
 | crossings configuration (`crossings/crossings.toml`) | the committed file had not been generated again after the rows it judges changed, and it did not carry the channel configuration's `[spice]` settings, so once the decks read `build/design.spice` every trim crossing stopped on an undefined parameter (first `make crossings` at commit c7a28cd) | the generator copies the `[spice]` table of `signoff/corvid_ramp.toml`; the committed file is the generated one | `tests/test_crossed_corners.py` |
 | `trim` rows | the sweep ran on the schematic ramp while every other bench ran on the extraction, and named neither | the sweep runs on the netlist that signoff gives, extracted in `signoff run`, and prints which | `tests/test_trim.py` |
 
-Two figures were read and left as they are. `storage` prints droop_mv = 0 at tt: the cells hold for 590 ns, and the leakage moves them by less than the printed resolution (held0 and late0 agree to seven digits); no row judges it. `startup` prints cmp_tail_ns from a 5% band around the final tail current; it now gives none for a tail that never started, and no row judges it either.
+Two figures were read and left as they are. `storage` prints droop_mv = 0 at tt (`signoff sim signoff/corvid_ramp.toml storage --corner tt` on the circuits of commit c7a28cd, schematic): the cells hold for 590 ns, and the leakage moves them by less than the printed resolution (held0 and late0 agree to seven digits); no row judges it. `startup` prints cmp_tail_ns from a 5% band around the final tail current; it now gives none for a tail that never started, and no row judges it either.
 
 The planted fault `tests/faults/cint_plates_swapped.patch` exchanged the nets of Cint in the layout's own table of capacitors. Since `layout/ramp.py` reads its devices, capacitors and resistor from `spice/ramp_gen.spice`, that table is gone, and in the clean-clone run of fc2f116 the patch could not be applied, so signoff's fault check of `signoff/ramp_gen.toml` failed. The patch now exchanges the plates where the drawing places Cint, and leaves the schematic as it is; `signoff run signoff/ramp_gen.toml` then caught it by LVS (SIGNOFF PASS, run at the uncommitted tree over fc2f116). `tests/faults/trim_bit3_weight.patch` now patches the schematic alone, which the drawn core follows.
 
 The datasheet found the commit of the crossings record by the record's older wording ("circuits and decks of commit"), and its test case in `tests/cases/datasheet/records/` kept that wording, so the test passed while `make datasheet` stopped on the present record ("no commit named"). The reader and the case now use the record's present wording.
+
+The crossings record listed both conversion crossings as failed runs in the first `make crossings` at commit 19ea7d1 (schematic). The record had begun to judge every row of its benches, cells_converted_trim_low among them, and at those two crossings the chosen code is 0, below which there is no code, so the bench printed no trim-low figure and the reader took the log as incomplete. The reader now takes that figure as optional, shows "not printed" with its reason, and still counts the row as missed from signoff's own table (`tests/test_crossed_corners.py`); the record was run again at 4a55433.
+
+The first `make mismatch` of this change stamped its record with commit c7a28cd-dirty. It was started beside `make crossings`, whose first step writes the crossings configuration again, and the committed configuration was out of date, so the tree was dirty when the mismatch target read `git describe`. The committed configuration is now the generated one (`tests/test_crossed_corners.py`), the record of c7a28cd-dirty was not kept, and the record was run again at 4a55433 on a clean tree.

@@ -38,7 +38,7 @@ The table below gives the run behind each figure.
 
 | figure | run |
 |---|---|
-| 1.2349 mW (every cell at 1.5 V), 1.8811 mW (every cell at 0.52 V) | `VIN=1.5 signoff sim signoff/corvid_ramp.toml typical --corner tt`, schematic, working tree of 95e7e41 (trim code 8, `vramp0` 0.44806 V) |
-| 1.8635 mW (every cell at 0.5 V) | the same with `VIN=0.5`, working tree of c700b9b |
-| branch currents | a probe deck outside the project at tt: `benches/channel.sp` of 95e7e41 on the schematic leaf netlist of a typical run of 3e3096b (spice/ differs from 95e7e41 only in its banners), each avdd branch of the comparator subcircuit fed through its own 0 V source and every branch current saved, trim code 8 and `vramp0` 0.44806 V |
+| 1.2349 mW (every cell at 1.5 V), 1.8811 mW (every cell at 0.52 V) | `VIN=1.5 signoff sim signoff/corvid_ramp.toml typical --corner tt`, ramp_gen extracted and the other blocks on the schematic, circuits and benches of commit c7a28cd (trim code 8, `vramp0` 0.44806 V) |
+| 1.8635 mW (every cell at 0.5 V) | the same with `VIN=0.5` |
+| branch currents | a probe deck outside the project at tt: `benches/channel.sp` of 95e7e41 on the leaf netlist of a typical run of 3e3096b, recorded as its schematic one and not checked again (spice/ differs from 95e7e41 only in its banners), each avdd branch of the comparator subcircuit fed through its own 0 V source and every branch current saved, trim code 8 and `vramp0` 0.44806 V |
 | kick of fifteen decisions | `make records-kick`, tt, commit d87e5be-dirty |

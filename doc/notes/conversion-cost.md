@@ -51,6 +51,7 @@ The CPU time of one run depends on what else the machine runs: the same merged s
 | 0ea54fa | 1884 | 11003 | records and documents only; every figure the same as at 52aa945 |
 | fe4bf38 | 2029 | 11429 | bench and test mends (traces written by the test, model parameters read by the logic bench); every figure the same as at 52aa945 |
 | 4571511 | 1828 | 10770 | text of the pending row only; every figure the same as at 52aa945 |
+| fc2f116 | 818 | 3988 | the runs shared between benches (section 5); CI failed, as two planted faults were not caught (`doc/notes/bench-code-faults.md` section 8); its spec items passed 27 of 28, as later, and its figures were not compared |
 | 059a4b0 | 909 | 4491 | bench guards of the review of 9e84949, the trim sweep on the extracted ramp, the typical bench's second run at 0.52 V, and runs shared between benches (section 5) |
 | 62da496 | 936 | 4852 | datasheet labels and the typical input's one home; every figure the same as at 059a4b0 |
 | 206c0e6 | 841 | 4261 | README, datasheet and this note, and the datasheet's reader of the crossings record; every figure the same as at 059a4b0 |
