@@ -18,14 +18,15 @@ LONG    := build/rtl/corvid_cosim_long.so
 RTL     := rtl/corvid_cosim.v rtl/corvid_logic.sv
 # make mismatch: seeds, benches at once and ngspice runs inside each bench
 SEEDS   ?= 10
+END_SEEDS ?= 5
 CORES   ?= 2
 export CORVID_JOBS ?= 4
 
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all rtl typical check test signoff sizing crossings corners mismatch layout layout-figure model \
-        datasheet clean records records-storage records-shifters records-iramp records-kick \
-        logic-bench logic-reset logic-flow
+.PHONY: all rtl typical check test signoff sizing crossings corners mismatch trim-mismatch \
+        layout layout-figure model datasheet clean records records-storage records-shifters \
+        records-iramp records-kick logic-bench logic-reset logic-flow
 
 all: rtl
 
@@ -50,7 +51,7 @@ $(LONG): $(RTL)
 	cp build/rtl/long/corvid_cosim.so $@
 
 # ------------------------------------------------------------------ drawn ramp core
-$(GDS): layout/ramp.py layout/kit_cells.py
+$(GDS): layout/ramp.py layout/kit_cells.py spice/ramp_gen.spice
 	$(PYTHON) layout/ramp.py
 
 # Density is left out because the core is a block, not a finished tile.
@@ -70,16 +71,24 @@ typical: rtl
 	$(if $(VIN),VIN=$(VIN)) signoff sim $(CONFIG) typical --corner tt
 
 # The table is written even when a seed fails, and make then fails with signoff.
+# The same seeds run at the two locked ends of the range, fewer of them.
 mismatch: rtl
 	mkdir -p doc/records
+	rm -rf build/mismatch
 	commit=$$(git describe --always --dirty); \
 	signoff sim $(CONFIG) conversion --corner tt --samples $(SEEDS) -j $(CORES) $(MISMATCH_FLAGS) \
-	    --out build/mismatch; \
+	    --out build/mismatch/tt; \
 	status=$$?; \
+	signoff sim $(CONFIG) conversion --corner slow_cold,fast_hot --samples $(END_SEEDS) -j $(CORES) \
+	    $(MISMATCH_FLAGS) --out build/mismatch/ends; \
+	ends=$$?; \
 	$(PYTHON) -m corvid_ramp.mismatch build/mismatch $$commit \
 	    "$(if $(findstring --schematic,$(MISMATCH_FLAGS)),every block on the schematic,ramp_gen extracted and the other blocks on the schematic)" \
 	    > doc/records/mismatch.md.new && mv doc/records/mismatch.md.new doc/records/mismatch.md \
-	    && exit $$status
+	    && test $$status -eq 0 && exit $$ends
+
+trim-mismatch: rtl
+	$(PYTHON) -m corvid_ramp.trim_mismatch --samples $(SEEDS) --jobs $(CORES) $(TRIM_MISMATCH_FLAGS)
 
 sizing:
 	$(PYTHON) -m corvid_ramp.sizing sweep

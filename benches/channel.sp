@@ -112,6 +112,7 @@ XDUT avdd dvdd 0 clk rst_n en sample trim0 trim1 trim2 trim3 vramp0
 
 .tran 0.5n {t_stop}
 .save v(xdut.ramp) v(xdut.vbp_cmp) v(xdut.rst) v(xdut.pwr) v(xdut.cmp0) v(xdut.cell0) i(VAVDD)
+.save v(xdut.iramp)
 
 .control
 set num_threads=1
@@ -120,6 +121,7 @@ set wr_vecnames
 run
 let time_points = length(time)
 echo "time_points = $&time_points"
+wrdata dac.txt v(xdut.iramp)
 wrdata analog.txt v(xdut.ramp) v(xdut.vbp_cmp) v(xdut.rst) v(xdut.pwr) v(xdut.cmp0) v(xdut.cell0) i(VAVDD)
 eprvcd eoc f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 > digital.vcd
 eprvcd c0b0 c0b1 c0b2 c0b3 c0b4 c0b5 c0b6 c0b7 > cell0.vcd

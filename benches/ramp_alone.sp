@@ -32,27 +32,30 @@ Rtrim1 trim1_s trim1   1k
 Rtrim2 trim2_s trim2   1k
 Rtrim3 trim3_s trim3   1k
 
-Vstart vramp0_s 0      0.41
+* The code is searched at 0.45 V, near where the channel centres vramp0, and
+* run again at 0.40 V, below the lowest centred value met (0.424 V), where
+* the integrator starts from the bottom of its range.
+Vstart vramp0_s 0      0.45
 Rstart vramp0_s vramp0 1k
 
 * ------------------------------------------------------------------ reference currents from kit devices
 * The output branches of bias_ref, cascoded units with their cut switches
-* and clamps, fed by a 5 uA bench source with 20 Mohm across it in place of
+* and clamps, fed by a 20 uA bench source with 20 Mohm across it in place of
 * the beta-multiplier core. The current is the same at every corner, so the
 * trim code found here differs from the channel's.
-Iref   pg      0       5u
+Iref   pg      0       20u
 Rref   pg      0       20meg
-XREFD  p4      pg      avdd     avdd  sg13_hv_pmos w=2u  l=4u   ng=1
-XREFDC pg      pg      p4       avdd  sg13_hv_pmos w=16u l=0.5u ng=2
-XIRAMP p5      pg      avdd     avdd  sg13_hv_pmos w=2u  l=4u   ng=1
-XIRAMC iramp   pg      p5       avdd  sg13_hv_pmos w=16u l=0.5u ng=2
-XNB    p10     pg      avdd     avdd  sg13_hv_pmos w=2u  l=4u   ng=1
-XNBC   nb      pg      p10      avdd  sg13_hv_pmos w=16u l=0.5u ng=2
-XNBD   nb      nb      0        0     sg13_hv_nmos w=2u  l=4u   ng=1
-XSOTA  sink_ota nb     0        0     sg13_hv_nmos w=2u  l=4u   ng=1 m=2
+XREFD  p4      pg      avdd     avdd  sg13_hv_pmos w=6u    l=6u   ng=1
+XREFDC pg      pg      p4       avdd  sg13_hv_pmos w=12u   l=0.5u ng=6
+XIRAMP p5      pg      avdd     avdd  sg13_hv_pmos w=6u    l=6u   ng=1
+XIRAMC iramp   pg      p5       avdd  sg13_hv_pmos w=12u   l=0.5u ng=6
+XNB    p10     pg      avdd     avdd  sg13_hv_pmos w=6.6u  l=6u   ng=1
+XNBC   nb      pg      p10      avdd  sg13_hv_pmos w=13.2u l=0.5u ng=6
+XNBD   nb      nb      0        0     sg13_hv_nmos w=2.5u  l=4u   ng=1 m=4
+XSOTA  sink_ota nb     0        0     sg13_hv_nmos w=2.5u  l=4u   ng=1 m=2
 XCOTA  vbp_ota en      sink_ota 0     sg13_hv_nmos w=1u  l=0.6u ng=1
 XDOTA  vbp_ota vbp_ota avdd     avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=2
-XSCMP  sink_cmp nb     0        0     sg13_hv_nmos w=2u  l=4u   ng=1 m=3
+XSCMP  sink_cmp nb     0        0     sg13_hv_nmos w=2.5u  l=4u   ng=1 m=3
 XCCMP  vbp_cmp en      sink_cmp 0     sg13_hv_nmos w=1u  l=0.6u ng=1
 XDCMP  vbp_cmp vbp_cmp avdd     avdd  sg13_hv_pmos w=4u  l=2u   ng=1 m=3
 XKPG   pg      en      avdd     avdd  sg13_hv_pmos w=1u  l=0.5u ng=1
@@ -223,9 +226,50 @@ end
 let fs_error = 100*best
 let chosen_deviation = deviation[chosen]
 let runs = 16*mean(done)
+
+* ------------------------------------------------------------------ the chosen code from a 0.40 V start
+let bit0 = chosen - 2*floor(chosen/2)
+let bit1 = floor(chosen/2) - 2*floor(chosen/4)
+let bit2 = floor(chosen/4) - 2*floor(chosen/8)
+let bit3 = floor(chosen/8)
+alterparam b0 = $&bit0
+alterparam b1 = $&bit1
+alterparam b2 = $&bit2
+alterparam b3 = $&bit3
+reset
+alter vstart dc = 0.40
+tran 0.5n 900n 0 1n
+meas tran t_low  when v(ramp)=0.5 rise=1 from=$&trel
+meas tran t_high when v(ramp)=1.5 rise=1 from=$&trel
+if t_high - t_low <= 0
+  echo "ramp_alone: the 0.40 V start gave no ramp from 0.5 to 1.5 V, so no figure is given"
+  quit 1
+end
+set start = $&t_low
+set finish = $&t_high
+linearize ramp
+let inside = (v(ramp) ge 0.5) and (v(ramp) le 1.5) and (time ge $start) and (time le $finish)
+let share = mean(inside)
+let tc = time - $start
+let mt = mean(inside*tc)/share
+let mv = mean(inside*v(ramp))/share
+let stt = mean(inside*(tc - mt)*(tc - mt))/share
+let stv = mean(inside*(tc - mt)*(v(ramp) - mv))/share
+let residual = inside*(v(ramp) - mv - (stv/stt)*(tc - mt))
+let low_deviation = 1000*max(vecmax(residual), -vecmin(residual))
+if low_deviation < 0
+  echo "ramp_alone: the 0.40 V start left no line fit, so no figure is given"
+  quit 1
+end
+set low_deviation = $&low_deviation
+destroy all
+let low_deviation = $low_deviation
+let worst = max(chosen_deviation, low_deviation)
 echo "trim_code = $&chosen"
 echo "fs_error_pct = $&fs_error"
 echo "codes_run = $&runs"
-echo "deviation_mv = $&chosen_deviation"
+echo "deviation_start045_mv = $&chosen_deviation"
+echo "deviation_start040_mv = $&low_deviation"
+echo "deviation_mv = $&worst"
 .endc
 .end

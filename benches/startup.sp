@@ -21,9 +21,9 @@ Renb   en_b_s en_b    1k
 XREF   avdd 0 en en_b iramp vbp_ota vbp_cmp bias_ref
 
 * ------------------------------------------------------------------ loads
-* ramp_gen input diode, current probed
+* ramp_gen trim DAC diode at code 8, current probed
 Viramp iramp      iramp_d  0
-XMRD   iramp_d    iramp_d  0  0  sg13_hv_nmos w=4u l=2u ng=1
+XMRD   iramp_d    iramp_d  0  0  sg13_hv_nmos w=54u l=9u ng=27
 
 * 16 comparator tails, drains near 1 V, one of them probed
 Vtaild tail_d 0   PWL(0 {alow/3.3} 100n {alow/3.3} {100n + tedge} {vdd/3.3})
@@ -59,8 +59,11 @@ else
 end
 let late      = (abs(i(Viramp)/ifinal - 1) gt 0.05)*time
 let start_en  = (vecmax(late) - 100.5e-9)*1e9
+let late      = (abs(i(Viramp)/ifinal - 1) gt 0.001)*time
+let settle    = (vecmax(late) - 100.5e-9)*1e9
 if ifinal < 1e-6
   let start_en = 1000
+  let settle = 1000
   echo "iramp never started after en"
 end
 let iramp_ua  = ifinal*1e6
@@ -74,6 +77,7 @@ echo "idd_ua = $&idd_ua"
 echo "idle_na = $&idle_na"
 echo "cmp_tail_ua = $&tail_ua"
 echo "start_en_ns = $&start_en"
+echo "settle_ns = $&settle"
 
 * avdd ramp
 alterparam case = 1

@@ -1,9 +1,10 @@
 # ==============================================================================
 # ramp.py : drawn ramp core of ramp_gen
 # ==============================================================================
-import itertools
+import collections
 import json
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -13,10 +14,8 @@ import gdstk
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
 from corvid_ramp import ladder  # noqa: E402
 
-# ------------------------------------------------------------------ DAC arrays
-FIRST_ROWS = 5     # rows of each array, odd so that odd counts can centre
-MIDDLE_ROWS = 3
-LAST_ROWS = 3
+# ------------------------------------------------------------------ DAC array
+DAC_ROWS = 9       # odd, so that a lone segment can take the centre
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "layout", "ramp_gen.gds")
@@ -33,6 +32,7 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 
 # ------------------------------------------------------------------ drawing rules
+GRID = 0.005
 GAP = 1.0            # between unit devices of a row
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
@@ -44,9 +44,9 @@ TAP_CLEARANCE = 1.0  # gate bar to tap strip
 # ------------------------------------------------------------------ devices
 # Sizes, unit counts and nets come from the schematic, spice/ramp_gen.spice.
 # Each finger of a device is drawn as a unit of its own, to be spread in its
-# array, except in these devices, drawn as one device of many fingers: the
-# output stage, whose units need no matching, and the wide switches.
-ONE_DEVICE = ("XM11", "XSA1", "XSD3", "XSE2")
+# array, except in the output stage, whose fingers need no matching and are
+# drawn as one device.
+ONE_DEVICE = ("XM11",)
 BODIES = {}
 
 
@@ -97,9 +97,30 @@ PORTS = ["avdd", "vss", "en", "en_b", "rst", "rst_b", "vramp0", "iramp", "vbp_ot
 
 DUMMY = "dummy"
 
+# trim DAC, by the schematic's names
+DAC_DIODE = "XD0"
+DAC_OUTPUT = "XO"
+
+
+def numbered(pattern):
+    """Devices whose names match `pattern`, in order of its numbered groups."""
+    found = [(tuple(int(group) for group in match.groups()), name)
+             for name in DEVICES for match in [re.fullmatch(pattern, name)] if match]
+    return [name for key, name in sorted(found)]
+
+
+SEGMENTS = numbered(r"XD([1-9]\d*)")
+LINKS = numbered(r"XL(\d+)_(\d+)")
+NAND_P = numbered(r"XNP(\d+)[ab]")
+NAND_N = numbered(r"XNN(\d+)[ab]")
+
 # The DAC output steps when the reset opens, and its charge must not reach
 # the mirror gate that sets its current, so their tracks keep the rail between.
-SEPARATE = [("dac_low", "dac_out")]
+# Segments in the diode sit on that gate through their links, so their tracks
+# stay on the gate's side.
+SEPARATE = [("iramp", "dac_out")]
+
+Row = collections.namedtuple("Row", "kind well slots group", defaults=(None,))
 
 
 # ------------------------------------------------------------------ unit arrays
@@ -115,126 +136,75 @@ def proportional(shares, length):
     return order
 
 
-def centroid_pairs(counts, rows, width):
-    """Exact common centroid on a grid of odd size: units go in pairs mirrored
-    about the centre cell. One odd unit takes the centre, and each further odd
-    unit turns a pair into a triple whose mirror image is a triple too."""
-    if rows < 3 or rows % 2 == 0 or width % 2 == 0:
-        return None
-    centre = ((width - 1) // 2, (rows - 1) // 2)
+def dac_array(diode, output, segments, rows):
+    """Grid of the DAC mirror, `rows` by an odd number of columns.
+
+    The segments take every other column of the middle rows, with diode units
+    between them, and stand in mirrored pairs about the centre cell, the first
+    pair nearest to it. Code c takes out the first c segments, so the segments
+    left in the diode are balanced about the centre to within one finger. A
+    lone segment takes the centre. The rest of the diode and the output fill
+    the outer rows in mirrored pairs, with dummies in the far corners.
+    """
+    counts = {diode: units(diode), output: units(output)}
+    total = sum(counts.values()) + len(segments)
+    width = -(-total // rows)
+    width += 1 - width % 2
+    centre = (width // 2, rows // 2)
 
     def mirror(cell):
         return (width - 1 - cell[0], rows - 1 - cell[1])
 
-    grid = {}
-    odd = sorted((name for name, count in counts if count % 2), key=lambda n: -dict(counts)[n])
-    remaining = dict(counts)
-    remaining[DUMMY] = rows * width - sum(remaining.values())
-    if odd:
-        grid[centre] = odd[0]
-        remaining[odd[0]] -= 1
-    takers = odd[1:]
-    if len(takers) % 2:
-        takers.append(DUMMY)
-    for couple in range(len(takers) // 2):
-        step = couple + 1
-        triple = [(centre[0] - 2 * step, centre[1]), (centre[0] + step, centre[1] - 1),
-                  (centre[0] + step, centre[1] + 1)]
-        for name, cells in zip(takers[2 * couple:2 * couple + 2], (triple, [mirror(c) for c in triple])):
-            if remaining[name] < 3 or min(c[0] for c in cells) < 0 or max(c[0] for c in cells) >= width:
-                return None
-            for cell in cells:
-                grid[cell] = name
-            remaining[name] -= 3
-    if any(count < 0 or count % 2 for count in remaining.values()):
-        return None
+    def distance(cell):
+        return (cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2
 
-    # the rest in mirrored pairs, interleaved along the first half
+    columns = [column for column in range(width) if (column - centre[0]) % 2 == 0]
+    band = -(-len(segments) // len(columns))
+    band += 1 - band % 2
+    if band > rows:
+        raise ladder.LadderError(f"{len(segments)} segments do not fit the middle rows of a {rows} by {width} grid")
+    band_rows = range(centre[1] - band // 2, centre[1] + band // 2 + 1)
+
+    # the one device of odd count takes the centre
+    remaining = dict(counts)
+    remaining[DUMMY] = rows * width - total
+    paired = list(segments)
+    odd = [name for name, count in remaining.items() if count % 2]
+    if len(segments) % 2:
+        odd.append(segments[-1])
+    if len(odd) != 1:
+        raise ladder.LadderError(f"{', '.join(odd)} have odd unit counts, only one can take the centre")
+    grid = {centre: odd[0]}
+    if odd[0] in remaining:
+        remaining[odd[0]] -= 1
+    else:
+        paired.pop()
+
     half = [(column, row) for row in range(rows) for column in range(width)
-            if (row, column) < (mirror((column, row))[1], mirror((column, row))[0]) and (column, row) not in grid]
-    shares = [(name, count // 2) for name, count in remaining.items() if count]
-    for cell, name in zip(half, proportional(shares, len(half))):
+            if (row, column) < (mirror((column, row))[1], mirror((column, row))[0])]
+
+    # segment pairs, nearest the centre first
+    places = sorted((cell for cell in half if cell[0] in columns and cell[1] in band_rows), key=distance)
+    for first, second, cell in zip(paired[0::2], paired[1::2], places):
+        grid[cell] = first
+        grid[mirror(cell)] = second
+
+    # diode units between the segments, then the outer rows
+    def take(cell, name):
         grid[cell] = name
         grid[mirror(cell)] = name
-    return grid
+        remaining[name] -= 2
 
-
-def centroid_array(counts, rows):
-    """Places the units of a mirror array on a grid of rows, with every
-    device's centroid on the grid centre where the grid allows it."""
-    total = sum(count for name, count in counts)
-    width = -(-total // rows)
-    if width % 2 == 0 and any(count % 2 for name, count in counts):
-        width += 1    # an odd count can only centre on a middle column
-    names = [name for name, count in counts]
-    shares = list(counts) + [(DUMMY, rows * width - total)]
-    cells = [(column, row) for row in range(rows) for column in range(width)]
-
-    exact = centroid_pairs(counts, rows, width)
-    if exact is not None:
-        return [[exact[(column, row)] for column in range(width)] for row in range(rows)]
-
-    grid = dict(zip(cells, proportional(shares, len(cells))))
-    centre = ((width - 1) / 2, (rows - 1) / 2)
-
-    def offsets(layout):
-        moments = {name: [0.0, 0.0] for name in names}
-        for (column, row), unit in layout.items():
-            if unit in moments:
-                moments[unit][0] += column - centre[0]
-                moments[unit][1] += row - centre[1]
-        return moments
-
-    def centroid_cost(moment):
-        return 100 * (moment[0] ** 2 + moment[1] ** 2)
-
-    def neighbours(layout, touched):
-        pairs = set()
-        for column, row in touched:
-            pairs.add(((column - 1, row), (column, row)))
-            pairs.add(((column, row), (column + 1, row)))
-        return sum(1 for left, right in pairs
-                   if layout.get(left) == layout.get(right) and layout.get(left) not in (None, DUMMY))
-
-    def cost(layout):
-        return (sum(centroid_cost(moment) for moment in offsets(layout).values())
-                + neighbours(layout, layout.keys()))
-
-    # a short array is searched whole
-    if len(cells) <= 10:
-        pool = [grid[cell] for cell in cells]
-        candidates = sorted(set(itertools.permutations(pool)))
-        chosen = min(candidates, key=lambda order: cost(dict(zip(cells, order))))
-        grid = dict(zip(cells, chosen))
-
-    # swaps that lower the cost, a bounded number of sweeps
-    moments = offsets(grid)
-    for sweep in range(40):
-        improved = False
-        for first in cells:
-            for second in cells:
-                a, b = grid[first], grid[second]
-                if a == b:
-                    continue
-                before = neighbours(grid, (first, second))
-                before += sum(centroid_cost(moments[n]) for n in (a, b) if n in moments)
-                shift = (second[0] - first[0], second[1] - first[1])
-                trial = {n: list(moments[n]) for n in (a, b) if n in moments}
-                if a in trial:
-                    trial[a][0] += shift[0]
-                    trial[a][1] += shift[1]
-                if b in trial:
-                    trial[b][0] -= shift[0]
-                    trial[b][1] -= shift[1]
-                grid[first], grid[second] = b, a
-                after = neighbours(grid, (first, second)) + sum(centroid_cost(m) for m in trial.values())
-                if after < before - 1e-9:
-                    moments.update(trial)
-                    improved = True
-                else:
-                    grid[first], grid[second] = a, b
-        if not improved:
-            break
+    for cell in half:
+        if cell not in grid and cell[1] in band_rows:
+            take(cell, next(name for name in (diode, output, DUMMY) if remaining[name] >= 2))
+    outer = [cell for cell in half if cell not in grid]
+    for cell in sorted(outer, key=distance, reverse=True)[:remaining[DUMMY] // 2]:
+        take(cell, DUMMY)
+    outer = [cell for cell in outer if cell not in grid]
+    shares = [(diode, remaining[diode] // 2), (output, remaining[output] // 2)]
+    for cell, name in zip(outer, proportional(shares, len(outer))):
+        take(cell, name)
     return [[grid[(column, row)] for column in range(width)] for row in range(rows)]
 
 
@@ -249,45 +219,33 @@ def interleave(names, units):
 
 # ------------------------------------------------------------------ rows
 def build_rows():
-    """Rows from the bottom up. The DAC sits below the OTA, whose rows are
-    ordered so that the folding and mirror nodes join neighbouring rows."""
-    rows = []
+    """Rows from the bottom up. The trim gates and links sit below the DAC
+    mirror, whose middle rows hold the segments they switch, and the OTA's
+    rows are ordered so that the folding and mirror nodes join neighbouring
+    rows."""
+    rows = [Row("p", "avdd", NAND_P),
+            Row("n", "vss", NAND_N),
+            Row("n", "vss", LINKS + ["XKN3"])]
 
-    first_mirror = centroid_array([(name, units(name)) for name in ("XMA0", "XMA1", "XMA2")],
-                                  FIRST_ROWS)
-    for part in first_mirror:
-        rows.append(("n", "vss", [DUMMY] + part + [DUMMY]))
-
-    rows.append(("n", "vss", [DUMMY] + interleave(("XMA0C", "XMAC"), 2) + [DUMMY]
-                 + ["XSA1", "XSA0", "XSE2", "XSE1", "XSD2", "XIN3", "XKN3", "XKN4", "XKN6"]))
-
-    last_mirror = centroid_array([(name, units(name)) for name in ("XME0", "XME1", "XME2")], LAST_ROWS)
-    for part in last_mirror:
-        rows.append(("n", "vss", [DUMMY] + part + [DUMMY]))
-
-    middle_mirror = centroid_array([(name, units(name)) for name in ("XMD0", "XMD3", "XMD1", "XMD2")], MIDDLE_ROWS)
-    for part in middle_mirror:
-        rows.append(("p", "avdd", [DUMMY] + part + [DUMMY]))
-
-    rows.append(("p", "avdd", [DUMMY, "XMD0C", "XMDC", "XMD0C", DUMMY]
-                 + ["XSD3", "XSD5", "XIP3", "XMDC2", "XKP4", "XKP7"]))
+    for part in dac_array(DAC_DIODE, DAC_OUTPUT, SEGMENTS, DAC_ROWS):
+        rows.append(Row("n", "vss", [DUMMY] + part + [DUMMY], "dac"))
 
     sinks = interleave(("XM3", "XM4"), 4)
-    rows.append(("n", "vss", [DUMMY] + ["XM12"] * 4 + sinks[:4] + ["XMB2", "XMB5"]
-                 + sinks[4:] + ["XM12"] * 5 + [DUMMY]))
+    rows.append(Row("n", "vss", [DUMMY] + ["XM12"] * 4 + sinks[:4] + ["XMB2", "XMB5"]
+                    + sinks[4:] + ["XM12"] * 5 + [DUMMY]))
 
     pair = interleave(("XM1", "XM2"), 4)
-    rows.append(("p", "tail", [DUMMY] + pair + [DUMMY]))
+    rows.append(Row("p", "tail", [DUMMY] + pair + [DUMMY]))
 
-    rows.append(("n", "vss", ["XKN1", "XKN2", "XKN5", "XMB4"]
-                 + [DUMMY] + interleave(("XM5", "XM6"), 2) + [DUMMY]
-                 + ["XSR", "XSRUN", "XSPRK"]))
+    rows.append(Row("n", "vss", ["XKN1", "XKN2", "XKN5", "XMB4"]
+                    + [DUMMY] + interleave(("XM5", "XM6"), 2) + [DUMMY]
+                    + ["XSR", "XSRUN", "XSPRK"]))
 
-    rows.append(("p", "avdd", ["XKP1", "XKP2", "XKP3", "XKP5", "XKP6", "XMB6"]
-                 + [DUMMY] + interleave(("XM7", "XM8"), 2) + interleave(("XM9", "XM10"), 2) + [DUMMY]
-                 + ["XM11"]))
+    rows.append(Row("p", "avdd", ["XKP1", "XKP2", "XKP3", "XKP5", "XKP6", "XMB6"]
+                    + [DUMMY] + interleave(("XM7", "XM8"), 2) + interleave(("XM9", "XM10"), 2) + [DUMMY]
+                    + ["XM11"]))
 
-    rows.append(("p", "avdd", [DUMMY, "XM0", "XM0", "XMB1", "XMB3", "XM0", "XM0", DUMMY]))
+    rows.append(Row("p", "avdd", [DUMMY, "XM0", "XM0", "XMB1", "XMB3", "XM0", "XM0", DUMMY]))
     check_rows(rows)
     return rows
 
@@ -295,12 +253,12 @@ def build_rows():
 def check_rows(rows):
     """Every device of the schematic placed once per unit, on a row whose tap is its body."""
     placed = {}
-    for kind, tap, slots in rows:
-        for slot in slots:
+    for row in rows:
+        for slot in row.slots:
             if slot == DUMMY:
                 continue
-            if DEVICES[slot][0] != kind or BODIES[slot] != tap:
-                raise ladder.LadderError(f"{slot}: on a {kind} row tapped to {tap}, "
+            if DEVICES[slot][0] != row.kind or BODIES[slot] != row.well:
+                raise ladder.LadderError(f"{slot}: on a {row.kind} row tapped to {row.well}, "
                                          f"its body is {BODIES[slot]}")
             placed[slot] = placed.get(slot, 0) + 1
     for name in DEVICES:
@@ -311,7 +269,7 @@ def check_rows(rows):
 
 def dummy_like(row, index):
     """A dummy takes the size of its nearest real neighbour."""
-    slots = row[2]
+    slots = row.slots
     for distance in range(1, len(slots)):
         for neighbour in (index - distance, index + distance):
             if 0 <= neighbour < len(slots) and slots[neighbour] != DUMMY:
@@ -382,6 +340,7 @@ class Router:
         self.channels = []   # (net -> track y, net -> [x of drops])
         self.trunks = {}
         self.reserved = []   # Metal4 columns of the capacitor plates
+        self.preferred = {}  # net -> x to start its trunk's search from
 
     def open_channel(self, nets, top):
         tracks = {net: top - index * TRACK_PITCH for index, net in enumerate(nets)}
@@ -404,7 +363,7 @@ class Router:
         taken = []
         for net in sorted(trunk_nets, key=lambda n: (min(span[n]) - max(span[n]), n)):
             xs = sorted(reach[net])
-            column = round(xs[len(xs) // 2] / TRUNK_PITCH)
+            column = round(self.preferred.get(net, xs[len(xs) // 2]) / TRUNK_PITCH)
             for step in range(1000):
                 choices = [(column + step) * TRUNK_PITCH, (column - step) * TRUNK_PITCH]
                 free = [x for x in choices
@@ -441,62 +400,65 @@ def unit_terminals(spec, is_dummy, well):
 
 def row_units(row):
     return [(slot, DEVICES[slot] if slot != DUMMY else dummy_like(row, index))
-            for index, slot in enumerate(row[2])]
+            for index, slot in enumerate(row.slots)]
 
 
 def row_nets(row):
     """Nets of a row in order of first use, the well last."""
     nets = []
     for slot, spec in row_units(row):
-        stripes, gate = unit_terminals(spec, slot == DUMMY, row[1])
+        stripes, gate = unit_terminals(spec, slot == DUMMY, row.well)
         for net in stripes + [gate]:
             if net not in nets:
                 nets.append(net)
-    if row[1] not in nets:
-        nets.append(row[1])
+    if row.well not in nets:
+        nets.append(row.well)
     for first, second in SEPARATE:
         if first in nets and second in nets:
-            rest = [net for net in nets if net not in (first, second, row[1])]
-            nets = [first, row[1], second] + rest
+            rest = [net for net in nets if net not in (first, second, row.well)]
+            nets = [first] + rest + [row.well, second]
     return nets
 
 
-def place_row(drawing, router, kit, row, origin_y):
-    kind, well, slots = row
+def row_height(row):
+    return max(spec[1] for slot, spec in row_units(row))
+
+
+def place_row(drawing, router, kit, row, origin_y, height):
+    """Units of a row side by side, each centred on the row's middle line."""
     units = row_units(row)
     nets = row_nets(row)
     channel_top = origin_y - 1.0
     tracks = router.open_channel(nets, channel_top)
 
     x = 0.0
-    tallest = 0.0
     for slot, spec in units:
         device_kind, width, length, count, fingers, drain, gate, source = spec
         cell = kit[kit_cell_name(device_kind, width, length, fingers)]
-        drawing.cell.add(gdstk.Reference(cell, (x, origin_y)))
-        stripes, gate_net = unit_terminals(spec, slot == DUMMY, well)
+        bottom = origin_y + round((height - width) / 2 / GRID) * GRID
+        drawing.cell.add(gdstk.Reference(cell, (x, bottom)))
+        stripes, gate_net = unit_terminals(spec, slot == DUMMY, row.well)
         active = boxes(cell, ACTIV)
         active_right = max(box[2] for box in active)
         metal = boxes(cell, METAL[1])
         polys = boxes(cell, POLY)
-        tallest = max(tallest, width)
 
         # source and drain stripes down to their tracks
         for stripe, net in zip(metal, stripes):
             centre = x + (stripe[0] + stripe[2]) / 2
             track = tracks[net]
-            drawing.rect(METAL[1], x + stripe[0], track, x + stripe[2], origin_y + stripe[1] + 0.1)
+            drawing.rect(METAL[1], x + stripe[0], track, x + stripe[2], bottom + stripe[1] + 0.1)
             drawing.via(1, centre, track)
             drawing.via(2, centre, track)
             router.drop(net, centre)
 
         # gate bar over the fingers, then down in the gap to its track
-        bar_low = origin_y + width + 0.225
+        bar_low = bottom + width + 0.225
         bar_high = bar_low + 0.3
         bar_mid = (bar_low + bar_high) / 2
         gate_x = x + active_right + GAP / 2
         for poly in polys:
-            drawing.rect(POLY, x + poly[0], origin_y + poly[3] - 0.01, x + poly[2], bar_high)
+            drawing.rect(POLY, x + poly[0], bottom + poly[3] - 0.01, x + poly[2], bar_high)
             drawing.square(CONT, x + (poly[0] + poly[2]) / 2, bar_mid, 0.08)
         drawing.rect(POLY, x + polys[0][0], bar_low, x + polys[-1][2], bar_high)
         drawing.rect(METAL[1], x + polys[0][0], bar_mid - 0.145, gate_x + 0.145, bar_mid + 0.145)
@@ -509,22 +471,22 @@ def place_row(drawing, router, kit, row, origin_y):
     row_right = x
 
     # tap strip along the top, tied down at both ends
-    tap_y = origin_y + tallest + 0.525 + TAP_CLEARANCE
+    tap_y = origin_y + height + 0.525 + TAP_CLEARANCE
     tap_left = -1.5
     tap_length = row_right + 1.5 - tap_left
-    tap = kit[f"{'ntap1' if kind == 'p' else 'ptap1'}_{tap_length:.2f}".replace(".", "p")]
+    tap = kit[f"{'ntap1' if row.kind == 'p' else 'ptap1'}_{tap_length:.2f}".replace(".", "p")]
     drawing.cell.add(gdstk.Reference(tap, (tap_left + tap_length, tap_y), rotation=1.5707963267948966))
     for drop_x in (-0.6, row_right + 0.5):
         drawing.via(1, drop_x, tap_y + 0.5)
-        drawing.rect(METAL[2], drop_x - 0.1, tracks[well], drop_x + 0.1, tap_y + 0.5)
-        drawing.via(2, drop_x, tracks[well])
-        router.drop(well, drop_x)
+        drawing.rect(METAL[2], drop_x - 0.1, tracks[row.well], drop_x + 0.1, tap_y + 0.5)
+        drawing.via(2, drop_x, tracks[row.well])
+        router.drop(row.well, drop_x)
 
     # wells and implants
     top = tap_y + 1.0
-    if kind == "p":
+    if row.kind == "p":
         drawing.rect(NWELL, tap_left - 1.0, origin_y - 0.9, row_right + 2.5, top + 1.0)
-        drawing.rect(PSD, -0.18, origin_y - 0.4, row_right - GAP + 0.18, origin_y + tallest + 0.4)
+        drawing.rect(PSD, -0.18, origin_y - 0.4, row_right - GAP + 0.18, origin_y + height + 0.4)
         top += 1.0
     return channel_top - len(nets) * TRACK_PITCH, top, row_right
 
@@ -584,8 +546,7 @@ def main():
 
     requests = {}
     for row in rows:
-        for index, slot in enumerate(row[2]):
-            spec = DEVICES[slot] if slot != DUMMY else dummy_like(row, index)
+        for slot, spec in row_units(row):
             kind, width, length, count, fingers = spec[:5]
             name = kit_cell_name(kind, width, length, fingers)
             requests[name] = {"name": name, "pcell": f"{kind}mosHV",
@@ -601,16 +562,15 @@ def main():
     widths = []
     for row in rows:
         x = 0.0
-        for index, slot in enumerate(row[2]):
-            spec = DEVICES[slot] if slot != DUMMY else dummy_like(row, index)
+        for slot, spec in row_units(row):
             cell = kit[kit_cell_name(spec[0], spec[1], spec[2], spec[4])]
             x += max(box[2] for box in boxes(cell, ACTIV)) + GAP
         widths.append(x)
     taps = {}
     for row, width in zip(rows, widths):
         length = width + 3.0
-        name = f"{'ntap1' if row[0] == 'p' else 'ptap1'}_{length:.2f}".replace(".", "p")
-        taps[name] = {"name": name, "pcell": "ntap1" if row[0] == "p" else "ptap1",
+        name = f"{'ntap1' if row.kind == 'p' else 'ptap1'}_{length:.2f}".replace(".", "p")
+        taps[name] = {"name": name, "pcell": "ntap1" if row.kind == "p" else "ptap1",
                       "params": {"w": "1u", "l": f"{length:.2f}u"}}
     kit.update(generate_kit_cells(list(taps.values())))
 
@@ -619,18 +579,33 @@ def main():
     drawing = Drawing(top)
     router = Router(drawing)
 
+    # The rows of one array share their height and channel depth, so that
+    # they stand at one pitch and a mirrored pair of units is mirrored on the
+    # chip too.
+    heights = [row_height(row) for row in rows]
+    depths = [len(row_nets(row)) for row in rows]
+    for group in {row.group for row in rows if row.group}:
+        members = [index for index, row in enumerate(rows) if row.group == group]
+        for values in (heights, depths):
+            largest = max(values[index] for index in members)
+            for index in members:
+                values[index] = largest
+
     # rows bottom to top
-    y = 0.0
     right = 0.0
     previous_top = None
-    for row in rows:
-        nets = len(row_nets(row))
-        if previous_top is not None:
-            y = previous_top + max(CHANNEL_MIN, 1.0 + nets * TRACK_PITCH + 1.0)
-        else:
-            y = 1.0 + nets * TRACK_PITCH + 1.0
-        channel_bottom, previous_top, row_right = place_row(drawing, router, kit, row, y)
+    for row, height, depth in zip(rows, heights, depths):
+        channel = 1.0 + depth * TRACK_PITCH + 1.0
+        y = channel if previous_top is None else previous_top + max(CHANNEL_MIN, channel)
+        channel_bottom, previous_top, row_right = place_row(drawing, router, kit, row, y, height)
         right = max(right, row_right)
+        if row.group == "dac":
+            end_dummy = row_right - row_right / len(row.slots) / 2 - GAP / 2
+
+    # The DAC output's trunk stands over the end dummies of the mirror, away
+    # from the trunks of the gate and the segments.
+    for pair in SEPARATE:
+        router.preferred[pair[1]] = end_dummy
     mos_top = previous_top
 
     drawing.rect(THICK_OX, -3.0, 0.0, right + 2.5, mos_top + 0.5)

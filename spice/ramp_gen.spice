@@ -38,40 +38,83 @@ XCINT inv        ramp                      cap_cmim     w=36.45u l=36.45u      $
 XSR   ramp       rst       inv        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ carries no DC, small charge
 
 * ------------------------------------------------------------------ trim DAC
-* Each bit scales the current by a ratio of its own, so the 16 slopes are
-* spaced geometrically, at just under 1.04 per code:
-* (49 + 2 b0)/49 x (37 + 3 b1)/37 x (29 + 5 b2)/29 x 62/(62 - 17 b3).
-* Bit 3 takes units out of the PMOS diode rather than adding outputs, which
-* gives the large ratio with few units. The outputs that work against avdd
-* are cascoded from stacked diodes, so the ladder does not follow the supply.
-* The ratios are set about 0.1% (bits 0 and 2) and 1% (bit 3) above the
-* steps they give, which the simulated trim sweep showed.
-XMA0  a_dio      a_dio     vss        vss  sg13_hv_nmos w=49u    l=2u   ng=49  $ 49 units of 1u/2u
-XMA0C iramp      iramp     a_dio      vss  sg13_hv_nmos w=10u    l=1u   ng=2   $ stacked diode, sets the cascode gate
-XMA1  a_out      a_dio     fine0_on   vss  sg13_hv_nmos w=49u    l=2u   ng=49  $ base, 49 units
-XSA1  fine0_on   en        vss        vss  sg13_hv_nmos w=25u    l=0.6u ng=5   $ as XSA0 per unit, so the bit weighs 2/49
-XMA2  a_out      a_dio     fine0      vss  sg13_hv_nmos w=2u     l=2u   ng=2   $ bit 0, two units
-XSA0  fine0      trim_hv0  vss        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ switch, 0.2 uA
-XMAC  dac_mid    iramp     a_out      vss  sg13_hv_nmos w=10u    l=1u   ng=2   $ as XMA0C, so a_out sits at a_dio
+* One NMOS mirror from iramp, long and near gm/ID 7 so that its ratio holds
+* under mismatch and does not follow the drain of XO. Code c leaves 41.6u x
+* 1.038^(15 - c) in the diode, so each code raises the slope 3.8% by taking
+* out one segment, and no code switches more than one segment.
+XD0    iramp     iramp      vss        vss  sg13_hv_nmos w=41.6u  l=9u   ng=20  $ 20 uA in at code 15, gm/ID 6
+XD1    seg1      iramp      vss        vss  sg13_hv_nmos w=2.665u      l=9u   ng=1   $ 1/26.3 of the diode with it
+XD2    seg2      iramp      vss        vss  sg13_hv_nmos w=2.565u      l=9u   ng=1   $ 1/26.3 of the diode with it
+XD3    seg3      iramp      vss        vss  sg13_hv_nmos w=2.475u      l=9u   ng=1   $ 1/26.3 of the diode with it
+XD4    seg4      iramp      vss        vss  sg13_hv_nmos w=2.385u      l=9u   ng=1   $ 1/26.3 of the diode with it
+XD5    seg5      iramp      vss        vss  sg13_hv_nmos w=2.295u      l=9u   ng=1   $ 1/26.3 of the diode with it
+XD6    seg6      iramp      vss        vss  sg13_hv_nmos w=2.21u       l=9u   ng=1   $ 1/26.3 of the diode with it
+XD7    seg7      iramp      vss        vss  sg13_hv_nmos w=2.13u       l=9u   ng=1   $ 1/26.3 of the diode with it
+XD8    seg8      iramp      vss        vss  sg13_hv_nmos w=2.05u       l=9u   ng=1   $ 1/26.3 of the diode with it
+XD9    seg9      iramp      vss        vss  sg13_hv_nmos w=1.975u      l=9u   ng=1   $ 1/26.3 of the diode with it
+XD10   seg10     iramp      vss        vss  sg13_hv_nmos w=1.905u      l=9u   ng=1   $ 1/26.3 of the diode with it
+XD11   seg11     iramp      vss        vss  sg13_hv_nmos w=1.835u      l=9u   ng=1   $ 1/26.3 of the diode with it
+XD12   seg12     iramp      vss        vss  sg13_hv_nmos w=1.77u       l=9u   ng=1   $ 1/26.3 of the diode with it
+XD13   seg13     iramp      vss        vss  sg13_hv_nmos w=1.705u      l=9u   ng=1   $ 1/26.3 of the diode with it
+XD14   seg14     iramp      vss        vss  sg13_hv_nmos w=1.64u       l=9u   ng=1   $ 1/26.3 of the diode with it
+XD15   seg15     iramp      vss        vss  sg13_hv_nmos w=1.58u       l=9u   ng=1   $ 1/26.3 of the diode with it
+XO     dac_out   iramp      vss        vss  sg13_hv_nmos w=16.92u l=9u   ng=8   $ 5.9 uA at code 8, keeps 0.3 V to the drain
 
-XMD0  d_dio      d_dio     avdd       avdd sg13_hv_pmos w=45u    l=1u   ng=45  $ diode, 45 fixed units of 1u/1u
-XMD3  d_dio      d_dio     coarse3    avdd sg13_hv_pmos w=17u    l=1u   ng=17  $ bit 3, 17 units leave the diode
-XSD3  coarse3    trim_hv3  avdd       avdd sg13_hv_pmos w=40u    l=0.5u ng=8   $ switch, opens with the bit set; wide, as the outputs have none
-XSD5  coarse3    trim3_b   d_dio      avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ holds the open units at VGS 0, no floating source
-XIP3  trim3_b    trim_hv3  avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ static inverter for XSD5
-XIN3  trim3_b    trim_hv3  vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ static inverter for XSD5
-XMD0C dac_mid    dac_mid   d_dio      avdd sg13_hv_pmos w=10u    l=0.5u ng=2   $ stacked diode, sets the cascode gates
-XMD1  d_out      d_dio     avdd       avdd sg13_hv_pmos w=29u    l=1u   ng=29  $ base, 29 units
-XMDC  dac_low    dac_mid   d_out      avdd sg13_hv_pmos w=5u     l=0.5u ng=1   $ as XMD0C at 29/62 of its current
-XMD2  coarse2    d_dio     avdd       avdd sg13_hv_pmos w=5u     l=1u   ng=5   $ bit 2, five units
-XMDC2 coarse2_c  dac_mid   coarse2    avdd sg13_hv_pmos w=1u     l=0.5u ng=1   $ cascode of bit 2
-XSD2  coarse2_c  trim_hv2  dac_low    vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ switch, drain near 0.7 V
+* Segment k stays in the diode while the code is below k. Link k joins seg<k>
+* to the next segment up while a bit that is set in k is clear in the code, so
+* code c opens only link c and every segment below it leaves the diode.
+XL1_0  seg1      trim0_b    seg2       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL2_1  seg2      trim1_b    seg3       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL3_0  seg3      trim0_b    seg4       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL3_1  seg3      trim1_b    seg4       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL4_2  seg4      trim2_b    seg5       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL5_0  seg5      trim0_b    seg6       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL5_2  seg5      trim2_b    seg6       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL6_1  seg6      trim1_b    seg7       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL6_2  seg6      trim2_b    seg7       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL7_0  seg7      trim0_b    seg8       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL7_1  seg7      trim1_b    seg8       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL7_2  seg7      trim2_b    seg8       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL8_3  seg8      trim3_b    seg9       vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL9_0  seg9      trim0_b    seg10      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL9_3  seg9      trim3_b    seg10      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL10_1 seg10     trim1_b    seg11      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL10_3 seg10     trim3_b    seg11      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL11_0 seg11     trim0_b    seg12      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL11_1 seg11     trim1_b    seg12      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL11_3 seg11     trim3_b    seg12      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL12_2 seg12     trim2_b    seg13      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL12_3 seg12     trim3_b    seg13      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL13_0 seg13     trim0_b    seg14      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL13_2 seg13     trim2_b    seg14      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL13_3 seg13     trim3_b    seg14      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL14_1 seg14     trim1_b    seg15      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL14_2 seg14     trim2_b    seg15      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL14_3 seg14     trim3_b    seg15      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL15_0 seg15     trim0_b    iramp      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL15_1 seg15     trim1_b    iramp      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL15_2 seg15     trim2_b    iramp      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
+XL15_3 seg15     trim3_b    iramp      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ link
 
-XME0  dac_low    dac_low   vss        vss  sg13_hv_nmos w=40u    l=2u   ng=20  $ 20 units of 2u/2u, sets the gain
-XME1  dac_out    dac_low   fine1_on   vss  sg13_hv_nmos w=74u    l=2u   ng=37  $ base, 37 units
-XSE2  fine1_on   en        vss        vss  sg13_hv_nmos w=12u    l=0.6u ng=3   $ as XSE1 per unit, so the bit weighs 3/37
-XME2  dac_out    dac_low   fine1      vss  sg13_hv_nmos w=6u     l=2u   ng=3   $ bit 1, three units
-XSE1  fine1      trim_hv1  vss        vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $ switch, 0.3 uA
+* Complements of the bits, all high while powered down, so every link then
+* ties its segment to the clamped iramp and no segment drain floats.
+XNP0a  trim0_b   trim_hv0   avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XNP0b  trim0_b   en         avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XNN0a  trim0_b   trim_hv0   nand0      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ minimum, two in series
+XNN0b  nand0      en         vss        vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ minimum, two in series
+XNP1a  trim1_b   trim_hv1   avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XNP1b  trim1_b   en         avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XNN1a  trim1_b   trim_hv1   nand1      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ minimum, two in series
+XNN1b  nand1      en         vss        vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ minimum, two in series
+XNP2a  trim2_b   trim_hv2   avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XNP2b  trim2_b   en         avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XNN2a  trim2_b   trim_hv2   nand2      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ minimum, two in series
+XNN2b  nand2      en         vss        vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ minimum, two in series
+XNP3a  trim3_b   trim_hv3   avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XNP3b  trim3_b   en         avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
+XNN3a  trim3_b   trim_hv3   nand3      vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ minimum, two in series
+XNN3b  nand3      en         vss        vss  sg13_hv_nmos w=1u     l=0.5u ng=1   $ minimum, two in series
+
 
 * ------------------------------------------------------------------ DAC steering
 * In reset the DAC sinks from ramp, which the follower holds at the voltage
@@ -84,13 +127,9 @@ XSPRK dac_out    rst       ramp       vss  sg13_hv_nmos w=1u     l=0.6u ng=1   $
 XKP1  mirror     en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
 XKP2  stage1     en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
 XKP3  bias_pcas  en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
-XKP4  d_dio      en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum
-XKP7  dac_mid    en        avdd       avdd sg13_hv_pmos w=0.5u   l=0.5u ng=1   $ minimum, cascode gates defined
 XKN1  bias_n     en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN2  bias_ncas  en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN3  iramp      en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
-XKN6  a_dio      en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
-XKN4  dac_low    en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum
 XKN5  ramp       en_b      vss        vss  sg13_hv_nmos w=0.5u   l=0.6u ng=1   $ minimum, ramp starts from 0 V
 * top_left and top_right are tied to avdd while powered down, where neither
 * PMOS beside them carries current. Between two PMOS that are both off, only

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_conversion.py : trim search steps, centring, ramp dip and ideal code
 # ==============================================================================
+import os
 import types
 
 import numpy as np
@@ -10,6 +11,7 @@ from corvid_ramp import channel, conversion, design, ladder, limits
 from corvid_ramp.typical import ideal_code
 
 RATIOS = [1.037 ** code for code in range(16)]
+CASES = os.path.join(os.path.dirname(__file__), "cases", "conversion")
 
 
 # ------------------------------------------------------------------ trim search
@@ -150,6 +152,36 @@ def test_middle_code_is_the_centre_of_the_netlist_ladder():
 
     assert max(range(ladder.CODES), key=reach) == ladder.MIDDLE_CODE
     assert 100 * reach(ladder.MIDDLE_CODE) >= limits.row("trim_reach").low
+
+
+# ------------------------------------------------------------------ centred full scale
+def _flat_run():
+    time, ramp = np.loadtxt(os.path.join(CASES, "ramp_flat.txt"), unpack=True)
+    return types.SimpleNamespace(time=time, ramp=ramp, release=223e-9)
+
+
+def test_full_scale_at_the_centred_vramp0_is_fitted_from_its_release():
+    time = np.linspace(200e-9, 600e-9, 4001)
+    slope = 1.01 / design.COUNT_WINDOW
+    ramp = np.where(time < 223e-9, 0.445, 0.445 + slope * (time - 223e-9))
+    run = types.SimpleNamespace(time=time, ramp=ramp, release=223e-9)
+    centred, difference = conversion.centred_full_scale(run, 1.0)
+    assert centred == pytest.approx(1.01, rel=1e-4)
+    assert difference == pytest.approx(1.0, abs=0.01)
+
+
+def test_flat_ramp_at_the_centred_vramp0_fails():
+    with pytest.raises(channel.SimulationError, match="ramp at the centred vramp0"):
+        conversion.centred_full_scale(_flat_run(), 1.0)
+
+
+def test_missing_ramp_at_the_centred_vramp0_fails():
+    run = _flat_run()
+    run.ramp = None
+    with pytest.raises(channel.SimulationError, match="no ramp"):
+        conversion.centred_full_scale(run, 1.0)
+    with pytest.raises(channel.SimulationError, match="no ramp"):
+        conversion.centred_full_scale(None, 1.0)
 
 
 # ------------------------------------------------------------------ ramp dip

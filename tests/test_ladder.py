@@ -1,39 +1,40 @@
 # ==============================================================================
-# test_ladder.py : trim ladder read from the ramp_gen netlist
+# test_ladder.py : trim DAC ratios read from the ramp_gen netlist
 # ==============================================================================
 import os
-import re
+import shutil
+import subprocess
 
 import pytest
 
 from corvid_ramp import ladder
 
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CASES = os.path.join(ROOT, "tests", "cases", "ladder")
+FAULT = os.path.join(ROOT, "tests", "faults", "trim_segment_weight.patch")
+
 # untrimmed ramp at the passive corners, relative to typical
 FASTEST = 1.312
 SLOWEST = 0.781
 
-# The circuit gives 0.1% (bits 0 and 2) to 1% (bit 3) less than the unit
-# ratios, so the counts are set above 4% per code; the trim bench holds the
-# simulated steps to 4% at every corner (row trim_largest_step).
-DESIGNED_STEP = 1.045
+# each segment is sized for a 3.8% step; the trim bench holds the simulated
+# steps to 4% at every corner (row trim_largest_step)
+DESIGNED_STEP = 1.038
+STEP_TOLERANCE = 0.001
 
 
-def _edited(tmp_path, pattern, replacement):
-    with open(ladder.NETLIST) as handle:
-        text = handle.read()
-    changed, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
-    assert count == 1
-    path = tmp_path / "ramp_gen.spice"
-    path.write_text(changed)
-    return str(path)
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def steps(ratios):
+    return [after / before for before, after in zip(ratios, ratios[1:])]
 
 
 # ------------------------------------------------------------------ design
-def test_every_designed_step_rises_and_stays_near_four_percent():
-    ratios = ladder.designed_ratios()
-    steps = [after / before for before, after in zip(ratios, ratios[1:])]
-    assert min(steps) > 1.035
-    assert max(steps) <= DESIGNED_STEP
+def test_every_designed_step_rises_near_the_design_step():
+    for step in steps(ladder.designed_ratios()):
+        assert step == pytest.approx(DESIGNED_STEP, abs=STEP_TOLERANCE)
 
 
 def test_ladder_spans_both_passive_corners():
@@ -45,7 +46,16 @@ def test_nearest_code_leaves_under_two_percent_anywhere_inside():
     ratios = ladder.designed_ratios()
     for index in range(len(ratios) - 1):
         middle = (ratios[index] * ratios[index + 1]) ** 0.5
-        assert middle / ratios[index] - 1 < DESIGNED_STEP ** 0.5 - 1
+        assert middle / ratios[index] - 1 < 0.02
+
+
+def test_each_code_leaves_the_segments_above_it_in_the_diode():
+    devices = ladder.read_devices()
+    for code in range(ladder.CODES):
+        diode, output = ladder.sides(devices, code)
+        assert sorted(device.name for device in diode) == sorted(
+            ["XD0"] + [f"XD{segment}" for segment in range(code + 1, 16)])
+        assert [device.name for device in output] == ["XO"]
 
 
 def test_code_out_of_range_is_refused():
@@ -54,108 +64,37 @@ def test_code_out_of_range_is_refused():
 
 
 # ------------------------------------------------------------------ reading
-def test_known_ladder_is_read(tmp_path):
-    # three mirrors of 4, 5 and 2 diode units, bits 0 and 1 switched at the
-    # source, bits 2 and 3 at the drain
-    path = tmp_path / "ramp_gen.spice"
-    path.write_text("""\
-.subckt ramp_gen avdd vss trim_hv0 trim_hv1 trim_hv2 trim_hv3 iramp out
-XA0 iramp iramp vss vss sg13_hv_nmos w=4u l=2u ng=4
-XA1 mid iramp vss vss sg13_hv_nmos w=4u l=2u ng=4
-XA2 mid iramp s0 vss sg13_hv_nmos w=1u l=2u ng=1
-XA3 mid iramp s1 vss sg13_hv_nmos w=1u l=2u ng=1 m=2
-XS0 s0 trim_hv0 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-XS1 s1 trim_hv1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-XB0 mid mid avdd avdd sg13_hv_pmos w=5u l=1u ng=5
-XB1 low mid avdd avdd sg13_hv_pmos w=5u l=1u ng=5
-XB2 c2 mid avdd avdd sg13_hv_pmos w=1u l=1u ng=1
-XS2 c2 trim_hv2 low vss sg13_hv_nmos w=1u l=0.6u ng=1
-XC0 low low vss vss sg13_hv_nmos w=4u l=2u ng=2
-XC1 out low vss vss sg13_hv_nmos w=4u l=2u
-+ ng=2
-XC2 c3 low vss vss sg13_hv_nmos w=2u l=2u ng=1 $ one unit
-XS3 c3 trim_hv3 out vss sg13_hv_nmos w=1u l=0.6u ng=1
-XRUN out run inv vss sg13_hv_nmos w=1u l=0.6u ng=1
-.ends ramp_gen
-""")
-    stages = ladder.mirrors(ladder.read_devices(str(path)))
-    assert stages == [(4, {}, 4, {0: 1, 1: 2}), (5, {}, 5, {2: 1}), (2, {}, 2, {3: 1})]
-    ratios = ladder.designed_ratios(str(path))
-    assert ratios[1] == pytest.approx(5 / 4)
-    assert ratios[2] == pytest.approx(6 / 4)
-    assert ratios[4] == pytest.approx(6 / 5)
-    assert ratios[8] == pytest.approx(3 / 2)
-    assert ratios[15] == pytest.approx(7 / 4 * 6 / 5 * 3 / 2)
+def test_segment_widths_set_the_ratios():
+    ratios = ladder.designed_ratios(case("unit_segments.spice"))
+    for code in range(ladder.CODES):
+        assert ratios[code] == pytest.approx(25 / (25 - code))
+    assert ladder.designed_ratio(15, case("unit_segments.spice")) == 25 / 10
 
 
-def test_stacked_diodes_cascodes_and_removed_units_are_read(tmp_path):
-    # one NMOS mirror under a stacked diode with a cascoded output, then a
-    # PMOS mirror whose bit 1 takes two of its six diode units away
-    path = tmp_path / "ramp_gen.spice"
-    path.write_text("""\
-.subckt ramp_gen avdd vss en trim_hv0 trim_hv1 trim_hv2 trim_hv3 iramp out
-XA0 dio dio vss vss sg13_hv_nmos w=4u l=2u ng=4
-XA0C iramp iramp dio vss sg13_hv_nmos w=2u l=1u ng=1
-XA1 aout dio on0 vss sg13_hv_nmos w=4u l=2u ng=4
-XSON on0 en vss vss sg13_hv_nmos w=4u l=0.6u ng=1
-XA2 aout dio s0 vss sg13_hv_nmos w=1u l=2u ng=1
-XS0 s0 trim_hv0 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-XAC mid iramp aout vss sg13_hv_nmos w=2u l=1u ng=1
-XB0 mid mid avdd avdd sg13_hv_pmos w=4u l=1u ng=4
-XB3 mid mid c1 avdd sg13_hv_pmos w=2u l=1u ng=2
-XS1 c1 trim_hv1 avdd avdd sg13_hv_pmos w=4u l=0.5u ng=1
-XH1 c1 trim1_b mid avdd sg13_hv_pmos w=0.5u l=0.5u ng=1
-XI1 trim1_b trim_hv1 avdd avdd sg13_hv_pmos w=0.5u l=0.5u ng=1
-XB1 low mid avdd avdd sg13_hv_pmos w=3u l=1u ng=3
-XB2 c2 mid avdd avdd sg13_hv_pmos w=1u l=1u ng=1
-XS2 c2 trim_hv2 low vss sg13_hv_nmos w=1u l=0.6u ng=1
-XC0 low low vss vss sg13_hv_nmos w=4u l=2u ng=2
-XC1 out low vss vss sg13_hv_nmos w=4u l=2u ng=2
-XC2 out low c3 vss sg13_hv_nmos w=2u l=2u ng=1
-XS3 c3 trim_hv3 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-XRUN out run inv vss sg13_hv_nmos w=1u l=0.6u ng=1
-.ends ramp_gen
-""")
-    stages = ladder.mirrors(ladder.read_devices(str(path)))
-    assert stages == [(4, {}, 4, {0: 1}), (6, {1: 2}, 3, {2: 1}), (2, {}, 2, {3: 1})]
-    ratios = ladder.designed_ratios(str(path))
-    assert ratios[1] == pytest.approx(5 / 4)
-    assert ratios[2] == pytest.approx(6 / 4)
-    assert ratios[4] == pytest.approx(4 / 3)
-    assert ratios[8] == pytest.approx(3 / 2)
+def test_outputs_switched_in_by_the_bits_are_read():
+    ratios = ladder.designed_ratios(case("output_bits.spice"))
+    for code in range(ladder.CODES):
+        assert ratios[code] == pytest.approx((8 + code) / 8)
 
 
-def test_netlist_change_moves_the_ratios(tmp_path):
-    # bit 0 given four units instead of two
-    path = _edited(tmp_path, r"^(XMA2\s.*?)w=2u(\s+l=2u\s+)ng=2", r"\1w=4u\2ng=4")
-    before = ladder.designed_ratios()
-    after = ladder.designed_ratios(path)
-    assert after[1] / after[0] == pytest.approx(2 * (before[1] / before[0] - 1) + 1)
-    assert after[8] == pytest.approx(before[8])
+def test_wrong_link_breaks_the_rising_order():
+    with pytest.raises(ladder.LadderError, match="rising order"):
+        ladder.designed_ratios(case("wrong_link.spice"))
 
 
-def test_removed_diode_units_set_bit_three(tmp_path):
-    path = _edited(tmp_path, r"^(XMD3\s.*?)w=17u(\s+l=1u\s+)ng=17", r"\1w=10u\2ng=10")
-    ratios = ladder.designed_ratios(path)
-    assert ratios[8] == pytest.approx(55 / 45)
+def test_segment_that_reaches_nowhere_fails():
+    with pytest.raises(ladder.LadderError, match="XD5: drain reaches neither"):
+        ladder.designed_ratios(case("segment_nowhere.spice"))
 
 
-def test_copies_count_as_units(tmp_path):
-    path = _edited(tmp_path, r"^(XMD2\s.*?ng=5)", r"\1 m=2")
-    ratios = ladder.designed_ratios(path)
-    assert ratios[4] == pytest.approx((29 + 10) / 29)
+def test_mixed_lengths_fail():
+    with pytest.raises(ladder.LadderError, match="mixes lengths"):
+        ladder.designed_ratios(case("mixed_length.spice"))
 
 
-def test_mixed_finger_sizes_fail(tmp_path):
-    path = _edited(tmp_path, r"^(XMA2\s.*?)w=2u", r"\1w=3u")
-    with pytest.raises(ladder.LadderError, match="finger"):
-        ladder.designed_ratios(path)
-
-
-def test_missing_trim_switch_fails(tmp_path):
-    path = _edited(tmp_path, r"^XSE1\s.*$", "")
-    with pytest.raises(ladder.LadderError):
-        ladder.designed_ratios(path)
+def test_undriven_complement_fails():
+    with pytest.raises(ladder.LadderError, match="trim1_b"):
+        ladder.designed_ratios(case("complement_missing.spice"))
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -163,7 +102,11 @@ def test_missing_netlist_fails(tmp_path):
         ladder.designed_ratios(str(tmp_path / "absent.spice"))
 
 
-def test_netlist_in_use_is_read():
-    assert os.path.isfile(ladder.NETLIST)
-    stages = ladder.mirrors(ladder.read_devices())
-    assert len(stages) == 3
+# ------------------------------------------------------------------ planted fault
+def test_planted_fault_widens_the_step_into_code_8(tmp_path):
+    os.makedirs(tmp_path / "spice")
+    shutil.copy(ladder.NETLIST, tmp_path / "spice" / "ramp_gen.spice")
+    subprocess.run(["git", "apply", FAULT], cwd=tmp_path, check=True)
+    faulty = steps(ladder.designed_ratios(str(tmp_path / "spice" / "ramp_gen.spice")))
+    assert faulty[7] == pytest.approx(1.075, abs=0.002)
+    assert max(faulty[:7] + faulty[8:]) < 1.04

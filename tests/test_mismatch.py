@@ -75,3 +75,15 @@ def test_repeated_seed_fails(tmp_path):
     _sample(tmp_path, "tt_sample_2", 3, GOOD)
     with pytest.raises(SimulationError, match="repeat"):
         mismatch.samples(str(tmp_path))
+
+
+def test_same_seed_at_two_corners_is_one_die_in_two_sections(tmp_path):
+    _sample(tmp_path / "tt", "tt_sample_1", 1, GOOD)
+    _sample(tmp_path / "ends", "fast_hot_sample_1", 1, GOOD)
+    _sample(tmp_path / "ends", "slow_cold_sample_1", 1, STOPPED)
+    found = mismatch.samples(str(tmp_path))
+    assert [(sample.corner, sample.seed) for sample in found] == [
+        ("tt", 1), ("slow_cold", 1), ("fast_hot", 1)]
+    text = mismatch.table(found, "abc1234")
+    assert text.index("## 1 tt") < text.index("## 2 slow_cold") < text.index("## 3 fast_hot")
+    assert "did not convert" in text.split("## 2 slow_cold")[1].split("## 3")[0]

@@ -108,3 +108,36 @@ def test_bias_returning_to_avdd_is_refused():
 def test_ramp_settled_before_en_is_refused():
     with pytest.raises(SimulationError, match="ramp was at its settled level already"):
         judge(woken(ramp=np.full_like(TIME, VRAMP0)))
+
+
+# ------------------------------------------------------------------ DAC settling
+def dac_gate(final=1.0, tau=15e-9, delay=60e-9):
+    """The DAC gate rising from 0 V once the reference has started."""
+    since = np.clip(TIME - EN - delay, 0, None)
+    return np.where(TIME >= EN + delay, final * (1 - np.exp(-since / tau)), 0.0)
+
+
+def test_settling_dac_gives_its_margin_to_the_count():
+    found = wakeup.judge_dac(TIME, dac_gate(), EN)
+    expected = 60 + 15 * np.log(1.0 / wakeup.DAC_BAND)
+    assert found["dac_settle_ns"] == pytest.approx(expected, abs=0.5)
+    assert found["dac_margin_ns"] == pytest.approx(wakeup.COUNT_OPEN * 1e9 - expected, abs=0.5)
+
+
+def test_count_opens_after_settle_and_runup():
+    assert wakeup.COUNT_OPEN == pytest.approx((160 + 32) * 1.25e-9)
+
+
+def test_dac_carrying_no_current_is_refused():
+    with pytest.raises(SimulationError, match="carries no current"):
+        wakeup.judge_dac(TIME, np.zeros_like(TIME), EN)
+
+
+def test_dac_settled_before_en_is_refused():
+    with pytest.raises(SimulationError, match="already at en"):
+        wakeup.judge_dac(TIME, np.full_like(TIME, 1.0), EN)
+
+
+def test_dac_gate_still_moving_at_the_end_is_refused():
+    with pytest.raises(Exception, match="final value at the end"):
+        wakeup.judge_dac(TIME, dac_gate(tau=400e-9), EN)

@@ -22,10 +22,12 @@ LOWEST_LEVEL = design.LOWEST_LEVEL
 LEVELS = np.array(design.LEVELS)
 CENTRE_CODE = 127.5
 SEARCH_LEVEL = 1.0
-# the search starts near the centred value (0.444 to 0.455 V at the locked
-# corners and mismatch samples), so a ramp 4% slow still reaches 1.5 V and the
-# full scale is read where the channel is used: it rises 0.15% for 10 mV of
-# vramp0, through the output resistance of the DAC's last stage
+# The search starts near the centred value, so a ramp 4% slow still reaches
+# 1.5 V and the full scale is read close to where the channel is used. The
+# DAC's output device is long (L = 9 um), so it barely follows its drain. Moving
+# vramp0 from 0.45 V to the centred 0.432 V changed the full scale by -0.07%
+# (full_scale_centred_difference_pct of `signoff sim signoff/corvid_ramp.toml
+# conversion --corner tt --schematic`, working tree over b297ce1).
 SEARCH_VRAMP0 = 0.45
 # a ramp that misses 1.5 V is fitted up to here, only to predict a code
 ROUGH_HIGH = 1.2
@@ -138,6 +140,19 @@ class Setting:
         return lines
 
 
+def centred_full_scale(run, searched):
+    """Full scale of a run made at the centred vramp0, and its difference in %
+    from the full scale that the search measured at SEARCH_VRAMP0."""
+    if run is None or getattr(run, "ramp", None) is None or len(run.ramp) == 0:
+        raise channel.SimulationError("no ramp at the centred vramp0")
+    try:
+        slope, _, _ = rampfit.fit(run.time, run.ramp, run.release)
+    except WaveError as problem:
+        raise channel.SimulationError(f"ramp at the centred vramp0: {problem}") from None
+    centred = rampfit.full_scale(slope)
+    return centred, 100 * (centred / searched - 1)
+
+
 def _search_run(corner, code):
     run = channel.convert(corner, f"search_code{code}", [SEARCH_LEVEL] * codes.CELLS,
                           SEARCH_VRAMP0, code)
@@ -166,7 +181,7 @@ def trim_search(corner, netlist=None):
         first, ratios = swept_start(corner)
         margin = SWEPT_MARGIN
     else:
-        # the schematic's unit counts: an extracted netlist splits every unit
+        # the schematic's widths: an extracted netlist splits every device
         first, ratios = ladder.MIDDLE_CODE, ladder.designed_ratios(netlist or ladder.NETLIST)
         margin = NEIGHBOUR_MARGIN
     searched = {}
@@ -231,6 +246,10 @@ def main():
     if status:
         missed = np.nonzero(~codes.converted(run.codes, run.fired))[0].tolist()
         print(f"no code error: cells {missed} did not convert", file=sys.stderr)
+
+    centred, difference = centred_full_scale(run, setting.full_scale)
+    print(f"full_scale_centred_v = {centred:.4f}")
+    print(f"full_scale_centred_difference_pct = {difference:.3f}")
 
     if trim_low:
         slow = results[2]

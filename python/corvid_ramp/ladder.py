@@ -3,16 +3,13 @@
 # ==============================================================================
 """Relative ramp slopes of the 16 trim codes of ramp_gen.
 
-The DAC is a cascade of current mirrors starting at iramp. Each mirror has a
-diode, perhaps under a stacked cascode diode, base outputs tied to the next
-node (through cascodes) and outputs that a trim switch adds. A bit may also
-take units out of the diode. The slope of a code is the product over the
-mirrors of
-
-    (base units + units the bits add) / (diode units - units the bits remove)
-
-The units are the fingers times the copies of each device, which holds only
-while every device of one mirror has the same finger width and length.
+The DAC is one mirror fed at iramp. Its devices are every MOS whose gate is
+on iramp. At each code the logic levels of the subcircuit are settled from
+its ports, every switch whose gate then has a level is on or off, and the
+nodes that the on switches join are merged. A device whose drain reaches
+iramp is on the diode side, one whose drain reaches dac_out is on the output
+side, and the slope of the code is the output width over the diode width.
+The widths add up only while every device of the mirror has one length.
 """
 import os
 import re
@@ -22,9 +19,10 @@ NETLIST = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", "..",
                                        "spice", "ramp_gen.spice"))
 SUBCIRCUIT = "ramp_gen"
 START = "iramp"
-RAILS = ("vss", "avdd")
-TRIM_GATE = re.compile(r"^trim_hv(\d)$")
-TRIM_COMPLEMENT = re.compile(r"^trim(\d)_b$")
+OUTPUT = "dac_out"
+RAILS = {"vss": 0, "avdd": 1}
+CONTROLS = {"en": 1, "en_b": 0, "rst": 0, "rst_b": 1}
+TRIM_GATE = "trim_hv{bit}"
 BITS = 4
 CODES = 1 << BITS
 MIDDLE_CODE = 8
@@ -46,12 +44,21 @@ class Device:
             self.length = number(values["l"])
         except KeyError as missing:
             raise LadderError(f"{name}: no {missing.args[0]}") from None
-        self.units = int(number(values.get("ng", "1"))) * int(number(values.get("m", "1")))
-        self.finger = round(self.width / int(number(values.get("ng", "1"))) * 1e9)
+        fingers = int(number(values.get("ng", "1")))
+        copies = int(number(values.get("m", "1")))
+        self.units = fingers * copies
+        self.finger = round(self.width / fingers * 1e9)
+        # whole nanometres, so that the ratios are exact fractions
+        self.total_nm = round(self.width * 1e9) * copies
+        self.length_nm = round(self.length * 1e9)
 
-    def other(self, node):
-        """The channel terminal across from node."""
-        return self.source if node == self.drain else self.drain
+    @property
+    def nmos(self):
+        return "nmos" in self.model
+
+    def conducts(self, level):
+        """Whether a gate at this logic level turns the device on."""
+        return level == (1 if self.nmos else 0)
 
 
 def number(text):
@@ -108,159 +115,161 @@ def read_devices(path=NETLIST, subcircuit=SUBCIRCUIT):
     return devices
 
 
-def _is_helper(device):
-    """A device of the trim inverters or one that holds an open bit's node."""
-    return bool(TRIM_COMPLEMENT.match(device.gate) or TRIM_COMPLEMENT.match(device.drain))
+# ------------------------------------------------------------------ switch levels
+class Nodes:
+    """Nodes merged by the switches that are on."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+    def same(self, first, second):
+        return self.find(first) == self.find(second)
 
 
-def _on_node(devices, node, skip):
-    return [device for device in devices.values()
-            if device not in skip and not _is_helper(device)
-            and node in (device.drain, device.source)]
+def port_levels(code):
+    """Levels of the rails, controls and trim bits at one code, running."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} outside 0 to {CODES - 1}")
+    levels = dict(RAILS)
+    levels.update(CONTROLS)
+    levels.update({TRIM_GATE.format(bit=bit): (code >> bit) & 1 for bit in range(BITS)})
+    return levels
 
 
-def _switch(devices, device, node):
-    """(bit or None, far node) of the one switch on node, or None.
+def settle(devices, mirror, code):
+    """Levels of every driven node and the nodes joined at one code.
 
-    A switch whose gate is no trim bit is always on and counts with the base.
+    A node gets the level of a port that on switches join it to, and a gate
+    with a level decides its switch, until nothing changes, so static gates
+    inside the subcircuit (the complements of the bits) are evaluated too.
     """
-    others = _on_node(devices, node, [device])
-    if len(others) != 1:
-        return None
-    match = TRIM_GATE.match(others[0].gate)
-    return (int(match.group(1)) if match else None), others[0].other(node)
+    fixed = port_levels(code)
+    switches = [device for device in devices.values() if device not in mirror]
+    levels = dict(fixed)
+    for _ in range(len(devices) + 1):
+        nodes = Nodes()
+        for device in switches:
+            level = levels.get(device.gate)
+            if level is not None and device.conducts(level):
+                nodes.join(device.drain, device.source)
+        settled = dict(fixed)
+        driven = {}
+        for port, level in fixed.items():
+            root = nodes.find(port)
+            if driven.setdefault(root, (port, level))[1] != level:
+                raise LadderError(f"code {code}: {driven[root][0]} and {port} are joined")
+        for node in list(nodes.parent):
+            root = nodes.find(node)
+            if root in driven:
+                settled[node] = driven[root][1]
+        if settled == levels:
+            return levels, nodes
+        levels = settled
+    raise LadderError(f"code {code}: the levels do not settle")
 
 
-def _is_input(devices, node):
-    return any(device.drain == node and device.gate == node for device in devices.values())
+# ------------------------------------------------------------------ mirror
+def mirror_devices(devices, start=START):
+    """The devices of the mirror fed at start: every MOS with its gate there."""
+    found = [device for device in devices.values() if device.gate == start]
+    if not any(device.drain == start for device in found):
+        raise LadderError(f"no diode at {start}")
+    lengths = sorted({device.length_nm for device in found})
+    if len(lengths) != 1:
+        raise LadderError(f"mirror at {start} mixes lengths "
+                          f"{', '.join(f'{length / 1000:g}u' for length in lengths)}")
+    return found
 
 
-def _mirror_node(devices, node):
-    """The node of the mirror fed at node, below any stacked cascode diode."""
-    for _ in range(len(devices)):
-        stacked = [device for device in devices.values()
-                   if device.drain == node and device.gate == node
-                   and device.source not in RAILS and _is_input(devices, device.source)]
-        if not stacked:
-            return node
-        if len(stacked) != 1:
-            raise LadderError(f"{node} has {len(stacked)} stacked diodes")
-        node = stacked[0].source
-    raise LadderError(f"stacked diodes from {node} do not end")
+def sides(devices, code, start=START, output=OUTPUT):
+    """Devices of the mirror on the diode side and on the output side at one code.
+
+    A device whose drain reaches neither is out of the mirror at that code,
+    and one whose source is not on the mirror's rail carries nothing.
+    """
+    mirror = mirror_devices(devices, start)
+    levels, nodes = settle(devices, mirror, code)
+    if start in levels or output in levels:
+        raise LadderError(f"code {code}: {start if start in levels else output} is tied "
+                          "to a fixed level")
+    if nodes.same(start, output):
+        raise LadderError(f"code {code}: {start} and {output} are joined")
+    rail = next(device.source for device in mirror if device.drain == start)
+    diode, out = [], []
+    for device in mirror:
+        if not nodes.same(device.source, rail):
+            continue
+        if device.drain in levels:
+            raise LadderError(f"code {code}: drain {device.drain} of {device.name} is tied "
+                              "to a fixed level")
+        if nodes.same(device.drain, start):
+            diode.append(device)
+        elif nodes.same(device.drain, output):
+            out.append(device)
+    undecided = [device for device in devices.values()
+                 if device not in mirror and device.gate not in levels
+                 and any(nodes.same(device.drain, node) or nodes.same(device.source, node)
+                         for node in (start, output))]
+    if undecided:
+        raise LadderError(f"code {code}: {undecided[0].name} has no level on its gate "
+                          f"{undecided[0].gate}")
+    return diode, out
 
 
-def _delivered(devices, drain, outputs):
-    """Bits met and the next mirror input reached from an output's drain,
-    through trim switches and cascodes (gates on a diode-connected node)."""
-    bits = set()
-    node = drain
-    passed = list(outputs)
-    for _ in range(len(devices)):
-        if _is_input(devices, node):
-            return bits, node
-        others = _on_node(devices, node, passed)
-        if len(others) != 1:
-            return bits, node
-        device = others[0]
-        passed.append(device)
-        match = TRIM_GATE.match(device.gate)
-        if match:
-            bits.add(int(match.group(1)))
-        elif not _is_input(devices, device.gate):
-            return bits, node
-        node = device.other(node)
-    raise LadderError(f"path from {drain} does not end")
+def widths(path=NETLIST, start=START, output=OUTPUT):
+    """(diode width, output width) in nm at every code, code 0 first."""
+    devices = read_devices(path)
+    mirror = mirror_devices(devices, start)
+    found = [sides(devices, code, start, output) for code in range(CODES)]
 
-
-def mirrors(devices, start=START):
-    """The cascade from start, as (diode units, {bit: diode units removed},
-    base units, {bit: output units added}) a mirror."""
-    stages = []
-    node = start
-    for _ in range(len(devices)):
-        if not _is_input(devices, node):
-            break
-        node = _mirror_node(devices, node)
-        diodes = [device for device in devices.values()
-                  if device.drain == node and device.gate == node]
-        outputs = [device for device in devices.values()
-                   if device.gate == node and device not in diodes and not _is_helper(device)]
-        if not outputs:
-            raise LadderError(f"mirror at {node} has no outputs")
-        shape = {(device.finger, round(device.length * 1e9)) for device in diodes + outputs}
-        if len(shape) != 1:
-            raise LadderError(f"mirror at {node} mixes finger sizes {sorted(shape)}")
-
-        diode_units = 0
-        removed = {}
-        for device in diodes:
-            diode_units += device.units
-            if device.source in RAILS:
-                continue
-            switch = _switch(devices, device, device.source)
-            if switch is None or switch[1] not in RAILS or switch[0] is None:
-                raise LadderError(f"{device.name}: source {device.source} reaches no "
-                                  "trim switch to a rail")
-            removed[switch[0]] = removed.get(switch[0], 0) + device.units
-
-        base = 0
-        added = {}
-        delivered = set()
-        for device in outputs:
-            if device.drain in RAILS:
-                raise LadderError(f"{device.name}: drain on a rail")
-            bits = set()
-            if device.source not in RAILS:
-                switch = _switch(devices, device, device.source)
-                if switch is None or switch[1] not in RAILS:
-                    raise LadderError(f"{device.name}: source {device.source} reaches no "
-                                      "switch to a rail")
-                if switch[0] is not None:
-                    bits.add(switch[0])
-            drain_bits, target = _delivered(devices, device.drain, outputs)
-            bits |= drain_bits
-            if len(bits) > 1:
-                raise LadderError(f"{device.name}: switched by bits {sorted(bits)}")
-            if bits:
-                bit = bits.pop()
-                added[bit] = added.get(bit, 0) + device.units
-            else:
-                base += device.units
-            delivered.add(target)
-        if len(delivered) != 1:
-            raise LadderError(f"mirror at {node} feeds {sorted(delivered)}")
-        if base == 0:
-            raise LadderError(f"mirror at {node} has no base output")
-        stages.append((diode_units, removed, base, added))
-        node = delivered.pop()
-    if not stages:
-        raise LadderError(f"no mirror at {start}")
-    seen = sorted(bit for _, removed, _, added in stages for bit in list(removed) + list(added))
-    if seen != list(range(BITS)):
-        raise LadderError(f"trim bits found {seen}, expected 0 to {BITS - 1} once each")
-    return stages
+    used = {device.name for diode, out in found for device in diode + out}
+    unused = [device.name for device in mirror if device.name not in used]
+    if unused:
+        raise LadderError(f"{', '.join(unused)}: drain reaches neither {start} nor "
+                          f"{output} at any code")
+    totals = []
+    for code, (diode, out) in enumerate(found):
+        if not diode or not out:
+            raise LadderError(f"code {code}: no {'diode' if not diode else 'output'} "
+                              "devices")
+        totals.append((sum(device.total_nm for device in diode),
+                       sum(device.total_nm for device in out)))
+    gains = [Fraction(out, diode) for diode, out in totals]
+    falling = [code for code in range(1, CODES) if gains[code] <= gains[code - 1]]
+    if falling:
+        raise LadderError(f"codes not in rising order: code {falling[0]} is not above "
+                          f"code {falling[0] - 1}")
+    return totals
 
 
 # ------------------------------------------------------------------ ratios
-def gain(code, stages):
+def gain(code, totals):
     """Output current of one code over iramp, as an exact fraction."""
     if not 0 <= code < CODES:
         raise ValueError(f"trim code {code} outside 0 to {CODES - 1}")
-    total = Fraction(1)
-    for diode, removed, base, added in stages:
-        outputs = base + sum(count for bit, count in added.items() if (code >> bit) & 1)
-        inputs = diode - sum(count for bit, count in removed.items() if (code >> bit) & 1)
-        total *= Fraction(outputs, inputs)
-    return total
+    diode, out = totals[code]
+    return Fraction(out, diode)
 
 
 def designed_ratio(code, path=NETLIST):
     """Slope of one code relative to code 0, as an exact fraction."""
-    stages = mirrors(read_devices(path))
-    return gain(code, stages) / gain(0, stages)
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} outside 0 to {CODES - 1}")
+    totals = widths(path)
+    return gain(code, totals) / gain(0, totals)
 
 
 def designed_ratios(path=NETLIST):
     """The 16 relative slopes, code 0 first."""
-    stages = mirrors(read_devices(path))
-    return [float(gain(code, stages) / gain(0, stages)) for code in range(CODES)]
+    totals = widths(path)
+    return [float(gain(code, totals) / gain(0, totals)) for code in range(CODES)]

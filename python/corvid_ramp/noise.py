@@ -6,8 +6,8 @@
 The deck sums the DAC's noise from the contributions of the DAC's own
 transistors in ramp_gen and of every device of the reference that feeds it.
 The extracted ramp_gen names its transistors by number, so the DAC's are
-found by their nets: a transistor with its drain or source on a node of the
-DAC's mirrors, switches or cascodes belongs to it.
+found by their nets: a transistor with its drain or source on iramp, on a
+segment of the mirror or on dac_out belongs to it.
 """
 import os
 import re
@@ -16,9 +16,7 @@ import sys
 from . import channel
 
 TEMPLATE = os.path.join(channel.ROOT, "benches", "noise.sp")
-DAC_NETS = {"iramp", "a_dio", "a_out", "fine0", "fine0_on", "dac_mid", "d_dio", "coarse3",
-            "trim3_b", "d_out", "dac_low", "coarse2", "coarse2_c", "dac_out", "fine1",
-            "fine1_on"}
+DAC_NETS = {"iramp", "dac_out"} | {f"seg{segment}" for segment in range(1, 16)}
 # the name of the device inside each kit subcircuit, as ngspice lists its noise
 INNER = {"sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos", "rsil": "nr1"}
 FIGURES = ["cell_noise_mv", "comparator_noise_mv", "ramp_ota_noise_mv", "ramp_dac_noise_mv",

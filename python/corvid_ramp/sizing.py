@@ -21,7 +21,8 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models")
 OSDI = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
 
-LENGTHS = {"nmos": [0.45, 0.6, 1.0, 2.0, 3.0, 4.0], "pmos": [0.4, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0]}
+LENGTHS = {"nmos": [0.45, 0.6, 1.0, 2.0, 3.0, 4.0, 9.0],
+           "pmos": [0.4, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0]}
 WIDTH_UM = 10.0
 VDS = 1.0
 STEP = 0.05
@@ -35,7 +36,8 @@ DESIGN = [
     ("ramp_gen",   "XM1",  "pmos", 0.5,  10e-6),
     ("ramp_gen",   "XM3",  "nmos", 1.0,  20e-6),
     ("ramp_gen",   "XM11", "pmos", 0.5,  45e-6),
-    ("ramp_gen",   "XMA0", "nmos", 2.0,  5e-6),
+    ("ramp_gen",   "XD0",  "nmos", 9.0,  20e-6),
+    ("ramp_gen",   "XO",   "nmos", 9.0,  6e-6),
     ("comparator", "XMT",  "pmos", 2.0,  10e-6),
     ("comparator", "XM1",  "pmos", 0.75, 5e-6),
     ("comparator", "XMD1", "nmos", 3.0,  5e-6),

@@ -8,12 +8,21 @@ The ramp's start level is its own settled reset level (taken over the last
 100 ns of the run), so the OTA offset does not count. A comparator is taken
 as ready when vbp_cmp is within 5 mV of its final value, which is under 5% of
 the tail current for a tail device at gm/ID below 10.
+
+The trim DAC sinks its current from the ramp through the whole reset phase,
+so a slow DAC would not show in the ramp. A second run at code 0, where the
+DAC's diode is widest and slowest, gives the time at which the DAC's gate
+(iramp) stays within 0.1 mV of its final level, which is 0.1% of the DAC
+current for gm/ID below 10. It must come before the count opens in the
+logic's own timing, SETTLE_CYCLES and RUNUP_CYCLES clocks after en.
 """
+import os
 import sys
 
 import numpy as np
 
-from . import channel, codes, settling
+from . import channel, codes, design, settling
+from .waves import read_wrdata
 
 EN_TIME = 20.1e-9
 # In the 1.3 us runs of the clean-clone run of 4906162 the ramp and vbp_cmp
@@ -25,6 +34,10 @@ RAMP_BAND = 1e-3
 BIAS_BAND = 5e-3
 TRIM = 15
 VRAMP0 = 0.41
+DAC_TRIM = 0
+DAC_BAND = 1e-4
+COUNT_OPEN = (design.logic_parameter("SETTLE_CYCLES")
+              + design.logic_parameter("RUNUP_CYCLES")) * design.CLOCK_PERIOD
 
 # refusal limits
 LOGIC_HIGH = 0.5
@@ -32,6 +45,8 @@ RAMP_OFFSET_LIMIT = 20e-3
 # With under 0.5 V of gate drive an hv PMOS tail carries below 25 nA even at
 # ff, against its 10 uA, so the comparators would be off.
 BIAS_DROP = 0.5
+# the DAC's diode sits near 1 V when it carries its current
+DAC_GATE_LOW = 0.5
 
 
 def judge(time, powered, reset, ramp, vbp_cmp, vdd, en_time, vramp0):
@@ -98,14 +113,47 @@ def judge(time, powered, reset, ramp, vbp_cmp, vdd, en_time, vramp0):
             "wake_ns": (max(ramp_ready, bias_ready) - en_time) * 1e9}
 
 
+def judge_dac(time, gate, en_time, count_open=COUNT_OPEN):
+    """DAC settling figures of one run, as a dict.
+
+    Raises SimulationError for a gate that never carried current or was
+    already at its final level at en.
+    """
+    time = np.asarray(time, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    if gate.shape != time.shape or not np.all(np.isfinite(gate)):
+        raise channel.SimulationError("the DAC gate trace does not match the time axis")
+    tail = time >= time[-1] - TAIL
+    final = float(gate[tail].mean())
+    if final < DAC_GATE_LOW:
+        raise channel.SimulationError(f"the DAC gate settled at {final:.4f} V, below "
+                                      f"{DAC_GATE_LOW} V, so the DAC carries no current")
+    ready = settling.settle_time(time, gate, en_time, final, DAC_BAND)
+    if ready <= en_time:
+        raise channel.SimulationError("the DAC gate was at its settled level already at en")
+    settle = ready - en_time
+    return {"dac_gate_v": final,
+            "dac_settle_ns": settle * 1e9,
+            "count_open_ns": count_open * 1e9,
+            "dac_margin_ns": (count_open - settle) * 1e9}
+
+
+def wake_run(corner, name, trim):
+    folder = channel.simulate(corner, name,
+                              channel.params([1.0] * codes.CELLS, VRAMP0, trim, STOP),
+                              logic=channel.LONG_SETTLE)
+    return folder
+
+
 def main():
     corner = channel.Corner()
-    folder = channel.simulate(corner, "wakeup",
-                              channel.params([1.0] * codes.CELLS, VRAMP0, TRIM, STOP),
-                              logic=channel.LONG_SETTLE)
+    folder, dac_folder = channel.run_all(corner, [(wake_run, (corner, "wakeup", TRIM)),
+                                                  (wake_run, (corner, "wakeup_dac", DAC_TRIM))])
     run = channel.AnalogRun(folder, STOP)
     found = judge(run.time, run.powered, run.reset, run.ramp, run.vbp_cmp,
                   corner.vdd, EN_TIME, VRAMP0)
+    dac = read_wrdata(os.path.join(dac_folder, "dac.txt"), ["time", "v(xdut.iramp)"], until=STOP)
+    settled = judge_dac(dac["time"], dac["v(xdut.iramp)"], EN_TIME)
 
     print(f"trim_code = {TRIM}")
     print(f"ramp_reset_v = {found['ramp_reset_v']:.5f}")
@@ -114,6 +162,11 @@ def main():
     print(f"wake_ramp_ns = {found['wake_ramp_ns']:.2f}")
     print(f"wake_comparators_ns = {found['wake_comparators_ns']:.2f}")
     print(f"wake_ns = {found['wake_ns']:.2f}")
+    print(f"dac_trim_code = {DAC_TRIM}")
+    print(f"dac_gate_v = {settled['dac_gate_v']:.5f}")
+    print(f"dac_settle_ns = {settled['dac_settle_ns']:.2f}")
+    print(f"count_open_ns = {settled['count_open_ns']:.2f}")
+    print(f"dac_margin_ns = {settled['dac_margin_ns']:.2f}")
     return 0
 
 

@@ -60,7 +60,7 @@ Every bench and reader was read once for a figure of 0 from a flat trace, a code
 
 Two figures were read and left as they are. `storage` prints droop_mv = 0 at tt (`signoff sim signoff/corvid_ramp.toml storage --corner tt` on the circuits of commit c7a28cd, schematic): the cells hold for 590 ns, and the leakage moves them by less than the printed resolution (held0 and late0 agree to seven digits); no row judges it. `startup` prints cmp_tail_ns from a 5% band around the final tail current; it now gives none for a tail that never started, and no row judges it either.
 
-The planted fault `tests/faults/cint_plates_swapped.patch` exchanged the nets of Cint in the layout's own table of capacitors. Since `layout/ramp.py` reads its devices, capacitors and resistor from `spice/ramp_gen.spice`, that table is gone, and in the clean-clone run of fc2f116 the patch could not be applied, so signoff's fault check of `signoff/ramp_gen.toml` failed. The patch now exchanges the plates where the drawing places Cint, and leaves the schematic as it is; `signoff run signoff/ramp_gen.toml` then caught it by LVS (SIGNOFF PASS, run at the uncommitted tree over fc2f116). `tests/faults/trim_bit3_weight.patch` now patches the schematic alone, which the drawn core follows.
+The planted fault `tests/faults/cint_plates_swapped.patch` exchanged the nets of Cint in the layout's own table of capacitors. Since `layout/ramp.py` reads its devices, capacitors and resistor from `spice/ramp_gen.spice`, that table is gone, and in the clean-clone run of fc2f116 the patch could not be applied, so signoff's fault check of `signoff/ramp_gen.toml` failed. The patch now exchanges the plates where the drawing places Cint, and leaves the schematic as it is; `signoff run signoff/ramp_gen.toml` then caught it by LVS (SIGNOFF PASS, run at the uncommitted tree over fc2f116). `tests/faults/trim_bit3_weight.patch` now patches the schematic alone, which the drawn core follows. It has since been replaced by `tests/faults/trim_segment_weight.patch` for the one-mirror trim DAC, which also patches the schematic alone.
 
 The datasheet found the commit of the crossings record by the record's older wording ("circuits and decks of commit"), and its test case in `tests/cases/datasheet/records/` kept that wording, so the test passed while `make datasheet` stopped on the present record ("no commit named"). The reader and the case now use the record's present wording.
 

@@ -48,7 +48,11 @@ The figures below are from the `.ci/run` of a clean clone of commit 52aa945 (its
 
 ## 4 Faults
 
-The planted fault `tests/faults/trim_bit3_weight.patch` gives bit 3 of the DAC 19 units instead of 17, in the schematic and in the drawn core alike, so LVS still matches. The diode then has 64 units while bit 3 is clear, so codes 0 to 7 run 3.1% slow, and the step from code 7 to code 8 grows to about 7.5%. `trim_largest_step` catches it at every corner. The model's full scale moves with it, as the table below gives for the model bench at tt on a copy of the tree with the patch applied and the core redrawn (`signoff sim signoff/corvid_ramp.toml model --corner tt`, uncommitted tree over commit 9e84949).
+The planted fault `tests/faults/trim_segment_weight.patch` makes segment XD8 of the trim DAC 4.05u wide instead of 2.05u, in the schematic, and the fault entry runs `python3 layout/ramp.py` to redraw the core. Code 8 is the first code that takes XD8 out of the diode, so by the designed widths (`python/corvid_ramp/ladder.py` on the working tree, schematic) codes 0 to 7 run 2.7 to 3.4% slow, the step from code 7 to code 8 grows to 7.5%, and codes 8 to 15 do not move. `trim_largest_step` (at most 4%) is the row that must catch it. The model bench has not been run with this fault.
+
+### 4.1 History
+
+Before the trim DAC became one mirror, the planted fault was `tests/faults/trim_bit3_weight.patch`. It gave bit 3 of the DAC 19 units instead of 17, in the schematic and in the drawn core alike, so LVS still matched. The diode then had 64 units while bit 3 was clear, so codes 0 to 7 ran 3.1% slow, and the step from code 7 to code 8 grew to about 7.5%. `trim_largest_step` caught it at every corner. The model's full scale moved with it, as the table below gives for the model bench at tt on a copy of the tree with the patch applied and the core redrawn (`signoff sim signoff/corvid_ramp.toml model --corner tt`, uncommitted tree over commit 9e84949).
 
 | model figure | clean | with the fault |
 |---|---|---|
@@ -57,7 +61,7 @@ The planted fault `tests/faults/trim_bit3_weight.patch` gives bit 3 of the DAC 1
 | full scale at code 8, the chosen code (V) | 0.99431 | 0.99431 |
 | largest step (%) | 3.966 | 7.196 |
 
-Codes 8 to 15 do not move, because with bit 3 set its units leave the diode whatever their number, so the code chosen at tt keeps its full scale and the agreement stays at 0 LSB.
+Codes 8 to 15 did not move, because with bit 3 set its units left the diode whatever their number, so the code chosen at tt kept its full scale and the agreement stayed at 0 LSB.
 
 ## 5 Failures met
 

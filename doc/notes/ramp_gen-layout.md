@@ -2,79 +2,86 @@
 
 ## 1 Drawn core
 
-`layout/ramp.py` draws `ramp_gen` with gdstk from the kit's own PCells, which `layout/kit_cells.py` generates one at a time through KLayout. Every transistor that matters for matching is split into unit devices of one finger, each in its own diffusion, so that matched devices can be interleaved freely and every unit sees the same surroundings. XM11 and the wide DAC switches (XSA1, XSE2, XSD3) are single kit cells with all their fingers. The units stand in rows of one device type, with a tap strip along the top of each row. Under each row runs a channel of Metal3 tracks, one per net of the row. Sources and drains drop to their tracks on Metal1, and gates are strapped above the fingers and drop on Metal2 in the gap beside the unit. Nets that reach more than one channel, and every port, are joined by vertical Metal4 trunks placed near the middle of their drops. Cint, Cc and Rz sit above the rows, with their own channel below them. Ports are labelled on their Metal4 trunks.
+`layout/ramp.py` draws `ramp_gen` with gdstk from the kit's own PCells, which `layout/kit_cells.py` generates one at a time through KLayout. It reads every device, size and net from `spice/ramp_gen.spice`. Every transistor that matters for matching is split into unit devices of one finger, each in its own diffusion, so that matched devices can be interleaved freely and every unit sees the same surroundings. Only XM11 is a single kit cell with all its fingers. The units stand in rows of one device type, each unit centred on the middle line of its row, with a tap strip along the top of each row. Under each row runs a channel of Metal3 tracks, one per net of the row. Sources and drains drop to their tracks on Metal1, and gates are strapped above the fingers and drop on Metal2 in the gap beside the unit. Nets that reach more than one channel, and every port, are joined by vertical Metal4 trunks placed near the middle of their drops. Cint, Cc and Rz sit above the rows, with their own channel below them. Ports are labelled on their Metal4 trunks.
 
 The rows are listed below from the bottom up.
 
 | row | devices | arrangement |
 |---|---|---|
-| 1 to 5 | XMA0 to XMA2 (1u/2u units) | common-centroid grid of 5 by 21 with 5 dummies inside, dummies at the row ends |
-| 6 | XMA0C, XMAC (5u/1u), DAC switches, XIN3, XKN3, XKN4, XKN6 | XMA0C and XMAC ABBA with dummies |
-| 7 to 9 | XME0 to XME2 (2u/2u units) | common-centroid grid of 3 by 21 with 3 dummies inside |
-| 10 to 12 | XMD0, XMD3, XMD1, XMD2 (1u/1u units) | common-centroid grid of 3 by 33 with 3 dummies inside |
-| 13 | XMD0C, XMDC (5u/0.5u), XSD3, XSD5, XIP3, XMDC2, XKP4, XKP7 | XMD0C around XMDC, with dummies |
-| 14 | XMB2, XMB5, XM3, XM4, XM12 (2u/1u sinks) | XM3 and XM4 in two ABBA groups either side of the XMB2 and XMB5 diodes, XM12 split over both ends |
-| 15 | XM1, XM2 (5u/0.5u) | ABBA ABBA with dummies, own well on `tail` |
-| 16 | XM5, XM6, reset and steering switches, clamps | XM5 and XM6 ABBA with dummies |
-| 17 | XM7 to XM11, XMB6, clamps XKP1 to XKP3, XKP5, XKP6 | XM7 and XM8 ABBA, XM9 and XM10 ABBA, dummies |
-| 18 | XM0, XMB1, XMB3 (4u/2u) | XM0 split around the two bias units, dummies |
-
-The DAC is drawn from the settled ladder of commit a498f22, and the OTA's power-down clamps XKP5 and XKP6, added to the schematic for the operating point of mismatch samples, were drawn into row 17 afterwards (LVS matched again with `signoff extract signoff/ramp_gen.toml ramp_gen`). Its unit counts and the rows of each array are set at the top of the script, so a change of count is one edit there. In each DAC grid the units go in pairs mirrored about the centre place, so that every device's centroid lies exactly on the centre in both directions. One odd unit takes the centre, and each further device with an odd count takes three places whose centroid is the centre, the mirror image of those three going to the next such device or to three dummies. For that reason every grid has an odd number of rows and columns. The pairs are interleaved in proportion to the counts. A grid that cannot be built this way falls back to a bounded search of unit swaps.
+| 1 | XNP0a to XNP3b (0.5u/0.5u) | PMOS of the four NAND gates, bit by bit |
+| 2 | XNN0a to XNN3b (1u/0.5u) | NMOS of the four NAND gates, bit by bit |
+| 3 | XL1_0 to XL15_3 (1u/0.5u), XKN3 | links in order of segment, the `iramp` clamp last |
+| 4 to 12 | XD0, XD1 to XD15, XO (L 9u) | common-centroid grid of 9 by 5 (section 2), dummies at both row ends |
+| 13 | XMB2, XMB5, XM3, XM4, XM12 (2u/1u sinks) | XM3 and XM4 in two ABBA groups either side of the XMB2 and XMB5 diodes, XM12 split over both ends |
+| 14 | XM1, XM2 (5u/0.5u) | ABBA ABBA with dummies, own well on `tail` |
+| 15 | XM5, XM6, reset and steering switches, clamps | XM5 and XM6 ABBA with dummies |
+| 16 | XM7 to XM11, XMB6, clamps XKP1 to XKP3, XKP5, XKP6 | XM7 and XM8 ABBA, XM9 and XM10 ABBA, dummies |
+| 17 | XM0, XMB1, XMB3 (4u/2u) | XM0 split around the two bias units, dummies |
 
 Cint has its bottom plate on `ramp` and its top plate on `inv`, as in the schematic.
 
-The core measures 99.3 by 270.6 µm (26871 µm²). The picture `doc/ramp_gen_layout.png` shows the drawn layers of that layout (wells, diffusion, poly, metals and MIM). It was made by `make layout-figure` at commit d4ae422, from the GDS that `layout/ramp.py` draws, and names that commit in its own comment.
+The core measures 92.6 by 273.6 µm (25321 µm²), from the bounding box of `build/layout/ramp_gen.gds` drawn by `make layout` on the working tree over b297ce1 with the one-mirror trim DAC. The drawing of b297ce1 itself, with the cascaded DAC, measured 99.3 by 270.6 µm (26871 µm², `python3 layout/ramp.py` on an export of that commit), so the core is 5.8% smaller. The picture `doc/ramp_gen_layout.png` shows the drawn layers of the present layout (wells, diffusion, poly, metals and MIM). It was made by `make layout-figure` on the same working tree, and its own comment names b297ce1, the commit under that tree.
 
-## 2 Verification
+## 2 Trim DAC array
 
-The figures below come from `signoff run signoff/ramp_gen.toml -j 1` of the layout of commit d4ae422 with the lone bench of commit a44949b, on the extracted netlist (capacitance only).
+The DAC is one NMOS mirror of L 9 µm: the diode base XD0 (20 fingers of 2.08 µm), fifteen one-finger segments XD1 to XD15 (2.665 µm down to 1.58 µm) and the output XO (8 fingers of 2.1 µm). Code c takes the segments XD1 to XDc out of the diode. The grid below is listed from its top row down, as drawn in rows 12 to 4. Every row also has a dummy at each end, which is left out here.
+
+| grid row | column 1 | column 2 | column 3 | column 4 | column 5 |
+|---|---|---|---|---|---|
+| 9 | XO | XD0 | XO | XD0 | dummy |
+| 8 | XD0 | XO | XD0 | XO | XD0 |
+| 7 | XD14 | XD0 | XD4 | XD0 | XD12 |
+| 6 | XD10 | XD0 | XD2 | XD0 | XD8 |
+| 5 | XD5 | XD0 | XD15 | XD0 | XD6 |
+| 4 | XD7 | XD0 | XD1 | XD0 | XD9 |
+| 3 | XD11 | XD0 | XD3 | XD0 | XD13 |
+| 2 | XD0 | XO | XD0 | XO | XD0 |
+| 1 | dummy | XD0 | XO | XD0 | XO |
+
+The segments fill the odd columns of the five middle rows, with diode units between them. They stand in mirrored pairs about the centre, (XD1, XD2) nearest to it, then (XD3, XD4) and so on, and XD15 takes the centre. At an even code the segments left in the diode are therefore balanced about the centre, and at an odd code they are off by the one segment whose partner has left. The rest of XD0 and all of XO fill the two outer rows at each end in mirrored pairs, and the two dummies inside the grid take opposite corners. `dac_array` in `layout/ramp.py` builds the grid from the unit counts of the schematic, and `tests/test_layout_arrays.py` checks it.
+
+The nine rows of the array share the height of the widest finger (2.665 µm) and the depth of the fullest channel (five tracks), so they stand at one pitch of 11.19 µm. Because every unit is centred on its row's middle line (snapped to the 5 nm grid) and all units have the same length, a mirrored pair in the grid is mirrored on the chip too. The array is 73.8 µm wide over its end dummies and 94.7 µm tall from the bottom of its first row to the top of its last tap strip. Computed from the unit positions that `layout/ramp.py` places on the working tree, the width-weighted centroids of XD0 and XO coincide. The centroid of the diode side (XD0 and the segments still in it) lies at most 0.82 µm from that of XO in either direction at the odd codes, and at most 0.11 µm at the even codes, where only the unequal widths within a pair remain.
+
+In the outer rows, the only rows that hold `dac_out`, its track lies below the `vss` track, which separates it from `iramp` above. The step of `dac_out` when the reset opens must not reach the mirror gate that sets its current. The segment drains, which sit on `iramp` through their links while in the diode, have their tracks on the gate's side for the same reason. The trunk of `dac_out` stands over the right-hand end dummies of the array, away from the trunks of `iramp` and the segments. In the extraction of section 3, `dac_out` carries 2.0 fF to `iramp` and 1.0 fF to all segment drains together.
+
+## 3 Verification
+
+The figures below come from `make layout SIGNOFF_FLAGS="-j 2"` (the kit DRC, then `signoff run -j 2 signoff/ramp_gen.toml`) on the working tree over b297ce1. That tree holds the one-mirror trim DAC in `spice/ramp_gen.spice` and the lone bench as revised for it (20 µA into `iramp`, trim search from a 0.45 V start and the chosen code run again from 0.40 V). The deviations are of the extracted netlist (capacitance only), and the verdict was SIGNOFF PASS.
 
 | item | result |
 |---|---|
 | KLayout DRC, the kit's deck (density and antenna rules not run) | no violation |
-| LVS, Magic and netgen | 60 devices and 14 ports match |
-| wiring capacitance | 1124 fF |
-| ramp deviation alone, tt (trim code 10) | 0.795 mV |
-| ramp deviation alone, slow_cold (trim code 13) | 0.190 mV |
-| ramp deviation alone, fast_hot (trim code 7) | 1.547 mV |
+| LVS, Magic and netgen | 99 devices and 14 ports match |
+| wiring capacitance | 852.6 fF |
+| ramp deviation alone, tt (trim code 8) | 0.585 mV |
+| ramp deviation alone, slow_cold (trim code 10) | 0.311 mV |
+| ramp deviation alone, fast_hot (trim code 5) | 0.771 mV |
 | planted fault, Cint plates exchanged | caught by LVS |
 
-The bench `benches/ramp_alone.sp` feeds the core from the output branches of `bias_ref` built of kit devices and a 5 µA bench source, so its current does not follow the corner as the reference's does, and its trim codes differ from the channel's. Section 7 explains why the deviation is much larger than on the schematic.
+The same bench was run on the schematic with `signoff sim signoff/ramp_gen.toml ramp_alone --corner tt,slow_cold,fast_hot --schematic -j 2` on the same tree. It chose the same codes and gave the deviations below.
 
-The channel configuration simulates the extracted core in every bench. The table below compares a few of its benches with the same runs on the schematic (`signoff sim signoff/corvid_ramp.toml BENCH --corner CORNER`, with and without `--schematic`), all at commit d4ae422. CPU times are of the whole `signoff sim` command, which includes the extraction.
-
-| bench, figure | schematic | extracted |
+| corner | schematic (mV) | extracted (mV) |
 |---|---|---|
-| stability, phase margin tt / slow_cold / fast_hot (deg) | 78.7 / 86.4 / 70.6 | 73.7 / 81.0 / 66.1 |
-| stability, CPU time at tt (s) | 6.7 | 41.0 |
-| trim, code and full-scale error at tt (%) | 11, 1.66 | 11, 1.38 |
-| trim, reach at tt (%) | 26.7 | 26.7 |
-| ramp_linearity, deviation at tt (mV) | 0.128 | 0.118 |
-| ramp_linearity, CPU time at tt (s) | 264 | 658 |
-| wakeup, wake-up at tt (ns) | | 109.6 |
+| tt | 0.513 | 0.585 |
+| slow_cold | 0.361 | 0.311 |
+| fast_hot | 0.527 | 0.771 |
 
-The extracted core has 402 transistors, dummies included, against 57 in the schematic, because every unit and every finger is a device of its own in the extraction. That sets most of the extra CPU time. The other benches of the channel, and these benches at the other corners apart from the phase margin, have not been run on the extracted core. These runs use the `bias_ref` of this branch, not the one redesigned together with the ladder.
+The extracted core has 188 transistors, dummies included, against 96 in the schematic. The channel configuration's benches have not been run on this layout.
 
-## 3 NWell enclosure of the tap strips
+## 4 Mirror gate still settling when the ramp starts
 
-The first drawing failed NW.e1 at 15 places, because the row well enclosed the n+ tap strip by 0.6 µm where a tap inside ThickGateOx needs 0.62 µm. The well of each PMOS row now encloses its tap strip by 1.0 µm.
+In the runs of section 3 the larger deviation always came from the 0.45 V start, and the ramp's deviation is set by how far `iramp` has settled when the reset opens. The mirror gate holds about 90 µm of gate width at 9 µm length, which the bench's 20 µA must charge after `en`. The extraction adds 223 fF of wiring from `iramp` to `vss`, spread over the gate straps, poly and tracks of the 43 mirror units in nine rows. In copies of the tt and fast_hot decks of that run with only this capacitor removed, run by hand with ngspice, the deviation fell to 0.061 mV at tt and 0.113 mV at fast_hot. Coupling is not the cause, since `dac_out` carries only 2.0 fF to `iramp`. The row holds with 1.2 mV of margin at fast_hot. A faster start of the mirror gate, or shorter gate straps and tracks on `iramp`, is left open.
 
-## 4 Metal3 notch between via pads
+## 5 Drawing rules found on earlier drawings
 
-Once the trunks moved next to the devices, a via pad on a trunk could land 0.07 µm from a source or drain pad on the same track. Both pads stood 0.05 µm proud of the track, which left a notch that failed M3.b. The Metal3 pads are now exactly as high as the track.
+The first drawing failed NW.e1 at 15 places, because the row well enclosed the n+ tap strip by 0.6 µm where a tap inside ThickGateOx needs 0.62 µm. The well of each PMOS row encloses its tap strip by 1.0 µm.
 
-## 5 Phase margin lost to long tracks
+Once the trunks moved next to the devices, a via pad on a trunk could land 0.07 µm from a source or drain pad on the same track. Both pads stood 0.05 µm proud of the track, which left a notch that failed M3.b. The Metal3 pads are exactly as high as the track.
 
-In the first drawing every trunk stood at the right edge of the block and each track ran the full width to reach it. With that extraction the ramp loop had 63.6° of phase margin at tt, against 79.1° on the schematic, and the folding nodes carried about 15 fF of coupling each to `inv` and to each other. The trunks were moved to the middle of their drops, and the rows were reordered so that the folding nodes join neighbouring rows (sinks, input pair, cascodes). With the earlier DAC the margin then came to 74.7° at tt, 82.4° at slow_cold and 66.7° at fast_hot, against 79.1°, 86.8° and 70.9° on the schematic (`signoff sim signoff/corvid_ramp.toml stability` at each corner). Section 2 has the figures with the settled ladder.
+In the first drawing every trunk stood at the right edge of the block and each track ran the full width to reach it. With that extraction the ramp loop had 63.6° of phase margin at tt, against 79.1° on the schematic, and the folding nodes carried about 15 fF of coupling each to `inv` and to each other. The trunks were moved to the middle of their drops, and the OTA rows were ordered so that the folding nodes join neighbouring rows (sinks, input pair, cascodes), which brought the margin to 74.7° at tt with an earlier DAC (`signoff sim signoff/corvid_ramp.toml stability`).
 
-## 6 Operating point of the ramp benches
+The first `ramp_alone` deck fed `vbp_ota` and `iramp` from bias branches without the cut switches and clamps of `bias_ref`. With `en` low at the start, the OTA tail then still ran while the clamps in `ramp_gen` held its sinks off, a state that the channel never reaches, and ngspice found the operating point only by its transient fallback. The bench has the cut switches and clamps of `bias_ref`. In the runs of section 3 every operating point converged without that fallback.
 
-The first `ramp_alone` deck fed `vbp_ota` and `iramp` from bias branches without the cut switches and clamps of `bias_ref`. With `en` low at the start, the OTA tail then still ran while the clamps in `ramp_gen` held its sinks off, a state that the channel never reaches, and ngspice found the operating point only by its transient fallback. The bench now has the cut switches and clamps of `bias_ref`, and source stepping finds the operating point at tt.
+## 6 History
 
-The fallback still appears. With the present layout, `ramp_alone` fell back in one of its runs at tt, two at slow_cold and none at fast_hot. With an earlier layout `trim` fell back once in its 16 runs at tt, and on the schematic it never did. Its cause has not been found, and signoff prints a note whenever it happens. The fallback starts from a state in which `en` is low and every node of the core is clamped, and the reset is released 200 ns later.
-
-## 7 Trim DAC still settling when the ramp starts
-
-With the settled ladder drawn, the deviation of the core alone at tt rose from 0.032 mV on the schematic to 1.01 mV on the extraction (`signoff sim signoff/ramp_gen.toml ramp_alone --corner tt`, with and without `--schematic`, trim code 10 both times). In a copy of that deck run by hand at code 10, removing the wiring capacitors of `dac_low` and `dac_out` from the extracted netlist brought it back to 0.06 mV, and probes of the DAC nodes show why. The three mirrors of the ladder start one after the other after `en`, each charging the gates of its own large unit array from a few µA. On the schematic `dac_low` is within 2 mV of its final 0.600 V about 190 ns after `en`. On the extraction it is still at 0.50 V when the reset opens 200 ns after `en`, and comes within 2 mV of its final value about 50 ns later, so the ramp starts while the DAC current still rises.
-
-The tracks of `dac_low` and `dac_out` ran side by side in the channels of the last mirror, and the step of `dac_out` at the release coupled straight into the mirror gate. They now keep the `vss` track between them, which brought the deviation at tt to 0.82 mV. With the lone bench then fed through cascoded units as in the redesigned reference, the deviation is 0.79 mV at tt, 0.19 mV at slow_cold and 1.55 mV at fast_hot, so fast_hot keeps only 0.45 mV of margin. On the schematic the same bench gives 0.034 mV at fast_hot. The remaining slowness belongs to the circuit, because the schematic alone is settled only 10 ns before the release. A faster start of the ladder (a start-up current into its diodes, or a smaller last mirror) is left open. The row holds as it is. In the channel's `ramp_linearity` bench at tt, where `bias_ref` feeds the core, the extracted deviation is 0.118 mV, which suggests that the ladder is settled there before the ramp starts. The start of the lone bench's reference has not been compared with that of `bias_ref`.
+Up to b297ce1 the trim DAC was a cascade of three mirrors with cascodes and bit switches, drawn in thirteen rows below the OTA as three common-centroid grids of 1 to 2 µm long units. Its last run, `signoff run signoff/ramp_gen.toml -j 1` on the layout of d4ae422 with the lone bench of a44949b (5 µA into `iramp`), gave 0.795 mV at tt, 0.190 mV at slow_cold and 1.547 mV at fast_hot, with 1124 fF of wiring and 402 extracted transistors. Most of that deviation came from the ladder's last mirror still settling at the release. Its gate and output tracks had first run side by side, and keeping the `vss` track between them is the origin of the separation described in section 2. The channel benches of that layout at d4ae422 gave a phase margin of 73.7° at tt on the extraction against 78.7° on the schematic, and a `ramp_linearity` deviation of 0.118 mV at tt.
