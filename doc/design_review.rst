@@ -568,3 +568,105 @@ trim_spare_code_crossings).
 extracted) converted all sixteen levels at each of ten seeds at tt, with
 code errors of 0.406 to 0.850 LSB, low-end clearances of 3 to 6 LSB and
 high-end clearances of 2 to 6 LSB.
+
+7 Findings of the review of the trim with mismatch
+==================================================
+
+The fifth review ran the trim bench with device mismatch at the extreme
+crossings and the ramp core at the lowest start level that the centring
+gives. It found that the slope trim could not hold with mismatch, and the
+reference and the trim DAC were redesigned for matching
+(``doc/notes/trim-dac-matching.md``). Figures in the Fix column come from
+the runs named in the Covered by column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The untrimmed slope moved with a sigma of 3.5% over five samples of
+       the trim sweep at tt, and the ladder's reach left about 4% to
+       mismatch at the extreme crossings. Two of five dice missed
+       trim_full_scale at ff, bcs, 3.63 V, -40 C or ss, wcs, 2.97 V,
+       -40 C. Each of the three DAC mirrors ran at gm/ID 17 to 22 and added
+       about 2%, and the reference about 1.9%.
+     - critical
+     - The DAC is one NMOS mirror of 9 um devices at gm/ID 6 to 8 with a
+       diode four times its output, and the reference's pair and PMOS units
+       were enlarged and its current raised to 20 uA. The untrimmed sigma
+       over ten samples is 0.59% at tt (extracted) and every sample at tt
+       and at the four extreme crossings meets trim_full_scale.
+     - ``make trim-mismatch`` (``doc/records/trim_mismatch.md``);
+       ``startup --samples 10`` gives iramp's sigma (0.43%).
+   * - W2
+     - Every one of five dice had a trim step above 4% (4.06 to 4.69% at
+       tt): the step from code 7 to 8 switched all four bits, whose units
+       were 4 to 17 um2 in weak inversion.
+     - high
+     - Each code takes one segment out of the diode through a chain of
+       link switches, so no code switches more than one segment, and the
+       nominal step is 3.8%. The largest step over ten samples is 3.859 to
+       3.949% at tt.
+     - ``make trim-mismatch``; ``trim_largest_step`` with the planted
+       segment fault (XD8 twice its width).
+   * - W3
+     - Mismatch seed 7 kept 2 LSB at the low end at tt, and a trim residual
+       of -2% moves each end out by about 2.5 codes, so a die could read
+       8'h00 for the 0.52 V cell at slow_cold or fast_hot, where no seed
+       had been run.
+     - high
+     - The untrimmed sigma is now a sixth of what it was, so the chosen
+       code's residual is set by the step. ``make mismatch`` runs ten
+       seeds at tt and the same first five at slow_cold and fast_hot. At
+       commit f4704b0 (extracted ramp) every seed converted all sixteen
+       levels with at least 2 LSB of clearance at each end, and code errors
+       of 0.41 to 0.82 LSB.
+     - ``make mismatch`` (``doc/records/mismatch.md``).
+   * - W4
+     - The trim search ran at vramp0 = 0.45 V and the centring then moved
+       vramp0 to 0.43 to 0.46 V; the DAC's last stage, with no cascode,
+       moved the full scale 0.15% per 10 mV.
+     - medium
+     - The DAC's output device is 9 um long; the conversion bench prints
+       the full scale at the centred vramp0 and its difference from the
+       search, -0.027% at tt for a move of 5.8 mV (extracted).
+     - ``conversion`` (full_scale_centred_v);
+       ``tests/test_conversion.py``.
+   * - W13
+     - ramp_alone at fast_hot gave 1.65 mV on the extracted core from a
+       start of 0.41 V against 0.034 mV on the schematic: inv stepped
+       15 mV at the release and settled in about 40 ns.
+     - medium
+     - The step is the Miller OTA's input error at the ramp's slope (Cc
+       at 3.1 mV/ns needs about 15 mV across the pair) plus the charge of
+       XSR and dac_out, and settles in about 20 ns on the re-drawn core.
+       ramp_alone runs the chosen code from 0.45 V and from 0.40 V and
+       judges the worse: 0.292, 0.605 and 0.066 mV from 0.45 V and 0.024,
+       0.064 and 0.023 mV from 0.40 V at tt, slow_cold and fast_hot
+       (``make layout``, extracted).
+     - ``ramp_alone``; ``doc/notes/ramp-release-step.md``.
+
+7.1 Records run again
+---------------------
+
+``make crossings`` at commit f4704b0 (``doc/records/crossings.md``,
+schematic) met every row of the benches it runs but trim_spare_code: the
+largest trim step is 3.882% at the most and trim_full_scale 1.82%, and code
+0 is chosen at the eight bcs crossings at -40 C and code 15 at five wcs
+crossings at 125 C. The code-0 full scale spans 0.5827 to 0.9888 V, a ratio
+of 1.697 against 1.714 before. Between -40 and 125 C the full scale of one
+crossing moves by up to 2.6% (ss, bcs, 2.97 V) against 2.5% before, and at
+the wcs crossings by 0.7% against 0.1%. iramp starts within 139 ns at every
+crossing.
+
+``make trim-mismatch`` at commit f4704b0 (``doc/records/trim_mismatch.md``)
+ran ten samples at tt (extracted) and at the four extreme crossings
+(schematic). Every one of the fifty samples met trim_full_scale (1.84% at the
+most) with its largest step at 3.949% or less. The untrimmed full scale lies
+from -22.32% to +34.64% of 1 V, with a sigma of 0.59% at tt and 0.60 to
+0.85% at the crossings.

@@ -86,7 +86,8 @@ def inputs(tmp_path):
         config=str(case / "corvid_ramp.toml"), pending=str(case / "pending"),
         readme=str(case / "README.md"), gds=str(gds), layout_figure=str(picture),
         model_record=str(case / "records" / "model.md"),
-        crossings_record=str(case / "records" / "crossings.md"), out=str(out))
+        crossings_record=str(case / "records" / "crossings.md"),
+        trim_mismatch_record=str(case / "records" / "trim_mismatch.md"), out=str(out))
 
 
 def written(inputs):
@@ -234,3 +235,18 @@ def test_deck_labels_follow_the_netlist(bench, deck):
         text = re.sub(r"\n\+", " ", handle.read())
     holds = re.search(r"^X.*\s(ramp_gen|corvid_ramp)\s*$", text, re.MULTILINE | re.I)
     assert datasheet.SOURCES[bench][0] == ("extracted" if holds else "schematic")
+
+
+def test_mismatch_spread_counts_every_sample_and_its_misses():
+    path = os.path.join(CASES, "datasheet", "records", "trim_mismatch.md")
+    least, most, misses, count, commit = datasheet.mismatch_spread(path)
+    assert (least, most) == (5.738, 48.142)
+    assert (misses, count, commit) == (2, 4, "abc1234")
+
+
+def test_mismatch_record_without_commit_fails(tmp_path):
+    path = tmp_path / "trim_mismatch.md"
+    text = open(os.path.join(CASES, "datasheet", "records", "trim_mismatch.md")).read()
+    path.write_text(text.replace("at commit abc1234,", "at a commit,"))
+    with pytest.raises(datasheet.DatasheetError, match="no commit"):
+        datasheet.mismatch_spread(str(path))

@@ -25,19 +25,19 @@ SEARCH_LEVEL = 1.0
 # The search starts near the centred value, so a ramp 4% slow still reaches
 # 1.5 V and the full scale is read close to where the channel is used. The
 # DAC's output device is long (L = 9 um), so it barely follows its drain. Moving
-# vramp0 from 0.45 V to the centred 0.432 V changed the full scale by -0.07%
+# vramp0 from 0.45 V to the centred 0.444 V changed the full scale by -0.027%
 # (full_scale_centred_difference_pct of `signoff sim signoff/corvid_ramp.toml
-# conversion --corner tt --schematic`, working tree over b297ce1).
+# conversion --corner tt`, extracted ramp, commit f4704b0).
 SEARCH_VRAMP0 = 0.45
 # a ramp that misses 1.5 V is fitted up to here, only to predict a code
 ROUGH_HIGH = 1.2
-# a neighbour predicted within 1% of the best code's error is run; the designed
-# ratios and the channel's own steps differed by 0.4% at tt
+# A neighbour predicted within this much of the best code's error is run. Both
+# margins were set on the earlier three-stage DAC, whose designed ratios were
+# 0.4% off the channel's steps at tt and whose stand-in moved the full scale by
+# 0.25 to 0.32%. The present DAC's designed steps (3.80%) and swept steps (3.84
+# to 3.88% at tt from -40 to 125 C, `make trim-mismatch` at commit f4704b0,
+# extracted ramp) differ by under 0.1%.
 NEIGHBOUR_MARGIN = 0.01
-# with the ratios of the stand-in sweep on the same ramp netlist the margin is
-# 0.3%: the stand-in moves the full scale by 0.25 to 0.32% (the trim bench's
-# standin_difference_pct), nearly alike at every code, so the step from one
-# code to the next differs far less than that
 SWEPT_MARGIN = 0.003
 
 

@@ -152,6 +152,7 @@ class Inputs:
     layout_figure: str = os.path.join(DOC, "ramp_gen_layout.png")
     model_record: str = os.path.join(DOC, "records", "model.md")
     crossings_record: str = os.path.join(DOC, "records", "crossings.md")
+    trim_mismatch_record: str = os.path.join(DOC, "records", "trim_mismatch.md")
     out: str = DOC
 
 
@@ -637,6 +638,30 @@ def crossings_spread(path):
     return min(found), max(found), len(found), commit.group(1)
 
 
+def mismatch_spread(path):
+    """Untrimmed error range, trim misses and samples of the trim mismatch record."""
+    text = read_text(path)
+    commit = re.search(r"run by `make trim-mismatch` at commit ([\w.-]+?),", text)
+    if not commit:
+        raise DatasheetError(f"{path}: no commit named")
+    errors, misses, count = [], 0, 0
+    for header, rows in markdown_tables(text, path):
+        if "untrimmed error (%)" not in header:
+            continue
+        for row in rows:
+            cell = dict(zip(header, row))
+            count += 1
+            if not cell["untrimmed error (%)"]:
+                misses += 1
+                continue
+            errors.append(finite(cell["untrimmed error (%)"], path))
+            if not cell["full scale within 2%"].startswith("met"):
+                misses += 1
+    if not errors:
+        raise DatasheetError(f"{path}: no sample has an untrimmed error")
+    return min(errors), max(errors), misses, count, commit.group(1)
+
+
 def trim_section(inputs, found):
     corners = list(found)
     ladder_rows = [[code] + [f"{found[name][f'fs_code{code}']:.4f}" for name in corners]
@@ -646,6 +671,7 @@ def trim_section(inputs, found):
                f"{figures['largest_step_pct']:.2f}", f"{figures['reach_pct']:.1f}"]
               for name, figures in found.items()]
     low, high, count, commit = crossings_spread(inputs.crossings_record)
+    least, most, misses, samples, sampled = mismatch_spread(inputs.trim_mismatch_record)
     return (f"## 6 Slope trim\n\nThe full scale of the ramp over {channel.COUNTS} counts at every "
             "trim code is given below for each corner. It is from the stand-in sweep of the "
             "`trim` bench, with ramp_gen from its extraction and the comparators replaced by their "
@@ -660,9 +686,14 @@ def trim_section(inputs, found):
             + f"\n\nOver the {count} crossings of process, passives, supply and temperature the "
             f"untrimmed full scale lies from {low[0]:+.2f}% ({low[1]}) to {high[0]:+.2f}% "
             f"({high[1]}) of 1 V (`make crossings`, schematic, circuits of commit {commit}), "
-            f"against the {UNTRIMMED_PCT}% that the specification expects before trim. The excess "
-            "comes from the kit's passive corners of cap_cmim and rsil, with the reference's "
-            "drift over temperature added to them. The figure shows the full scale at every "
+            f"against the {UNTRIMMED_PCT}% that the specification expects before trim. With device "
+            f"mismatch, {samples} samples of the stand-in sweep at tt and at the four extreme "
+            f"crossings put it from {least:+.2f}% to {most:+.2f}%, and {misses} of them missed "
+            f"the 2% window at their chosen code (`make trim-mismatch`, commit {sampled}). The "
+            "excess comes from the kit's passive corners of cap_cmim and rsil, which alone move "
+            "a current on rsil against a capacitor on cap_cmim by a ratio of 1.62, with the "
+            "reference's drift over temperature and the devices' mismatch added to them. "
+            "The figure shows the full scale at every "
             f"code with the {100 * ONE_VOLT_WINDOW:g}% window around 1 V.\n\n"
             f"![trim ladder]({FIGURES['trim']})\n")
 

@@ -25,3 +25,7 @@ Figures are from `signoff sim signoff/corvid_ramp.toml stability` and `trim` at 
 ## 5 Operating point with bit 3 set
 
 With bit 3 set, the 17 diode units that leave the PMOS diode kept their gates and drains on `d_dio` while their common source floated behind the open switch. The stability bench at tt then found no DC operating point (gmin and source stepping failed), fell back to a transient operating point and left the integrator unheld. A small PMOS (XSD5), driven by a local inverter, now ties that source to `d_dio` while the bit is set, so the open units sit at VGS 0, and the bench gives 80.2° at tt (`signoff sim signoff/corvid_ramp.toml stability --corner tt`, schematic).
+
+## 6 The trim DAC made one mirror
+
+Sections 4 and 5 describe the cascade of three mirrors that held the trim up to commit b297ce1. Its units ran in weak inversion, so each stage added about 2% of mismatch to the ramp current, and the step from code 7 to 8 changed all four bits at once. It was replaced by one long NMOS mirror whose diode loses one segment per code, described in `doc/notes/trim-dac-matching.md`.

@@ -46,3 +46,7 @@ With `vramp0` held, one code down slows the ramp by one step s, and every code g
 ## 6 What would meet them
 
 A reference whose untrimmed spread is well under the kit's passive ratio of 1.62, which a current on rsil cannot give against cap_cmim (a slope set by a clock and a capacitor of the same kind, I = C V f, would track Cint), or a trim of more than 16 codes. The specification names both the beta-multiplier reference and the 4-bit trim, so neither is in this design; the four items stay in `signoff/pending` with their figures.
+
+## 7 After the matching redesign
+
+Sections 1 to 6 were written for the three-stage DAC of commit b297ce1. The DAC is now one long NMOS mirror with a thermometer of fifteen diode segments, and the reference was enlarged for matching (`doc/notes/trim-dac-matching.md`). `make trim-mismatch` at commit f4704b0 (`doc/records/trim_mismatch.md`) gives an untrimmed sigma of 0.59% over ten samples at tt (extracted) and 0.60 to 0.85% at the four extreme crossings (schematic), against 3.5% before, and every one of the fifty samples meets trim_full_scale, with a largest error of 1.84% and a largest step of 3.949%. The reach with mismatch (section 3) and the step (sections 2 and 4) are met by the redesign. The spare codes (section 1) and the run with the trim one code low (section 5) are not, for the reasons given there: the ladder spans 1.75 against an untrimmed spread of about 1.69, and one step of 3.8% still moves the top cell past code 255.

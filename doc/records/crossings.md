@@ -3,155 +3,155 @@
 
 # Crossed corners
 
-Every figure below is schematic, from `signoff sim crossings/crossings.toml` with the circuits, decks and benches of commit 4a55433 (record written at 4a55433), one run for each bench, process and passive corner and supply (dvdd at its matching end, 1.08 V with 2.97 V and 1.32 V with 3.63 V), at -40 and 125 C. The limits are the specification's, and a trim code of 0 or 15 counts as a miss because it leaves no spare step. A run that stopped or printed too little is listed as failed; a run that printed every figure and missed a row lists the row. Every run of this record was made with the circuits, decks and benches of that commit.
+Every figure below is schematic, from `signoff sim crossings/crossings.toml` with the circuits, decks and benches of commit f4704b0 (record written at f4704b0), one run for each bench, process and passive corner and supply (dvdd at its matching end, 1.08 V with 2.97 V and 1.32 V with 3.63 V), at -40 and 125 C. The limits are the specification's, and a trim code of 0 or 15 counts as a miss because it leaves no spare step. A run that stopped or printed too little is listed as failed; a run that printed every figure and missed a row lists the row. Every run of this record was made with the circuits, decks and benches of that commit.
 
 ## startup (bias_ref)
 
 | corner | avdd (V) | temp (C) | iramp_ua | start_ns | rows missed |
 |---|---|---|---|---|---|
-| ss_wcs | 2.97 | -40 | 4.83034 | 93.8209 | none |
-| ss_wcs | 2.97 | 125 | 4.75061 | 100.509 | none |
-| ss_wcs | 3.63 | -40 | 4.83531 | 97.1789 | none |
-| ss_wcs | 3.63 | 125 | 4.75467 | 131.105 | none |
-| ss_bcs | 2.97 | -40 | 6.75434 | 65.6453 | none |
-| ss_bcs | 2.97 | 125 | 6.49652 | 104.55 | none |
-| ss_bcs | 3.63 | -40 | 6.76135 | 90.1414 | none |
-| ss_bcs | 3.63 | 125 | 6.50181 | 125.025 | none |
-| ff_wcs | 2.97 | -40 | 4.81527 | 85.3203 | none |
-| ff_wcs | 2.97 | 125 | 4.73982 | 93.0957 | none |
-| ff_wcs | 3.63 | -40 | 4.82017 | 92.6132 | none |
-| ff_wcs | 3.63 | 125 | 4.74385 | 122.179 | none |
-| ff_bcs | 2.97 | -40 | 6.71244 | 61.4167 | none |
-| ff_bcs | 2.97 | 125 | 6.47122 | 94.7383 | none |
-| ff_bcs | 3.63 | -40 | 6.71887 | 85.5562 | none |
-| ff_bcs | 3.63 | 125 | 6.47617 | 116.385 | none |
-| sf_wcs | 2.97 | -40 | 4.82658 | 94.2058 | none |
-| sf_wcs | 2.97 | 125 | 4.74803 | 93.7721 | none |
-| sf_wcs | 3.63 | -40 | 4.8314 | 97.1423 | none |
-| sf_wcs | 3.63 | 125 | 4.75192 | 129.895 | none |
-| sf_bcs | 2.97 | -40 | 6.74406 | 62.0961 | none |
-| sf_bcs | 2.97 | 125 | 6.49047 | 96.9783 | none |
-| sf_bcs | 3.63 | -40 | 6.75061 | 88.9811 | none |
-| sf_bcs | 3.63 | 125 | 6.49543 | 122.814 | none |
-| fs_wcs | 2.97 | -40 | 4.81859 | 64.2326 | none |
-| fs_wcs | 2.97 | 125 | 4.74216 | 98.8491 | none |
-| fs_wcs | 3.63 | -40 | 4.82353 | 93.4476 | none |
-| fs_wcs | 3.63 | 125 | 4.74627 | 123.85 | none |
-| fs_bcs | 2.97 | -40 | 6.72209 | 64.2354 | none |
-| fs_bcs | 2.97 | 125 | 6.47691 | 101.904 | none |
-| fs_bcs | 3.63 | -40 | 6.7289 | 86.0675 | none |
-| fs_bcs | 3.63 | 125 | 6.48214 | 116.784 | none |
+| ss_wcs | 2.97 | -40 | 17.4503 | 51.8427 | none |
+| ss_wcs | 2.97 | 125 | 17.3189 | 131.013 | none |
+| ss_wcs | 3.63 | -40 | 17.4763 | 71.8813 | none |
+| ss_wcs | 3.63 | 125 | 17.3433 | 110.655 | none |
+| ss_bcs | 2.97 | -40 | 24.07 | 85.3694 | none |
+| ss_bcs | 2.97 | 125 | 23.4881 | 139.187 | none |
+| ss_bcs | 3.63 | -40 | 24.1069 | 68.3582 | none |
+| ss_bcs | 3.63 | 125 | 23.52 | 105.561 | none |
+| ff_wcs | 2.97 | -40 | 17.4045 | 74.253 | none |
+| ff_wcs | 2.97 | 125 | 17.287 | 129.01 | none |
+| ff_wcs | 3.63 | -40 | 17.427 | 80.2629 | none |
+| ff_wcs | 3.63 | 125 | 17.3095 | 114.702 | none |
+| ff_bcs | 2.97 | -40 | 23.9546 | 61.3858 | none |
+| ff_bcs | 2.97 | 125 | 23.4211 | 126.515 | none |
+| ff_bcs | 3.63 | -40 | 23.9864 | 75.3713 | none |
+| ff_bcs | 3.63 | 125 | 23.4495 | 107.392 | none |
+| sf_wcs | 2.97 | -40 | 17.4403 | 59.4384 | none |
+| sf_wcs | 2.97 | 125 | 17.3135 | 125.446 | none |
+| sf_wcs | 3.63 | -40 | 17.4636 | 73.9868 | none |
+| sf_wcs | 3.63 | 125 | 17.3361 | 110.021 | none |
+| sf_bcs | 2.97 | -40 | 24.0445 | 39.9356 | none |
+| sf_bcs | 2.97 | 125 | 23.4756 | 125.107 | none |
+| sf_bcs | 3.63 | -40 | 24.0778 | 71.0433 | none |
+| sf_bcs | 3.63 | 125 | 23.5047 | 103.991 | none |
+| fs_wcs | 2.97 | -40 | 17.4138 | 65.6502 | none |
+| fs_wcs | 2.97 | 125 | 17.2923 | 132.874 | none |
+| fs_wcs | 3.63 | -40 | 17.4388 | 77.7017 | none |
+| fs_wcs | 3.63 | 125 | 17.3165 | 113.705 | none |
+| fs_bcs | 2.97 | -40 | 23.979 | 47.2567 | none |
+| fs_bcs | 2.97 | 125 | 23.4334 | 136.547 | none |
+| fs_bcs | 3.63 | -40 | 24.0144 | 73.9207 | none |
+| fs_bcs | 3.63 | 125 | 23.4642 | 107.969 | none |
 
 ## stability (ramp_gen)
 
 | corner | avdd (V) | temp (C) | phase_margin_deg | integrator_bw_mhz | rows missed |
 |---|---|---|---|---|---|
-| ss_wcs | 2.97 | -40 | 86.8114 | 33.2008 | none |
-| ss_wcs | 2.97 | 125 | 79.2186 | 25.3842 | none |
-| ss_wcs | 3.63 | -40 | 86.9693 | 33.4971 | none |
-| ss_wcs | 3.63 | 125 | 79.2592 | 25.5691 | none |
-| ss_bcs | 2.97 | -40 | 79.9131 | 54.1246 | none |
-| ss_bcs | 2.97 | 125 | 72.8422 | 40.4627 | none |
-| ss_bcs | 3.63 | -40 | 80.0445 | 54.5406 | none |
-| ss_bcs | 3.63 | 125 | 72.8627 | 40.7002 | none |
-| ff_wcs | 2.97 | -40 | 87.0777 | 35.0551 | none |
-| ff_wcs | 2.97 | 125 | 79.2853 | 26.3647 | none |
-| ff_wcs | 3.63 | -40 | 87.2524 | 35.3821 | none |
-| ff_wcs | 3.63 | 125 | 79.3397 | 26.5616 | none |
-| ff_bcs | 2.97 | -40 | 79.8809 | 57.2311 | none |
-| ff_bcs | 2.97 | 125 | 72.6903 | 41.9591 | none |
-| ff_bcs | 3.63 | -40 | 80.0275 | 57.6888 | none |
-| ff_bcs | 3.63 | 125 | 72.7222 | 42.2042 | none |
-| sf_wcs | 2.97 | -40 | 86.8549 | 34.5855 | none |
-| sf_wcs | 2.97 | 125 | 79.1499 | 26.1287 | none |
-| sf_wcs | 3.63 | -40 | 87.0187 | 34.9096 | none |
-| sf_wcs | 3.63 | 125 | 79.1986 | 26.323 | none |
-| sf_bcs | 2.97 | -40 | 79.7743 | 56.5041 | none |
-| sf_bcs | 2.97 | 125 | 72.631 | 41.6179 | none |
-| sf_bcs | 3.63 | -40 | 79.9109 | 56.954 | none |
-| sf_bcs | 3.63 | 125 | 72.6584 | 41.8606 | none |
-| fs_wcs | 2.97 | -40 | 87.0638 | 33.6228 | none |
-| fs_wcs | 2.97 | 125 | 79.3858 | 25.602 | none |
-| fs_wcs | 3.63 | -40 | 87.2347 | 33.9183 | none |
-| fs_wcs | 3.63 | 125 | 79.4349 | 25.7881 | none |
-| fs_bcs | 2.97 | -40 | 80.0555 | 54.7709 | none |
-| fs_bcs | 2.97 | 125 | 72.944 | 40.781 | none |
-| fs_bcs | 3.63 | -40 | 80.195 | 55.1893 | none |
-| fs_bcs | 3.63 | 125 | 72.9716 | 41.0196 | none |
+| ss_wcs | 2.97 | -40 | 86.8566 | 33.5632 | none |
+| ss_wcs | 2.97 | 125 | 79.3729 | 25.7505 | none |
+| ss_wcs | 3.63 | -40 | 87.0377 | 33.8731 | none |
+| ss_wcs | 3.63 | 125 | 79.4334 | 25.947 | none |
+| ss_bcs | 2.97 | -40 | 79.7254 | 54.5235 | none |
+| ss_bcs | 2.97 | 125 | 72.8524 | 41.0487 | none |
+| ss_bcs | 3.63 | -40 | 79.8769 | 54.9621 | none |
+| ss_bcs | 3.63 | 125 | 72.8921 | 41.2988 | none |
+| ff_wcs | 2.97 | -40 | 87.1184 | 35.4547 | none |
+| ff_wcs | 2.97 | 125 | 79.4465 | 26.7472 | none |
+| ff_wcs | 3.63 | -40 | 87.3136 | 35.8022 | none |
+| ff_wcs | 3.63 | 125 | 79.5175 | 26.9545 | none |
+| ff_bcs | 2.97 | -40 | 79.6979 | 57.687 | none |
+| ff_bcs | 2.97 | 125 | 72.711 | 42.5696 | none |
+| ff_bcs | 3.63 | -40 | 79.8615 | 58.1687 | none |
+| ff_bcs | 3.63 | 125 | 72.7573 | 42.8285 | none |
+| sf_wcs | 2.97 | -40 | 86.8955 | 34.9774 | none |
+| sf_wcs | 2.97 | 125 | 79.3091 | 26.5127 | none |
+| sf_wcs | 3.63 | -40 | 87.079 | 35.3147 | none |
+| sf_wcs | 3.63 | 125 | 79.3741 | 26.7165 | none |
+| sf_bcs | 2.97 | -40 | 79.5801 | 56.9383 | none |
+| sf_bcs | 2.97 | 125 | 72.6423 | 42.229 | none |
+| sf_bcs | 3.63 | -40 | 79.7354 | 57.4115 | none |
+| sf_bcs | 3.63 | 125 | 72.6867 | 42.4834 | none |
+| fs_wcs | 2.97 | -40 | 87.1111 | 33.993 | none |
+| fs_wcs | 2.97 | 125 | 79.5401 | 25.9712 | none |
+| fs_wcs | 3.63 | -40 | 87.3049 | 34.3123 | none |
+| fs_wcs | 3.63 | 125 | 79.6075 | 26.1689 | none |
+| fs_bcs | 2.97 | -40 | 79.8788 | 55.1893 | none |
+| fs_bcs | 2.97 | 125 | 72.9613 | 41.3692 | none |
+| fs_bcs | 3.63 | -40 | 80.0369 | 55.631 | none |
+| fs_bcs | 3.63 | 125 | 73.0066 | 41.6206 | none |
 
 ## trim (ramp_gen)
 
 | corner | avdd (V) | temp (C) | untrimmed_error_pct | trim_code | fs_error_pct | largest_step_pct | reach_pct | standin_difference_pct | rows missed |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_wcs | 2.97 | -40 | -21.711 | 14 | 1.1734 | 3.973 | 26.714 | -0.049 | none |
-| ss_wcs | 2.97 | 125 | -21.637 | 14 | 1.2438 | 3.984 | 26.593 | -0.014 | none |
-| ss_wcs | 3.63 | -40 | -21.387 | 14 | 0.741 | 3.985 | 26.748 | -0.052 | none |
-| ss_wcs | 3.63 | 125 | -21.178 | 14 | 0.6042 | 3.972 | 26.652 | -0.041 | none |
-| ss_bcs | 2.97 | -40 | 32.321 | 1 | 0.952 | 3.967 | 26.615 | -0.006 | trim_largest_step (missed on the schematic) |
-| ss_bcs | 2.97 | 125 | 29.158 | 1 | 1.2607 | 4.001 | 26.431 | 0.013 | trim_largest_step (missed on the schematic) |
-| ss_bcs | 3.63 | -40 | 32.956 | 1 | 1.3833 | 3.966 | 26.658 | -0.007 | none |
-| ss_bcs | 3.63 | 125 | 30.116 | 1 | 0.6246 | 3.988 | 26.513 | 0.011 | none |
-| ff_wcs | 2.97 | -40 | -20.756 | 14 | 0.0516 | 4.022 | 26.783 | -0.048 | trim_largest_step (missed on the schematic) |
-| ff_wcs | 2.97 | 125 | -20.892 | 14 | 0.2426 | 3.973 | 26.657 | -0.029 | trim_largest_step (missed on the schematic) |
-| ff_wcs | 3.63 | -40 | -20.422 | 14 | 0.4981 | 4.054 | 26.823 | -0.051 | trim_largest_step (missed on the schematic) |
-| ff_wcs | 3.63 | 125 | -20.451 | 14 | 0.3697 | 3.988 | 26.714 | -0.052 | trim_largest_step (missed on the schematic) |
-| ff_bcs | 2.97 | -40 | 33.609 | 1 | 1.8291 | 3.967 | 26.692 | -0.007 | none |
-| ff_bcs | 2.97 | 125 | 30.37 | 1 | 0.4403 | 3.991 | 26.52 | 0.007 | none |
-| ff_bcs | 3.63 | -40 | 34.25 | 0 | 1.6427 | 3.996 | 26.741 | -0.007 | trim_spare_code (missed on the schematic) |
-| ff_bcs | 3.63 | 125 | 31.266 | 1 | 0.1532 | 3.979 | 26.597 | 0.002 | trim_spare_code (missed on the schematic) |
-| sf_wcs | 2.97 | -40 | -21.465 | 14 | 0.8574 | 4.003 | 26.758 | -0.046 | trim_largest_step (missed on the schematic) |
-| sf_wcs | 2.97 | 125 | -21.465 | 14 | 1.0116 | 3.981 | 26.62 | -0.018 | trim_largest_step (missed on the schematic) |
-| sf_wcs | 3.63 | -40 | -21.149 | 14 | 0.4341 | 4.035 | 26.796 | -0.05 | trim_largest_step (missed on the schematic) |
-| sf_wcs | 3.63 | 125 | -21.016 | 14 | 0.3828 | 3.969 | 26.678 | -0.046 | trim_largest_step (missed on the schematic) |
-| sf_bcs | 2.97 | -40 | 32.663 | 1 | 1.139 | 3.967 | 26.668 | -0.006 | none |
-| sf_bcs | 2.97 | 125 | 29.449 | 1 | 1.0934 | 3.999 | 26.473 | 0.013 | none |
-| sf_bcs | 3.63 | -40 | 33.274 | 1 | 1.5453 | 3.977 | 26.715 | -0.007 | none |
-| sf_bcs | 3.63 | 125 | 30.379 | 1 | 0.4755 | 3.987 | 26.554 | 0.006 | none |
-| fs_wcs | 2.97 | -40 | -21.04 | 14 | 0.315 | 3.984 | 26.747 | -0.049 | none |
-| fs_wcs | 2.97 | 125 | -21.081 | 14 | 0.4983 | 3.976 | 26.648 | -0.029 | none |
-| fs_wcs | 3.63 | -40 | -20.708 | 14 | 0.1299 | 4.011 | 26.786 | -0.054 | trim_largest_step (missed on the schematic) |
-| fs_wcs | 3.63 | 125 | -20.64 | 14 | 0.1155 | 3.975 | 26.706 | -0.051 | trim_largest_step (missed on the schematic) |
-| fs_bcs | 2.97 | -40 | 33.204 | 1 | 1.5795 | 3.967 | 26.65 | -0.006 | none |
-| fs_bcs | 2.97 | 125 | 30.042 | 1 | 0.6591 | 3.993 | 26.495 | 0.008 | none |
-| fs_bcs | 3.63 | -40 | 33.849 | 0 | 1.8785 | 3.974 | 26.697 | -0.007 | trim_spare_code (missed on the schematic) |
-| fs_bcs | 3.63 | 125 | 30.951 | 1 | 0.058 | 3.982 | 26.574 | 0.004 | trim_spare_code (missed on the schematic) |
+| ss_wcs | 2.97 | -40 | -20.795 | 14 | 1.185 | 3.879 | 26.008 | -0.044 | trim_spare_code (missed on the schematic) |
+| ss_wcs | 2.97 | 125 | -21.387 | 15 | 1.6608 | 3.842 | 25.846 | -0.04 | trim_spare_code (missed on the schematic) |
+| ss_wcs | 3.63 | -40 | -20.674 | 14 | 1.0308 | 3.879 | 26.013 | -0.045 | none |
+| ss_wcs | 3.63 | 125 | -21.275 | 14 | 1.8142 | 3.841 | 25.848 | -0.048 | none |
+| ss_bcs | 2.97 | -40 | 33.408 | 0 | 1.262 | 3.876 | 25.99 | -0.003 | trim_spare_code (missed on the schematic) |
+| ss_bcs | 2.97 | 125 | 30.024 | 1 | 0.179 | 3.837 | 25.792 | 0.011 | trim_spare_code (missed on the schematic) |
+| ss_bcs | 3.63 | -40 | 33.617 | 0 | 1.114 | 3.875 | 25.995 | -0.003 | trim_spare_code (missed on the schematic) |
+| ss_bcs | 3.63 | 125 | 30.193 | 1 | 0.3174 | 3.836 | 25.789 | 0.006 | trim_spare_code (missed on the schematic) |
+| ff_wcs | 2.97 | -40 | -20.872 | 14 | 1.3035 | 3.882 | 26.016 | -0.041 | trim_spare_code (missed on the schematic) |
+| ff_wcs | 2.97 | 125 | -21.381 | 15 | 1.6897 | 3.846 | 25.875 | -0.01 | trim_spare_code (missed on the schematic) |
+| ff_wcs | 3.63 | -40 | -20.768 | 14 | 1.1711 | 3.882 | 26.02 | -0.041 | none |
+| ff_wcs | 3.63 | 125 | -21.287 | 14 | 1.8173 | 3.845 | 25.873 | -0.022 | none |
+| ff_bcs | 2.97 | -40 | 32.968 | 0 | 1.5999 | 3.879 | 25.999 | -0.003 | trim_spare_code (missed on the schematic) |
+| ff_bcs | 2.97 | 125 | 29.916 | 1 | 0.0489 | 3.842 | 25.828 | 0.015 | trim_spare_code (missed on the schematic) |
+| ff_bcs | 3.63 | -40 | 33.149 | 0 | 1.4715 | 3.879 | 26.004 | -0.003 | trim_spare_code (missed on the schematic) |
+| ff_bcs | 3.63 | 125 | 30.062 | 1 | 0.1672 | 3.841 | 25.828 | 0.008 | trim_spare_code (missed on the schematic) |
+| sf_wcs | 2.97 | -40 | -20.809 | 14 | 1.2084 | 3.88 | 26.011 | -0.041 | trim_spare_code (missed on the schematic) |
+| sf_wcs | 2.97 | 125 | -21.379 | 15 | 1.6781 | 3.843 | 25.852 | -0.035 | trim_spare_code (missed on the schematic) |
+| sf_wcs | 3.63 | -40 | -20.701 | 14 | 1.0703 | 3.88 | 26.015 | -0.042 | none |
+| sf_wcs | 3.63 | 125 | -21.276 | 14 | 1.8123 | 3.842 | 25.855 | -0.039 | none |
+| sf_bcs | 2.97 | -40 | 33.314 | 0 | 1.3358 | 3.876 | 25.993 | -0.003 | trim_spare_code (missed on the schematic) |
+| sf_bcs | 2.97 | 125 | 30 | 1 | 0.1599 | 3.838 | 25.794 | 0.01 | trim_spare_code (missed on the schematic) |
+| sf_bcs | 3.63 | -40 | 33.503 | 0 | 1.2024 | 3.876 | 25.998 | -0.003 | trim_spare_code (missed on the schematic) |
+| sf_bcs | 3.63 | 125 | 30.171 | 1 | 0.2865 | 3.837 | 25.801 | 0.006 | trim_spare_code (missed on the schematic) |
+| fs_wcs | 2.97 | -40 | -20.866 | 14 | 1.2904 | 3.881 | 26.014 | -0.044 | trim_spare_code (missed on the schematic) |
+| fs_wcs | 2.97 | 125 | -21.396 | 15 | 1.666 | 3.845 | 25.868 | -0.017 | trim_spare_code (missed on the schematic) |
+| fs_wcs | 3.63 | -40 | -20.751 | 14 | 1.143 | 3.881 | 26.017 | -0.044 | trim_spare_code (missed on the schematic) |
+| fs_wcs | 3.63 | 125 | -21.296 | 15 | 1.8092 | 3.844 | 25.866 | -0.038 | trim_spare_code (missed on the schematic) |
+| fs_bcs | 2.97 | -40 | 33.048 | 0 | 1.5369 | 3.877 | 25.996 | -0.003 | trim_spare_code (missed on the schematic) |
+| fs_bcs | 2.97 | 125 | 29.932 | 1 | 0.062 | 3.841 | 25.825 | 0.017 | trim_spare_code (missed on the schematic) |
+| fs_bcs | 3.63 | -40 | 33.248 | 0 | 1.3943 | 3.878 | 26.001 | -0.003 | trim_spare_code (missed on the schematic) |
+| fs_bcs | 3.63 | 125 | 30.074 | 1 | 0.1898 | 3.84 | 25.818 | 0.007 | trim_spare_code (missed on the schematic) |
 
 ## comparator_delay (comparator)
 
 | corner | avdd (V) | temp (C) | spread_ns | rows missed |
 |---|---|---|---|---|
-| ss_wcs | 2.97 | -40 | 0.0207 | none |
-| ss_wcs | 2.97 | 125 | 0.0602 | none |
-| ss_wcs | 3.63 | -40 | 0.033 | none |
-| ss_wcs | 3.63 | 125 | 0.2056 | none |
-| ss_bcs | 2.97 | -40 | 0.0215 | none |
-| ss_bcs | 2.97 | 125 | 0.0451 | none |
-| ss_bcs | 3.63 | -40 | 0.0281 | none |
-| ss_bcs | 3.63 | 125 | 0.1315 | none |
-| ff_wcs | 2.97 | -40 | 0.0249 | none |
-| ff_wcs | 2.97 | 125 | 0.0455 | none |
-| ff_wcs | 3.63 | -40 | 0.0385 | none |
-| ff_wcs | 3.63 | 125 | 0.1342 | none |
-| ff_bcs | 2.97 | -40 | 0.0222 | none |
-| ff_bcs | 2.97 | 125 | 0.0477 | none |
-| ff_bcs | 3.63 | -40 | 0.0309 | none |
-| ff_bcs | 3.63 | 125 | 0.0948 | none |
-| sf_wcs | 2.97 | -40 | 0.0237 | none |
-| sf_wcs | 2.97 | 125 | 0.0722 | none |
-| sf_wcs | 3.63 | -40 | 0.0395 | none |
-| sf_wcs | 3.63 | 125 | 0.2072 | none |
-| sf_bcs | 2.97 | -40 | 0.0243 | none |
-| sf_bcs | 2.97 | 125 | 0.0717 | none |
-| sf_bcs | 3.63 | -40 | 0.0322 | none |
-| sf_bcs | 3.63 | 125 | 0.126 | none |
-| fs_wcs | 2.97 | -40 | 0.0207 | none |
-| fs_wcs | 2.97 | 125 | 0.072 | none |
-| fs_wcs | 3.63 | -40 | 0.035 | none |
-| fs_wcs | 3.63 | 125 | 0.1354 | none |
-| fs_bcs | 2.97 | -40 | 0.0224 | none |
-| fs_bcs | 2.97 | 125 | 0.0367 | none |
-| fs_bcs | 3.63 | -40 | 0.0288 | none |
-| fs_bcs | 3.63 | 125 | 0.0995 | none |
+| ss_wcs | 2.97 | -40 | 0.0218 | none |
+| ss_wcs | 2.97 | 125 | 0.2046 | none |
+| ss_wcs | 3.63 | -40 | 0.0433 | none |
+| ss_wcs | 3.63 | 125 | 0.0116 | none |
+| ss_bcs | 2.97 | -40 | 0.0146 | none |
+| ss_bcs | 2.97 | 125 | 0.2007 | none |
+| ss_bcs | 3.63 | -40 | 0.0331 | none |
+| ss_bcs | 3.63 | 125 | 0.0152 | none |
+| ff_wcs | 2.97 | -40 | 0.0216 | none |
+| ff_wcs | 2.97 | 125 | 0.2046 | none |
+| ff_wcs | 3.63 | -40 | 0.0357 | none |
+| ff_wcs | 3.63 | 125 | 0.0823 | none |
+| ff_bcs | 2.97 | -40 | 0.017 | none |
+| ff_bcs | 2.97 | 125 | 0.1278 | none |
+| ff_bcs | 3.63 | -40 | 0.0303 | none |
+| ff_bcs | 3.63 | 125 | 0.0301 | none |
+| sf_wcs | 2.97 | -40 | 0.0269 | none |
+| sf_wcs | 2.97 | 125 | 0.1601 | none |
+| sf_wcs | 3.63 | -40 | 0.0432 | none |
+| sf_wcs | 3.63 | 125 | 0.0085 | none |
+| sf_bcs | 2.97 | -40 | 0.0209 | none |
+| sf_bcs | 2.97 | 125 | 0.1095 | none |
+| sf_bcs | 3.63 | -40 | 0.0343 | none |
+| sf_bcs | 3.63 | 125 | 0.0128 | none |
+| fs_wcs | 2.97 | -40 | 0.0211 | none |
+| fs_wcs | 2.97 | 125 | 0.2299 | none |
+| fs_wcs | 3.63 | -40 | 0.0368 | none |
+| fs_wcs | 3.63 | 125 | 0.0711 | none |
+| fs_bcs | 2.97 | -40 | 0.0171 | none |
+| fs_bcs | 2.97 | 125 | 0.1927 | none |
+| fs_bcs | 3.63 | -40 | 0.0287 | none |
+| fs_bcs | 3.63 | 125 | 0.0258 | none |
 
 ## storage (storage_cell)
 
@@ -235,8 +235,8 @@ cells_converted_trim_low is not printed where the chosen code is 0, which has no
 
 | corner | avdd (V) | temp (C) | trim_code | code_error_lsb | cells_converted | cells_converted_trim_low | clearance_low_lsb | clearance_high_lsb | rows missed |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_bcs | 3.63 | -40 | 0 | 0.45 | 16 | not printed | 3 | 2 | cells_converted_trim_low (not measured) |
-| fs_bcs | 3.63 | -40 | 0 | 0.493 | 16 | not printed | 2 | 2 | cells_converted_trim_low (not measured) |
+| ss_bcs | 3.63 | -40 | 0 | 0.431 | 16 | not printed | 3 | 3 | cells_converted_trim_low (not measured) |
+| sf_bcs | 3.63 | -40 | 0 | 0.474 | 16 | not printed | 3 | 3 | cells_converted_trim_low (not measured) |
 
 ## Rows
 
@@ -244,17 +244,17 @@ Every row of the specification whose figure a bench of this record prints. A sim
 
 | row | limit | points | sims | sims missed | worst | at |
 |---|---|---|---|---|---|---|
-| code_error | at most 1.5 LSB | 2 | 2 | 0 | 0.493 | fs_bcs, 3.63 V, -40 C |
-| trim_full_scale | at most 2 % | 32 | 16 | 0 | 1.8785 | fs_bcs, 3.63 V, -40 C |
-| trim_reach | at least 15 % | 32 | 16 | 0 | 26.431 | ss_bcs, 2.97 V, 125 C |
-| comparator_delay_spread | at most 0.4 ns | 32 | 16 | 0 | 0.2072 | sf_wcs, 3.63 V, 125 C |
-| cells_converted | at least 16  | 2 | 2 | 0 | 16 | ff_bcs, 3.63 V, -40 C |
-| ramp_stability | at least 60 deg | 32 | 16 | 0 | 72.631 | sf_bcs, 2.97 V, 125 C |
-| reference_startup | at most 200 ns | 32 | 16 | 0 | 131.105 | ss_wcs, 3.63 V, 125 C |
-| trim_largest_step | at most 4 % | 32 | 16 | 6 | 4.054 | ff_wcs, 3.63 V, -40 C |
+| code_error | at most 1.5 LSB | 2 | 2 | 0 | 0.474 | sf_bcs, 3.63 V, -40 C |
+| trim_full_scale | at most 2 % | 32 | 16 | 0 | 1.8173 | ff_wcs, 3.63 V, 125 C |
+| trim_reach | at least 15 % | 32 | 16 | 0 | 25.789 | ss_bcs, 3.63 V, 125 C |
+| comparator_delay_spread | at most 0.4 ns | 32 | 16 | 0 | 0.2299 | fs_wcs, 2.97 V, 125 C |
+| cells_converted | at least 16  | 2 | 2 | 0 | 16 | ss_bcs, 3.63 V, -40 C |
+| ramp_stability | at least 60 deg | 32 | 16 | 0 | 72.6423 | sf_bcs, 2.97 V, 125 C |
+| reference_startup | at most 200 ns | 32 | 16 | 0 | 139.187 | ss_bcs, 2.97 V, 125 C |
+| trim_largest_step | at most 4 % | 32 | 16 | 0 | 3.882 | ff_wcs, 2.97 V, -40 C |
 | cells_converted_trim_low | at least 16  | 2 | 2 | 2 | none printed |  |
 | held_step_residual | at most 0.1 LSB | 32 | 16 | 0 | 0.0235904 | ss_bcs, 2.97 V, -40 C |
-| trim_spare_code | 1 to 14  | 32 | 16 | 2 | 0 | ff_bcs, 3.63 V, -40 C |
+| trim_spare_code | 1 to 14  | 32 | 16 | 13 | 15 | ss_wcs, 2.97 V, 125 C |
 
 Not judged here: code_error_mismatch (mismatch samples), trim_full_scale_hot_end (one temperature end), trim_full_scale_cold_end (one temperature end).
 

@@ -2,92 +2,92 @@
 
 # Trim sweep with device mismatch
 
-Each row below is one mismatch sample of the `trim` bench, run by `make trim-mismatch` at commit b297ce1-dirty, with 10 fixed seeds at every corner. A sample sweeps the sixteen codes on the stand-in load and takes the code nearest 1 V. Its sweep error is judged against row trim_full_scale (at most 2%) and its largest step against row trim_largest_step (at most 4%). The bench named the ramp_gen netlist of its figures as schematic, and each section gives it for its own samples. A sample that stopped or printed too little is listed as failed, with the line that stopped it.
+Each row below is one mismatch sample of the `trim` bench, run by `make trim-mismatch` at commit f4704b0, with 10 fixed seeds at every corner. A sample sweeps the sixteen codes on the stand-in load and takes the code nearest 1 V. Its sweep error is judged against row trim_full_scale (at most 2%) and its largest step against row trim_largest_step (at most 4%). The bench named the ramp_gen netlist of its figures as extracted and schematic, and each section gives it for its own samples. A sample that stopped or printed too little is listed as failed, with the line that stopped it.
 
 ## 1 tt
 
-The samples below ran at tt of signoff/corvid_ramp.toml, ramp_gen schematic, from `signoff sim signoff/corvid_ramp.toml trim --corner tt --samples 10 -j 2 --out /tmp/tool/trim_mismatch/tt`, which exited with 0.
+The samples below ran at tt of signoff/corvid_ramp.toml, ramp_gen extracted, from `signoff sim signoff/corvid_ramp.toml trim --corner tt --samples 10 -j 2 --out build/trim_mismatch/tt`, which exited with 0.
 
 | sample | seed | untrimmed error (%) | trim code | sweep error (%) | largest step (%) | full scale within 2% | steps within 4% | stopped by |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 1 | 9.634 | 6 | 1.747 | 3.869 | met (1.747) | met (3.869) |  |
-| 2 | 2 | 5.738 | 6 | 1.784 | 3.913 | met (1.784) | met (3.913) |  |
-| 3 | 3 | 10.420 | 5 | 1.236 | 3.914 | met (1.236) | met (3.914) |  |
-| 4 | 4 | 11.364 | 5 | 0.353 | 3.905 | met (0.353) | met (3.905) |  |
-| 5 | 5 | 9.669 | 6 | 1.801 | 3.886 | met (1.801) | met (3.886) |  |
-| 6 | 6 | 11.146 | 5 | 0.822 | 3.889 | met (0.822) | met (3.889) |  |
-| 7 | 7 | 8.260 | 6 | 0.408 | 3.919 | met (0.408) | met (3.919) |  |
-| 8 | 8 | 12.681 | 5 | 0.900 | 3.857 | met (0.900) | met (3.857) |  |
-| 9 | 9 | 7.178 | 6 | 0.524 | 3.883 | met (0.524) | met (3.883) |  |
-| 10 | 10 | 8.289 | 6 | 0.450 | 3.917 | met (0.450) | met (3.917) |  |
+| 1 | 1 | -0.760 | 8 | 0.760 | 3.892 | met (0.760) | met (3.892) |  |
+| 2 | 2 | -1.196 | 8 | 1.196 | 3.949 | met (1.196) | met (3.949) |  |
+| 3 | 3 | -0.723 | 8 | 0.723 | 3.859 | met (0.723) | met (3.859) |  |
+| 4 | 4 | 0.098 | 8 | 0.098 | 3.923 | met (0.098) | met (3.923) |  |
+| 5 | 5 | -0.589 | 8 | 0.589 | 3.910 | met (0.589) | met (3.910) |  |
+| 6 | 6 | -0.070 | 8 | 0.070 | 3.902 | met (0.070) | met (3.902) |  |
+| 7 | 7 | 0.191 | 8 | 0.191 | 3.922 | met (0.191) | met (3.922) |  |
+| 8 | 8 | 0.579 | 8 | 0.579 | 3.875 | met (0.579) | met (3.875) |  |
+| 9 | 9 | -0.875 | 8 | 0.875 | 3.923 | met (0.875) | met (3.923) |  |
+| 10 | 10 | -0.991 | 8 | 0.991 | 3.891 | met (0.991) | met (3.891) |  |
 
 ## 2 ff_bcs_3.63_-40
 
-The samples below ran at ff_bcs of crossings/crossings.toml at avdd 3.63 V, dvdd 1.32 V and -40 C, ramp_gen schematic, from `signoff sim crossings/crossings.toml trim --corner ff_bcs --samples 10 -j 2 --at vdd=3.63 --at dvdd=1.32 --at temp=-40 --out /tmp/tool/trim_mismatch/ff_bcs_3.63_-40`, which exited with 1.
+The samples below ran at ff_bcs of crossings/crossings.toml at avdd 3.63 V, dvdd 1.32 V and -40 C, ramp_gen schematic, from `signoff sim crossings/crossings.toml trim --corner ff_bcs --samples 10 -j 2 --at vdd=3.63 --at dvdd=1.32 --at temp=-40 --out build/trim_mismatch/ff_bcs_3.63_-40`, which exited with 1.
 
 | sample | seed | untrimmed error (%) | trim code | sweep error (%) | largest step (%) | full scale within 2% | steps within 4% | stopped by |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 1 | 48.142 | 0 | 9.846 | 3.884 | missed (9.846) | met (3.884) |  |
-| 2 | 2 | 41.932 | 0 | 4.948 | 3.930 | missed (4.948) | met (3.930) |  |
-| 3 | 3 | 49.959 | 0 | 11.002 | 3.930 | missed (11.002) | met (3.930) |  |
-| 4 | 4 | 51.077 | 0 | 12.082 | 3.920 | missed (12.082) | met (3.920) |  |
-| 5 | 5 | 48.287 | 0 | 9.729 | 3.901 | missed (9.729) | met (3.901) |  |
-| 6 | 6 | 50.960 | 0 | 11.414 | 3.902 | missed (11.414) | met (3.902) |  |
-| 7 | 7 | 46.091 | 0 | 7.946 | 3.931 | missed (7.946) | met (3.931) |  |
-| 8 | 8 | 53.501 | 0 | 14.000 | 3.864 | missed (14.000) | met (3.864) |  |
-| 9 | 9 | 44.497 | 0 | 6.908 | 3.898 | missed (6.908) | met (3.898) |  |
-| 10 | 10 | 46.203 | 0 | 8.396 | 3.936 | missed (8.396) | met (3.936) |  |
+| 1 | 1 | 33.855 | 0 | 0.745 | 3.885 | met (0.745) | met (3.885) |  |
+| 2 | 2 | 30.983 | 1 | 0.638 | 3.933 | met (0.638) | met (3.933) |  |
+| 3 | 3 | 33.026 | 0 | 1.547 | 3.934 | met (1.547) | met (3.934) |  |
+| 4 | 4 | 34.636 | 0 | 0.113 | 3.923 | met (0.113) | met (3.923) |  |
+| 5 | 5 | 33.387 | 0 | 1.299 | 3.903 | met (1.299) | met (3.903) |  |
+| 6 | 6 | 33.621 | 0 | 1.405 | 3.908 | met (1.405) | met (3.908) |  |
+| 7 | 7 | 33.024 | 0 | 1.720 | 3.935 | met (1.720) | met (3.935) |  |
+| 8 | 8 | 34.142 | 0 | 0.370 | 3.868 | met (0.370) | met (3.868) |  |
+| 9 | 9 | 32.060 | 1 | 1.516 | 3.899 | met (1.516) | met (3.899) |  |
+| 10 | 10 | 32.392 | 0 | 1.840 | 3.940 | met (1.840) | met (3.940) |  |
 
 ## 3 ss_wcs_2.97_-40
 
-The samples below ran at ss_wcs of crossings/crossings.toml at avdd 2.97 V, dvdd 1.08 V and -40 C, ramp_gen schematic, from `signoff sim crossings/crossings.toml trim --corner ss_wcs --samples 10 -j 2 --at vdd=2.97 --at dvdd=1.08 --at temp=-40 --out /tmp/tool/trim_mismatch/ss_wcs_2.97_-40`, which exited with 0.
+The samples below ran at ss_wcs of crossings/crossings.toml at avdd 2.97 V, dvdd 1.08 V and -40 C, ramp_gen schematic, from `signoff sim crossings/crossings.toml trim --corner ss_wcs --samples 10 -j 2 --at vdd=2.97 --at dvdd=1.08 --at temp=-40 --out build/trim_mismatch/ss_wcs_2.97_-40`, which exited with 0.
 
 | sample | seed | untrimmed error (%) | trim code | sweep error (%) | largest step (%) | full scale within 2% | steps within 4% | stopped by |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 1 | -12.827 | 12 | 1.177 | 3.886 | met (1.177) | met (3.886) |  |
-| 2 | 2 | -16.677 | 13 | 0.413 | 3.937 | met (0.413) | met (3.937) |  |
-| 3 | 3 | -11.845 | 11 | 1.550 | 3.935 | met (1.550) | met (3.935) |  |
-| 4 | 4 | -11.124 | 11 | 0.686 | 3.924 | met (0.686) | met (3.924) |  |
-| 5 | 5 | -12.713 | 12 | 1.023 | 3.905 | met (1.023) | met (3.905) |  |
-| 6 | 6 | -11.205 | 11 | 0.811 | 3.909 | met (0.811) | met (3.909) |  |
-| 7 | 7 | -14.209 | 12 | 0.572 | 3.942 | met (0.572) | met (3.942) |  |
-| 8 | 8 | -9.673 | 11 | 0.998 | 3.872 | met (0.998) | met (3.872) |  |
-| 9 | 9 | -15.310 | 13 | 1.720 | 3.901 | met (1.720) | met (3.901) |  |
-| 10 | 10 | -14.035 | 12 | 0.223 | 3.944 | met (0.223) | met (3.944) |  |
+| 1 | 1 | -20.335 | 14 | 0.607 | 3.886 | met (0.607) | met (3.886) |  |
+| 2 | 2 | -22.150 | 15 | 0.814 | 3.938 | met (0.814) | met (3.938) |  |
+| 3 | 3 | -20.889 | 14 | 1.483 | 3.938 | met (1.483) | met (3.938) |  |
+| 4 | 4 | -19.860 | 14 | 0.127 | 3.926 | met (0.127) | met (3.926) |  |
+| 5 | 5 | -20.615 | 14 | 1.224 | 3.905 | met (1.224) | met (3.905) |  |
+| 6 | 6 | -20.524 | 14 | 0.935 | 3.912 | met (0.935) | met (3.912) |  |
+| 7 | 7 | -20.885 | 14 | 1.395 | 3.945 | met (1.395) | met (3.945) |  |
+| 8 | 8 | -20.214 | 14 | 0.272 | 3.876 | met (0.272) | met (3.876) |  |
+| 9 | 9 | -21.518 | 15 | 1.329 | 3.900 | met (1.329) | met (3.900) |  |
+| 10 | 10 | -21.245 | 14 | 1.768 | 3.947 | met (1.768) | met (3.947) |  |
 
 ## 4 ff_bcs_3.63_125
 
-The samples below ran at ff_bcs of crossings/crossings.toml at avdd 3.63 V, dvdd 1.32 V and 125 C, ramp_gen schematic, from `signoff sim crossings/crossings.toml trim --corner ff_bcs --samples 10 -j 2 --at vdd=3.63 --at dvdd=1.32 --at temp=125 --out /tmp/tool/trim_mismatch/ff_bcs_3.63_125`, which exited with 1.
+The samples below ran at ff_bcs of crossings/crossings.toml at avdd 3.63 V, dvdd 1.32 V and 125 C, ramp_gen schematic, from `signoff sim crossings/crossings.toml trim --corner ff_bcs --samples 10 -j 2 --at vdd=3.63 --at dvdd=1.32 --at temp=125 --out build/trim_mismatch/ff_bcs_3.63_125`, which exited with 0.
 
 | sample | seed | untrimmed error (%) | trim code | sweep error (%) | largest step (%) | full scale within 2% | steps within 4% | stopped by |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 1 | 42.935 | 0 | 6.144 | 3.847 | missed (6.144) | met (3.847) |  |
-| 2 | 2 | 39.073 | 0 | 3.067 | 3.876 | missed (3.067) | met (3.876) |  |
-| 3 | 3 | 43.567 | 0 | 6.472 | 3.886 | missed (6.472) | met (3.886) |  |
-| 4 | 4 | 44.679 | 0 | 7.510 | 3.879 | missed (7.510) | met (3.879) |  |
-| 5 | 5 | 42.833 | 0 | 5.921 | 3.860 | missed (5.921) | met (3.860) |  |
-| 6 | 6 | 44.335 | 0 | 6.822 | 3.857 | missed (6.822) | met (3.857) |  |
-| 7 | 7 | 41.638 | 0 | 4.892 | 3.885 | missed (4.892) | met (3.885) |  |
-| 8 | 8 | 45.871 | 0 | 8.491 | 3.827 | missed (8.491) | met (3.827) |  |
-| 9 | 9 | 40.581 | 0 | 4.235 | 3.861 | missed (4.235) | met (3.861) |  |
-| 10 | 10 | 41.397 | 0 | 5.019 | 3.877 | missed (5.019) | met (3.877) |  |
+| 1 | 1 | 30.635 | 1 | 0.769 | 3.845 | met (0.769) | met (3.845) |  |
+| 2 | 2 | 28.583 | 1 | 0.996 | 3.875 | met (0.996) | met (3.875) |  |
+| 3 | 3 | 29.881 | 1 | 0.081 | 3.886 | met (0.081) | met (3.886) |  |
+| 4 | 4 | 31.238 | 1 | 1.323 | 3.878 | met (1.323) | met (3.878) |  |
+| 5 | 5 | 30.202 | 1 | 0.298 | 3.858 | met (0.298) | met (3.858) |  |
+| 6 | 6 | 30.333 | 1 | 0.165 | 3.857 | met (0.165) | met (3.857) |  |
+| 7 | 7 | 30.046 | 1 | 0.042 | 3.883 | met (0.042) | met (3.883) |  |
+| 8 | 8 | 30.718 | 1 | 0.953 | 3.827 | met (0.953) | met (3.827) |  |
+| 9 | 9 | 29.306 | 1 | 0.398 | 3.857 | met (0.398) | met (3.857) |  |
+| 10 | 10 | 29.437 | 1 | 0.177 | 3.877 | met (0.177) | met (3.877) |  |
 
 ## 5 ss_wcs_2.97_125
 
-The samples below ran at ss_wcs of crossings/crossings.toml at avdd 2.97 V, dvdd 1.08 V and 125 C, ramp_gen schematic, from `signoff sim crossings/crossings.toml trim --corner ss_wcs --samples 10 -j 2 --at vdd=2.97 --at dvdd=1.08 --at temp=125 --out /tmp/tool/trim_mismatch/ss_wcs_2.97_125`, which exited with 0.
+The samples below ran at ss_wcs of crossings/crossings.toml at avdd 2.97 V, dvdd 1.08 V and 125 C, ramp_gen schematic, from `signoff sim crossings/crossings.toml trim --corner ss_wcs --samples 10 -j 2 --at vdd=2.97 --at dvdd=1.08 --at temp=125 --out build/trim_mismatch/ss_wcs_2.97_125`, which exited with 1.
 
 | sample | seed | untrimmed error (%) | trim code | sweep error (%) | largest step (%) | full scale within 2% | steps within 4% | stopped by |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 1 | -13.978 | 12 | 0.123 | 3.858 | met (0.123) | met (3.858) |  |
-| 2 | 2 | -16.408 | 13 | 0.771 | 3.894 | met (0.771) | met (3.894) |  |
-| 3 | 3 | -13.671 | 12 | 0.114 | 3.900 | met (0.114) | met (3.900) |  |
-| 4 | 4 | -12.943 | 12 | 0.967 | 3.892 | met (0.967) | met (3.892) |  |
-| 5 | 5 | -14.014 | 12 | 0.393 | 3.873 | met (0.393) | met (3.873) |  |
-| 6 | 6 | -13.172 | 12 | 0.671 | 3.881 | met (0.671) | met (3.881) |  |
-| 7 | 7 | -14.868 | 12 | 1.267 | 3.908 | met (1.267) | met (3.908) |  |
-| 8 | 8 | -12.232 | 11 | 1.858 | 3.854 | met (1.858) | met (3.854) |  |
-| 9 | 9 | -15.587 | 13 | 1.509 | 3.872 | met (1.509) | met (3.872) |  |
-| 10 | 10 | -14.936 | 12 | 1.247 | 3.895 | met (1.247) | met (3.895) |  |
+| 1 | 1 | -21.020 | 14 | 1.498 | 3.846 | met (1.498) | met (3.846) |  |
+| 2 | 2 | -22.321 | 15 | 0.515 | 3.880 | met (0.515) | met (3.880) |  |
+| 3 | 3 | -21.532 | 15 | 1.319 | 3.889 | met (1.319) | met (3.889) |  |
+| 4 | 4 | -20.643 | 14 | 1.126 | 3.880 | met (1.126) | met (3.880) |  |
+| 5 | 5 | -21.271 | 15 | 1.632 | 3.861 | met (1.632) | met (3.861) |  |
+| 6 | 6 | -21.233 | 15 | 1.785 | 3.862 | met (1.785) | met (3.862) |  |
+| 7 | 7 | -21.416 | 15 | 1.582 | 3.892 | met (1.582) | met (3.892) |  |
+| 8 | 8 | -20.999 | 14 | 1.352 | 3.838 | met (1.352) | met (3.838) |  |
+| 9 | 9 | -21.884 | 15 | 0.864 | 3.859 | met (0.864) | met (3.859) |  |
+| 10 | 10 | -21.760 | 15 | 1.132 | 3.884 | met (1.132) | met (3.884) |  |
 
 ## 6 Untrimmed full-scale spread
 
@@ -95,8 +95,8 @@ The sample sigma of the code-8 full scale (fs_code8) of each corner is given bel
 
 | corner | ramp_gen | samples | sigma of fs_code8 (%) |
 |---|---|---|---|
-| tt | schematic | 10 | 1.92 |
-| ff_bcs_3.63_-40 | schematic | 10 | 2.34 |
-| ss_wcs_2.97_-40 | schematic | 10 | 2.44 |
-| ff_bcs_3.63_125 | schematic | 10 | 1.44 |
-| ss_wcs_2.97_125 | schematic | 10 | 1.49 |
+| tt | extracted | 10 | 0.59 |
+| ff_bcs_3.63_-40 | schematic | 10 | 0.81 |
+| ss_wcs_2.97_-40 | schematic | 10 | 0.85 |
+| ff_bcs_3.63_125 | schematic | 10 | 0.60 |
+| ss_wcs_2.97_125 | schematic | 10 | 0.62 |
