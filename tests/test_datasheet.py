@@ -115,7 +115,7 @@ def test_crafted_run_is_rendered(inputs):
     assert rows["Largest trim step"].endswith("| met | extracted |")
     assert rows["Full-scale error at the chosen trim code"].endswith("| met | extracted |")
     assert rows["Code noise, estimate from .noise"].endswith("| met (stretch) | extracted |")
-    assert "0.45 (tt, 125 C)" in rows["Full-scale error at 125 C with the corner's code"]
+    assert "0.45 (tt, 125 C)" in rows["Full-scale error at 125 C with the code chosen at 125 C"]
     assert rows["Cells converted with the trim one code low"].endswith("| missed | extracted |")
 
     # figures read from their sources
@@ -129,6 +129,65 @@ def test_crafted_run_is_rendered(inputs):
     assert "15 of 16 at every corner (runs of abc1234, extracted ramp): the top cell never " \
         "fires." in text
     assert "A second sentence" not in text
+
+    # conditions of use
+    assert "| `en` | input | dvdd | rising edge | wakes the channel and starts one conversion, " \
+        "with avdd and dvdd already up |" in text
+    assert "The code is chosen at the temperature of use. A code chosen at one end of the " \
+        "temperature range and held at the other fails the 2% at the slow and fast corners." \
+        in text
+    assert "The wake-up time holds with avdd and dvdd already up when en rises. With avdd " \
+        "switched on together with en, the wake-up was seen to fail 200 ns at slow_cold. The " \
+        "times at each corner are below (extracted, signoff run of commit abc1234)." in text
+    assert "| trim[3:0] | 0 to 15 | 8 | 4 bits, static, chosen per corner at the temperature " \
+        "of use |" in text
+
+
+# ------------------------------------------------------------------ a corner without trim figures
+def stop_trim_at_slow_cold(inputs, held=True):
+    """The trim bench at slow_cold stopped before printing, as signoff then reports it."""
+    log = os.path.join(inputs.run, "spec", "trim", "slow_cold", "command.log")
+    open(log, "w").write("ramp_gen netlist of every figure: extracted\n")
+    table = os.path.join(inputs.run, "spec", "table.md")
+    lines = open(table).read().splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        if line.startswith(("| full-scale error at the chosen code |", "| largest trim step |")):
+            lines[index] = "| ".join(line.split("| ")[:3]) + "|  |  |  |  |  | not measured |\n"
+    open(table, "w").writelines(lines)
+    values = os.path.join(inputs.run, "spec", "values.csv")
+    lines = open(values).read().splitlines(keepends=True)
+    open(values, "w").writelines(line for line in lines
+                                 if not line.startswith(("trim_full_scale,", "trim_largest_step,")))
+    if held:
+        with open(inputs.pending, "a") as handle:
+            handle.write("corvid_ramp:spec:trim_full_scale   not measured at slow_cold in the run "
+                         "of abc1234: the real-load deck stopped. The cause is not found\n")
+
+
+def test_trim_corner_not_measured_is_said(inputs):
+    stop_trim_at_slow_cold(inputs)
+    datasheet.publish(inputs)
+    text = open(os.path.join(inputs.out, "datasheet.md")).read()
+    assert "| slow_cold | not run | not run | not run | not run | not run | not run |" in text
+    assert "The trim bench printed no figures at slow_cold in this run. The pending list of the " \
+        "sign-off gives the reason: Not measured at slow_cold in the run of abc1234: the " \
+        "real-load deck stopped." in text
+    assert "| code | tt (V) | fast_hot (V) |" in text
+    rows = {line.split(" | ")[0].lstrip("| "): line for line in text.splitlines()
+            if line.startswith("| ")}
+    assert rows["Largest trim step"].endswith("| not run | not run | not run | % | not measured "
+                                              "| extracted |")
+
+
+def test_trim_corner_without_figures_and_pending_row_fails(inputs):
+    stop_trim_at_slow_cold(inputs, held=False)
+    refused(inputs)
+
+
+def test_trim_corner_without_figures_of_a_measured_row_fails(inputs):
+    log = os.path.join(inputs.run, "spec", "trim", "slow_cold", "command.log")
+    open(log, "w").write("ramp_gen netlist of every figure: extracted\n")
+    refused(inputs)
 
 
 def test_every_figure_is_a_small_png(inputs):

@@ -112,9 +112,10 @@ ROW_TITLES = {
     "ramp_deviation_stretch": "Ramp deviation",
     "code_noise_stretch": "Code noise, estimate from .noise",
     "gray_skew": "Gray bus spread at one capture register, slow and fast",
-    "trim_full_scale_hot_end": "Full-scale error at 125 C with the corner's code",
-    "trim_full_scale_cold_end": "Full-scale error at -40 C with the corner's code",
+    "trim_full_scale_hot_end": "Full-scale error at 125 C with the code chosen at 125 C",
+    "trim_full_scale_cold_end": "Full-scale error at -40 C with the code chosen at -40 C",
     "trim_largest_step": "Largest trim step",
+    "dac_settled_at_count": "Trim DAC gate settled at code 0 before the count opens, margin",
     "cells_converted_trim_low": "Cells converted with the trim one code low",
     "held_step_residual": "Held step residual from a line",
 }
@@ -456,7 +457,7 @@ The analog blocks run on avdd with sg13_hv devices and the logic on dvdd with th
 ```
 {diagram.group(1)}```
 
-The reference is a self-biased beta multiplier with a start-up circuit. The ramp generator is a two-stage folded-cascode Miller OTA that integrates a trimmed current onto a 2 pF cap_cmim capacitor, with a reset switch across it. Its {ladder.BITS}-bit trim DAC is geometric, with the nominal full scale at code {ladder.MIDDLE_CODE}. Each storage cell is a transmission gate on cap_cmim, and each comparator is a PMOS-input two-stage stage with a shifter to dvdd. The ramp core (ramp_gen) is drawn, and its extraction is simulated in every channel bench.
+The reference is a self-biased beta multiplier with a start-up circuit. Its pair of 3 and 16 unit segments runs at three to one in current, which gives a current density ratio of 16 with both devices large enough to match. The ramp generator is a two-stage folded-cascode Miller OTA that integrates a trimmed current onto a 2 pF cap_cmim capacitor, with a reset switch across it. Its {ladder.BITS}-bit trim DAC is one NMOS mirror from the reference current with {ladder.CODES - 1} thermometer segments on its diode. Each code takes one segment out of the diode, so the slope rises by the same ratio at every step, and the nominal full scale is at code {ladder.MIDDLE_CODE}. Each storage cell is a transmission gate on cap_cmim, and each comparator is a PMOS-input two-stage stage with a shifter to dvdd. The ramp core (ramp_gen) is drawn, and its extraction is simulated in every channel bench.
 """
 
 
@@ -469,11 +470,12 @@ PINS = [
     ("control", "rst_n", "", ["rst_n"], "input", "dvdd", "low",
      "asynchronous reset, released synchronously"),
     ("control", "en", "", ["en"], "input", "dvdd", "rising edge",
-     "wakes the channel and starts one conversion"),
+     "wakes the channel and starts one conversion, with avdd and dvdd already up"),
     ("control", "sample", "", ["sample"], "input", "dvdd", "high",
      "cells track while high and hold while low, and it must fall before en rises"),
     ("control", "trim[3:0]", "trim0 to trim3", [f"trim{bit}" for bit in range(ladder.BITS)],
-     "input", "dvdd", "high", "static slope trim code, set per corner"),
+     "input", "dvdd", "high",
+     "static slope trim code, chosen per corner at the temperature of use"),
     ("analog input", "vramp0", "", ["vramp0"], "input", "avdd", "analog",
      "ramp start voltage, set per corner by calibration"),
     ("analog input", "vin[15:0]", "vin0 to vin15", [f"vin{cell}" for cell in range(codes.CELLS)],
@@ -541,7 +543,7 @@ def operating_conditions(inputs, corners):
          f"{vramp0[TYPICAL]:.4f} V", "set per corner by calibration, here as centred by the "
          "`conversion` bench (extracted)"],
         ["trim[3:0]", f"0 to {ladder.CODES - 1}", f"{ladder.MIDDLE_CODE}",
-         f"{ladder.BITS} bits, static, set per corner"],
+         f"{ladder.BITS} bits, static, chosen per corner at the temperature of use"],
     ]
     return ("## 3 Operating conditions\n\nThe channel is specified over the conditions below. "
             "The sign-off corners hold the extremes together: slow_cold is ss with wcs passives "
@@ -617,6 +619,33 @@ TRIM_NAMES = [f"fs_code{code}" for code in range(ladder.CODES)] + [
     "untrimmed_error_pct"]
 
 
+def trim_figures(inputs, rows, corners):
+    """The trim bench's figures at each corner, None where the run measured no trim row.
+
+    A corner may lack its figures only where the bench printed none of them,
+    the row trim_full_scale was not measured and the pending list holds it.
+    """
+    pending = [reason for key, reason in read_pending(inputs.pending)
+               if key.endswith(":spec:trim_full_scale")]
+    found = {}
+    for name in corners:
+        path = os.path.join(inputs.run, "spec", "trim", name, "command.log")
+        printed = figures_of(path) if os.path.isfile(path) else {}
+        if all(figure in printed for figure in TRIM_NAMES):
+            found[name] = printed
+        elif any(figure in printed for figure in TRIM_NAMES):
+            figures_of(path, TRIM_NAMES)
+        elif rows["trim_full_scale"].status != "not measured" or not pending:
+            raise DatasheetError(f"{path}: no trim figures, while trim_full_scale is "
+                                 f"{rows['trim_full_scale'].status} and "
+                                 f"{'held' if pending else 'not held'} in {inputs.pending}")
+        else:
+            found[name] = None
+    if not any(found.values()):
+        raise DatasheetError(f"{inputs.run}: the trim bench printed no figures at any corner")
+    return found
+
+
 def crossings_spread(path):
     """Least and greatest untrimmed error of the crossings, their count and commit."""
     text = read_text(path)
@@ -663,13 +692,22 @@ def mismatch_spread(path):
 
 
 def trim_section(inputs, found):
-    corners = list(found)
+    corners = [name for name, figures in found.items() if figures]
     ladder_rows = [[code] + [f"{found[name][f'fs_code{code}']:.4f}" for name in corners]
                    for code in range(ladder.CODES)]
     chosen = [[name, int(figures["trim_code"]), f"{figures['full_scale_v']:.4f}",
                f"{figures['fs_error_pct']:.2f}", f"{figures['untrimmed_error_pct']:+.2f}",
                f"{figures['largest_step_pct']:.2f}", f"{figures['reach_pct']:.1f}"]
-              for name, figures in found.items()]
+              if figures else [name] + ["not run"] * 6 for name, figures in found.items()]
+    missing = [name for name, figures in found.items() if not figures]
+    unmeasured = ""
+    if missing:
+        reason = [reason for key, reason in read_pending(inputs.pending)
+                  if key.endswith(":spec:trim_full_scale")][0]
+        sentence = first_sentence(reason)
+        unmeasured = (f" The trim bench printed no figures at {', '.join(missing)} in this run. "
+                      f"The pending list of the sign-off gives the reason: "
+                      f"{sentence[0].upper() + sentence[1:]}")
     low, high, count, commit = crossings_spread(inputs.crossings_record)
     least, most, misses, samples, sampled = mismatch_spread(inputs.trim_mismatch_record)
     return (f"## 6 Slope trim\n\nThe full scale of the ramp over {channel.COUNTS} counts at every "
@@ -680,9 +718,12 @@ def trim_section(inputs, found):
             + "\n\nThe code chosen at each corner and its full-scale error are below. The error is "
             "taken with the extracted ramp_gen on its real load of sixteen comparators and held "
             f"cells (extracted). The untrimmed error at code {ladder.MIDDLE_CODE}, the largest "
-            "step and the reach are from the stand-in sweep (extracted).\n\n"
+            f"step and the reach are from the stand-in sweep (extracted).{unmeasured}\n\n"
             + table(["corner", "code", "full scale (V)", "error (%)", "untrimmed error (%)",
                      "largest step (%)", "reach (%)"], chosen)
+            + "\n\nThe code is chosen at the temperature of use. A code chosen at one end of the "
+            "temperature range and held at the other fails the "
+            f"{100 * ONE_VOLT_WINDOW:g}% at the slow and fast corners."
             + f"\n\nOver the {count} crossings of process, passives, supply and temperature the "
             f"untrimmed full scale lies from {low[0]:+.2f}% ({low[1]}) to {high[0]:+.2f}% "
             f"({high[1]}) of 1 V (`make crossings`, schematic, circuits of commit {commit}), "
@@ -737,8 +778,11 @@ def power_section(inputs, rows, corners):
             f"powered-down avdd current is {currents} against a limit of {current.limit} "
             f"{current.unit} (extracted, {run_name(inputs.commit)}). Wake-up is counted from en "
             "rising to the later of two events, the ramp within 1 mV of its settled reset level "
-            "and vbp_cmp within 5 mV of its final value, which biases every comparator. The times "
-            f"at each corner are below (extracted, {run_name(inputs.commit)}).\n\n"
+            "and vbp_cmp within 5 mV of its final value, which biases every comparator. The "
+            "wake-up time holds with avdd and dvdd already up when en rises. With avdd switched "
+            f"on together with en, the wake-up was seen to fail {wake.maximum:g} {wake.unit} at "
+            "slow_cold. The times at each corner are below "
+            f"(extracted, {run_name(inputs.commit)}).\n\n"
             + table(["corner", "ramp settled (ns)", "comparators biased (ns)", "wake-up (ns)"],
                     lines)
             + "\n\nThe figure shows the wake-up run at tt, whose reset phase is held long enough "
@@ -948,6 +992,8 @@ def trim_figure(inputs, found, path):
     axes.axhspan(1 - ONE_VOLT_WINDOW, 1 + ONE_VOLT_WINDOW, color="0.88",
                  label=f"1 V \u00b1 {100 * ONE_VOLT_WINDOW:g}%")
     for name, figures in found.items():
+        if not figures:
+            continue
         line, = axes.plot(axis, [figures[f"fs_code{code}"] for code in axis], "o-", markersize=3,
                           linewidth=1.0, label=f"{name}, sweep")
         axes.plot([figures["trim_code"]], [figures["full_scale_v"]], "*", markersize=10,
@@ -958,7 +1004,7 @@ def trim_figure(inputs, found, path):
     axes.set_xticks(axis)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, ncol=2, loc="best")
-    finish(plt, figure, f"{run_name(inputs.commit)}, trim bench, sweep schematic, stars extracted",
+    finish(plt, figure, f"{run_name(inputs.commit)}, trim bench, extracted",
            path)
 
 
@@ -973,7 +1019,7 @@ def render(inputs, folder):
         if row.figure:
             source_of(row.figure)
     order = [TYPICAL] + [name for name in corners if name != TYPICAL]
-    found = {name: bench_log(inputs.run, "trim", name, TRIM_NAMES) for name in order}
+    found = trim_figures(inputs, rows, order)
 
     parts = [
         f"<!-- Generated by make datasheet ({GENERATOR}); do not edit. -->\n\n"
