@@ -650,6 +650,14 @@ the runs named in the Covered by column.
        0.064 and 0.023 mV from 0.40 V at tt, slow_cold and fast_hot
        (``make layout``, extracted).
      - ``ramp_alone``; ``doc/notes/ramp-release-step.md``.
+   * - W14
+     - Datasheet and README described the circuit before f4704b0 (1.88
+       against 2.18 mW), labelled trim end rows as holding the code, and
+       omitted supplies before en.
+     - medium
+     - Regenerated from the clean-clone run of 831e896; rows relabelled;
+       conditions stated.
+     - ``make datasheet``.
 
 7.1 Records run again
 ---------------------

@@ -147,7 +147,9 @@ def test_crafted_run_is_rendered(inputs):
 def stop_trim_at_slow_cold(inputs, held=True):
     """The trim bench at slow_cold stopped before printing, as signoff then reports it."""
     log = os.path.join(inputs.run, "spec", "trim", "slow_cold", "command.log")
-    open(log, "w").write("ramp_gen netlist of every figure: extracted\n")
+    open(log, "w").write("ramp_gen netlist of every figure: extracted\n"
+                         "    seconds = _ngspice(folder)\n"
+                         "SimulationError: load_code14/run.sp: source stepping failed\n")
     table = os.path.join(inputs.run, "spec", "table.md")
     lines = open(table).read().splitlines(keepends=True)
     for index, line in enumerate(lines):

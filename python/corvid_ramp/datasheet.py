@@ -630,11 +630,17 @@ def trim_figures(inputs, rows, corners):
     found = {}
     for name in corners:
         path = os.path.join(inputs.run, "spec", "trim", name, "command.log")
-        printed = figures_of(path) if os.path.isfile(path) else {}
+        # a stopped bench's traceback holds lines of the form "name = value" too
+        try:
+            printed = channel.parse_figures(read_text(path), path, only=True,
+                                            optional=TRIM_NAMES) if os.path.isfile(path) else {}
+        except channel.SimulationError as error:
+            raise DatasheetError(str(error)) from None
         if all(figure in printed for figure in TRIM_NAMES):
             found[name] = printed
-        elif any(figure in printed for figure in TRIM_NAMES):
-            figures_of(path, TRIM_NAMES)
+        elif printed:
+            missing = [figure for figure in TRIM_NAMES if figure not in printed]
+            raise DatasheetError(f"{path}: no {', '.join(missing)}")
         elif rows["trim_full_scale"].status != "not measured" or not pending:
             raise DatasheetError(f"{path}: no trim figures, while trim_full_scale is "
                                  f"{rows['trim_full_scale'].status} and "

@@ -2,7 +2,7 @@
 
 # corvid-ramp datasheet
 
-This datasheet is made from the signoff run of commit 62da496, whose verdict was OPEN, and from the records that each section names.
+This datasheet is made from the signoff run of commit 831e896, whose verdict was OPEN, and from the records that each section names.
 
 ## 1 Description
 
@@ -26,7 +26,7 @@ The analog blocks run on avdd with sg13_hv devices and the logic on dvdd with th
  sample ───► level_up ───► TG gates        trim[3:0] ───► level_up x4 ───► ramp_gen
 ```
 
-The reference is a self-biased beta multiplier with a start-up circuit. The ramp generator is a two-stage folded-cascode Miller OTA that integrates a trimmed current onto a 2 pF cap_cmim capacitor, with a reset switch across it. Its 4-bit trim DAC is geometric, with the nominal full scale at code 8. Each storage cell is a transmission gate on cap_cmim, and each comparator is a PMOS-input two-stage stage with a shifter to dvdd. The ramp core (ramp_gen) is drawn, and its extraction is simulated in every channel bench.
+The reference is a self-biased beta multiplier with a start-up circuit. Its pair of 3 and 16 unit segments runs at three to one in current, which gives a current density ratio of 16 with both devices large enough to match. The ramp generator is a two-stage folded-cascode Miller OTA that integrates a trimmed current onto a 2 pF cap_cmim capacitor, with a reset switch across it. Its 4-bit trim DAC is one NMOS mirror from the reference current with 15 thermometer segments on its diode. Each code takes one segment out of the diode, so the slope rises by the same ratio at every step, and the nominal full scale is at code 8. Each storage cell is a transmission gate on cap_cmim, and each comparator is a PMOS-input two-stage stage with a shifter to dvdd. The ramp core (ramp_gen) is drawn, and its extraction is simulated in every channel bench.
 
 ## 2 Pins
 
@@ -39,9 +39,9 @@ The pins of the top cell corvid_ramp are listed below by function, with the netl
 | supply | `vss` | supply | both | 0 V | common ground of both supplies |
 | control | `clk` | input | dvdd | rising edge | counter and sequencer clock |
 | control | `rst_n` | input | dvdd | low | asynchronous reset, released synchronously |
-| control | `en` | input | dvdd | rising edge | wakes the channel and starts one conversion |
+| control | `en` | input | dvdd | rising edge | wakes the channel and starts one conversion, with avdd and dvdd already up |
 | control | `sample` | input | dvdd | high | cells track while high and hold while low, and it must fall before en rises |
-| control | `trim[3:0]` (trim0 to trim3) | input | dvdd | high | static slope trim code, set per corner |
+| control | `trim[3:0]` (trim0 to trim3) | input | dvdd | high | static slope trim code, chosen per corner at the temperature of use |
 | analog input | `vramp0` | input | avdd | analog | ramp start voltage, set per corner by calibration |
 | analog input | `vin[15:0]` (vin0 to vin15) | input | avdd | analog | cell inputs, tracked while sample is high |
 | output | `code[15:0][7:0]` (c0b0 to c15b7) | output | dvdd | high | Gray code of each cell. 8'h00 is below range, and 8'h80 (Gray 255) is above range or not fired |
@@ -50,7 +50,7 @@ The pins of the top cell corvid_ramp are listed below by function, with the netl
 
 ## 3 Operating conditions
 
-The channel is specified over the conditions below. The sign-off corners hold the extremes together: slow_cold is ss with wcs passives at the low supplies and -40 C, and fast_hot is ff with bcs passives at the high supplies and 125 C. The vramp0 values are from the signoff run of commit 62da496.
+The channel is specified over the conditions below. The sign-off corners hold the extremes together: slow_cold is ss with wcs passives at the low supplies and -40 C, and fast_hot is ff with bcs passives at the high supplies and 125 C. The vramp0 values are from the signoff run of commit 831e896.
 
 | parameter | range | typical | note |
 |---|---|---|---|
@@ -59,30 +59,30 @@ The channel is specified over the conditions below. The sign-off corners hold th
 | temperature | -40 to 125 C | 27 C | device temperature |
 | vin | 0.5 to 1.5 V | 0.75 V | input range, typical as in the typical conversion |
 | clk | 800 MHz | 800 MHz | fixed |
-| vramp0 | 0.4481 (fast_hot) to 0.4519 V (slow_cold) | 0.4481 V | set per corner by calibration, here as centred by the `conversion` bench (extracted) |
-| trim[3:0] | 0 to 15 | 8 | 4 bits, static, set per corner |
+| vramp0 | 0.4442 (tt) to 0.4519 V (slow_cold) | 0.4442 V | set per corner by calibration, here as centred by the `conversion` bench (extracted) |
+| trim[3:0] | 0 to 15 | 8 | 4 bits, static, chosen per corner at the temperature of use |
 
 ## 4 Electrical characteristics
 
-The figures below are from the signoff run of commit 62da496 (`signoff run signoff/corvid_ramp.toml`). Typical is tt, and each min and max names the corner, condition or mismatch sample where it was found. The limits are the specification's, and a stretch row gates nothing. The source column says whether a figure comes from the model, the schematic or the extracted ramp core (ramp_gen's capacitance-only extraction, every other block on its schematic).
+The figures below are from the signoff run of commit 831e896 (`signoff run signoff/corvid_ramp.toml`). Typical is tt, and each min and max names the corner, condition or mismatch sample where it was found. The limits are the specification's, and a stretch row gates nothing. The source column says whether a figure comes from the model, the schematic or the extracted ramp core (ramp_gen's capacitance-only extraction, every other block on its schematic).
 
 | parameter | limit | min | typ | max | unit | status | source |
 |---|---|---|---|---|---|---|---|
-| Wake-up time, en to a settled ramp with every comparator biased | at most 200 | 119.1 (tt) | 119.1 | 164.8 (fast_hot) | ns | met | extracted |
-| Ramp deviation from its best-fit line, 0.5 to 1.5 V | at most 2 | 0.13 (fast_hot) | 0.273 | 0.712 (slow_cold) | mV | met | extracted |
-| Code error after offset calibration and channel fit | at most 1.5 | 0.444 (slow_cold) | 0.501 | 0.501 (tt) | LSB | met | extracted |
-| Code error with device mismatch | at most 1.5 | 0.549 (tt, sample 1) | 0.6507 (mean of 3 samples) | 0.721 (tt, sample 2) | LSB | met | extracted |
-| Comparator offset sigma before calibration | at most 5 | 3.114 (tt, sigma of 30 samples) | 3.114 (tt, sigma of 30 samples) | 3.114 (tt, sigma of 30 samples) | mV | met | schematic |
-| Active power on avdd over the count, at the worse of every cell at 0.75 V and every cell at 0.52 V | at most 2.8 | 1.881 (tt) | 1.881 | 1.881 (tt) | mW | met | extracted |
-| Powered-down avdd current | at most 1 | 0.04754 (fast_hot) | fast_hot only | 0.04754 (fast_hot) | uA | met | extracted |
-| Model against transistors, sixteen-level run | at most 1 | 0 (tt) | 0 | 0 (tt) | LSB | met | model |
-| Full-scale error at the chosen trim code | at most 2 | 0.1431 (fast_hot) | 0.5696 | 1.431 (slow_cold) | % | met | extracted |
-| Trim reach from code 8 | at least 15 | 26.61 (fast_hot) | 26.68 | 26.72 (slow_cold) | % | met | extracted |
-| Comparator delay spread over 0.5 to 1.5 V | at most 0.4 | 0.0207 (slow_cold) | 0.0405 | 0.0948 (fast_hot) | ns | met | schematic |
+| Wake-up time, en to a settled ramp with every comparator biased | at most 200 | 129.8 (tt) | 129.8 | 162.1 (fast_hot) | ns | met | extracted |
+| Ramp deviation from its best-fit line, 0.5 to 1.5 V | at most 2 | 0.124 (tt) | 0.124 | 0.659 (slow_cold) | mV | met | extracted |
+| Code error after offset calibration and channel fit | at most 1.5 | 0.46 (tt) | 0.46 | 0.476 (fast_hot) | LSB | met | extracted |
+| Code error with device mismatch | at most 1.5 | 0.588 (tt, sample 3) | 0.627 (mean of 3 samples) | 0.65 (tt, sample 2) | LSB | met | extracted |
+| Comparator offset sigma before calibration | at most 5 | 3.111 (tt, sigma of 30 samples) | 3.111 (tt, sigma of 30 samples) | 3.111 (tt, sigma of 30 samples) | mV | met | schematic |
+| Active power on avdd over the count, at the worse of every cell at 0.75 V and every cell at 0.52 V | at most 2.8 | 2.175 (tt) | 2.175 | 2.175 (tt) | mW | met | extracted |
+| Powered-down avdd current | at most 1 | 0.04985 (fast_hot) | fast_hot only | 0.04985 (fast_hot) | uA | met | extracted |
+| Model against transistors, sixteen-level run | at most 1 | 1 (tt) | 1 | 1 (tt) | LSB | met | model |
+| Full-scale error at the chosen trim code | at most 2 | not run | not run | not run | % | not measured | extracted |
+| Trim reach from code 8 | at least 15 | not run | not run | not run | % | not measured | extracted |
+| Comparator delay spread over 0.5 to 1.5 V | at most 0.4 | 0.0108 (tt) | 0.0108 | 0.0301 (fast_hot) | ns | met | schematic |
 | Typical conversion, every cell at 0.75 V, before calibration | at most 4 | 1 (tt) | 1 | 1 (tt) | LSB | met | extracted |
 | Cells converted in the sixteen-level run | at least 16 | 16 (tt) | 16 | 16 (tt) |  | met | extracted |
-| Ramp loop phase margin | at least 60 | 68.17 (fast_hot) | 75.1 | 81.2 (slow_cold) | deg | met | extracted |
-| Reference start-up time | at most 200 | 93.82 (slow_cold) | 103.9 | 116.4 (fast_hot) | ns | met | schematic |
+| Ramp loop phase margin | at least 60 | 68.16 (fast_hot) | 75.53 | 81.86 (slow_cold) | deg | met | extracted |
+| Reference start-up time | at most 200 | 51.84 (slow_cold) | 90.16 | 107.4 (fast_hot) | ns | met | schematic |
 | Failed checks of the logic bench | at most 0 | 0 (tt) | 0 | 0 (tt) |  | met | model |
 | Output bits unknown after reset | at most 0 | 0 (tt) | 0 | 0 (tt) |  | met | RTL |
 | Routing violations of the logic | at most 0 | 0 (tt) | 0 | 0 (tt) |  | met | routed |
@@ -90,11 +90,12 @@ The figures below are from the signoff run of commit 62da496 (`signoff run signo
 | Hold slack of the logic, slow corner | at least 0 | 0.1312 (tt) | 0.1312 | 0.1312 (tt) | ns | met | routed |
 | Setup slack of the logic, fast corner | at least 0 | 0.6363 (tt) | 0.6363 | 0.6363 (tt) | ns | met | routed |
 | Hold slack of the logic, fast corner | at least 0 | 0.0584 (tt) | 0.0584 | 0.0584 (tt) | ns | met | routed |
-| Ramp deviation | stretch, at most 1 | 0.13 (fast_hot) | 0.273 | 0.712 (slow_cold) | mV | met (stretch) | extracted |
-| Code noise, estimate from .noise | stretch, at most 0.5 | 0.2983 (slow_cold) | 0.3523 | 0.3727 (fast_hot) | LSB | met (stretch) | extracted |
-| Full-scale error at 125 C with the corner's code | at most 2 | 0.4595 (tt, 125 C) | 0.4595 (tt, 125 C) | 1.492 (slow_cold, 125 C) | % | met | extracted |
-| Full-scale error at -40 C with the corner's code | at most 2 | 0.4949 (tt, -40 C) | 0.4949 (tt, -40 C) | 1.932 (fast_hot, -40 C) | % | met | extracted |
-| Largest trim step | at most 4 | 3.966 (tt) | 3.966 | 3.977 (slow_cold) | % | met | extracted |
+| Ramp deviation | stretch, at most 1 | 0.124 (tt) | 0.124 | 0.659 (slow_cold) | mV | met (stretch) | extracted |
+| Code noise, estimate from .noise | stretch, at most 0.5 | 0.2748 (slow_cold) | 0.3229 | 0.3306 (fast_hot) | LSB | met (stretch) | extracted |
+| Full-scale error at 125 C with the code chosen at 125 C | at most 2 | 0.7375 (tt, 125 C) | 0.7375 (tt, 125 C) | 1.411 (slow_cold, 125 C) | % | met | extracted |
+| Full-scale error at -40 C with the code chosen at -40 C | at most 2 | 0.7213 (tt, -40 C) | 0.7213 (tt, -40 C) | 1.772 (fast_hot, -40 C) | % | met | extracted |
+| Largest trim step | at most 4 | not run | not run | not run | % | not measured | extracted |
+| Trim DAC gate settled at code 0 before the count opens, margin | at least 0 | 26.94 (fast_hot) | 77.32 | 77.32 (tt) | ns | met | extracted |
 | Cells converted with the trim one code low | at least 16 | 15 (tt) | 15 | 15 (tt) |  | missed | extracted |
 | Gray bus spread at one capture register, slow and fast | at most 0.15 | 0.0632 (tt) | 0.0632 | 0.0632 (tt) | ns | met | routed |
 | Held step residual from a line | at most 0.1 | 0.01389 (tt) | 0.01389 | 0.01786 (slow_cold) | LSB | met | schematic |
@@ -133,42 +134,44 @@ The sequencer steps through the phases below on clk, whose period is 1.25 ns, af
 | count | 256 | 320 | Gray counter 0 to 255, captures armed |
 | done | variable | until en falls | eoc high, captures disarmed, then analog powered down |
 
-One conversion takes 560 ns from the synchronised en to eoc. The figure shows the ramp of the sixteen-level run of the `conversion` bench at tt and the instant at which each cell's fired bit rose (signoff run of commit 62da496, extracted).
+One conversion takes 560 ns from the synchronised en to eoc. The figure shows the ramp of the sixteen-level run of the `conversion` bench at tt and the instant at which each cell's fired bit rose (signoff run of commit 831e896, extracted).
 
 ![one conversion at tt](conversion.png)
 
 ## 6 Slope trim
 
-The full scale of the ramp over 256 counts at every trim code is given below for each corner. It is from the stand-in sweep of the `trim` bench, with ramp_gen from its extraction and the comparators replaced by their input load (extracted, signoff run of commit 62da496).
+The full scale of the ramp over 256 counts at every trim code is given below for each corner. It is from the stand-in sweep of the `trim` bench, with ramp_gen from its extraction and the comparators replaced by their input load (extracted, signoff run of commit 831e896).
 
-| code | tt (V) | slow_cold (V) | fast_hot (V) |
-|---|---|---|---|
-| 0 | 0.7290 | 0.5722 | 0.9608 |
-| 1 | 0.7578 | 0.5950 | 0.9988 |
-| 2 | 0.7877 | 0.6184 | 1.0381 |
-| 3 | 0.8189 | 0.6430 | 1.0791 |
-| 4 | 0.8514 | 0.6686 | 1.1219 |
-| 5 | 0.8850 | 0.6951 | 1.1661 |
-| 6 | 0.9200 | 0.7226 | 1.2121 |
-| 7 | 0.9563 | 0.7512 | 1.2597 |
-| 8 | 0.9942 | 0.7809 | 1.3092 |
-| 9 | 1.0333 | 0.8117 | 1.3605 |
-| 10 | 1.0742 | 0.8439 | 1.4143 |
-| 11 | 1.1165 | 0.8772 | 1.4697 |
-| 12 | 1.1603 | 0.9119 | 1.5271 |
-| 13 | 1.2058 | 0.9478 | 1.5866 |
-| 14 | 1.2535 | 0.9853 | 1.6495 |
-| 15 | 1.3026 | 1.0241 | 1.7138 |
+| code | tt (V) | fast_hot (V) |
+|---|---|---|
+| 0 | 0.7376 | 0.9619 |
+| 1 | 0.7661 | 0.9989 |
+| 2 | 0.7955 | 1.0371 |
+| 3 | 0.8261 | 1.0769 |
+| 4 | 0.8578 | 1.1179 |
+| 5 | 0.8906 | 1.1605 |
+| 6 | 0.9245 | 1.2045 |
+| 7 | 0.9597 | 1.2502 |
+| 8 | 0.9960 | 1.2973 |
+| 9 | 1.0337 | 1.3461 |
+| 10 | 1.0726 | 1.3966 |
+| 11 | 1.1129 | 1.4489 |
+| 12 | 1.1546 | 1.5030 |
+| 13 | 1.1978 | 1.5589 |
+| 14 | 1.2422 | 1.6166 |
+| 15 | 1.2882 | 1.6761 |
 
-The code chosen at each corner and its full-scale error are below. The error is taken with the extracted ramp_gen on its real load of sixteen comparators and held cells (extracted). The untrimmed error at code 8, the largest step and the reach are from the stand-in sweep (extracted).
+The code chosen at each corner and its full-scale error are below. The error is taken with the extracted ramp_gen on its real load of sixteen comparators and held cells (extracted). The untrimmed error at code 8, the largest step and the reach are from the stand-in sweep (extracted). The trim bench printed no figures at slow_cold in this run. The pending list of the sign-off gives the reason: Not measured at slow_cold in the clean-clone runs of ebccbea and 831e896: the real-load deck benches/trim_load.sp at code 14 fell back to the transient operating point (source stepping failed), which the bench refuses.
 
 | corner | code | full scale (V) | error (%) | untrimmed error (%) | largest step (%) | reach (%) |
 |---|---|---|---|---|---|---|
-| tt | 8 | 0.9943 | 0.57 | -0.58 | 3.97 | 26.7 |
-| slow_cold | 14 | 0.9857 | 1.43 | -21.91 | 3.98 | 26.7 |
-| fast_hot | 1 | 0.9986 | 0.14 | +30.92 | 3.97 | 26.6 |
+| tt | 8 | 0.9960 | 0.40 | -0.40 | 3.86 | 26.0 |
+| slow_cold | not run | not run | not run | not run | not run | not run |
+| fast_hot | 1 | 0.9986 | 0.14 | +29.73 | 3.84 | 25.9 |
 
-Over the 32 crossings of process, passives, supply and temperature the untrimmed full scale lies from -21.71% (ss, wcs, 2.97 V, -40 C) to +34.25% (ff, bcs, 3.63 V, -40 C) of 1 V (`make crossings`, schematic, circuits of commit 4a55433), against the 15% that the specification expects before trim. The excess comes from the kit's passive corners of cap_cmim and rsil, with the reference's drift over temperature added to them. The figure shows the full scale at every code with the 2% window around 1 V.
+The code is chosen at the temperature of use. A code chosen at one end of the temperature range and held at the other fails the 2% at the slow and fast corners.
+
+Over the 32 crossings of process, passives, supply and temperature the untrimmed full scale lies from -21.40% (fs, wcs, 2.97 V, 125 C) to +33.62% (ss, bcs, 3.63 V, -40 C) of 1 V (`make crossings`, schematic, circuits of commit f4704b0), against the 15% that the specification expects before trim. With device mismatch, 50 samples of the stand-in sweep at tt and at the four extreme crossings put it from -22.32% to +34.64%, and 0 of them missed the 2% window at their chosen code (`make trim-mismatch`, commit f4704b0). The excess comes from the kit's passive corners of cap_cmim and rsil, which alone move a current on rsil against a capacitor on cap_cmim by a ratio of 1.62, with the reference's drift over temperature and the devices' mismatch added to them. The figure shows the full scale at every code with the 2% window around 1 V.
 
 ![trim ladder](trim_ladder.png)
 
@@ -186,13 +189,13 @@ Calibration is offline and per corner. The steps below are run at the corner of 
 
 ## 8 Power-down and wake-up
 
-With en low every analog branch is cut. The powered-down avdd current is 0.0475 uA at fast_hot against a limit of at most 1 uA (extracted, signoff run of commit 62da496). Wake-up is counted from en rising to the later of two events, the ramp within 1 mV of its settled reset level and vbp_cmp within 5 mV of its final value, which biases every comparator. The times at each corner are below (extracted, signoff run of commit 62da496).
+With en low every analog branch is cut. The powered-down avdd current is 0.0498 uA at fast_hot against a limit of at most 1 uA (extracted, signoff run of commit 831e896). Wake-up is counted from en rising to the later of two events, the ramp within 1 mV of its settled reset level and vbp_cmp within 5 mV of its final value, which biases every comparator. The wake-up time holds with avdd and dvdd already up when en rises. With avdd switched on together with en, the wake-up was seen to fail 200 ns at slow_cold. The times at each corner are below (extracted, signoff run of commit 831e896).
 
 | corner | ramp settled (ns) | comparators biased (ns) | wake-up (ns) |
 |---|---|---|---|
-| tt | 119.1 | 111.1 | 119.1 |
-| slow_cold | 156.5 | 111.0 | 156.5 |
-| fast_hot | 131.8 | 164.8 | 164.8 |
+| tt | 125.3 | 129.8 | 129.8 |
+| slow_cold | 153.6 | 141.1 | 153.6 |
+| fast_hot | 150.1 | 162.1 | 162.1 |
 
 The figure shows the wake-up run at tt, whose reset phase is held long enough for both to settle.
 
@@ -200,7 +203,7 @@ The figure shows the wake-up run at tt, whose reset phase is held long enough fo
 
 ## 9 Layout of the ramp core
 
-ramp_gen is drawn by layout/ramp.py with the kit's PCells. Its bounding box is 99.3 um by 270.6 um, 26871 um2 (build/layout/ramp_gen.gds of that run). The checks of `signoff run signoff/ramp_gen.toml` on commit 62da496 (verdict PASS) are below, with the ramp's deviation from its best-fit line when the extracted core is simulated alone at each corner's trim code (extracted).
+ramp_gen is drawn by layout/ramp.py with the kit's PCells. Its bounding box is 92.6 um by 273.6 um, 25321 um2 (build/layout/ramp_gen.gds of that run). The checks of `signoff run signoff/ramp_gen.toml` on commit 831e896 (verdict PASS) are below, with the ramp's deviation from its best-fit line when the extracted core is simulated alone at each corner's trim code (extracted).
 
 | check or figure | result |
 |---|---|
@@ -208,11 +211,11 @@ ramp_gen is drawn by layout/ramp.py with the kit's PCells. Its bounding box is 9
 | netgen LVS against the schematic | passed |
 | Magic extraction, capacitance only | passed |
 | planted fault, Cint plates swapped | caught |
-| ramp deviation alone at tt (mV) | 0.800 |
-| ramp deviation alone at slow_cold (mV) | 0.204 |
-| ramp deviation alone at fast_hot (mV) | 1.599 |
+| ramp deviation alone at tt (mV) | 0.292 |
+| ramp deviation alone at slow_cold (mV) | 0.605 |
+| ramp deviation alone at fast_hot (mV) | 0.066 |
 
-The drawn core is shown below (generated by make layout-figure (layout/figure.py) from build/layout/ramp_gen.gds, commit d4ae422).
+The drawn core is shown below (generated by make layout-figure (layout/figure.py) from build/layout/ramp_gen.gds, commit 831e896).
 
 ![ramp_gen layout](ramp_gen_layout.png)
 
@@ -222,9 +225,12 @@ The items below are not met or not built yet, each with the first sentence of it
 
 | item | reason |
 |---|---|
-| row `cells_converted_trim_low` | 15 of 16 at every locked corner (clean-clone runs of b66aee7 and a431ad7, extracted ramp): the 1.48 V cell never fires. |
-| `trim_step_crossings` | The simulated largest step exceeds 4% at six of the 16 crossing sims: 4.054% at ff, wcs, 3.63 V, -40 C, 4.035% at sf, wcs, 3.63 V, -40 C, 4.022% at ff, wcs, 2.97 V, -40 C, 4.011% at fs, wcs, 3.63 V, -40 C, 4.003% at sf, wcs, 2.97 V, -40 C and 4.001% at ss, bcs, 2.97 V, 125 C, the step of bit 3 (code 7 to 8) in the first five and the step from code 13 to 14 in the last (make crossings at commit 4a55433, doc/records/crossings.md, schematic), against 3.97 to 3.99% at the locked corners; with mismatch the largest step is 4.06 to 4.69% in all five samples at tt. |
-| `trim_spare_code_crossings` | At ff, bcs and at fs, bcs, 3.63 V, -40 C the trim bench takes code 0 (1.64% and 1.88% from 1 V, within trim_full_scale), so no spare code is left at the fast end there (make crossings at commit 4a55433, doc/records/crossings.md, with the trim decks at vramp0 = 0.45 V); the untrimmed spread over the crossings (ratio 1.714) leaves 0.4% of the ladder's window (1.721) unused. |
-| `trim_reach_mismatch` | Mismatch moves the untrimmed ramp with a sigma of 3.5% at tt (five samples of signoff sim trim --samples 5; the reference alone 1.9%). |
+| row `trim_full_scale` | Not measured at slow_cold in the clean-clone runs of ebccbea and 831e896: the real-load deck benches/trim_load.sp at code 14 fell back to the transient operating point (source stepping failed), which the bench refuses. |
+| row `trim_reach` | Not measured at slow_cold in the clean-clone runs of ebccbea and 831e896, for the same stopped trim bench as trim_full_scale. |
+| row `trim_largest_step` | Not measured at slow_cold in the clean-clone runs of ebccbea and 831e896, for the same stopped trim bench as trim_full_scale. |
+| `trim_segment_weight` | Not judged in the clean-clone runs of ebccbea and 831e896, because trim_largest_step gave no value at slow_cold without the fault. |
+| `startup_disabled` | The patch tests/faults/startup_disabled.patch no longer applies to the redesigned spice/bias_ref.spice (clean-clone runs of ebccbea and 831e896); the patch has to be made again against the new start-up circuit. |
+| row `cells_converted_trim_low` | 15 of 16 at tt, slow_cold and fast_hot (the nominal runs of make mismatch at commit f4704b0, extracted ramp; the mismatch seeds do not run it), as on the earlier designs at every locked corner (clean-clone runs of b66aee7, a431ad7 and 62da496), and not measured at the crossings where code 0 is chosen and no code lies below it: the 1.48 V cell never fires. |
+| `trim_spare_code_crossings` | The trim bench takes code 0 at the eight bcs crossings at -40 C (1.11 to 1.60% from 1 V) and code 15 at five wcs crossings at 125 C (1.66 to 1.81%), all within trim_full_scale, so no spare code is left at either end there (make crossings at commit f4704b0, doc/records/crossings.md, schematic). |
 
-In the signoff run of commit 62da496 the row `cells_converted_trim_low` was missed.
+In the signoff run of commit 831e896 the row `cells_converted_trim_low` was missed, and the rows `trim_full_scale`, `trim_reach` and `trim_largest_step` were not measured.

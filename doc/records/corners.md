@@ -2,25 +2,25 @@
 
 # Locked corners
 
-The tables below are signoff's own, from `signoff run signoff/corvid_ramp.toml` on commit 206c0e6. Its verdict: OPEN
+The tables below are signoff's own, from `signoff run signoff/corvid_ramp.toml` on commit 831e896. Its verdict: OPEN
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| en rising to a ramp within 1 mV of its settled start (reset) level with all 16 comparators ready; transistors with the extracted ramp | at most 200 | 164.78 | ns | fast_hot | 119.14 | 164.78 | met on the schematic |
-| largest deviation of the ramp from its best-fit line over 0.5 to 1.5 V, loaded by 16 comparators; extracted ramp | at most 2 | 0.712 | mV | slow_cold | 0.13 | 0.712 | met on the schematic |
-| sixteen distinct levels from 0.52 to 1.48 V, after per-cell offset calibration from a 1.0 V run and one channel gain fit; transistors | at most 1.5 | 0.501 | LSB | tt | 0.444 | 0.501 | met on the schematic |
-| the sixteen-level run with device mismatch, three fixed seeds, each sample with its own trim search, offset calibration and channel gain fit; transistors | at most 1.5 | 0.721 | LSB | tt sample 2 | 0.549 | 0.721 | met on the schematic |
-| comparator input offset before calibration, schematic Monte Carlo | at most 5 | 3.1135 | mV | tt, sigma of 30 samples | 3.1135 | 3.1135 | met on the schematic |
-| mean power from avdd over the count window of a conversion; transistors | at most 2.8 | 1.8811 | mW | tt | 1.8811 | 1.8811 | met on the schematic |
-| avdd current with en low, taken from a transient; transistors | at most 1 | 0.04754 | uA | fast_hot | 0.04754 | 0.04754 | met on the schematic |
-| largest difference between the real-number model's codes and the transistors' codes on the sixteen-level run | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| magnitude of the full-scale error from 1 V over 256 counts, at the trim code chosen for the corner | at most 2 | 1.4314 | % | slow_cold | 0.1431 | 1.4314 | met on the schematic |
-| smaller of the full-scale changes from the middle code to codes 0 and 15 | at least 15 | 26.609 | % | fast_hot | 26.609 | 26.722 | met on the schematic |
-| largest minus smallest comparator delay for a 3.125 mV/ns ramp over input common mode 0.5 to 1.5 V | at most 0.4 | 0.0948 | ns | fast_hot | 0.0207 | 0.0948 | met on the schematic |
+| en rising to a ramp within 1 mV of its settled start (reset) level with all 16 comparators ready; transistors with the extracted ramp | at most 200 | 162.14 | ns | fast_hot | 129.79 | 162.14 | met on the schematic |
+| largest deviation of the ramp from its best-fit line over 0.5 to 1.5 V, loaded by 16 comparators; extracted ramp | at most 2 | 0.659 | mV | slow_cold | 0.124 | 0.659 | met on the schematic |
+| sixteen distinct levels from 0.52 to 1.48 V, after per-cell offset calibration from a 1.0 V run and one channel gain fit; transistors | at most 1.5 | 0.476 | LSB | fast_hot | 0.46 | 0.476 | met on the schematic |
+| the sixteen-level run with device mismatch, three fixed seeds, each sample with its own trim search, offset calibration and channel gain fit; transistors | at most 1.5 | 0.65 | LSB | tt sample 2 | 0.588 | 0.65 | met on the schematic |
+| comparator input offset before calibration, schematic Monte Carlo | at most 5 | 3.1112 | mV | tt, sigma of 30 samples | 3.1112 | 3.1112 | met on the schematic |
+| mean power from avdd over the count window of a conversion; transistors | at most 2.8 | 2.1754 | mW | tt | 2.1754 | 2.1754 | met on the schematic |
+| avdd current with en low, taken from a transient; transistors | at most 1 | 0.049845 | uA | fast_hot | 0.049845 | 0.049845 | met on the schematic |
+| largest difference between the real-number model's codes and the transistors' codes on the sixteen-level run | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| magnitude of the full-scale error from 1 V over 256 counts, at the trim code chosen for the corner | at most 2 |  | % |  |  |  | not measured |
+| smaller of the full-scale changes from the middle code to codes 0 and 15 | at least 15 |  | % |  |  |  | not measured |
+| largest minus smallest comparator delay for a 3.125 mV/ns ramp over input common mode 0.5 to 1.5 V | at most 0.4 | 0.0301 | ns | fast_hot | 0.0108 | 0.0301 | met on the schematic |
 | worst cell's distance from the ideal code of VIN = 0.75 V, before calibration | at most 4 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | cells of the sixteen-level run whose comparator fired inside the count window and whose code was latched before eoc | at least 16 | 16 |  | tt | 16 | 16 | met on the schematic |
-| phase margin of the ramp OTA loop in its reset (follower) and integrating configurations, whichever is lower, with its real load | at least 60 | 68.17 | deg | fast_hot | 68.17 | 81.197 | met on the schematic |
-| en rising, or avdd reaching its corner value with en high, to the reference current within 5% of its final value | at most 200 | 116.39 | ns | fast_hot | 93.821 | 116.39 | met on the schematic |
+| phase margin of the ramp OTA loop in its reset (follower) and integrating configurations, whichever is lower, with its real load | at least 60 | 68.16 | deg | fast_hot | 68.16 | 81.863 | met on the schematic |
+| en rising, or avdd reaching its corner value with en high, to the reference current within 5% of its final value | at most 200 | 107.39 | ns | fast_hot | 51.843 | 107.39 | met on the schematic |
 | failed checks of the self-checking logic bench around the real-number model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations after detailed route of the conversion logic | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -28,11 +28,12 @@ The tables below are signoff's own, from `signoff run signoff/corvid_ramp.toml` 
 | worst hold slack at the kit's slow Liberty corner with a 5% derate | at least 0 | 0.1312 | ns | tt | 0.1312 | 0.1312 | met |
 | worst setup slack at the kit's fast Liberty corner with a 5% derate | at least 0 | 0.6363 | ns | tt | 0.6363 | 0.6363 | met |
 | worst hold slack at the kit's fast Liberty corner with a 5% derate | at least 0 | 0.0584 | ns | tt | 0.0584 | 0.0584 | met |
-| ramp deviation from its best-fit line over 0.5 to 1.5 V | at most 1 | 0.712 | mV | slow_cold | 0.13 | 0.712 | met on the schematic (stretch) |
-| code noise, an estimate from .noise | at most 0.5 | 0.37266 | LSB | fast_hot | 0.29829 | 0.37266 | met on the schematic (stretch) |
-| the trim full-scale error at the corner's process, passives and supply at 125 C, with the code chosen there | at most 2 | 1.4923 | % | slow_cold temp=125 | 0.4595 | 1.4923 | met on the schematic |
-| the trim full-scale error at the corner's process, passives and supply at -40 C, with the code chosen there | at most 2 | 1.932 | % | fast_hot temp=-40 | 0.4949 | 1.932 | met on the schematic |
-| largest rise of the full scale from one trim code to the next, swept on the stand-in load | at most 4 | 3.977 | % | slow_cold | 3.966 | 3.977 | met on the schematic |
+| ramp deviation from its best-fit line over 0.5 to 1.5 V | at most 1 | 0.659 | mV | slow_cold | 0.124 | 0.659 | met on the schematic (stretch) |
+| code noise, an estimate from .noise | at most 0.5 | 0.3306 | LSB | fast_hot | 0.27485 | 0.3306 | met on the schematic (stretch) |
+| the trim full-scale error at the corner's process, passives and supply at 125 C, with the code chosen there | at most 2 | 1.411 | % | slow_cold temp=125 | 0.7375 | 1.411 | met on the schematic |
+| the trim full-scale error at the corner's process, passives and supply at -40 C, with the code chosen there | at most 2 | 1.7725 | % | fast_hot temp=-40 | 0.7213 | 1.7725 | met on the schematic |
+| largest rise of the full scale from one trim code to the next, swept on the stand-in load | at most 4 |  | % |  |  |  | not measured |
+| time from the trim DAC's gate settling within 0.1 mV (0.1% of its current) at code 0 to the opening of the count, SETTLE_CYCLES plus RUNUP_CYCLES clocks after en; transistors with the extracted ramp | at least 0 | 26.94 | ns | fast_hot | 26.94 | 77.32 | met on the schematic |
 | cells converted when the sixteen-level run is repeated with the trim one code below the chosen one and vramp0 unchanged | at least 16 | 15 |  | tt | 15 | 15 | missed on the schematic |
 | largest spread of the Gray bus at one capture register of the routed logic, capture clock included: late data arrival of every bit, rising and falling, less the strobe arrival at the same register, at the slow and fast Liberty corners with the 5% derate | at most 0.15 | 0.0632 | ns | tt | 0.0632 | 0.0632 | met |
 | largest residual of the held step (held cell less vin, 0.5 to 1.5 V in 0.1 V steps) from its straight-line fit, cells sampled through level_up with its 16-cell load; LSB of 3.906 mV | at most 0.1 | 0.017864 | LSB | slow_cold | 0.013888 | 0.017864 | met on the schematic |
@@ -41,40 +42,34 @@ Every value judged, by row and place:
 
 | row | where | value | unit | netlist |
 |---|---|---|---|---|
-| wakeup | tt | 119.14 | ns | schematic |
-| wakeup | slow_cold | 156.47 | ns | schematic |
-| wakeup | fast_hot | 164.78 | ns | schematic |
-| ramp_deviation | tt | 0.273 | mV | schematic |
-| ramp_deviation | slow_cold | 0.712 | mV | schematic |
-| ramp_deviation | fast_hot | 0.13 | mV | schematic |
-| code_error | tt | 0.501 | LSB | schematic |
-| code_error | slow_cold | 0.444 | LSB | schematic |
-| code_error | fast_hot | 0.463 | LSB | schematic |
-| code_error_mismatch | tt sample 1 | 0.549 | LSB | schematic |
-| code_error_mismatch | tt sample 2 | 0.721 | LSB | schematic |
-| code_error_mismatch | tt sample 3 | 0.682 | LSB | schematic |
-| active_power | tt | 1.8811 | mW | schematic |
-| powerdown_current | fast_hot | 0.0475405 | uA | schematic |
-| model_agreement | tt | 0.0 | LSB | schematic |
-| trim_full_scale | tt | 0.5696 | % | schematic |
-| trim_full_scale | slow_cold | 1.4314 | % | schematic |
-| trim_full_scale | fast_hot | 0.1431 | % | schematic |
-| trim_reach | tt | 26.68 | % | schematic |
-| trim_reach | slow_cold | 26.722 | % | schematic |
-| trim_reach | fast_hot | 26.609 | % | schematic |
-| comparator_delay_spread | tt | 0.0405 | ns | schematic |
-| comparator_delay_spread | slow_cold | 0.0207 | ns | schematic |
-| comparator_delay_spread | fast_hot | 0.0948 | ns | schematic |
+| wakeup | tt | 129.79 | ns | schematic |
+| wakeup | slow_cold | 153.57 | ns | schematic |
+| wakeup | fast_hot | 162.14 | ns | schematic |
+| ramp_deviation | tt | 0.124 | mV | schematic |
+| ramp_deviation | slow_cold | 0.659 | mV | schematic |
+| ramp_deviation | fast_hot | 0.144 | mV | schematic |
+| code_error | tt | 0.46 | LSB | schematic |
+| code_error | slow_cold | 0.475 | LSB | schematic |
+| code_error | fast_hot | 0.476 | LSB | schematic |
+| code_error_mismatch | tt sample 1 | 0.643 | LSB | schematic |
+| code_error_mismatch | tt sample 2 | 0.65 | LSB | schematic |
+| code_error_mismatch | tt sample 3 | 0.588 | LSB | schematic |
+| active_power | tt | 2.1754 | mW | schematic |
+| powerdown_current | fast_hot | 0.0498452 | uA | schematic |
+| model_agreement | tt | 1.0 | LSB | schematic |
+| comparator_delay_spread | tt | 0.0108 | ns | schematic |
+| comparator_delay_spread | slow_cold | 0.0218 | ns | schematic |
+| comparator_delay_spread | fast_hot | 0.0301 | ns | schematic |
 | typical_conversion | tt | 1.0 | LSB | schematic |
 | cells_converted | tt | 16.0 |  | schematic |
 | cells_converted | slow_cold | 16.0 |  | schematic |
 | cells_converted | fast_hot | 16.0 |  | schematic |
-| ramp_stability | tt | 75.0988 | deg | schematic |
-| ramp_stability | slow_cold | 81.1973 | deg | schematic |
-| ramp_stability | fast_hot | 68.1703 | deg | schematic |
-| reference_startup | tt | 103.863 | ns | schematic |
-| reference_startup | slow_cold | 93.8209 | ns | schematic |
-| reference_startup | fast_hot | 116.385 | ns | schematic |
+| ramp_stability | tt | 75.5274 | deg | schematic |
+| ramp_stability | slow_cold | 81.8629 | deg | schematic |
+| ramp_stability | fast_hot | 68.1603 | deg | schematic |
+| reference_startup | tt | 90.1598 | ns | schematic |
+| reference_startup | slow_cold | 51.8427 | ns | schematic |
+| reference_startup | fast_hot | 107.392 | ns | schematic |
 | logic_bench | tt | 0.0 |  | configured |
 | logic_reset | tt | 0.0 |  | configured |
 | logic_route | tt | 0.0 |  | configured |
@@ -82,19 +77,19 @@ Every value judged, by row and place:
 | logic_hold_slow | tt | 0.1312 | ns | configured |
 | logic_setup_fast | tt | 0.6363 | ns | configured |
 | logic_hold_fast | tt | 0.0584 | ns | configured |
-| ramp_deviation_stretch | tt | 0.273 | mV | schematic |
-| ramp_deviation_stretch | slow_cold | 0.712 | mV | schematic |
-| ramp_deviation_stretch | fast_hot | 0.13 | mV | schematic |
-| code_noise_stretch | tt | 0.35234 | LSB | schematic |
-| code_noise_stretch | slow_cold | 0.29829 | LSB | schematic |
-| code_noise_stretch | fast_hot | 0.37266 | LSB | schematic |
-| trim_full_scale_hot_end | tt temp=125 | 0.4595 | % | schematic |
-| trim_full_scale_hot_end | slow_cold temp=125 | 1.4923 | % | schematic |
-| trim_full_scale_cold_end | tt temp=-40 | 0.4949 | % | schematic |
-| trim_full_scale_cold_end | fast_hot temp=-40 | 1.932 | % | schematic |
-| trim_largest_step | tt | 3.966 | % | schematic |
-| trim_largest_step | slow_cold | 3.977 | % | schematic |
-| trim_largest_step | fast_hot | 3.972 | % | schematic |
+| ramp_deviation_stretch | tt | 0.124 | mV | schematic |
+| ramp_deviation_stretch | slow_cold | 0.659 | mV | schematic |
+| ramp_deviation_stretch | fast_hot | 0.144 | mV | schematic |
+| code_noise_stretch | tt | 0.3229 | LSB | schematic |
+| code_noise_stretch | slow_cold | 0.27485 | LSB | schematic |
+| code_noise_stretch | fast_hot | 0.3306 | LSB | schematic |
+| trim_full_scale_hot_end | tt temp=125 | 0.7375 | % | schematic |
+| trim_full_scale_hot_end | slow_cold temp=125 | 1.411 | % | schematic |
+| trim_full_scale_cold_end | tt temp=-40 | 0.7213 | % | schematic |
+| trim_full_scale_cold_end | fast_hot temp=-40 | 1.7725 | % | schematic |
+| dac_settled_at_count | tt | 77.32 | ns | schematic |
+| dac_settled_at_count | slow_cold | 66.98 | ns | schematic |
+| dac_settled_at_count | fast_hot | 26.94 | ns | schematic |
 | cells_converted_trim_low | tt | 15.0 |  | schematic |
 | cells_converted_trim_low | slow_cold | 15.0 |  | schematic |
 | cells_converted_trim_low | fast_hot | 15.0 |  | schematic |
