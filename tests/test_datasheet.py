@@ -192,6 +192,12 @@ def test_trim_corner_without_figures_of_a_measured_row_fails(inputs):
     refused(inputs)
 
 
+def test_trim_corner_without_its_log_fails_though_pending_holds_it(inputs):
+    stop_trim_at_slow_cold(inputs)
+    os.remove(os.path.join(inputs.run, "spec", "trim", "slow_cold", "command.log"))
+    refused(inputs)
+
+
 def test_every_figure_is_a_small_png(inputs):
     import matplotlib.image
 

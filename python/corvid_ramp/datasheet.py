@@ -625,15 +625,14 @@ def trim_figures(inputs, rows, corners):
     A corner may lack its figures only where the bench printed none of them,
     the row trim_full_scale was not measured and the pending list holds it.
     """
-    pending = [reason for key, reason in read_pending(inputs.pending)
-               if key.endswith(":spec:trim_full_scale")]
+    pending = pending_reason(inputs, "trim_full_scale")
     found = {}
     for name in corners:
         path = os.path.join(inputs.run, "spec", "trim", name, "command.log")
         # a stopped bench's traceback holds lines of the form "name = value" too
         try:
             printed = channel.parse_figures(read_text(path), path, only=True,
-                                            optional=TRIM_NAMES) if os.path.isfile(path) else {}
+                                            optional=TRIM_NAMES)
         except channel.SimulationError as error:
             raise DatasheetError(str(error)) from None
         if all(figure in printed for figure in TRIM_NAMES):
@@ -708,12 +707,9 @@ def trim_section(inputs, found):
     missing = [name for name, figures in found.items() if not figures]
     unmeasured = ""
     if missing:
-        reason = [reason for key, reason in read_pending(inputs.pending)
-                  if key.endswith(":spec:trim_full_scale")][0]
-        sentence = first_sentence(reason)
         unmeasured = (f" The trim bench printed no figures at {', '.join(missing)} in this run. "
                       f"The pending list of the sign-off gives the reason: "
-                      f"{sentence[0].upper() + sentence[1:]}")
+                      f"{pending_reason(inputs, 'trim_full_scale')}")
     low, high, count, commit = crossings_spread(inputs.crossings_record)
     least, most, misses, samples, sampled = mismatch_spread(inputs.trim_mismatch_record)
     return (f"## 6 Slope trim\n\nThe full scale of the ramp over {channel.COUNTS} counts at every "
@@ -894,13 +890,25 @@ def read_pending(path):
     return items
 
 
+def opening_sentence(reason):
+    sentence = first_sentence(reason)
+    return sentence[0].upper() + sentence[1:]
+
+
+def pending_reason(inputs, row):
+    """The first sentence of the pending reason of a spec row, or None where none is held."""
+    for key, reason in read_pending(inputs.pending):
+        if key.endswith(f":spec:{row}"):
+            return opening_sentence(reason)
+    return None
+
+
 def open_items(inputs, rows):
     lines = []
     for key, reason in read_pending(inputs.pending):
         name = key.rpartition(":")[2]
-        sentence = first_sentence(reason)
         lines.append([f"row `{name}`" if ":spec:" in key else f"`{name}`",
-                      sentence[0].upper() + sentence[1:]])
+                      opening_sentence(reason)])
     if not lines:
         return "## 10 Open items\n\nNo item is open.\n"
     missed = [row.name for row in rows.values() if row.status == "missed"]
